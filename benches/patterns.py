@@ -1,0 +1,63 @@
+"""Access patterns of the macro benches"""
+
+from dataclasses import dataclass
+
+WORDS = 16
+BITS = 16
+ALL_ONES = (1 << BITS) - 1
+CHECKER_EVEN = 0x5555
+
+
+@dataclass(frozen=True)
+class Op:
+    kind: str          # "idle", "write" or "read"
+    address: int = 0
+    data: int = 0      # written word, or the word a read must return
+
+
+def idle(count=1):
+    return [Op("idle")] * count
+
+
+def checker_word(address, inverse=False):
+    word = CHECKER_EVEN if address % 2 == 0 else ALL_ONES ^ CHECKER_EVEN
+    return word ^ ALL_ONES if inverse else word
+
+
+def checkerboard():
+    ops = idle(2)
+    for inverse in (False, True):
+        ops += [Op("write", a, checker_word(a, inverse)) for a in range(WORDS)]
+        ops += [Op("read", a, checker_word(a, inverse)) for a in range(WORDS)]
+    return ops
+
+
+def march_c_minus():
+    """March C-: up(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); up(r0)."""
+    up, down = list(range(WORDS)), list(reversed(range(WORDS)))
+    ops = idle(2) + [Op("write", a, 0) for a in up]
+    for order, old, new in ((up, 0, ALL_ONES), (up, ALL_ONES, 0), (down, 0, ALL_ONES), (down, ALL_ONES, 0)):
+        for a in order:
+            ops += [Op("read", a, old), Op("write", a, new)]
+    return ops + [Op("read", a, 0) for a in up]
+
+
+def energy():
+    """Reads the all-zeros word right after a read of the all-ones word; the last read is measured."""
+    return idle(2) + [Op("write", 0, 0), Op("write", 1, ALL_ONES), Op("read", 1, ALL_ONES), Op("read", 0, 0)] + idle(1)
+
+
+def access():
+    """Critical row 15: a falling read after a row that reads all ones, then a rising read."""
+    return idle(2) + [Op("write", 15, 0), Op("write", 14, ALL_ONES), Op("read", 14, ALL_ONES),
+                      Op("read", 15, 0), Op("write", 15, ALL_ONES), Op("read", 15, ALL_ONES)] + idle(1)
+
+
+def rbl():
+    """Stay-high word at row 8 after its complement at row 7, every other row storing 0."""
+    ops = idle(2) + [Op("write", a, 0) for a in range(WORDS) if a != 8]
+    ops += [Op("write", 8, ALL_ONES), Op("read", 7, 0), Op("read", 8, ALL_ONES)]
+    return ops + idle(1)
+
+
+PATTERNS = {"checker": checkerboard, "march": march_c_minus, "energy": energy, "access": access, "rbl": rbl}
