@@ -1,11 +1,16 @@
 """Access patterns of the macro benches"""
 
+import random
 from dataclasses import dataclass
 
 WORDS = 16
 BITS = 16
 ALL_ONES = (1 << BITS) - 1
 CHECKER_EVEN = 0x5555
+
+# op k starts at the rising clock edge (k + FIRST_EDGE) * period
+FIRST_EDGE = 1
+POWER_UP_SEED = 16
 
 
 @dataclass(frozen=True)
@@ -60,4 +65,16 @@ def rbl():
     return ops + idle(1)
 
 
-PATTERNS = {"checker": checkerboard, "march": march_c_minus, "energy": energy, "access": access, "rbl": rbl}
+def power_up_words():
+    """Fixed pseudo-random cell contents set by .ic in the benches."""
+    generator = random.Random(POWER_UP_SEED)
+    return [generator.getrandbits(BITS) for _ in range(WORDS)]
+
+
+def powerup():
+    """One clocked idle cycle, then the first read, a write of its inverse and a read back."""
+    word = power_up_words()[15]
+    return idle(1) + [Op("read", 15, word), Op("write", 15, word ^ ALL_ONES), Op("read", 15, word ^ ALL_ONES)] + idle(1)
+
+
+PATTERNS = {"checker": checkerboard, "march": march_c_minus, "energy": energy, "access": access, "rbl": rbl, "powerup": powerup}

@@ -1,0 +1,35 @@
+# sram16x16 build and sign-off
+
+PYTHON ?= python3
+JOBS ?= 6
+
+.PHONY: all build levels decks cases tables front check signoff clean
+
+all: build signoff
+
+build: levels decks
+
+levels:
+	$(PYTHON) cells/make_levels.py
+
+decks:
+	$(PYTHON) benches/make_decks.py
+
+cases:
+	$(PYTHON) tests/cases/reads/make_cases.py
+
+tables:
+	$(PYTHON) -m tables
+
+front:
+	$(PYTHON) -m sizing.search
+	$(PYTHON) -m sizing.pick
+
+check:
+	$(PYTHON) -m pytest tests -q
+
+signoff:
+	signoff run signoff/sram16x16.toml -j $(JOBS)
+
+clean:
+	rm -rf build
