@@ -24,11 +24,11 @@ Rfqb fqb xc.qb 1e12
 .control
 set num_threads=1
 save v(fq) v(fqb) v(xc.q) v(xc.qb)
-dc Vsweep 0 1 0.0015
+dc Vsweep 0 1 0.002
 wrdata hold_qb_vs_q.txt v(fq) v(xc.qb)
 alter Rfq 1e12
 alter Rfqb 1m
-dc Vsweep 0 1 0.0015
+dc Vsweep 0 1 0.002
 wrdata hold_q_vs_qb.txt v(fqb) v(xc.q)
 .endc
 .end

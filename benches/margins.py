@@ -24,7 +24,12 @@ def butterfly_snm(x, curve_a, curve_b):
     """Side of the largest square in the smaller lobe of a butterfly.
 
     curve_a is qb read while q is forced to x; curve_b is q read while qb
-    is forced to x. The result is negative when a lobe is missing."""
+    is forced to x. A cell with one lobe or none gets 0 or less."""
+    return min(butterfly_lobes(x, curve_a, curve_b))
+
+
+def butterfly_lobes(x, curve_a, curve_b):
+    """Largest square of the lobe holding q low, then of the lobe holding q high."""
     x = np.asarray(x, dtype=float)
     a = np.asarray(curve_a, dtype=float)
     b = np.asarray(curve_b, dtype=float)
@@ -52,10 +57,21 @@ def butterfly_snm(x, curve_a, curve_b):
     u = np.linspace(low, high, 4 * x.size)
     gap = np.interp(u, u_a[order_a], v_a[order_a]) - np.interp(u, u_b[order_b], v_b[order_b])
 
+    # keep what lies between the outer points where the curves meet
+    # The stable points of a real cell sit within a grid step of the sweep ends, so an end where
+    # the curves are within 1% of the supply of each other counts as a meeting point.
+    closing = list(np.nonzero(gap[:-1] * gap[1:] <= 0)[0])
+    tolerance = 0.01 * x[-1]
+    if abs(gap[0]) < tolerance:
+        closing.insert(0, 0)
+    if abs(gap[-1]) < tolerance:
+        closing.append(gap.size - 2)
+    if not closing or closing[-1] - closing[0] < 2:
+        return 0.0, 0.0
+    gap = gap[closing[0]:closing[-1] + 2]
+
     # the diagonal of a square is its side times sqrt(2)
-    lobe_one = gap.max() / root2
-    lobe_two = -gap.min() / root2
-    return min(lobe_one, lobe_two)
+    return gap.max() / root2, -gap.min() / root2
 
 
 def write_trip(sweep, falling, rising):

@@ -1,0 +1,94 @@
+Design review findings
+======================
+
+The plan of the macro was reviewed before design work started, by working concrete cases through it at the
+worst corner. The table keeps each finding that held, what was done about it and the run or test that covers
+it. Runs named here are rows of ``signoff run signoff/sram16x16.toml`` unless stated otherwise. A finding
+whose cover is not built yet says so, and the missing part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The kit's model section sf is fast NMOS with slow PMOS and fs the reverse, so write rows at sf ran at
+       the easiest write corner and keeper rows at fs at the strongest keeper.
+     - serious
+     - Corners named by what they are: snfp (section fs, 1.62 V, -20 C) and fnsp (section sf, 1.98 V, 85 C).
+       Write rows and the search's write constraint use snfp, bitline-margin rows ff and fnsp.
+     - Rows write_margin_* and rbl_margin_*, and the kit-mapping case of the sizing tests.
+   * - R2
+     - A write enable launched from CLK reopens the previous row's WWL with the new data, and drivers that
+       release after a write leave an open WWL over two high bitlines.
+     - serious
+     - RD and WR are launched from CLKD. The write drivers are enabled for the whole cycle from EN_q and
+       WE_q, so they release long after WWL has fallen.
+     - Rows march_*, checker_* and the project row wl_glitch.
+   * - R3
+     - A dummy predecoder that only matches the real one lets the old RWL overlap RD at the 7 to 8 address
+       change, taking about 140 mV from a stay-high bitline.
+     - serious
+     - At least two gate delays of margin on CLKD. The rbl bench reads the stay-high word right after its
+       complement at the 7 to 8 change.
+     - Rows rbl_margin_fast, rbl_margin_low and wl_glitch.
+   * - R4
+     - A replica of k cells with an unstated detector fires before a nominal cell has crossed the trip, and
+       a replica without keepers does not track a data bitline.
+     - serious
+     - Each replica cell has its own keeper, MODE selects a tap after the detector, and k, the detector and
+       the taps are derived in the replica design note.
+     - Project row read_margin, not built yet (listed in ``signoff/pending``). The access and rbl rows run
+       the replica at every corner without mismatch.
+   * - R5
+     - With no reset pin, RD can power up set with precharge off, SAE_REQ high and no SAE edge to clear it.
+     - serious
+     - RD is a register on CLKD with an asynchronous clear from SAE's end. One clocked idle cycle after
+       power-up clears it through its D input, and the datasheet requires it.
+     - Project row powerup (each of the eight states of RD, SAE and the replica bitline, every corner).
+   * - R6
+     - The search's constraints used the start point's sigma for every candidate although threshold sigma
+       grows as 1/sqrt(W L).
+     - serious
+     - Each candidate's sigma is scaled by Pelgrom's law device by device, and the picked point runs the
+       40-sample hold and write benches at every row condition before it is committed.
+     - ``make front`` (recorded in the sizing page) and the goals hold_snm_4sigma_mv and
+       write_margin_4sigma_mv.
+   * - R7
+     - The margin budget took the nominal value as the mean, although a sample's margin is the smaller of
+       two sides and the goal uses the highest sigma of ten groups.
+     - serious
+     - Nominal targets about 6 sigma above the limits (hold 320 mV, write 400 mV). The search holds
+       nominal - 5 sigma above the limit plus 20 mV.
+     - Goals hold_snm_4sigma_mv and write_margin_4sigma_mv.
+   * - R8
+     - A 3,500-device run needs about 2.8 GB, eight of them exceed the machine, and march overruns the
+       default 30-minute limit of a run.
+     - serious
+     - ``minutes = 60`` on march and checker, a critical-path level for access, rbl and powerup, only measured
+       nodes saved, and ``signoff run -j`` chosen from the measured peak memory.
+     - The run-time page, from the measured CPU time and memory of each bench.
+   * - R9
+     - The access budget was taken at ss cold, but NMOS-limited stages are 20 to 30% slower hot and the cell
+       is slowest at snfp.
+     - minor
+     - Budget restated at ss and snfp hot, 3.1 ns schematic in fast mode and 6.9 ns in low mode.
+     - Rows fast_access, low_access and low_access_stretch at both temperature ends.
+   * - R10
+     - The energy budget counted a self-timed swing that does not occur at typical and left the sense stages
+       and latches out.
+     - minor
+     - Budget restated at 2.3 pJ against 3 pJ.
+     - Row read_energy.
+   * - S1
+     - In fast mode at ss, 1.62 V and 85 C, a 4-sigma-weak cell storing 0 reaches the sense trip 0.6 ns after
+       RWL, and a tap that leaves only 15% of that crossing lets SAE fall before the sense output has
+       reached the latch and flipped it. Q then keeps the old 1. Low mode is alike.
+     - serious
+     - The tap rule and read_margin time SAE's fall from the sense output's arrival at the latch input, and
+       mean - 4 sigma of that margin must be at least the latch's simulated setup time at the same corner.
+     - Project row read_margin, not built yet (listed in ``signoff/pending`` with this rule).
