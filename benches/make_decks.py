@@ -217,7 +217,8 @@ def powerup_deck():
     lines = header("First accesses after power-up", "critical", params) + drivers(ops) + [""]
     lines += initial_data("critical", patterns.power_up_words())
     lines += ["", "* power-up state of the read register, SAE and the replica bitline",
-              ".ic v(xcp.xctrl.rd_m)={rd_up*vdd} v(xcp.xctrl.rd_s)={(1-rd_up)*vdd}",
+              ".ic v(xcp.xctrl.rd_m)={rd_up*vdd} v(xcp.xctrl.rd_s)={rd_up*vdd}",
+              ".ic v(xcp.xctrl.rd_mb)={(1-rd_up)*vdd} v(xcp.xctrl.rd_sb)={(1-rd_up)*vdd}",
               ".ic v(xcp.sae)={sae_up*vdd} v(xcp.xrep.rblr)={rblr_up*vdd}", ""]
     vectors = ["v(tper_ns)", "v(vdd)"] + [f"v(q{bit})" for bit in range(patterns.BITS)]
     lines += ["* saved nodes", ".save " + " ".join(vectors), "",

@@ -1,17 +1,20 @@
 """Write the regular level netlists: column, top level and critical path"""
 
 import re
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+from layout import cell_template  # noqa: E402
+
 ROWS = 16
 COLUMNS = 16
 CRITICAL_ROW = 15
 
 # wire estimates, met1 at 0.12 fF/um on a minimum line with its neighbours
 MET1_FF_PER_UM = 0.12
-CELL_WIDTH_UM = 2.4
-CELL_HEIGHT_UM = 1.6
+PAIRS = {"pd": "XPD0", "pu": "XPU0", "ax": "XAX0", "ra": "XRA", "rpd": "XRPD"}
 
 # gate capacitance estimate for a thin-oxide device: area term plus both overlaps
 COX_FF_PER_UM2 = 8.4
@@ -30,6 +33,15 @@ def bitcell_size(device):
     if not match:
         raise SystemExit(f"make_levels: no sizes for {device} in cells/bitcell8t.spice")
     return float(match[1]), float(match[2])
+
+
+def cell_outline():
+    """Width along the wordlines and height along the bitlines, from the sizing template."""
+    width, height, _, _ = cell_template.frame({pair: bitcell_size(device) for pair, device in PAIRS.items()})
+    return width, height
+
+
+CELL_WIDTH_UM, CELL_HEIGHT_UM = cell_outline()
 
 
 def gate_ff(device):

@@ -1,0 +1,1 @@
+"""Device and gate delay tables"""
