@@ -132,7 +132,7 @@ def read_deck(title, ops, level, step, with_wordlines):
     if with_wordlines:
         vectors += [f"v({inst}.{port}{row})" for port in ("rwl", "wwl") for row in range(patterns.WORDS)]
     lines += ["* saved nodes", ".save " + " ".join(vectors), "",
-              f".tran {step} {stop_time(ops)}", ""] + waveform_block(vectors) + [".end"]
+              f".tran {step} {stop_time(ops)} uic", ""] + waveform_block(vectors) + [".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -144,7 +144,7 @@ def energy_deck():
     lines = header("Read energy of the all-zeros word", "whole") + drivers(ops) + [""]
     lines += initial_data("whole", patterns.power_up_words()) + [""]
     lines += ["* saved nodes", ".save vdd#branch", "",
-              f".tran 0.1n {stop_time(ops)}", "",
+              f".tran 0.1n {stop_time(ops)} uic", "",
               "* charge from the macro supply over the measured read cycle",
               f".meas tran read_charge integ i(VDD) from={start} to={stop}",
               ".meas tran read_energy_pj param='-read_charge*vdd*1e12'",
@@ -157,7 +157,7 @@ def leak_deck():
     lines = header("Standby leakage with the clock stopped", "whole") + drivers(ops, clock=False) + [""]
     lines += initial_data("whole", [0] * patterns.WORDS) + [""]
     lines += ["* saved nodes", ".save vdd#branch", "",
-              ".tran 1n 200n", "",
+              ".tran 1n 200n uic", "",
               "* idle current over the last 20 ns, per bit",
               ".meas tran idle_current avg i(VDD) from=180n to=200n",
               f".meas tran leak_per_bit_na param='-idle_current/{patterns.WORDS * patterns.BITS}*1e9'",
@@ -172,7 +172,7 @@ def access_deck():
     lines = header("Read access, clock to data, on the critical path", "critical") + drivers(ops) + [""]
     lines += initial_data("critical", patterns.power_up_words()) + [""]
     lines += ["* saved nodes", ".save v(clk) " + " ".join(f"v(q{bit})" for bit in range(patterns.BITS)), "",
-              f".tran 0.05n {stop_time(ops)}", "",
+              f".tran 0.1n {stop_time(ops)} uic", "",
               "* clock to each bit, falling then rising data"]
     names = []
     for edge, cycle in (("fall", falling), ("rise", rising)):
@@ -202,7 +202,7 @@ def rbl_deck():
               "Xtrip rbl_trip vdd vdd q_trip vdd 0 read_sense",
               "Ctrip q_trip 0 5f", "",
               "* saved nodes", f".save v({column}.rbl) v(xcp.sae) v(rbl_trip) v(xtrip.so)", "",
-              f".tran 0.05n {stop_time(ops)}", "",
+              f".tran 0.1n {stop_time(ops)} uic", "",
               "* bitline at the closing edge of the stay-high read, against the trip",
               f".meas tran rbl_at_close find v({column}.rbl) when v(xcp.sae)={{vdd/2}} fall=1 td={{{start}}}",
               ".meas tran sense_trip find v(rbl_trip) when v(xtrip.so)={vdd/2} rise=1",
@@ -222,15 +222,15 @@ def powerup_deck():
               ".ic v(xcp.sae)={sae_up*vdd} v(xcp.xrep.rblr)={rblr_up*vdd}", ""]
     vectors = ["v(tper_ns)", "v(vdd)"] + [f"v(q{bit})" for bit in range(patterns.BITS)]
     lines += ["* saved nodes", ".save " + " ".join(vectors), "",
-              f".tran 0.1n {stop_time(ops)}", ""] + waveform_block(vectors) + [".end"]
+              f".tran 0.1n {stop_time(ops)} uic", ""] + waveform_block(vectors) + [".end"]
     return "\n".join(lines) + "\n"
 
 
 def main():
     decks = {
-        "march": read_deck("March C- on the whole macro", patterns.march_c_minus(), "whole", "0.2n", False),
+        "march": read_deck("March C- on the whole macro", patterns.march_c_minus(), "whole", "0.5n", False),
         "checker": read_deck("Checkerboard and its inverse on the whole macro", patterns.checkerboard(),
-                             "whole", "0.2n", True),
+                             "whole", "0.5n", True),
         "energy": energy_deck(),
         "leak": leak_deck(),
         "access": access_deck(),
