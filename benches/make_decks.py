@@ -127,12 +127,14 @@ def waveform_block(vectors):
 
 def read_deck(title, ops, level, step, with_wordlines):
     _, inst, _ = LEVELS[level]
-    lines = header(title, level) + drivers(ops) + [""] + initial_data(level, patterns.power_up_words()) + [""]
+    lines = header(title, level) + drivers(ops) + [""]
     vectors = ["v(tper_ns)", "v(vdd)"] + [f"v(q{bit})" for bit in range(patterns.BITS)]
     if with_wordlines:
         vectors += [f"v({inst}.{port}{row})" for port in ("rwl", "wwl") for row in range(patterns.WORDS)]
     lines += ["* saved nodes", ".save " + " ".join(vectors), "",
-              f".tran {step} {stop_time(ops)} uic", ""] + waveform_block(vectors) + [".end"]
+              "* Cells start from the operating point and every word is written before it is read, because",
+              "* .ic on the whole array makes the operating point take minutes.",
+              f".tran {step} {stop_time(ops)}", ""] + waveform_block(vectors) + [".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -142,9 +144,8 @@ def energy_deck():
     start = f"{{{measured + patterns.FIRST_EDGE}*tper}}"
     stop = f"{{{measured + 1 + patterns.FIRST_EDGE}*tper}}"
     lines = header("Read energy of the all-zeros word", "whole") + drivers(ops) + [""]
-    lines += initial_data("whole", patterns.power_up_words()) + [""]
     lines += ["* saved nodes", ".save vdd#branch", "",
-              f".tran 0.1n {stop_time(ops)} uic", "",
+              f".tran 0.1n {stop_time(ops)}", "",
               "* charge from the macro supply over the measured read cycle",
               f".meas tran read_charge integ i(VDD) from={start} to={stop}",
               ".meas tran read_energy_pj param='-read_charge*vdd*1e12'",
@@ -157,7 +158,7 @@ def leak_deck():
     lines = header("Standby leakage with the clock stopped", "whole") + drivers(ops, clock=False) + [""]
     lines += initial_data("whole", [0] * patterns.WORDS) + [""]
     lines += ["* saved nodes", ".save vdd#branch", "",
-              ".tran 1n 200n uic", "",
+              ".tran 1n 200n", "",
               "* idle current over the last 20 ns, per bit",
               ".meas tran idle_current avg i(VDD) from=180n to=200n",
               f".meas tran leak_per_bit_na param='-idle_current/{patterns.WORDS * patterns.BITS}*1e9'",

@@ -49,7 +49,8 @@ def march_c_minus():
 
 def energy():
     """Reads the all-zeros word right after a read of the all-ones word; the last read is measured."""
-    return idle(2) + [Op("write", 0, 0), Op("write", 1, ALL_ONES), Op("read", 1, ALL_ONES), Op("read", 0, 0)] + idle(1)
+    ops = idle(2) + [Op("write", a, ALL_ONES if a == 1 else 0) for a in range(WORDS)]
+    return ops + [Op("read", 1, ALL_ONES), Op("read", 0, 0)] + idle(1)
 
 
 def access():
