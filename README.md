@@ -41,7 +41,28 @@ set MODE, and clear MODE before you lower VDD.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet) and was printed by `signoff sim` on
+the testbench named, at the conditions given. Unmet rows and parts not built yet are listed in
+`signoff/pending`.
+
+| Row | Limit | Measured | Run |
+|---|---|---|---|
+| march_fast_typ | 0 bit errors | 0 | march, tt 1.8 V 27 C, fast mode |
+| march_low_typ | 0 bit errors | 0 | march, tt 1.4 V 27 C, low mode |
+| checker_fast | 0 bit errors | 0 at tt | checker, tt 1.8 V 27 C |
+| wl_glitch (project) | at most 100 mV | 16.6 mV at tt | checker, tt 1.8 V 27 C |
+| fast_access | at most 4.5 ns | 1.75 ns at tt, 2.70 ns worst | access, tt 1.8 V 27 C; worst at ss 1.62 V -20 C |
+| low_access | at most 12 ns | 4.87 ns worst | access, ss 1.35 V 0 C, low mode |
+| low_access_stretch | at most 8 ns | 4.87 ns worst | as low_access |
+| rbl_margin_fast | at least 150 mV | 806 mV | rbl, ff 1.98 V 85 C, fast mode |
+| rbl_margin_low | at least 150 mV | 721 mV | rbl, fnsp 1.45 V 70 C, low mode |
+| hold_snm_4sigma_mv (goal) | at least 120 mV | 399.8 mV (lowest mean 466.1, highest sigma 16.6) | hold, 40 samples at every corner, 1.35 V, 0 and 70 C, run by the sizing pick |
+| write_margin_4sigma_mv (goal) | at least 140 mV | 212.5 mV (mean 336.5, sigma 31.0) | write, 40 samples, snfp 1.35 V 0 C, run by the sizing pick |
+| read_energy | at most 3 pJ | 4.12 pJ, not met | energy, tt 1.8 V 27 C |
+| standby_leakage (stretch) | at most 2 nA | 9.10 nA, not met | leak, ff 1.45 V 70 C |
+| powerup (project) | 0 bit errors | 0 | powerup, every state at ss and fnsp |
+| model_fast, model_low | at most 10% | not built | |
+| bist_*, flow_* | see the limits | not built | |
 
 ## Setting up
 
