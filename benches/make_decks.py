@@ -125,6 +125,10 @@ def waveform_block(vectors):
             "wrdata waves.txt " + " ".join(vectors), ".endc"]
 
 
+def last_read(ops):
+    return max(k for k, op in enumerate(ops) if op.kind == "read")
+
+
 def read_deck(title, ops, level, step, with_wordlines):
     _, inst, _ = LEVELS[level]
     lines = header(title, level) + drivers(ops) + [""]
@@ -140,7 +144,7 @@ def read_deck(title, ops, level, step, with_wordlines):
 
 def energy_deck():
     ops = patterns.energy()
-    measured = max(k for k, op in enumerate(ops) if op.kind == "read")
+    measured = last_read(ops)
     start = f"{{{measured + patterns.FIRST_EDGE}*tper}}"
     stop = f"{{{measured + 1 + patterns.FIRST_EDGE}*tper}}"
     lines = header("Read energy of the all-zeros word", "whole") + drivers(ops) + [""]
@@ -192,7 +196,7 @@ def access_deck():
 
 def rbl_deck():
     ops = patterns.rbl()
-    stay_high = max(k for k, op in enumerate(ops) if op.kind == "read")
+    stay_high = last_read(ops)
     start = f"{stay_high + patterns.FIRST_EDGE}*tper"
     column = f"xcp.xcol{patterns.BITS - 1}"
     words = [patterns.ALL_ONES if row == STAY_HIGH_ROW else 0 for row in range(patterns.WORDS)]
