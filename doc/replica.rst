@@ -113,6 +113,24 @@ Spare and lead are given for the tap of the mode at that supply (fast tap at
 1.62 V, low tap at 1.35 V). Spare is the tap delay less the weak crossing time,
 over the weak crossing time. Lead is the tap delay less the weak SO arrival.
 
+These figures were taken with the provisional cell (RA = RPD = 0.84/0.15 um).
+The cell picked from the front has RA 1.43/0.15 um and RPD 1.47/0.15 um, and
+tb_replica was run again with it at ss, keeping the 112 mV shift (Pelgrom's
+law gives about 21 mV of sigma at the new widths, so 28 mV is conservative).
+
+=================  ======  ======  =====  =====  ======  ======
+Corner             Weak    Weak    Fast   Low    Spare   Lead
+                   cross   SO      tap    tap    (%)     (ps)
+                   (ps)    (ps)    (ps)   (ps)
+=================  ======  ======  =====  =====  ======  ======
+ss 1.62 V -20 C    216     324     798    913    269     474
+ss 1.62 V 85 C     197     302     726    843    269     424
+ss 1.35 V 0 C      453     663     1447   1654   265     991
+ss 1.35 V 70 C     367     555     1197   1381   276     826
+=================  ======  ======  =====  =====  ======  ======
+
+The snfp rows and tb_read_sense were not run again with the picked cell.
+
 The figures are for nominal replica devices. Rule 2 under the replica's own
 mismatch (mean less 4 sigma of the lead) is not covered by this testbench and
 is held by the read_margin row of the critical path.
