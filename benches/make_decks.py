@@ -177,7 +177,7 @@ def access_deck():
     lines = header("Read access, clock to data, on the critical path", "critical") + drivers(ops) + [""]
     lines += initial_data("critical", patterns.power_up_words()) + [""]
     lines += ["* saved nodes", ".save v(clk) " + " ".join(f"v(q{bit})" for bit in range(patterns.BITS)), "",
-              f".tran 0.1n {stop_time(ops)} uic", "",
+              f".tran 0.05n {stop_time(ops)} uic", "",
               "* clock to each bit, falling then rising data"]
     names = []
     for edge, cycle in (("fall", falling), ("rise", rising)):

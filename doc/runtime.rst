@@ -51,5 +51,11 @@ Three settings decide the run time, and each was measured on the energy testbenc
   stopped there with a time step too small at 1.2 ns, so it is kept only for the critical-path testbenches,
   whose runs all completed.
 
-The largest step is 0.1 ns on the critical path and in energy, 0.5 ns in march and checker, and 1 ns in
-leak. Edges are still resolved by the truncation-error control and the breakpoints of the input sources.
+The largest step is 0.05 ns in access, 0.1 ns in rbl, powerup and energy, 0.5 ns in march and checker,
+and 1 ns in leak. Edges are resolved by the truncation-error control and the breakpoints of the input
+sources, but the access figure still depends on the largest step: at ss, 1.62 V and -20 C it reads
+2.70 ns with 0.05 ns and 2.86 ns with 0.1 ns (access testbench, schematic), so access keeps the finer step.
+
+The whole ``signoff run`` took 3,328 s of wall time in ``.ci/run`` on a clean clone with ``-j 6``
+(0.1 ns largest step in access at the time), of which 3,196 s were the spec group. The march runs start
+first and set the length of the run.
