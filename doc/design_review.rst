@@ -42,8 +42,8 @@ whose cover is not built yet says so, and the missing part stands in ``signoff/p
      - serious
      - Each replica cell has its own keeper, MODE selects a tap after the detector, and k, the detector and
        the taps are derived in the replica design note.
-     - Project row read_margin, not built yet (listed in ``signoff/pending``). The access and rbl rows run
-       the replica at every corner without mismatch.
+     - Project row read_margin, not built yet (listed in ``signoff/pending``). The access rows run the
+       replica at every corner and the rbl rows at ff and fnsp, without mismatch.
    * - R5
      - With no reset pin, RD can power up set with precharge off, SAE_REQ high and no SAE edge to clear it.
      - serious

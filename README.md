@@ -41,28 +41,36 @@ set MODE, and clear MODE before you lower VDD.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was printed by `signoff sim` on
-the testbench named, at the conditions given. Unmet rows and parts not built yet are listed in
-`signoff/pending`.
+Every figure below comes from the schematic (no block is drawn yet, so no figure is extracted), and was
+printed by `signoff run signoff/sram16x16.toml` as `.ci/run` runs it on a clean clone. The typical column
+gives the row's figure at tt where the row runs there, and the worst column the worst over every corner
+and condition of the row. Unmet rows and parts not built yet are listed in `signoff/pending`.
 
-| Row | Limit | Measured | Run |
-|---|---|---|---|
-| march_fast_typ | 0 bit errors | 0 | march, tt 1.8 V 27 C, fast mode |
-| march_low_typ | 0 bit errors | 0 | march, tt 1.4 V 27 C, low mode |
-| checker_fast | 0 bit errors | 0 at tt | checker, tt 1.8 V 27 C |
-| wl_glitch (project) | at most 100 mV | 16.6 mV at tt | checker, tt 1.8 V 27 C |
-| fast_access | at most 4.5 ns | 1.75 ns at tt, 2.70 ns worst | access, tt 1.8 V 27 C; worst at ss 1.62 V -20 C |
-| low_access | at most 12 ns | 4.87 ns worst | access, ss 1.35 V 0 C, low mode |
-| low_access_stretch | at most 8 ns | 4.87 ns worst | as low_access |
-| rbl_margin_fast | at least 150 mV | 806 mV | rbl, ff 1.98 V 85 C, fast mode |
-| rbl_margin_low | at least 150 mV | 721 mV | rbl, fnsp 1.45 V 70 C, low mode |
-| hold_snm_4sigma_mv (goal) | at least 120 mV | 399.8 mV (lowest mean 466.1, highest sigma 16.6) | hold, 40 samples at every corner, 1.35 V, 0 and 70 C, run by the sizing pick |
-| write_margin_4sigma_mv (goal) | at least 140 mV | 212.5 mV (mean 336.5, sigma 31.0) | write, 40 samples, snfp 1.35 V 0 C, run by the sizing pick |
-| read_energy | at most 3 pJ | 4.12 pJ, not met | energy, tt 1.8 V 27 C |
-| standby_leakage (stretch) | at most 2 nA | 9.10 nA, not met | leak, ff 1.45 V 70 C |
-| powerup (project) | 0 bit errors | 0 | powerup, every state at ss and fnsp |
-| model_fast, model_low | at most 10% | not built | |
-| bist_*, flow_* | see the limits | not built | |
+| Row | Limit | Typical | Worst | Testbench |
+|---|---|---|---|---|
+| march_fast_typ | 0 bit errors | 0 (1.8 V) | | march |
+| march_low_typ | 0 bit errors | 0 (1.4 V) | | march |
+| checker_fast | 0 bit errors | 0 | 0 | checker |
+| checker_low_slow, _typ, _fast | 0 bit errors | 0 (1.4 V) | 0 | checker |
+| wl_glitch (project) | at most 100 mV | 19.8 mV | 23.1 mV (ff) | checker |
+| fast_access | at most 4.5 ns | ACCESS_FAST_TT | ACCESS_FAST_WORST | access (critical path) |
+| low_access | at most 12 ns | ACCESS_LOW_TT | ACCESS_LOW_WORST | access (critical path) |
+| low_access_stretch | at most 8 ns | as low_access | as low_access | access (critical path) |
+| rbl_margin_fast | at least 150 mV | not run at tt | 662 mV (ff, 1.62 V, 85 C) | rbl (critical path) |
+| rbl_margin_low | at least 150 mV | not run at tt | 555 mV (ff, 1.35 V, 70 C) | rbl (critical path) |
+| hold_snm_mean | at least 120 mV | | 466.1 mV (fnsp, 0 C) | hold, 40 samples |
+| hold_snm_sigma | at most 138 mV | | 16.6 mV (fnsp, 0 C) | hold, 40 samples |
+| hold_snm_4sigma_mv (goal) | at least 120 mV | | 399.8 mV | hold |
+| write_margin_mean | at least 140 mV | | 336.5 mV (snfp, 0 C) | write, 40 samples |
+| write_margin_sigma | at most 302 mV | | 31.0 mV (snfp, 0 C) | write, 40 samples |
+| write_margin_4sigma_mv (goal) | at least 140 mV | | 212.5 mV | write |
+| read_energy | at most 3 pJ | 4.12 pJ, not met | | energy |
+| standby_leakage (stretch) | at most 2 nA | | 9.10 nA (ff), not met | leak |
+| powerup (project) | 0 bit errors | 0 | 0 (8 states at every corner) | powerup (critical path) |
+| model_fast, model_low | at most 10% | not built | | |
+| bist_bench, bist_reset, flow_* | see the limits | not built | | |
+
+The planted fault (write access devices drawn with L = 1.5 um) is caught by write_margin_mean.
 
 ## Setting up
 
