@@ -129,7 +129,9 @@ ss 1.35 V 0 C      453     663     1447   1654   265     991
 ss 1.35 V 70 C     367     555     1197   1381   276     826
 =================  ======  ======  =====  =====  ======  ======
 
-The snfp rows and tb_read_sense were not run again with the picked cell.
+tb_read_sense, run again with the picked cell at ss 1.62 V -20 C and tt 1.8 V,
+gives the same latch setup times (88 ps and 53 ps). The snfp rows were not run
+again with the picked cell.
 
 The figures are for nominal replica devices. Rule 2 under the replica's own
 mismatch (mean less 4 sigma of the lead) is not covered by this testbench and
