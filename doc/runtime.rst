@@ -56,6 +56,6 @@ and 1 ns in leak. Edges are resolved by the truncation-error control and the bre
 sources, but the access figure still depends on the largest step: at ss, 1.62 V and -20 C it reads
 2.70 ns with 0.05 ns and 2.86 ns with 0.1 ns (access testbench, schematic), so access keeps the finer step.
 
-The whole ``signoff run`` took 3,328 s of wall time in ``.ci/run`` on a clean clone with ``-j 6``
-(0.1 ns largest step in access at the time), of which 3,196 s were the spec group. The march runs start
-first and set the length of the run.
+``.ci/run`` on a clean clone took 3,419 s of wall time with ``-j 6``, of which 3,303 s were the spec
+group of ``signoff run`` (3,328 s in all with the 0.1 ns step in access). The march runs start first and
+set the length of the run.

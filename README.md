@@ -53,8 +53,8 @@ and condition of the row. Unmet rows and parts not built yet are listed in `sign
 | checker_fast | 0 bit errors | 0 | 0 | checker |
 | checker_low_slow, _typ, _fast | 0 bit errors | 0 (1.4 V) | 0 | checker |
 | wl_glitch (project) | at most 100 mV | 19.8 mV | 23.1 mV (ff) | checker |
-| fast_access | at most 4.5 ns | ACCESS_FAST_TT | ACCESS_FAST_WORST | access (critical path) |
-| low_access | at most 12 ns | ACCESS_LOW_TT | ACCESS_LOW_WORST | access (critical path) |
+| fast_access | at most 4.5 ns | 2.20 ns (tt 1.62 V -20 C), 2.10 ns (85 C) | 2.70 ns (ss 1.62 V -20 C) | access (critical path) |
+| low_access | at most 12 ns | 3.77 ns (tt 1.35 V 0 C), 3.33 ns (70 C) | 4.87 ns (ss 1.35 V 0 C) | access (critical path) |
 | low_access_stretch | at most 8 ns | as low_access | as low_access | access (critical path) |
 | rbl_margin_fast | at least 150 mV | not run at tt | 662 mV (ff, 1.62 V, 85 C) | rbl (critical path) |
 | rbl_margin_low | at least 150 mV | not run at tt | 555 mV (ff, 1.35 V, 70 C) | rbl (critical path) |
