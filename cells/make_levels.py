@@ -1,12 +1,12 @@
 """Write the regular level netlists: column, top level and critical path"""
 
-import re
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 from layout import cell_template  # noqa: E402
+from sizing import pick  # noqa: E402
 
 ROWS = 16
 COLUMNS = 16
@@ -14,7 +14,6 @@ CRITICAL_ROW = 15
 
 # wire estimates, met1 at 0.12 fF/um on a minimum line with its neighbours
 MET1_FF_PER_UM = 0.12
-PAIRS = {"pd": "XPD0", "pu": "XPU0", "ax": "XAX0", "ra": "XRA", "rpd": "XRPD"}
 
 # gate capacitance estimate for a thin-oxide device: area term plus both overlaps
 COX_FF_PER_UM2 = 8.4
@@ -27,25 +26,16 @@ def fmt(value):
     return f"{value:.3g}"
 
 
-def bitcell_size(device):
-    text = (HERE / "bitcell8t.spice").read_text()
-    match = re.search(rf"(?im)^{device}\s.*\bw=([\d.]+)\s+l=([\d.]+)", text)
-    if not match:
-        raise SystemExit(f"make_levels: no sizes for {device} in cells/bitcell8t.spice")
-    return float(match[1]), float(match[2])
+CELL = HERE / "bitcell8t.spice"
+SIZES = pick.cell_sizes(CELL.read_text(), CELL)
 
 
-def cell_outline():
-    """Width along the wordlines and height along the bitlines, from the sizing template."""
-    width, height, _, _ = cell_template.frame({pair: bitcell_size(device) for pair, device in PAIRS.items()})
-    return width, height
+# cell outline: width along the wordlines, height along the bitlines
+CELL_WIDTH_UM, CELL_HEIGHT_UM, _, _ = cell_template.frame(SIZES)
 
 
-CELL_WIDTH_UM, CELL_HEIGHT_UM = cell_outline()
-
-
-def gate_ff(device):
-    width, length = bitcell_size(device)
+def gate_ff(pair):
+    width, length = SIZES[pair]
     return width * length * COX_FF_PER_UM2 + 2 * width * OVERLAP_FF_PER_UM
 
 
@@ -86,8 +76,8 @@ def top():
 
 def critical_path():
     """Column 15 whole, the others cut to their critical-row cell, read and write stages."""
-    rwl_missing = (COLUMNS - 1) * gate_ff("XRA")
-    wwl_missing = (COLUMNS - 1) * (gate_ff("XAX0") + gate_ff("XAX1"))
+    rwl_missing = (COLUMNS - 1) * gate_ff("ra")
+    wwl_missing = (COLUMNS - 1) * 2 * gate_ff("ax")
     bitline_ff = ROWS * CELL_HEIGHT_UM * MET1_FF_PER_UM
     lines = [BANNER, *(f".include {block}.spice" for block in ("column", "ctrl", "decoder", "replica")), "",
              f".subckt column_cut WWL RWL CLK D WDEN PRE_B SAE Q VDD VSS",

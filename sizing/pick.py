@@ -118,6 +118,17 @@ def cell_text(row, rejected, run_folder, hold, write):
     return "\n".join(lines) + "\n"
 
 
+def cell_sizes(text, path=CELL_FILE):
+    """Width and length of each device pair in the text of a bitcell netlist."""
+    sizes = {}
+    for name, pair in (("PD0", "pd"), ("PU0", "pu"), ("AX0", "ax"), ("RA", "ra"), ("RPD", "rpd")):
+        device = re.search(r"^X%s .* w=([\d.]+) l=([\d.]+)" % name, text, re.MULTILINE)
+        if not device:
+            raise FrontError("%s has no device %s" % (path, name))
+        sizes[pair] = (float(device.group(1)), float(device.group(2)))
+    return sizes
+
+
 def committed_point(path=CELL_FILE):
     """Point number and sizes written in the committed cell, and the points passed over."""
     with open(path) as handle:
@@ -126,12 +137,7 @@ def committed_point(path=CELL_FILE):
     if not match:
         raise FrontError("%s names no point of the front" % path)
     rejected = re.search(r"Points ([\d, ]+) failed", text)
-    sizes = {}
-    for name, pair in (("PD0", "pd"), ("PU0", "pu"), ("AX0", "ax"), ("RA", "ra"), ("RPD", "rpd")):
-        device = re.search(r"^X%s .* w=([\d.]+) l=([\d.]+)" % name, text, re.MULTILINE)
-        if not device:
-            raise FrontError("%s has no device %s" % (path, name))
-        sizes[pair] = (float(device.group(1)), float(device.group(2)))
+    sizes = cell_sizes(text, path)
     passed_over = [int(p) for p in rejected.group(1).split(",")] if rejected else []
     return int(match.group(1)), sizes, passed_over
 
