@@ -23,6 +23,7 @@ tables:
 
 front:
 	$(PYTHON) -m sizing.search
+	$(PYTHON) -m sizing.hypervolume
 	$(PYTHON) -m sizing.pick
 
 check:

@@ -23,6 +23,9 @@ HOLD_TEMPS = (0.0, 70.0)
 READ_CORNER, READ_SUPPLY, READ_TEMP = "ss", 1.35, 0.0
 LEAK_CORNER, LEAK_SUPPLY, LEAK_TEMP = "ff", 1.45, 70.0
 WRITE_CORNER, WRITE_SUPPLY, WRITE_TEMP = "snfp", 1.35, 0.0
+ENERGY_CORNER, ENERGY_SUPPLY, ENERGY_TEMP = "tt", 1.8, 27.0
+ENERGY_RAMP_NS = 1.0
+SENSE_STAGE = os.path.join(ROOT, "cells", "read_sense.spice")
 UNSELECTED_CELLS = 15
 HOLD_STEP = 0.005
 WRITE_RAMP_NS = 100.0
@@ -127,6 +130,7 @@ def corner_deck(title, header, cells, corner):
     read = corner == READ_CORNER
     leak = corner == LEAK_CORNER
     write = corner == WRITE_CORNER
+    energy = corner == ENERGY_CORNER
     lines = ["* %s" % title, header]
     lines += [cell_subckt("cell%d" % k, sizes, offsets) for k, (sizes, offsets) in enumerate(cells)]
     lines += [
@@ -176,6 +180,20 @@ def corner_deck(title, header, cells, corner):
             ic.append("v(xw%d.q)=%.3f v(xw%d.qb)=0" % (k, WRITE_SUPPLY, k))
             tran_vectors += ["v(xw%d.q)" % k, "v(xw%d.qb)" % k]
         tran = (WRITE_TEMP, "tran 0.1n %.1fn 0 0.25n" % (ramp_end + 1.0))
+    if energy:
+        # charge a read bitline from 0 to VDD through one unselected cell storing 0, and the sense stage once
+        lines.append(".include %s" % SENSE_STAGE)
+        lines.append("Venergy ve 0 %.3f" % ENERGY_SUPPLY)
+        lines.append("Vbitline rbq 0 pwl(0 0 %.1fn %.3f)" % (ENERGY_RAMP_NS, ENERGY_SUPPLY))
+        lines.append("Vsense rbq rbsense 0")
+        lines.append("xsense rbsense ve 0 sense_q ve 0 read_sense")
+        tran_vectors.append("i(Vsense)")
+        for k in range(len(cells)):
+            lines.append("Vq%d rbq rbq%d 0" % (k, k))
+            lines.append("xq%d 0 0 ve ve rbq%d ve 0 cell%d" % (k, k, k))
+            ic.append("v(xq%d.q)=0 v(xq%d.qb)=%.3f" % (k, k, ENERGY_SUPPLY))
+            tran_vectors.append("i(Vq%d)" % k)
+        tran = (ENERGY_TEMP, "tran 0.01n %.1fn" % (2 * ENERGY_RAMP_NS))
     if ic:
         lines += [".ic " + entry for entry in ic]
     lines += [".control", "set num_threads=1", "save %s" % " ".join(hold_vectors + tran_vectors)]
@@ -258,6 +276,13 @@ def parse_corner(folder, corner, count):
             except margins.MarginError as error:
                 raise EvaluationError("%s cell %d: %s" % (folder, k, error))
         result["write"] = np.array(trips)
+    if corner == ENERGY_CORNER:
+        time, columns = read_table(os.path.join(folder, "tran.txt"), 1 + count)
+        charge = np.trapezoid(columns, time, axis=1)
+        if np.any(charge <= 0):
+            raise EvaluationError("%s: a bitline took no charge from its ramp" % folder)
+        result["sense_charge_fc"] = 1e15 * charge[0]
+        result["bitline_charge_fc"] = 1e15 * charge[1:]
     return result
 
 
@@ -275,9 +300,11 @@ def evaluate_cells(cells, folder, kit=None, jobs=2, title="sizing"):
         "read_ua": results[READ_CORNER]["read_ua"],
         "leak_na": results[LEAK_CORNER]["leak_na"],
         "write": results[WRITE_CORNER]["write"],
+        "bitline_charge_fc": results[ENERGY_CORNER]["bitline_charge_fc"],
+        "sense_charge_fc": results[ENERGY_CORNER]["sense_charge_fc"],
         "lobes": {(name, temp): results[name]["lobes"][temp] for name in corners for temp in HOLD_TEMPS},
     }
-    for key in ("read_ua", "leak_na", "write"):
+    for key in ("read_ua", "leak_na", "write", "bitline_charge_fc"):
         if figures[key].shape != (count,) or not np.all(np.isfinite(figures[key])):
             raise EvaluationError("%s is missing or not finite" % key)
     return figures

@@ -56,43 +56,53 @@ def dominance_generational_distance(front, previous):
     return float(np.sqrt(total) / len(front))
 
 
+# stop thresholds for a population of 32, on objectives scaled to the first front's range
+WINDOW = 5
+SPACING_SPREAD = 0.19
+EXTENT_TOLERANCE = 0.05
+DGD_LIMIT = 0.01
+
+
 class StopRule:
-    """Stops once every metric has settled for a number of generations in a row.
+    """Stops once the last WINDOW generations all show a settled front.
 
-    Spacing settles when its relative change is below the tolerance, the extent ratio when it is
-    within the tolerance of 1, and DGD (on objectives scaled to the first front's range) when it is
-    below the tolerance."""
+    Over the window, the spread of spacing (standard deviation over mean) must stay within
+    SPACING_SPREAD, every extent ratio within EXTENT_TOLERANCE of 1, and every DGD below DGD_LIMIT.
+    A generation whose front has fewer than two points breaks the window."""
 
-    def __init__(self, tolerance=0.05, generations=3):
-        self.tolerance = tolerance
-        self.generations = generations
-        self.streak = {"spacing": 0, "extent ratio": 0, "DGD": 0}
+    def __init__(self, window=WINDOW, spacing_spread=SPACING_SPREAD, extent_tolerance=EXTENT_TOLERANCE,
+                 dgd_limit=DGD_LIMIT):
+        self.window = window
+        self.spacing_spread = spacing_spread
+        self.extent_tolerance = extent_tolerance
+        self.dgd_limit = dgd_limit
         self.previous = None
-        self.previous_spacing = None
         self.history = []
 
     def update(self, front):
         front = np.asarray(front, dtype=float)
         record = {"points": len(front)}
-        settled = {}
-        if self.previous is not None and len(front) >= 2 and len(self.previous) >= 2:
-            value = spacing(front)
-            change = abs(value - self.previous_spacing) / max(abs(self.previous_spacing), 1e-12)
-            record["spacing"] = value
-            settled["spacing"] = change < self.tolerance
-            try:
-                ratio = extent_ratio(front, self.previous)
-            except ValueError:
-                ratio = float("inf")
-            record["extent ratio"] = ratio
-            settled["extent ratio"] = abs(ratio - 1) < self.tolerance
-            distance = dominance_generational_distance(front, self.previous)
-            record["DGD"] = distance
-            settled["DGD"] = distance < self.tolerance
-        for name in self.streak:
-            self.streak[name] = self.streak[name] + 1 if settled.get(name) else 0
         if len(front) >= 2:
+            record["spacing"] = spacing(front)
+            if self.previous is not None:
+                try:
+                    record["extent ratio"] = extent_ratio(front, self.previous)
+                except ValueError:
+                    record["extent ratio"] = float("inf")
+                record["DGD"] = dominance_generational_distance(front, self.previous)
             self.previous = front
-            self.previous_spacing = spacing(front)
+        else:
+            self.previous = None
         self.history.append(record)
-        return all(count >= self.generations for count in self.streak.values())
+        return self.settled()
+
+    def settled(self):
+        recent = self.history[-self.window:]
+        if len(recent) < self.window or any("DGD" not in record for record in recent):
+            return False
+        values = np.array([record["spacing"] for record in recent])
+        # a perfectly even front has spacing zero up to rounding
+        spread = values.std() / max(values.mean(), 1e-6)
+        return (spread <= self.spacing_spread
+                and all(abs(record["extent ratio"] - 1) <= self.extent_tolerance for record in recent)
+                and all(record["DGD"] <= self.dgd_limit for record in recent))

@@ -28,6 +28,11 @@ SEED = 20240611
 HOLD_LIMIT = 0.120 + 0.020
 WRITE_LIMIT = 0.140 + 0.020
 SIGMAS = 5.0
+
+# read bitlines of a word: 16 columns of 16 cells, the sense stage and the met1 wire, full swing at tt 1.8 V
+BITLINE_BUDGET_PJ = 1.1
+ROWS = COLUMNS = 16
+MET1_FF_PER_UM = 0.12
 STEP = 0.010
 STORAGE_DEVICES = ("PD0", "PD1", "PU0", "PU1", "AX0", "AX1")
 
@@ -129,20 +134,29 @@ def constraint_margins(sizes, figures, k, model):
     return margins_out
 
 
+def bitline_energy_pj(sizes, cell_charge_fc, sense_charge_fc):
+    """Energy of recharging every read bitline of a word from 0 V, from the measured charges."""
+    height = evaluate.cell_template.frame(sizes)[1]
+    wire_fc = ROWS * height * MET1_FF_PER_UM * evaluate.ENERGY_SUPPLY
+    return COLUMNS * evaluate.ENERGY_SUPPLY * (ROWS * cell_charge_fc + sense_charge_fc + wire_fc) / 1000
+
+
 def evaluate_population(genes, folder, model, jobs):
     sizes = [sizes_of(g) for g in genes]
     figures = evaluate.evaluate_cells([(s, {}) for s in sizes], folder, jobs=jobs)
     records = []
     for k, s in enumerate(sizes):
         slack = constraint_margins(s, figures, k, model)
-        hold_slack = min(value for key, value in slack.items() if key != "write")
+        energy = bitline_energy_pj(s, figures["bitline_charge_fc"][k], figures["sense_charge_fc"])
+        slack["energy"] = BITLINE_BUDGET_PJ - energy
+        hold_slack = min(value for key, value in slack.items() if key not in ("write", "energy"))
         violation = sum(max(0.0, -value) for value in slack.values())
         records.append({
             "genes": genes[k], "read_ua": figures["read_ua"][k], "leak_na": figures["leak_na"][k],
             "area_um2": evaluate.cell_template.area_um2(s), "hold_slack_mv": 1000 * hold_slack,
             "write_slack_mv": 1000 * slack["write"], "violation": violation,
             "hold_nominal_mv": 1000 * min(min(lobes[k]) for lobes in figures["lobes"].values()),
-            "write_nominal_mv": 1000 * figures["write"][k],
+            "write_nominal_mv": 1000 * figures["write"][k], "bitline_pj": energy,
         })
     return records
 
@@ -172,18 +186,33 @@ def write_front(front, command, generations, reason, start_folder):
         handle.write("# seed: %d, population: %d, generations run: %d of at most %d\n"
                      % (SEED, POPULATION, generations, GENERATIONS))
         handle.write("# stop: %s\n" % reason)
+        handle.write("# cells simulated: %d\n" % (POPULATION * generations))
         handle.write("# start point sigma: 40-sample signoff sim runs in %s\n" % os.path.relpath(start_folder, ROOT))
         handle.write("# objectives: read_ua at ss 1.35 V 0 C (max), leak_na per bit at ff 1.45 V 70 C (min), "
                      "area_um2 from layout/cell_template.py (min); nominal schematic figures\n")
+        handle.write("# constraints: hold and write nominal - 5 scaled sigma above their limits plus 20 mV, "
+                     "bitline_pj (a word's read bitlines at tt 1.8 V) at most %.1f pJ\n" % BITLINE_BUDGET_PJ)
         names = ["point"] + ["%s_%s_um" % (pair, part) for pair in PAIRS for part in ("w", "l")]
-        names += ["read_ua", "leak_na", "area_um2", "hold_nominal_mv", "hold_slack_mv", "write_nominal_mv", "write_slack_mv"]
+        names += ["read_ua", "leak_na", "area_um2", "hold_nominal_mv", "hold_slack_mv", "write_nominal_mv", "write_slack_mv",
+                  "bitline_pj"]
         handle.write(",".join(names) + "\n")
         for point, r in enumerate(front):
             values = ["%d" % point] + ["%.2f" % (g / 100.0) for g in r["genes"]]
             values += ["%.3f" % r["read_ua"], "%.4f" % r["leak_na"], "%.4f" % r["area_um2"],
                        "%.1f" % r["hold_nominal_mv"], "%.1f" % r["hold_slack_mv"],
-                       "%.1f" % r["write_nominal_mv"], "%.1f" % r["write_slack_mv"]]
+                       "%.1f" % r["write_nominal_mv"], "%.1f" % r["write_slack_mv"], "%.3f" % r["bitline_pj"]]
             handle.write(",".join(values) + "\n")
+
+
+def recorded_cells(path=FRONT_CSV):
+    """Number of cells that the recorded search simulated, from its header."""
+    if not os.path.isfile(path):
+        raise evaluate.EvaluationError("no front at %s" % path)
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("# cells simulated:"):
+                return int(line.split(":")[1])
+    raise evaluate.EvaluationError("%s does not say how many cells the search simulated" % path)
 
 
 def plot_front(front, generations):
@@ -202,6 +231,23 @@ def plot_front(front, generations):
     plt.close(figure)
 
 
+def constraint_model(jobs, reuse_start=False):
+    """Start point's sigma and threshold sensitivities, which scale every candidate's sigma."""
+
+    # measure the start point: 40 mismatch samples, then threshold sensitivities
+    start = mismatch_run(os.path.join(BUILD, "start"), START, jobs=jobs, reuse=reuse_start)
+    hold_sens, write_sens = sensitivities(os.path.join(BUILD, "sensitivity"), jobs)
+    model = {"hold_sens": hold_sens, "write_sens": write_sens,
+             "hold_sigma": {c: start[("hold_snm_sigma", c[0], c[1])] / 1000 for c in hold_sens},
+             "write_sigma": start[("write_margin_sigma", "snfp", 0.0)] / 1000,
+             "hold_weight": {c: evaluate.pelgrom_weight(START, hold_sens[c]) for c in hold_sens},
+             "write_weight": evaluate.pelgrom_weight(START, write_sens)}
+    print("start sigma: hold %s mV, write %.1f mV" % (
+        ", ".join("%.1f" % (1000 * v) for v in model["hold_sigma"].values()), 1000 * model["write_sigma"]), flush=True)
+    print("write sensitivities: %s" % ", ".join("%s %.3f" % item for item in write_sens.items()), flush=True)
+    return model
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sizing.search")
     parser.add_argument("--generations", type=int, default=GENERATIONS)
@@ -214,24 +260,14 @@ def main(argv=None):
     began = time.time()
     evaluate.load_corners(args.kit)
 
-    # measure the start point: 40 mismatch samples, then threshold sensitivities
     start_folder = os.path.join(BUILD, "start")
-    start = mismatch_run(start_folder, START, jobs=args.jobs, reuse=args.reuse_start)
-    hold_sens, write_sens = sensitivities(os.path.join(BUILD, "sensitivity"), args.jobs)
-    model = {"hold_sens": hold_sens, "write_sens": write_sens,
-             "hold_sigma": {c: start[("hold_snm_sigma", c[0], c[1])] / 1000 for c in hold_sens},
-             "write_sigma": start[("write_margin_sigma", "snfp", 0.0)] / 1000,
-             "hold_weight": {c: evaluate.pelgrom_weight(START, hold_sens[c]) for c in hold_sens},
-             "write_weight": evaluate.pelgrom_weight(START, write_sens)}
-    print("start sigma: hold %s mV, write %.1f mV" % (
-        ", ".join("%.1f" % (1000 * v) for v in model["hold_sigma"].values()), 1000 * model["write_sigma"]), flush=True)
-    print("write sensitivities: %s" % ", ".join("%s %.3f" % item for item in write_sens.items()), flush=True)
+    model = constraint_model(args.jobs, args.reuse_start)
 
     # draw the first population around the start point
     rng = np.random.default_rng(SEED)
     genes = [genes_of(START)] + [rng.integers(LOW, HIGH + 1) for _ in range(POPULATION - 1)]
     population = evaluate_population(np.array(genes), os.path.join(BUILD, "generation", "0"), model, args.jobs)
-    rule = metrics.StopRule(tolerance=0.05, generations=3)
+    rule = metrics.StopRule()
     scale = None
     reason = "generation limit"
     generation = 0
@@ -249,8 +285,9 @@ def main(argv=None):
             generation, sum(r["violation"] <= 0 for r in population), len(front),
             ", ".join("%s %.4g" % (k, v) for k, v in record.items() if k != "points"), time.time() - began), flush=True)
         if stopped:
-            reason = ("spacing, extent ratio and DGD all settled (relative change below 5%%) for 3 generations "
-                      "at generation %d" % generation)
+            reason = ("front settled over generations %d to %d: spacing spread within %.2f, extent ratio within %.2f "
+                      "of 1, DGD below %.3f" % (generation - rule.window + 1, generation, rule.spacing_spread,
+                                                 rule.extent_tolerance, rule.dgd_limit))
             break
         if generation + 1 >= args.generations:
             reason = "generation limit (%d generations)" % args.generations

@@ -149,13 +149,67 @@ def test_zdt1_spacing_of_even_arc_is_zero():
     assert metrics.spacing(uneven) > 0.01
 
 
-def test_stop_rule_needs_three_settled_generations():
-    rule = metrics.StopRule(tolerance=0.05, generations=3)
-    front = zdt1_front(11)
-    moving = [front + 1.0, front + 0.5, front, front, front, front]
-    stops = [rule.update(f) for f in moving]
-    print("stop rule:", stops)
-    assert stops == [False, False, False, False, False, True]
+def simplex_lattice(step=0.25):
+    """Points (i, j, 1 - i - j) * step on the plane x + y + z = 1; no point dominates another."""
+    count = int(round(1 / step))
+    return np.array([[i * step, j * step, 1 - (i + j) * step]
+                     for i in range(count + 1) for j in range(count + 1 - i)])
+
+
+def stop_generation(fronts, reverse):
+    rule = metrics.StopRule()
+    for generation, front in enumerate(fronts):
+        if rule.update(front[:, ::-1] if reverse else front):
+            return generation
+    return None
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_stop_rule_fires_on_converging_fronts(reverse):
+    # Each generation moves the 15-point lattice by 0.4 * 0.5**g on every axis, and every point dominates
+    # only its own predecessor, so DGD = sqrt(3 / 15) * 0.4 * 0.5**g: 0.0112 at g = 4, 0.0056 at g = 5.
+    # The window of five settled generations is full at g = 9.
+    lattice = simplex_lattice()
+    fronts = [lattice + 0.4 * 0.5 ** g for g in range(40)]
+    generation = stop_generation(fronts, reverse)
+    print("converging fronts stop at generation", generation)
+    assert generation == 9
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("motion", ["advancing", "spreading", "reshuffling"])
+def test_stop_rule_never_fires_on_moving_fronts(motion, reverse):
+    lattice = simplex_lattice()
+    rng = np.random.default_rng(7)
+    fronts = []
+    for g in range(40):
+        if motion == "advancing":
+            # DGD stays at sqrt(3 / 15) * 0.05 = 0.022
+            fronts.append(lattice - 0.05 * g)
+        elif motion == "spreading":
+            # extent ratio 1.1 ** 3 every generation
+            fronts.append(lattice * 1.1 ** g)
+        else:
+            # points slide within the plane while the corners stay, so only spacing moves
+            shifted = lattice.copy()
+            if g % 2:
+                inner = (lattice.max(axis=1) < 1) & (lattice.min(axis=1) > 0)
+                slide = rng.uniform(-0.1, 0.1, size=inner.sum())
+                shifted[inner, 0] += slide
+                shifted[inner, 1] -= slide
+            fronts.append(shifted)
+    generation = stop_generation(fronts, reverse)
+    print("%s fronts: stop at %s" % (motion, generation))
+    assert generation is None
+
+
+def test_stop_rule_window_restarts_after_a_lone_point():
+    lattice = simplex_lattice()
+    fronts = [lattice] * 3 + [lattice[:1]] + [lattice] * 6
+    rule = metrics.StopRule()
+    stops = [rule.update(front) for front in fronts]
+    print("stop rule across a lone-point generation:", stops)
+    assert stops.index(True) == 9
 
 
 def test_metrics_reject_tiny_fronts():
@@ -190,6 +244,9 @@ def corner_folder(folder, corner):
     time_axis = np.linspace(0, 2e-9, 41)
     if corner == evaluate.READ_CORNER:
         write_table(os.path.join(folder, "tran.txt"), time_axis, [np.full(41, -80e-6), np.full(41, -1e-9)])
+    if corner == evaluate.ENERGY_CORNER:
+        # 3 uA into the sense stage and 0.5 uA into the cell for 2 ns: 6 fC and 1 fC
+        write_table(os.path.join(folder, "tran.txt"), time_axis, [np.full(41, 3e-6), np.full(41, 0.5e-6)])
 
 
 def test_corner_result_reads(tmp_path):
@@ -199,6 +256,35 @@ def test_corner_result_reads(tmp_path):
     print("parsed read current %.3f uA, hold lobes %s" % (result["read_ua"][0], result["lobes"][0.0][0]))
     assert result["read_ua"][0] == pytest.approx(80.015)
     assert min(result["lobes"][0.0][0]) > 0.4
+
+
+def test_energy_corner_reads(tmp_path):
+    folder = str(tmp_path / "tt")
+    corner_folder(folder, "tt")
+    result = evaluate.parse_corner(folder, "tt", 1)
+    print("parsed bitline charge %.3f fC, sense stage %.3f fC" % (result["bitline_charge_fc"][0], result["sense_charge_fc"]))
+    assert result["bitline_charge_fc"][0] == pytest.approx(1.0)
+    assert result["sense_charge_fc"] == pytest.approx(6.0)
+
+
+def test_energy_corner_rejects_a_reversed_current(tmp_path):
+    folder = str(tmp_path / "tt")
+    corner_folder(folder, "tt")
+    path = os.path.join(folder, "tran.txt")
+    table = np.loadtxt(path)
+    table[:, 3] *= -1
+    np.savetxt(path, table, fmt="%.10e")
+    with pytest.raises(evaluate.EvaluationError, match="no charge"):
+        evaluate.parse_corner(folder, "tt", 1)
+
+
+def test_bitline_energy_of_a_word(monkeypatch):
+    # 16 columns at 1.8 V of 16 cells at 1 fC, 4 fC of sense stage and 16 um of met1 at 0.12 fF/um
+    monkeypatch.setattr(evaluate.cell_template, "frame", lambda sizes: (2.0, 1.0, None, None))
+    energy = search.bitline_energy_pj(search.START, 1.0, 4.0)
+    print("bitline energy %.4f pJ" % energy)
+    assert energy == pytest.approx(16 * 1.8 * (16 + 4 + 16 * 0.12 * 1.8) / 1000)
+    assert search.bitline_energy_pj(search.START, 2.0, 4.0) > energy + 0.4
 
 
 def garble_error_line(folder):
@@ -318,3 +404,66 @@ def test_template_area_grows_with_width():
     cell = evaluate.cell_template.cell(small)
     (x0, y0), (x1, y1) = cell.bounding_box()
     assert (x1 - x0) * (y1 - y0) >= evaluate.cell_template.area_um2(small) - 1e-9
+
+
+# hypervolume
+
+HV_CASES = [
+    # staircase (1,3) (2,2) (3,1) under (4,4): slabs of width 1, 2 and 3
+    ([[1, 3], [2, 2], [3, 1]], [4, 4], 6.0),
+    # a dominated point and one outside the reference add nothing
+    ([[1, 3], [2, 2], [3, 1], [3, 3], [5, 0]], [4, 4], 6.0),
+    # one box
+    ([[0, 0, 0]], [1, 2, 3], 6.0),
+    # two boxes of 4 and 2 overlapping in a unit cube
+    ([[0, 0, 1], [1, 1, 0]], [2, 2, 2], 5.0),
+    # three boxes on the corners of a unit step: 3 x 4 - 3 pairwise overlaps of 2 + 1 common
+    ([[1, 0, 0], [0, 1, 0], [0, 0, 1]], [2, 2, 2], 7.0),
+]
+
+
+@pytest.mark.parametrize("case", range(len(HV_CASES)))
+@pytest.mark.parametrize("order", ["given", "reversed"])
+def test_hypervolume_known_answers(case, order):
+    from sizing import hypervolume
+    points, reference, expected = HV_CASES[case]
+    points = np.array(points, dtype=float)
+    reference = np.array(reference, dtype=float)
+    if order == "reversed":
+        points, reference = points[::-1, ::-1], reference[::-1]
+    value = hypervolume.hypervolume(points, reference)
+    print("hypervolume case %d (%s): %.4f" % (case, order, value))
+    assert value == pytest.approx(expected)
+
+
+def test_hypervolume_prefers_the_better_front_in_both_orders():
+    from sizing import hypervolume
+    good = zdt1_front(20)
+    worse = good + 0.1
+    first, second = hypervolume.compare(good, worse)
+    flipped_second, flipped_first = hypervolume.compare(worse, good)
+    print("hypervolume: better front %.4f, worse front %.4f" % (first, second))
+    assert first > second > 0
+    assert (flipped_first, flipped_second) == pytest.approx((first, second))
+
+
+@pytest.mark.parametrize("garbled", ["nan", "shape"])
+def test_hypervolume_rejects_garbled_points(garbled):
+    from sizing import hypervolume
+    points = np.array([[1.0, 2.0], [2.0, 1.0]])
+    reference = np.array([3.0, 3.0])
+    if garbled == "nan":
+        points[0, 1] = np.nan
+    else:
+        reference = np.array([3.0, 3.0, 3.0])
+    with pytest.raises(hypervolume.HypervolumeError):
+        hypervolume.hypervolume(points, reference)
+
+
+def test_recorded_cells_needs_its_header(tmp_path):
+    path = tmp_path / "front.csv"
+    path.write_text("# cells simulated: 640\npoint,read_ua\n0,1\n")
+    assert search.recorded_cells(str(path)) == 640
+    path.write_text("point,read_ua\n0,1\n")
+    with pytest.raises(evaluate.EvaluationError):
+        search.recorded_cells(str(path))
