@@ -1,9 +1,12 @@
 # sram16x16 build and sign-off
 
 PYTHON ?= python3
-JOBS ?= 6
+# one run per core, and no more whole-macro runs (2.9 GB each) than the free memory holds
+CORES := $(shell nproc)
+BY_MEMORY := $(shell awk '/MemAvailable/ {print int(($$2 / 1048576 - 2) / 3)}' /proc/meminfo)
+JOBS ?= $(shell echo $$(( $(CORES) < $(BY_MEMORY) ? $(CORES) : $(BY_MEMORY) )))
 
-.PHONY: all build levels decks cases tables front check signoff clean
+.PHONY: all build levels decks cases tables front crossings check signoff clean
 
 all: build signoff
 
@@ -25,6 +28,13 @@ front:
 	$(PYTHON) -m sizing.search
 	$(PYTHON) -m sizing.hypervolume
 	$(PYTHON) -m sizing.pick
+
+CROSSINGS = snfp,fnsp,ss_cold_fast,ss_cold_low,snfp_cold_low,ff_hot_low,fnsp_hot_low,ss_wire_low,ff_wire_high
+
+crossings: build
+	signoff sim benches/unit/crossings.toml read_sense replica write_driver decoder ctrl \
+		--corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+	$(PYTHON) benches/crossings.py build/crossings
 
 check:
 	$(PYTHON) -m pytest tests -q

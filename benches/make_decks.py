@@ -107,7 +107,7 @@ def header(title, level, extra_params=()):
     pins = " ".join(pin_names())
     return [f"* {title}", BANNER,
             ".param mode=1",
-            ".param tper={mode > 0.5 ? 10n : 25n}",
+            ".param tper={mode > 0.5 ? 10n : 15n}",
             *extra_params,
             f".include {include}", "",
             "* macro and supply",

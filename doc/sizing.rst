@@ -52,13 +52,50 @@ so the models load once per corner. The population is 32 and the seed is fixed.
 Stopping
 --------
 
-The search stops after at most 40 generations, or earlier once spacing, extent ratio and
-dominance-based generational distance (DGD) have all settled for 3 generations in a row
-("Automated generation of the optimal performance trade-offs of integrated inductors",
-Section II-E, equation 1). The metrics are taken on the feasible first front with each objective
-scaled by its range on the first feasible front. Spacing has settled when it changes by less than 5%
-from the previous generation, the extent ratio when it lies within 5% of 1, and DGD when it is below
-0.05 (5% of each objective's range).
+The search stops after at most 40 generations, or earlier once the front has settled over a window of
+the last five generations ("Automated generation of the optimal performance trade-offs of integrated
+inductors", Section II-E, equation 1). The three metrics are taken on the feasible first front, with
+each objective scaled to the range of the first feasible front, and the front counts as settled when
+all three hold over the whole window.
+
+=================  ==========================================  =========
+Metric             Rule over the last five generations         Threshold
+=================  ==========================================  =========
+Spacing            standard deviation over mean                0.19
+Extent ratio       distance from 1, every generation           0.05
+DGD                every generation                            0.01
+=================  ==========================================  =========
+
+The thresholds follow from the population of 32.
+
+- Spacing is itself a standard deviation of nearest-neighbour distances, and an estimate of a standard
+  deviation from n points scatters by about 1/sqrt(2(n - 1)) of its value, which is 0.127 for n = 32. A
+  front that has stopped moving still reshuffles its members, so spacing is allowed 1.5 times that
+  scatter (0.19) before the front counts as moving.
+- DGD is the mean distance of the new front from the old one. If every member moves by d, DGD reads
+  about d/sqrt(n). A settled front moves each member by less than a third of the neighbour spacing
+  (about 1/sqrt(n) of the range), which gives 1/(3n), about 0.01.
+- The extent ratio compares the volume spanned by the new front with that of the old one, and 5% of
+  that volume is the smallest change that a member leaving or joining at a corner makes.
+
+A generation whose feasible front has fewer than two points breaks the window. The first rule, which
+asked spacing to change by less than 5% from one generation to the next, never fired on a 12-generation
+run because spacing moved 3 to 41% a generation by reshuffling alone. The pytest cases run the rule on
+synthetic fronts: a simplex lattice that converges geometrically fires at generation 9 in both orders of
+the objectives, and fronts that keep advancing, keep spreading or keep reshuffling never fire.
+
+Read-bitline energy
+-------------------
+
+The read bitlines take the largest share of the read energy, so the search bounds it. The tt deck
+ramps one unselected cell storing 0 and one read_sense input from 0 to 1.8 V and integrates the charge,
+which gives each candidate's bitline charge Q_cell and the sense stage's Q_sense. The bitline energy
+of a read of all 16 bits is
+
+    E_bitline = 16 x 1.8 V x (16 Q_cell + Q_sense + 16 x h x 0.12 fF/um x 1.8 V)
+
+where h is the cell's height (met1 at 0.12 fF/um along the column). It must stay at or under 1.1 pJ, the
+share of the 16 read bitlines in the read-energy budget of the architecture.
 
 Recorded run
 ------------

@@ -1,7 +1,8 @@
 Control and decoder testbench: read, write, SAE pulse and CLKD margin
 .param vdd=1.8
 .param mode=1
-.param period={mode > 0.5 ? 10n : 25n}
+.param wire=1
+.param period={mode > 0.5 ? 10n : 15n}
 .param p={period}
 .param e=100p
 
@@ -14,8 +15,8 @@ VPER per 0 {period}
 .subckt wl_load RWL WWL VSS
 XRA VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
 XAX VSS WWL VSS VSS sky130_fd_pr__nfet_01v8 w=19.2 l=0.15 ad=5.57 as=5.57 pd=38.98 ps=38.98
-CRWL RWL VSS 4.9f
-CWWL WWL VSS 4.9f
+CRWL RWL VSS {4.9f*wire}
+CWWL WWL VSS {4.9f*wire}
 .ends
 
 * cycles 1 to 8: idle, write 7, read 7, read 8, write 7, write 8, read 7, idle
@@ -63,24 +64,24 @@ XL15 rwl15 wwl15 0 wl_load
 
 * replica wordline, four RA gates and the row wire
 XREPL 0 rwl_rep 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-CREP rwl_rep 0 4.9f
+CREP rwl_rep 0 {4.9f*wire}
 
 * precharge gates of 16 columns and the replica, lumped, with the wire
 XPREL vdd pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58
-CPRE pre_b 0 4.9f
+CPRE pre_b 0 {4.9f*wire}
 
 * SAE into 16 output latches, two gates of 0.5 um each, lumped, with the wire
 XSAEN 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSAEP vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-CSAE sae 0 4.9f
+CSAE sae 0 {4.9f*wire}
 
 * WDEN into 16 write drivers and CLK into their registers, lumped, with the wires
 XWDN 0 wden 0 0 sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
 XWDP vdd wden vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
-CWDEN wden 0 4.9f
+CWDEN wden 0 {4.9f*wire}
 XCKN 0 clk 0 0 sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
 XCKP vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
-CCLK clk 0 4.9f
+CCLK clk 0 {4.9f*wire}
 
 * replica stand-in, SAE_REQ follows RWL_REP through kit delay gates
 XS1 rwl_rep 0 0 vdrv vdrv s1 sky130_fd_sc_hd__dlygate4sd3_1

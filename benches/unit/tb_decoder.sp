@@ -1,6 +1,7 @@
 Decoder unit testbench: every address read and written once
 .param vdd=1.8
 .param mode=1
+.param wire=1
 .param period={mode > 0.5 ? 4n : 8n}
 
 * supplies, macro and drivers apart
@@ -12,8 +13,8 @@ VPER per 0 {period}
 .subckt wl_load RWL WWL VSS
 XRA VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
 XAX VSS WWL VSS VSS sky130_fd_pr__nfet_01v8 w=19.2 l=0.15 ad=5.57 as=5.57 pd=38.98 ps=38.98
-CRWL RWL VSS 4.9f
-CWWL WWL VSS 4.9f
+CRWL RWL VSS {4.9f*wire}
+CWWL WWL VSS {4.9f*wire}
 .ends
 
 * address counts up once a period, each source inverted by its kit driver
@@ -56,7 +57,7 @@ XL15 rwl15 wwl15 0 wl_load
 
 * replica wordline load, four RA gates and the row wire
 XREPL 0 rwl_rep 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-CREP rwl_rep 0 4.9f
+CREP rwl_rep 0 {4.9f*wire}
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 * Replica timing testbench
 .param mode=1
+.param wire=1
 
 * read-stack threshold sigma of the cell's RA and RPD (0.84/0.15 um) from a 40-sample mismatch run
 .param sigra=28m sigrpd=28m
@@ -18,17 +19,17 @@ XDREPF rwl_in VSS VSS VDD VDD rwl_rep_fast sky130_fd_sc_hd__inv_2
 XDREPL rwl_in VSS VSS VDD VDD rwl_rep_low sky130_fd_sc_hd__inv_2
 
 * wordline loads: the row's wire, plus the other 15 cells on a data row
-CRWL rwl VSS 4.9f
+CRWL rwl VSS {4.9f*wire}
 CRWL_ROW rwl VSS 19f
-CREPF rwl_rep_fast VSS 4.9f
-CREPL rwl_rep_low VSS 4.9f
-CPRE pre_b VSS 4.9f
+CREPF rwl_rep_fast VSS {4.9f*wire}
+CREPL rwl_rep_low VSS {4.9f*wire}
+CPRE pre_b VSS {4.9f*wire}
 
 * one replica in each mode
 XREPF rwl_rep_fast pre_b VDD req_fast VDD VSS replica
 XREPL rwl_rep_low pre_b VSS req_low VDD VSS replica
-CREQF req_fast VSS 5f
-CREQL req_low VSS 5f
+CREQF req_fast VSS {5f*wire}
+CREQL req_low VSS {5f*wire}
 
 * weak data cell: its RA gate and its storage supply sit 4 sigma low, which shifts both thresholds
 VWRWL rwl rwl_weak {dvra}
@@ -49,10 +50,10 @@ XW12 VSS VSS VDD VDD rbl_weak VDD VSS bitcell8t
 XW13 VSS VSS VDD VDD rbl_weak VDD VSS bitcell8t
 XW14 VSS VSS VDD VDD rbl_weak VDD VSS bitcell8t
 XW15 VSS rwl_weak VDD VDD rbl_weak vdd_weak VSS bitcell8t
-CRBLW rbl_weak VSS 3.07f
+CRBLW rbl_weak VSS {3.07f*wire}
 XSW rbl_weak pre_b VSS qw VDD VSS read_sense
 XQW qw VSS VSS VDD VDD qw_y sky130_fd_sc_hd__inv_1
-CQW qw VSS 5f
+CQW qw VSS {5f*wire}
 
 * nominal data cell for reference
 XN0 VSS VSS VDD VDD rbl_nom VDD VSS bitcell8t
@@ -71,10 +72,10 @@ XN12 VSS VSS VDD VDD rbl_nom VDD VSS bitcell8t
 XN13 VSS VSS VDD VDD rbl_nom VDD VSS bitcell8t
 XN14 VSS VSS VDD VDD rbl_nom VDD VSS bitcell8t
 XN15 VSS rwl VDD VDD rbl_nom VDD VSS bitcell8t
-CRBLN rbl_nom VSS 3.07f
+CRBLN rbl_nom VSS {3.07f*wire}
 XSN rbl_nom pre_b VSS qn VDD VSS read_sense
 XQN qn VSS VSS VDD VDD qn_y sky130_fd_sc_hd__inv_1
-CQN qn VSS 5f
+CQN qn VSS {5f*wire}
 
 * trip point: a bare sense stage swept in DC
 VTRIP rblt 0 0

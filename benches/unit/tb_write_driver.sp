@@ -1,5 +1,6 @@
 * Write driver testbench
 .param mode=1
+.param wire=1
 
 * supplies
 VDD VDD 0 {vdd}
@@ -16,7 +17,7 @@ XDWDEN wden_in VSS VSS VDD VDD wden sky130_fd_sc_hd__inv_2
 XDWWL wwl_in VSS VSS VDD VDD wwl sky130_fd_sc_hd__inv_2
 
 * load the write wordline with the rest of its row
-CWWL wwl VSS 4.9f
+CWWL wwl VSS {4.9f*wire}
 CWWL_ROW wwl VSS 33f
 
 * column slice, row 15 is written
@@ -36,8 +37,8 @@ XC12 VSS VSS wbl wblb VDD VDD VSS bitcell8t
 XC13 VSS VSS wbl wblb VDD VDD VSS bitcell8t
 XC14 VSS VSS wbl wblb VDD VDD VSS bitcell8t
 XC15 wwl VSS wbl wblb VDD VDD VSS bitcell8t
-CWBL wbl VSS 3.07f
-CWBLB wblb VSS 3.07f
+CWBL wbl VSS {3.07f*wire}
+CWBLB wblb VSS {3.07f*wire}
 XWD clk d wden wbl wblb VDD VSS write_driver
 
 * every cell starts at 1, the register at 1
