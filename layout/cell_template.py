@@ -2,26 +2,220 @@
 
 import gdstk
 
-# sky130 layer numbers (layer, datatype)
+# sky130 layers (layer, datatype)
+NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
-NWELL = (64, 20)
 POLY = (66, 20)
 LICON = (66, 44)
+LI1 = (67, 20)
+LI1_LABEL = (67, 5)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+VIA = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+HVTP = (78, 44)
 BOUNDARY = (235, 4)
 
-# logic design rules used by the template, um
-LICON_SIZE = 0.17
-POLY_TO_LICON = 0.055
-POLY_ENDCAP = 0.13
-POLY_SPACE = 0.21
-DIFF_SPACE = 0.27
-NDIFF_TO_NWELL = 0.34
-NWELL_OVER_PDIFF = 0.18
-MET1_PITCH = 0.34
-MET1_TRACKS = 3
+# logic design rules, nm (sky130A magic tech and KLayout deck)
+GRID = 5
+DIFF_SPACE = 270
+DIFF_OVER_GATE = 250
+POLY_SPACE = 210
+POLY_ENDCAP = 130
+POLY_TO_DIFF = 75
+UNEQUAL_JUNCTION = DIFF_OVER_GATE + POLY_TO_DIFF
+CONTACT = 170
+CONTACT_SPACE = 170
+CONTACT_TO_GATE = 55
+DIFF_OVER_CONTACT = 60
+TAP_OVER_CONTACT = 120
+POLY_OVER_CONTACT = 50
+POLY_OVER_CONTACT_END = 80
+POLY_CONTACT_TO_DIFF = 190
+POLY_CONTACT_TO_PDIFF = 235
+NPC_OVER_CONTACT = 100
+LI1_WIDTH = 170
+LI1_SPACE = 170
+LI1_OVER_CONTACT_END = 80
+LI1_AREA = 56100
+MCON_SPACE = 190
+MET1_WIDTH = 140
+MET1_SPACE = 140
+MET1_OVER_MCON = 30
+MET1_OVER_MCON_END = 60
+MET1_AREA = 83000
+VIA_SIZE = 150
+VIA_SPACE = 170
+MET_OVER_VIA = 55
+MET_OVER_VIA_END = 85
+MET2_SPACE = 140
+NWELL_OVER_PDIFF = 180
+NWELL_OVER_TAP = 180
+NWELL_TO_NDIFF = 340
+NWELL_WIDTH = 840
+IMPLANT_OVER_DIFF = 125
+IMPLANT_WIDTH = 380
 
 DEVICES = ("pd", "pu", "ax", "ra", "rpd")
+MINIMUM = (0.42, 0.15)
+
+
+def nm(value_um):
+    """Round a length in um to the manufacturing grid, in nm."""
+    return int(round(value_um * 1000 / GRID)) * GRID
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+# drawing primitives, coordinates in nm
+
+def rect(cell, layer, x0, y0, x1, y1):
+    """Add a rectangle given by two corners in nm."""
+    left, right = sorted((x0, x1))
+    bottom, top = sorted((y0, y1))
+    cell.add(gdstk.rectangle((left / 1000, bottom / 1000), (right / 1000, top / 1000),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    """Add a square of the given size centred on (x, y)."""
+    half = size // 2
+    rect(cell, layer, x - half, y - half, x + size - half, y + size - half)
+
+
+def label(cell, layer, x, y, text):
+    """Add a text label, on a metal's label purpose, at (x, y)."""
+    cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer[0], texttype=layer[1]))
+
+
+def mcon(cell, x, y, horizontal=True):
+    """li1 to met1 contact with its met1 landing; li1 is drawn by the caller."""
+    square(cell, MCON, x, y, CONTACT)
+    long, short = CONTACT // 2 + MET1_OVER_MCON_END, CONTACT // 2 + MET1_OVER_MCON
+    if not horizontal:
+        long, short = short, long
+    # stretch the landing to the met1 minimum area
+    while (2 * long) * (2 * short) < MET1_AREA:
+        long += GRID
+    rect(cell, MET1, x - long, y - short, x + long, y + short)
+
+
+def via(cell, x, y, horizontal=True, met2=True):
+    """met1 to met2 via with landings on both metals."""
+    square(cell, VIA, x, y, VIA_SIZE)
+    long, short = VIA_SIZE // 2 + MET_OVER_VIA_END, VIA_SIZE // 2 + MET_OVER_VIA
+    if not horizontal:
+        long, short = short, long
+    rect(cell, MET1, x - long, y - short, x + long, y + short)
+    if met2:
+        rect(cell, MET2, x - long, y - short, x + long, y + short)
+
+
+def li1_pad(cell, x, y, horizontal=True):
+    """li1 over one contact, long enough for the enclosure and area rules."""
+    long, short = CONTACT // 2 + LI1_OVER_CONTACT_END, CONTACT // 2
+    while (2 * long) * (2 * short) < LI1_AREA + 5000:
+        long += GRID
+    if not horizontal:
+        long, short = short, long
+    rect(cell, LI1, x - long, y - short, x + long, y + short)
+
+
+def poly_contact(cell, x, y, horizontal=True):
+    """Poly pad with a licon, its npc and an li1 landing, centred on (x, y)."""
+    long, short = CONTACT // 2 + POLY_OVER_CONTACT_END, CONTACT // 2 + POLY_OVER_CONTACT
+    if not horizontal:
+        long, short = short, long
+    rect(cell, POLY, x - long, y - short, x + long, y + short)
+    square(cell, LICON, x, y, CONTACT)
+    square(cell, NPC, x, y, CONTACT + 2 * NPC_OVER_CONTACT)
+
+
+def contact_centres(bottom, top):
+    """Centres of the licons that fit in a diffusion span, at least one."""
+    pitch = CONTACT + CONTACT_SPACE
+    count = max(1, (top - bottom - 2 * DIFF_OVER_CONTACT + CONTACT_SPACE) // pitch)
+    first = snap((bottom + top) / 2 - (count - 1) * pitch / 2)
+    return [first + k * pitch for k in range(count)]
+
+
+def diffusion_contacts(cell, x, bottom, top):
+    """A column of licons centred at x between bottom and top, with its li1 strip; returns the licon centres."""
+    centres = contact_centres(bottom, top)
+    for y in centres:
+        square(cell, LICON, x, y, CONTACT)
+    low = centres[0] - CONTACT // 2 - LI1_OVER_CONTACT_END
+    high = centres[-1] + CONTACT // 2 + LI1_OVER_CONTACT_END
+    rect(cell, LI1, x - CONTACT // 2, low, x + CONTACT // 2, high)
+    return centres
+
+
+def strip(cell, edge, upward, gates, contacts):
+    """Diffusion strip of gates in a row, aligned on one horizontal edge.
+
+    gates holds (left x, width, length) from left to right; contacts holds one x per junction, from the left end to
+    the right end, or None for an uncontacted joint between two gates. Every gate's diffusion runs from its left
+    neighbour's gate to its right one, so each junction is as wide as its wider device. Returns the licon centres of
+    each junction."""
+    sign = 1 if upward else -1
+    end_region = DIFF_OVER_CONTACT + CONTACT // 2
+    edges = [contacts[0] - end_region]
+    for left, _, length in gates:
+        edges += [left, left + length]
+    edges.append(contacts[-1] + end_region)
+
+    # draw each device's diffusion and gate
+    # Across a junction of unequal widths the wider diffusion stops short of the narrower gate's poly, and must
+    # still overhang its own gate by the full amount.
+    for number, (left, width, length) in enumerate(gates):
+        start, stop = edges[2 * number], edges[2 * number + 3]
+        if number > 0 and gates[number - 1][1] < width:
+            start += POLY_TO_DIFF
+        if number < len(gates) - 1 and gates[number + 1][1] < width:
+            stop -= POLY_TO_DIFF
+        for neighbour in (number - 1, number + 1):
+            if 0 <= neighbour < len(gates) and gates[neighbour][1] != width:
+                gap = abs(gates[neighbour][0] - left) - (length if neighbour > number else gates[neighbour][2])
+                if gap < UNEQUAL_JUNCTION:
+                    raise ValueError("junction of unequal widths at x=%d is %d nm, below %d" % (left, gap, UNEQUAL_JUNCTION))
+        rect(cell, DIFF, start, edge, stop, edge + sign * width)
+        rect(cell, POLY, left, edge - sign * POLY_ENDCAP, left + length, edge + sign * (width + POLY_ENDCAP))
+
+    # place the contacts within the narrower neighbour
+    centres = []
+    for index, x in enumerate(contacts):
+        if x is None:
+            centres.append([])
+            continue
+        span = min(gates[k][1] for k in (index - 1, index) if 0 <= k < len(gates))
+        low, high = sorted((edge, edge + sign * span))
+        centres.append(diffusion_contacts(cell, x, low, high))
+    return centres
+
+
+def tap(cell, x0, y0, x1, y1, well):
+    """Well or substrate tap with licons along its length, li1 over them and its implant; returns the licon xs."""
+    rect(cell, TAP, x0, y0, x1, y1)
+    implant = NSDM if well else PSDM
+    rect(cell, implant, x0 - IMPLANT_OVER_DIFF, y0 - IMPLANT_OVER_DIFF, x1 + IMPLANT_OVER_DIFF, y1 + IMPLANT_OVER_DIFF)
+    y = snap((y0 + y1) / 2)
+    pitch = CONTACT + CONTACT_SPACE
+    count = max(1, (x1 - x0 - 2 * TAP_OVER_CONTACT + CONTACT_SPACE) // pitch)
+    first = snap((x0 + x1) / 2 - (count - 1) * pitch / 2)
+    xs = [first + k * pitch for k in range(count)]
+    for x in xs:
+        square(cell, LICON, x, y, CONTACT)
+    rect(cell, LI1, xs[0] - CONTACT // 2 - LI1_OVER_CONTACT_END, y - CONTACT // 2,
+         xs[-1] + CONTACT // 2 + LI1_OVER_CONTACT_END, y + CONTACT // 2)
+    return xs
 
 
 def check_sizes(sizes):
@@ -29,42 +223,78 @@ def check_sizes(sizes):
         if name not in sizes:
             raise KeyError("template needs a size for %s" % name)
         width, length = sizes[name]
-        if width < 0.42 - 1e-9 or length < 0.15 - 1e-9:
-            raise ValueError("%s %.2f/%.2f is below the template's minimum 0.42/0.15" % (name, width, length))
+        if width < MINIMUM[0] - 1e-9 or length < MINIMUM[1] - 1e-9:
+            raise ValueError("%s %.2f/%.2f is below the template's minimum %.2f/%.2f" % (name, width, length, *MINIMUM))
+
+
+# bitcell plan
+
+def plan(sizes):
+    """Positions of the bitcell in nm: x of every contact and gate, y of rows and tracks."""
+    check_sizes(sizes)
+    width = {name: nm(sizes[name][0]) for name in DEVICES}
+    length = {name: nm(sizes[name][1]) for name in DEVICES}
+    storage = max(length["pd"], length["pu"])
+    contacted = CONTACT // 2 + CONTACT_TO_GATE
+    end_region = DIFF_OVER_CONTACT + CONTACT // 2
+    pad_half = CONTACT // 2 + POLY_OVER_CONTACT_END
+    x = {}
+
+    # write strip: WBL AX0 Q PD0 VSS PD1 QB AX1 WBLB
+    # The gate pads of the cross-coupled pair sit between the straps, so the middle junction is widened until each
+    # pad clears its strap in li1 and the other gate in poly.
+    pad_offset = CONTACT + LI1_SPACE + LI1_OVER_CONTACT_END
+    x["wbl"] = DIFF_SPACE // 2 + end_region
+    x["ax0"] = x["wbl"] + contacted
+    # Junctions between devices of two pairs are always as wide as unequal widths need, so the frame never
+    # shrinks when a width grows to meet its neighbour's.
+    step = UNEQUAL_JUNCTION - 2 * contacted
+    x["q"] = x["ax0"] + length["ax"] + contacted + step
+    x["g0"] = x["q"] + contacted + storage // 2
+    x["g1"] = x["q"] + pad_offset + pad_half + POLY_SPACE + storage // 2
+    x["qb"] = x["g1"] + storage // 2 + contacted
+    x["mid"] = snap((x["g0"] + x["g1"]) / 2)
+    x["ax1"] = x["qb"] + contacted + step
+    x["wblb"] = x["ax1"] + length["ax"] + contacted
+    x["q_pad"] = x["qb"] - pad_offset
+    x["qb_pad"] = x["q"] + pad_offset
+    x["ax0_pad"] = x["q"] - step - CONTACT - LI1_SPACE
+    x["ax1_pad"] = x["qb"] + step + CONTACT + LI1_SPACE
+
+    # read strip: VSS RPD RN RA RBL, pads flush with the outer gate edges
+    x["read"] = x["wblb"] + end_region + DIFF_SPACE
+    x["rvss"] = x["read"] + end_region
+    x["rpd"] = x["rvss"] + contacted
+    x["ra"] = x["rpd"] + length["rpd"] + UNEQUAL_JUNCTION
+    x["rbl"] = x["ra"] + length["ra"] + contacted
+    x["rpd_pad"] = x["rpd"] + length["rpd"] - pad_half
+    x["ra_pad"] = x["ra"] + pad_half
+    x["width"] = x["rbl"] + end_region + DIFF_SPACE // 2
+    x["tap"] = x["width"] - NWELL_OVER_TAP - TAP_OVER_CONTACT - CONTACT // 2
+
+    # rows, bottom to top: VSS rail, NMOS row, RWL track, WWL track, PMOS row, VDD rail
+    y = {"rail": MCON_SPACE // 2 + CONTACT + MET1_OVER_MCON}
+    bitline_pad = VIA_SIZE // 2 + MET_OVER_VIA
+    lowest = 0
+    for span in (width["ax"], width["ra"]):
+        centres = contact_centres(-span, 0)
+        lowest = max(lowest, -centres[-1] + bitline_pad)
+    widest = max(width[name] for name in ("pd", "ax", "ra", "rpd"))
+    y["ntop"] = max(POLY_ENDCAP + POLY_SPACE // 2 + widest + GRID, y["rail"] + MET1_SPACE + lowest)
+    y["rwl"] = y["ntop"] + POLY_CONTACT_TO_DIFF + CONTACT // 2
+    y["wwl"] = y["rwl"] + 2 * (CONTACT // 2 + POLY_OVER_CONTACT) + POLY_SPACE
+    y["pbottom"] = y["wwl"] + CONTACT // 2 + POLY_CONTACT_TO_PDIFF
+    y["ptop"] = y["pbottom"] + width["pu"]
+    y["height"] = y["ptop"] + POLY_ENDCAP + POLY_SPACE // 2 + GRID
+    y["mcon_vss"] = MCON_SPACE // 2 + CONTACT // 2
+    y["mcon_vdd"] = y["height"] - y["mcon_vss"]
+    return x, y, width, length
 
 
 def frame(sizes):
-    """Column x positions and row y positions of the template."""
-    check_sizes(sizes)
-    edge = max(DIFF_SPACE / 2, POLY_ENDCAP + POLY_SPACE / 2)
-    contact = POLY_TO_LICON + LICON_SIZE + POLY_TO_LICON
-    half_contact = LICON_SIZE / 2 + POLY_TO_LICON
-    read_width = max(sizes["ra"][0], sizes["rpd"][0])
-    storage_width = max(sizes["pd"][0], sizes["ax"][0])
-    pull_up_width = sizes["pu"][0]
-
-    # left to right: read stack, storage column 0, pull-up column, storage column 1
-    # The read gate RWL and the write gate WWL sit in one row, so their poly breaks between the columns.
-    x = edge
-    columns = {}
-    columns["read"] = (x, x + read_width)
-    x += read_width + max(DIFF_SPACE, 2 * POLY_ENDCAP + POLY_SPACE)
-    columns["storage0"] = (x, x + storage_width)
-    x += storage_width + NDIFF_TO_NWELL + NWELL_OVER_PDIFF
-    columns["pull_up"] = (x, x + pull_up_width)
-    x += pull_up_width + NWELL_OVER_PDIFF + NDIFF_TO_NWELL
-    columns["storage1"] = (x, x + storage_width)
-    width = x + storage_width + edge
-
-    # bottom to top: shared rail contact, gate row 0, shared middle contact, gate row 1, shared rail contact
-    lengths = [sizes[name][1] for name in DEVICES]
-    row_length = max(lengths)
-    geometric = 2 * half_contact + contact + 2 * row_length
-    height = max(geometric, MET1_PITCH * MET1_TRACKS)
-    slack = (height - geometric) / 2
-    row0 = half_contact + slack
-    row1 = row0 + row_length + contact
-    return width, height, columns, (row0, row1)
+    """Drawn pitch of the cell in um (width along the wordlines, height along the bitlines) and its plan."""
+    x, y, _, _ = plan(sizes)
+    return x["width"] / 1000, y["height"] / 1000, x, y
 
 
 def area_um2(sizes):
@@ -72,36 +302,103 @@ def area_um2(sizes):
     return width * height
 
 
-def cell(sizes, name="bitcell8t"):
-    """Drawn template: diffusion, wells, gates and diffusion contacts."""
-    width, height, columns, rows = frame(sizes)
+def cell(sizes, name="bitcell8t", hvt=False):
+    """The bitcell, drawn in its own frame; rails, taps and wells meet the mirrored neighbours at the edges."""
+    x, y, width, length = plan(sizes)
+    right, top = x["width"], y["height"]
     drawn = gdstk.Cell(name)
-    drawn.add(gdstk.rectangle((0, 0), (width, height), layer=BOUNDARY[0], datatype=BOUNDARY[1]))
+    rect(drawn, BOUNDARY, 0, 0, right, top)
+    storage = max(length["pd"], length["pu"])
 
-    # place diffusion strips
-    for column in columns.values():
-        drawn.add(gdstk.rectangle((column[0], 0), (column[1], height), layer=DIFF[0], datatype=DIFF[1]))
-    pull_up = columns["pull_up"]
-    drawn.add(gdstk.rectangle((pull_up[0] - NWELL_OVER_PDIFF, 0), (pull_up[1] + NWELL_OVER_PDIFF, height),
-                              layer=NWELL[0], datatype=NWELL[1]))
+    # place the NMOS strips
+    g0 = x["g0"] - length["pd"] // 2
+    g1 = x["g1"] - length["pd"] // 2
+    write = strip(drawn, y["ntop"], False,
+                  [(x["ax0"], width["ax"], length["ax"]), (g0, width["pd"], length["pd"]),
+                   (g1, width["pd"], length["pd"]), (x["ax1"], width["ax"], length["ax"])],
+                  [x["wbl"], x["q"], x["mid"], x["qb"], x["wblb"]])
+    read = strip(drawn, y["ntop"], False,
+                 [(x["rpd"], width["rpd"], length["rpd"]), (x["ra"], width["ra"], length["ra"])],
+                 [x["rvss"], None, x["rbl"]])
 
-    # draw gates: row 0 holds RPD, PD0, PU0, AX1; row 1 holds RA, AX0, PU1, PD1
-    gates = [
-        ("read", 0, "rpd"), ("storage0", 0, "pd"), ("pull_up", 0, "pu"), ("storage1", 0, "ax"),
-        ("read", 1, "ra"), ("storage0", 1, "ax"), ("pull_up", 1, "pu"), ("storage1", 1, "pd"),
-    ]
-    for column_name, row, device in gates:
-        left, right = columns[column_name]
-        bottom = rows[row]
-        length = sizes[device][1]
-        drawn.add(gdstk.rectangle((left - POLY_ENDCAP, bottom), (right + POLY_ENDCAP, bottom + length),
-                                  layer=POLY[0], datatype=POLY[1]))
+    # place the PMOS strip
+    p0 = x["g0"] - length["pu"] // 2
+    p1 = x["g1"] - length["pu"] // 2
+    pull_up = strip(drawn, y["pbottom"], True,
+                    [(p0, width["pu"], length["pu"]), (p1, width["pu"], length["pu"])],
+                    [x["q"], x["mid"], x["qb"]])
 
-    # place one diffusion contact at each rail and middle position of every column
-    middle = rows[0] + max(sizes[name][1] for name in DEVICES) + POLY_TO_LICON
-    for left, right in columns.values():
-        centre = (left + right) / 2
-        for bottom in (-LICON_SIZE / 2, middle, height - LICON_SIZE / 2):
-            drawn.add(gdstk.rectangle((centre - LICON_SIZE / 2, bottom), (centre + LICON_SIZE / 2, bottom + LICON_SIZE),
-                                      layer=LICON[0], datatype=LICON[1]))
+    # join the inverter gates across the gap
+    for centre in (x["g0"], x["g1"]):
+        rect(drawn, POLY, centre - storage // 2, y["ntop"] + POLY_ENDCAP, centre + storage // 2, y["pbottom"] - POLY_ENDCAP)
+
+    # run the access and read gates up to their pads
+    for left, size, track in ((x["ax0"], length["ax"], "wwl"), (x["ax1"], length["ax"], "wwl"),
+                              (x["rpd"], length["rpd"], "rwl"), (x["ra"], length["ra"], "rwl")):
+        rect(drawn, POLY, left, y["ntop"], left + size, y[track])
+
+    # draw the gate pads
+    pads = (("q_pad", "rwl"), ("qb_pad", "wwl"), ("ax0_pad", "wwl"), ("ax1_pad", "wwl"), ("rpd_pad", "rwl"),
+            ("ra_pad", "rwl"))
+    for place, track in pads:
+        poly_contact(drawn, x[place], y[track])
+    rect(drawn, NPC, 0, y["rwl"] - CONTACT // 2 - NPC_OVER_CONTACT, right, y["wwl"] + CONTACT // 2 + NPC_OVER_CONTACT)
+    rect(drawn, POLY, x["q_pad"], y["rwl"] - CONTACT // 2 - POLY_OVER_CONTACT, x["g1"],
+         y["rwl"] + CONTACT // 2 + POLY_OVER_CONTACT)
+    rect(drawn, POLY, x["g0"], y["wwl"] - CONTACT // 2 - POLY_OVER_CONTACT, x["qb_pad"],
+         y["wwl"] + CONTACT // 2 + POLY_OVER_CONTACT)
+
+    # cross-couple the storage nodes in li1
+    half = CONTACT // 2
+    end = half + LI1_OVER_CONTACT_END
+    for place, low, high in (("q", write[1], pull_up[0]), ("qb", write[3], pull_up[2])):
+        rect(drawn, LI1, x[place] - half, low[-1], x[place] + half, high[0])
+    rect(drawn, LI1, x["q"] - half, y["rwl"] - half, x["q_pad"] + end, y["rwl"] + half)
+    rect(drawn, LI1, x["qb_pad"] - end, y["wwl"] - half, x["qb"] + half, y["wwl"] + half)
+    rect(drawn, LI1, x["qb"] - half, y["rwl"] - half, x["rpd_pad"] + end, y["rwl"] + half)
+
+    # connect the wordlines in met1
+    for place, track in (("ax0_pad", "wwl"), ("ax1_pad", "wwl"), ("ra_pad", "rwl")):
+        li1_pad(drawn, x[place], y[track], horizontal=track == "rwl")
+        square(drawn, MCON, x[place], y[track], CONTACT)
+    line = half + MET1_OVER_MCON
+    for track in ("rwl", "wwl"):
+        rect(drawn, MET1, 0, y[track] - line, right, y[track] + line)
+
+    # connect the sources to the rails
+    rail = y["rail"]
+    rect(drawn, MET1, 0, 0, right, rail)
+    rect(drawn, MET1, 0, top - rail, right, top)
+    for place, centres in (("mid", write[2]), ("rvss", read[0])):
+        rect(drawn, LI1, x[place] - half, y["mcon_vss"] - half, x[place] + half, centres[0])
+        square(drawn, MCON, x[place], y["mcon_vss"], CONTACT)
+    rect(drawn, LI1, x["mid"] - half, pull_up[1][-1], x["mid"] + half, y["mcon_vdd"] + half)
+    square(drawn, MCON, x["mid"], y["mcon_vdd"], CONTACT)
+
+    # bring the bitlines up to met2
+    bitline = VIA_SIZE // 2 + MET_OVER_VIA
+    for place, centres in (("wbl", write[0]), ("wblb", write[4]), ("rbl", read[2])):
+        centre = centres[-1]
+        square(drawn, MCON, x[place], centre, CONTACT)
+        via(drawn, x[place], centre, met2=False)
+        rect(drawn, MET2, x[place] - bitline, 0, x[place] + bitline, top)
+
+    # tap the n-well under the VDD rail
+    tap_half = TAP_OVER_CONTACT + half
+    tap_bottom = top - MCON_SPACE // 2 - CONTACT - DIFF_OVER_CONTACT - 5
+    rect(drawn, TAP, x["tap"] - tap_half, tap_bottom, x["tap"] + tap_half, top)
+    square(drawn, LICON, x["tap"], y["mcon_vdd"], CONTACT)
+    li1_pad(drawn, x["tap"], y["mcon_vdd"])
+    square(drawn, MCON, x["tap"], y["mcon_vdd"], CONTACT)
+
+    # cover wells and implants
+    rect(drawn, NWELL, 0, y["pbottom"] - NWELL_OVER_PDIFF, right, top)
+    rect(drawn, NSDM, 0, 0, right, y["ntop"] + IMPLANT_OVER_DIFF)
+    rect(drawn, PSDM, x["q"] - half - DIFF_OVER_CONTACT - IMPLANT_OVER_DIFF, y["pbottom"] - IMPLANT_OVER_DIFF,
+         x["qb"] + half + DIFF_OVER_CONTACT + IMPLANT_OVER_DIFF, top)
+    rect(drawn, NSDM, x["tap"] - tap_half - IMPLANT_OVER_DIFF, tap_bottom - IMPLANT_OVER_DIFF,
+         x["tap"] + tap_half + IMPLANT_OVER_DIFF, top)
+    if hvt:
+        rect(drawn, HVTP, x["q"] - half - DIFF_OVER_CONTACT - IMPLANT_OVER_DIFF, y["pbottom"] - IMPLANT_OVER_DIFF,
+             x["qb"] + half + DIFF_OVER_CONTACT + IMPLANT_OVER_DIFF, top)
     return drawn

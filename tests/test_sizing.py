@@ -400,7 +400,8 @@ def test_template_area_grows_with_width():
     small = dict(search.START)
     wide = dict(search.START, pu=(1.0, 0.15))
     print("template areas: %.3f and %.3f um2" % (evaluate.cell_template.area_um2(small), evaluate.cell_template.area_um2(wide)))
-    assert evaluate.cell_template.area_um2(wide) == pytest.approx(evaluate.cell_template.area_um2(small) + 0.58 * 1.02)
+    width = evaluate.cell_template.frame(small)[0]
+    assert evaluate.cell_template.area_um2(wide) == pytest.approx(evaluate.cell_template.area_um2(small) + 0.58 * width)
     cell = evaluate.cell_template.cell(small)
     (x0, y0), (x1, y1) = cell.bounding_box()
     assert (x1 - x0) * (y1 - y0) >= evaluate.cell_template.area_um2(small) - 1e-9

@@ -1,0 +1,67 @@
+"""Bitcell template drawing"""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout"))
+
+import cell_template  # noqa: E402
+
+LOWER = {name: (0.42, 0.15) for name in cell_template.DEVICES}
+UPPER = {name: (1.50, 0.30) for name in cell_template.DEVICES}
+MIXED = {"pd": (1.02, 0.15), "pu": (0.42, 0.30), "ax": (0.55, 0.22), "ra": (1.50, 0.15), "rpd": (0.60, 0.27)}
+CORNERS = {"lower": LOWER, "upper": UPPER, "mixed": MIXED}
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_drawn_shapes_lie_inside_the_frame(corner):
+    sizes = CORNERS[corner]
+    width, height, _, _ = cell_template.frame(sizes)
+    drawn = cell_template.cell(sizes)
+    (left, bottom), (right, top) = drawn.bounding_box()
+    print("%s: frame %.3f x %.3f um, drawn box (%.3f, %.3f) to (%.3f, %.3f)" % (corner, width, height, left, bottom, right, top))
+    assert left >= -1e-9 and bottom >= -1e-9
+    assert right <= width + 1e-9 and top <= height + 1e-9
+    assert (right - left) == pytest.approx(width) and (top - bottom) == pytest.approx(height)
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_every_device_is_drawn_at_its_size(corner):
+    """Gate areas (poly over diffusion) add up to the eight devices' W times L."""
+    import gdstk
+    sizes = CORNERS[corner]
+    drawn = cell_template.cell(sizes)
+    poly = [p for p in drawn.polygons if (p.layer, p.datatype) == cell_template.POLY]
+    diff = [p for p in drawn.polygons if (p.layer, p.datatype) == cell_template.DIFF]
+    gates = gdstk.boolean(gdstk.boolean(poly, [], "or"), gdstk.boolean(diff, [], "or"), "and")
+    expected = sum(2 * sizes[name][0] * sizes[name][1] for name in ("pd", "pu", "ax")) + \
+        sum(sizes[name][0] * sizes[name][1] for name in ("ra", "rpd"))
+    area = sum(g.area() for g in gates)
+    print("%s: %d gates, %.4f um2 drawn, %.4f um2 expected" % (corner, len(gates), area, expected))
+    assert len(gates) == 8
+    assert area == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", cell_template.DEVICES)
+def test_frame_grows_when_a_width_grows(name):
+    # from the lower corner every width sets the pitch; elsewhere a wider neighbour may hide it
+    for start, strictly in ((LOWER, True), (MIXED, False), (UPPER, False)):
+        wider = dict(start)
+        wider[name] = (start[name][0] + 0.30, start[name][1])
+        narrower = dict(start)
+        narrower[name] = (0.42, start[name][1])
+        before, after = cell_template.area_um2(start), cell_template.area_um2(wider)
+        print("%s: %.3f to %.3f um2" % (name, before, after))
+        assert after > before if strictly else after >= before
+        assert cell_template.area_um2(narrower) <= before
+
+
+def test_frame_is_on_the_grid_and_rejects_a_short_device():
+    width, height, _, _ = cell_template.frame(MIXED)
+    assert round(width * 1000) % cell_template.GRID == 0 and round(height * 1000) % cell_template.GRID == 0
+    with pytest.raises(ValueError):
+        cell_template.frame(dict(LOWER, pd=(0.40, 0.15)))
+    with pytest.raises(KeyError):
+        cell_template.frame({name: LOWER[name] for name in ("pd", "pu", "ax", "ra")})
