@@ -272,6 +272,13 @@ def plan(sizes):
     x["width"] = x["rbl"] + end_region + DIFF_SPACE // 2
     x["tap"] = x["width"] - NWELL_OVER_TAP - TAP_OVER_CONTACT - CONTACT // 2
 
+    # met2 supply straps between WBL and WBLB
+    strap_pitch = 2 * (VIA_SIZE // 2 + MET_OVER_VIA) + MET2_SPACE
+    x["vss_strap"] = x["wbl"] + strap_pitch
+    x["vdd_strap"] = x["vss_strap"] + strap_pitch
+    if x["vdd_strap"] + strap_pitch > x["wblb"]:
+        raise ValueError("no room for the supply straps between the write bitlines")
+
     # rows, bottom to top: VSS rail, NMOS row, RWL track, WWL track, PMOS row, VDD rail
     y = {"rail": MCON_SPACE // 2 + CONTACT + MET1_OVER_MCON}
     bitline_pad = VIA_SIZE // 2 + MET_OVER_VIA
@@ -288,6 +295,8 @@ def plan(sizes):
     y["height"] = y["ptop"] + POLY_ENDCAP + POLY_SPACE // 2 + GRID
     y["mcon_vss"] = MCON_SPACE // 2 + CONTACT // 2
     y["mcon_vdd"] = y["height"] - y["mcon_vss"]
+    y["via_vss"] = y["rail"] - MET_OVER_VIA - VIA_SIZE // 2
+    y["via_vdd"] = y["height"] - y["via_vss"]
     return x, y, width, length
 
 
@@ -381,6 +390,11 @@ def cell(sizes, name="bitcell8t", hvt=False):
         centre = centres[-1]
         square(drawn, MCON, x[place], centre, CONTACT)
         via(drawn, x[place], centre, met2=False)
+        rect(drawn, MET2, x[place] - bitline, 0, x[place] + bitline, top)
+
+    # strap the rails in met2
+    for place, level in (("vss_strap", "via_vss"), ("vdd_strap", "via_vdd")):
+        square(drawn, VIA, x[place], y[level], VIA_SIZE)
         rect(drawn, MET2, x[place] - bitline, 0, x[place] + bitline, top)
 
     # tap the n-well under the VDD rail
