@@ -3,17 +3,20 @@
 PYTHON ?= python3
 JOBS ?= 6
 
-.PHONY: all build levels decks cases tables front check signoff clean
+.PHONY: all build levels decks layout cases tables front check signoff clean
 
 all: build signoff
 
-build: levels decks
+build: levels decks layout
 
 levels:
 	$(PYTHON) cells/make_levels.py
 
 decks:
 	$(PYTHON) benches/make_decks.py
+
+layout:
+	$(PYTHON) layout/draw.py
 
 cases:
 	$(PYTHON) tests/cases/reads/make_cases.py

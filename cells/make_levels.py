@@ -44,11 +44,9 @@ def names(prefix, count=ROWS):
 
 
 def column():
-    bitline_ff = ROWS * CELL_HEIGHT_UM * MET1_FF_PER_UM
     lines = [BANNER, *(f".include {leaf}.spice" for leaf in ("bitcell8t", "read_sense", "write_driver")), "",
              f".subckt column {names('WWL')} {names('RWL')} WCLK D WDEN PRE_B SAE Q VDD VSS", "", "* cells, row 0 next to the sense stage"]
     lines += [f"XC{i} WWL{i} RWL{i} WBL WBLB RBL VDD VSS bitcell8t" for i in range(ROWS)]
-    lines += ["", "* bitline wires"] + [f"C{net} {net} VSS {fmt(bitline_ff)}f" for net in ("RBL", "WBL", "WBLB")]
     lines += ["", "* periphery", "XSENSE RBL PRE_B SAE Q VDD VSS read_sense", "XWRITE WCLK D WDEN WBL WBLB VDD VSS write_driver", ".ends"]
     return "\n".join(lines) + "\n"
 

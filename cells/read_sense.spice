@@ -30,8 +30,4 @@ XFP2 LAT SAE FP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 XFN2 LAT SAEB FN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, only holds LAT
 XFN1 FN Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, only holds LAT
 
-* local wires
-CSO SO VSS 0.5f
-CLAT LAT VSS 0.3f
-CSAEB SAEB VSS 0.3f
 .ends

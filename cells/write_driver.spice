@@ -43,11 +43,4 @@ XBBP2 WBLB SF VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.
 XBBN1 WBLB WDEN BBN VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of two holds WBLB under 0.1 V against the cell's pull-up
 XBBN2 BBN SF VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of two holds WBLB under 0.1 V against the cell's pull-up
 
-* local wires
-CM M VSS 0.2f
-CS S VSS 0.2f
-CSB SB VSS 0.3f
-CSF SF VSS 0.3f
-CCLKB CLKB VSS 0.3f
-CCLKP CLKP VSS 0.3f
 .ends
