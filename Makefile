@@ -3,7 +3,7 @@
 PYTHON ?= python3
 JOBS ?= 6
 
-.PHONY: all build levels decks layout cases tables front check signoff clean
+.PHONY: all build levels decks layout plot cases tables front check signoff clean
 
 all: build signoff
 
@@ -17,6 +17,9 @@ decks:
 
 layout:
 	$(PYTHON) layout/draw.py
+
+plot: layout
+	$(PYTHON) layout/plot.py
 
 cases:
 	$(PYTHON) tests/cases/reads/make_cases.py
