@@ -6,17 +6,23 @@ CORES := $(shell nproc)
 BY_MEMORY := $(shell awk '/MemAvailable/ {print int(($$2 / 1048576 - 2) / 3)}' /proc/meminfo)
 JOBS ?= $(shell echo $$(( $(CORES) < $(BY_MEMORY) ? $(CORES) : $(BY_MEMORY) )))
 
-.PHONY: all build levels decks cases tables front crossings check signoff clean
+.PHONY: all build levels decks layout plot cases tables front crossings check signoff clean
 
 all: build signoff
 
-build: levels decks
+build: levels decks layout
 
 levels:
 	$(PYTHON) cells/make_levels.py
 
 decks:
 	$(PYTHON) benches/make_decks.py
+
+layout:
+	$(PYTHON) layout/draw.py
+
+plot: layout
+	$(PYTHON) layout/plot.py
 
 cases:
 	$(PYTHON) tests/cases/reads/make_cases.py
