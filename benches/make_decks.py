@@ -77,17 +77,18 @@ def drivers(ops, clock=True):
 
 
 def cell_nodes(level):
-    """Storage node prefixes of every cell in a level, keyed by (row, column)."""
+    """Stem of the storage node names of every cell in a level, keyed by (row, column).
+
+    A drawn column's cells are typed out flat (node xc3_q, as in its extraction), a cut column's cell is
+    a bitcell8t instance (node xc.q)."""
     _, inst, _ = LEVELS[level]
     nodes = {}
     for column in range(patterns.BITS):
         for row in range(patterns.WORDS):
-            if level == "whole":
-                nodes[row, column] = f"{inst}.xcol{column}.xc{row}"
-            elif column == patterns.BITS - 1:
-                nodes[row, column] = f"{inst}.xcol{column}.xc{row}"
+            if level == "whole" or column == patterns.BITS - 1:
+                nodes[row, column] = f"{inst}.xcol{column}.xc{row}_"
             elif row == CRITICAL_ROW:
-                nodes[row, column] = f"{inst}.xcut{column}.xc"
+                nodes[row, column] = f"{inst}.xcut{column}.xc."
     return nodes
 
 
@@ -96,7 +97,7 @@ def initial_data(level, words):
     entries = []
     for (row, column), prefix in cell_nodes(level).items():
         bit = (words[row] >> column) & 1
-        entries.append(f"v({prefix}.q)={{{bit}*vdd}} v({prefix}.qb)={{{1 - bit}*vdd}}")
+        entries.append(f"v({prefix}q)={{{bit}*vdd}} v({prefix}qb)={{{1 - bit}*vdd}}")
     for i in range(0, len(entries), 4):
         lines.append(".ic " + " ".join(entries[i:i + 4]))
     return lines

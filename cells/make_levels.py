@@ -43,11 +43,49 @@ def names(prefix, count=ROWS):
     return " ".join(f"{prefix}{i}" for i in range(count))
 
 
+def leaf_devices(name):
+    """Ports and device lines of a hand-written leaf subcircuit, without their comments."""
+    ports, devices, inside = None, [], False
+    for line in (HERE / f"{name}.spice").read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt" and fields[1] == name:
+            ports, inside = fields[2:], True
+        elif fields[0].lower() == ".ends" and inside:
+            break
+        elif inside:
+            if not fields[0].upper().startswith("X") or len(fields) < 6 or "sky130_fd_pr__" not in fields[5]:
+                raise ValueError(f"{name}.spice: only kit transistors can be typed into the column, got {line!r}")
+            devices.append(fields)
+    if ports is None or not devices:
+        raise ValueError(f"{name}.spice holds no subcircuit {name}")
+    return ports, devices
+
+
+def typed_out(name, instance, connections):
+    """A leaf's devices inside the column, with its inner nets named instance_net as the extraction names them."""
+    ports, devices = leaf_devices(name)
+    if len(ports) != len(connections):
+        raise ValueError(f"{instance}: {len(connections)} connections for the {len(ports)} ports of {name}")
+    nets = dict(zip(ports, connections))
+    lines = []
+    for fields in devices:
+        terminals = [nets.get(net, f"{instance.lower()}_{net.lower()}") for net in fields[1:5]]
+        lines.append(" ".join([f"X{instance[1:]}_{fields[0][1:]}", *terminals, *fields[5:]]))
+    return lines
+
+
 def column():
-    lines = [BANNER, *(f".include {leaf}.spice" for leaf in ("bitcell8t", "read_sense", "write_driver")), "",
-             f".subckt column {names('WWL')} {names('RWL')} WCLK D WDEN PRE_B SAE Q VDD VSS", "", "* cells, row 0 next to the sense stage"]
-    lines += [f"XC{i} WWL{i} RWL{i} WBL WBLB RBL VDD VSS bitcell8t" for i in range(ROWS)]
-    lines += ["", "* periphery", "XSENSE RBL PRE_B SAE Q VDD VSS read_sense", "XWRITE WCLK D WDEN WBL WBLB VDD VSS write_driver", ".ends"]
+    # The leaves are typed out flat, so that a testbench reaches an inner net (xc3_q, xsense_so) by the same
+    # name in this schematic and in the column's extraction.
+    lines = [BANNER, f".subckt column {names('WWL')} {names('RWL')} WCLK D WDEN PRE_B SAE Q VDD VSS"]
+    for i in range(ROWS):
+        lines += ["", f"* cell {i}" + (", next to the sense stage" if i == 0 else "")]
+        lines += typed_out("bitcell8t", f"XC{i}", [f"WWL{i}", f"RWL{i}", "WBL", "WBLB", "RBL", "VDD", "VSS"])
+    lines += ["", "* read sense stage"] + typed_out("read_sense", "XSENSE", ["RBL", "PRE_B", "SAE", "Q", "VDD", "VSS"])
+    lines += ["", "* write driver"] + typed_out("write_driver", "XWRITE", ["WCLK", "D", "WDEN", "WBL", "WBLB", "VDD", "VSS"])
+    lines += [".ends"]
     return "\n".join(lines) + "\n"
 
 
@@ -77,7 +115,7 @@ def critical_path():
     rwl_missing = (COLUMNS - 1) * gate_ff("ra")
     wwl_missing = (COLUMNS - 1) * 2 * gate_ff("ax")
     bitline_ff = ROWS * CELL_HEIGHT_UM * MET1_FF_PER_UM
-    lines = [BANNER, *(f".include {block}.spice" for block in ("column", "ctrl", "decoder", "replica")), "",
+    lines = [BANNER, *(f".include {block}.spice" for block in ("column", "bitcell8t", "read_sense", "write_driver", "ctrl", "decoder", "replica")), "",
              f".subckt column_cut WWL RWL CLK D WDEN PRE_B SAE Q VDD VSS",
              "XC WWL RWL WBL WBLB RBL VDD VSS bitcell8t"]
     lines += [f"C{net} {net} VSS {fmt(bitline_ff)}f" for net in ("RBL", "WBL", "WBLB")]
