@@ -1,5 +1,6 @@
 """Column of the sram16x16 array"""
 
+import math
 import re
 from pathlib import Path
 
@@ -292,8 +293,7 @@ def column(sizes, hvt=False):
     bitcell = template.cell(sizes, hvt=hvt)
     taps = tap_row(sizes)
     half = VIA_SIZE // 2 + MET_OVER_VIA
-    write = gate_matrix("write_driver", ROOT / "cells" / "write_driver.spice", WRITE_DRIVER, WRITE_DRIVER_TRACKS,
-                        extra_tracks=[("WBL", (x["wbl"], x["wbl"])), ("WBLB", (x["wblb"], x["wblb"]))])
+    write = gate_matrix("write_driver", ROOT / "cells" / "write_driver.spice", WRITE_DRIVER, WRITE_DRIVER_TRACKS)
     sense = gate_matrix("read_sense", ROOT / "cells" / "read_sense.spice", READ_SENSE, READ_SENSE_TRACKS,
                         extra_tracks=[("RBL", (x["rbl"], x["rbl"]))])
     top = gdstk.Cell("column")
@@ -302,7 +302,9 @@ def column(sizes, hvt=False):
     # stack the periphery under the array
     sense_y = write["height"] + block_gap
     array_y = sense_y + sense["height"] + block_gap
-    top.add(gdstk.Reference(write["cell"], (0, 0)))
+    # mirror the write driver so its bitline drivers sit under the bitlines
+    top.add(gdstk.Reference(write["cell"], (write["width"] / 1000, 0), rotation=math.pi, x_reflection=True))
+    write["spans"] = {net: (write["width"] - high, write["width"] - low) for net, (low, high) in write["spans"].items()}
     top.add(gdstk.Reference(sense["cell"], (0, sense_y / 1000)))
 
     # place the cells in mirrored rows with a tap row every few rows
@@ -326,6 +328,9 @@ def column(sizes, hvt=False):
     drops = (("rbl", "RBL", sense, sense_y), ("wbl", "WBL", write, 0), ("wblb", "WBLB", write, 0))
     for place, net, block, offset in drops:
         track = offset + block["tracks"][net]
+        low, high = block["spans"][net]
+        reach = VIA_SIZE // 2 + MET_OVER_VIA_END
+        rect(top, MET1, min(x[place] - reach, low), track - half, max(x[place] + reach, high), track + half)
         rect(top, MET2, x[place] - half, track - VIA_SIZE // 2 - MET_OVER_VIA_END, x[place] + half, array_y)
         square(top, VIA, x[place], track, VIA_SIZE)
 
