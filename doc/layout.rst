@@ -1,0 +1,109 @@
+Column layout
+=============
+
+The column is drawn by one gdstk script under the kit's logic rules. ``make layout`` (or
+``python3 layout/draw.py``) reads the bitcell sizes from ``cells/bitcell8t.spice`` and the periphery sizes
+from ``cells/read_sense.spice`` and ``cells/write_driver.spice``, and writes ``build/gds/column.gds``.
+``make plot`` redraws ``doc/column.png`` from that file.
+
+.. image:: column.png
+
+Bitcell
+-------
+
+The bitcell is drawn by ``layout/cell_template.py``, the same template whose ``frame()`` gives the sizing
+search its cell area, so the searched area is exactly the drawn pitch. Every coordinate follows from the five
+device pairs, and every size in the search's bounds (W 0.42 to 1.50 um, L 0.15 to 0.30 um for each pair)
+draws a clean cell.
+
+From the bottom of the cell up you find the VSS rail, the NMOS row, two met1 wordline tracks (RWL, then WWL),
+the PMOS row in its n-well and the VDD rail. The NMOS row holds two strips with vertical gates: the write strip
+(WBL, AX0, Q, PD0, VSS, PD1, QB, AX1, WBLB) and the read stack (VSS, RPD, RA, RBL). The storage nodes are
+cross-coupled in li1, and the gate pads of the pair sit in the gap between the rows. WBL, WBLB and RBL run
+vertically on met2, with a VSS and a VDD strap on met2 between WBL and WBLB. Rows are mirrored, so every
+rail and every n-well is shared by two rows, and each cell taps its n-well under the VDD rail.
+
+The pitch follows the widest NMOS device (height) and the gate lengths (width). Junctions between devices of
+different pairs are always drawn wide enough for unequal widths, so the frame never shrinks when a width grows.
+
+========================================  ===============================
+Figure (drawn, current sizes)             Value
+========================================  ===============================
+Cell width, along the wordlines           4.080 um
+Cell height, along the bitlines           3.445 um
+Cell area                                 14.056 um2
+========================================  ===============================
+
+The sizes are PD 0.60/0.15, PU 0.42/0.17, AX 0.60/0.15, RA 1.43/0.15 and RPD 1.47/0.15 um. The read stack sets
+the height, because RA and RPD are the widest devices.
+
+Column floorplan
+----------------
+
+========================  ================================================================
+Part, bottom to top       Content
+========================  ================================================================
+write_driver              gate matrix, mirrored so the bitline drivers sit under the bitlines
+read_sense                gate matrix: precharge, keeper, skewed sense inverter, latch
+array                     16 cells in mirrored rows, a substrate tap row every 4 rows
+========================  ================================================================
+
+The column measures 14.33 um by 74.15 um. Row 0 is next to read_sense. A tap row holds a substrate tap under
+a met1 VSS strip and joins the rails of the two rows beside it, so no NMOS device is more than two cell rows
+from a substrate tap (Magic's LU.2 latch-up rule allows 15 um). The supply straps and the bitlines continue on
+met2 down to the periphery, where the straps meet each block's rails and each bitline drops to its track.
+
+Each periphery block has one NMOS and one PMOS diffusion row with vertical gates. Every net has its own met1
+track in the channel between the rows, listed in ``layout/column.py``. Gates reach their track through a poly
+pad and li1, and junctions through an li1 stub. Sources on a supply run into the tap strip under the rail
+beside their row. The script checks that no stub or pad of one net crosses one of another net before it draws
+the channel. Two transmission gates driven by complementary clocks can't both reach their tracks when their
+NMOS and PMOS gates share an x, so the PMOS half of the D register is placed one gate to the right of the NMOS
+half.
+
+The periphery is wider than the cell (14.33 um against 4.08 um), so sixteen of these columns do not tile at the
+cell pitch. Folding read_sense and write_driver into the cell pitch is not done.
+
+Ports
+-----
+
+=======================  ========  ======================================
+Port                     Layer     Where
+=======================  ========  ======================================
+WWL0 to WWL15            met1      write wordline track of each row
+RWL0 to RWL15            met1      read wordline track of each row
+WCLK, D, WDEN            met1      write_driver tracks (WCLK is CLK)
+PRE_B, SAE, Q            met1      read_sense tracks
+VDD, VSS                 met2      supply straps at the top of the array
+=======================  ========  ======================================
+
+Every label is placed in the top cell.
+
+Verification
+------------
+
+``signoff run signoff/column.toml`` was run on the column drawn from the current sizes and ended with SIGNOFF
+PASS. It checks the following.
+
+=====================  ======================================================================
+Check                  Result
+=====================  ======================================================================
+drc                    no error in the kit's KLayout deck and in Magic's full rules
+lvs                    Magic and netgen match the layout to cells/column.spice and its leaves
+pex                    Magic extracts capacitance only; column.wiring_fF is 141.9 fF
+column_rw              0 bit errors at tt 1.8 V 27 C, ss 1.62 V -20 C and ff 1.98 V 85 C
+fault                  the planted missing bitline mcon fails lvs
+=====================  ======================================================================
+
+The column_rw testbench drives every port through sky130_fd_sc_hd__inv_2 gates, writes 0 into row 5 and reads
+it, then writes 1 and reads it, on the extracted netlist. The extracted wire capacitance of the bitlines,
+summed from ``build/extracted/column.spice``, is 14.0 fF on RBL, 16.7 fF on WBL and 13.8 fF on WBLB, where
+the level netlists had estimated 1.96 fF each from met1 at 0.12 fF/um.
+
+The clean result for other sizes was checked with ``signoff run signoff/column.toml --only drc`` on columns drawn
+at the lower and upper corners of the search's bounds and at four random points inside them. LVS was run at the
+current sizes only. A pull-up drawn as the high-threshold PMOS (the hvtp layer) was checked for drc, not lvs.
+
+The bitcell's netlist keeps the junction areas and perimeters that the pick writes, which are not the drawn ones
+(the extraction gives PD 0.10 and 0.15 um2 where the netlist has 0.174 um2). Benches on the extracted
+column use the drawn values.
