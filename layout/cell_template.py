@@ -300,6 +300,50 @@ def plan(sizes):
     return x, y, width, length
 
 
+def strips(x, y, width, length):
+    """The cell's diffusion strips: aligned edge, direction, gates, contact xs, junction nets and device names."""
+    g0, g1 = x["g0"] - length["pd"] // 2, x["g1"] - length["pd"] // 2
+    p0, p1 = x["g0"] - length["pu"] // 2, x["g1"] - length["pu"] // 2
+    return (
+        (y["ntop"], False,
+         [(x["ax0"], width["ax"], length["ax"]), (g0, width["pd"], length["pd"]),
+          (g1, width["pd"], length["pd"]), (x["ax1"], width["ax"], length["ax"])],
+         [x["wbl"], x["q"], x["mid"], x["qb"], x["wblb"]],
+         ["WBL", "Q", "VSS", "QB", "WBLB"], ["AX0", "PD0", "PD1", "AX1"]),
+        (y["ntop"], False,
+         [(x["rpd"], width["rpd"], length["rpd"]), (x["ra"], width["ra"], length["ra"])],
+         [x["rvss"], None, x["rbl"]], ["VSS", "RN", "RBL"], ["RPD", "RA"]),
+        (y["pbottom"], True,
+         [(p0, width["pu"], length["pu"]), (p1, width["pu"], length["pu"])],
+         [x["q"], x["mid"], x["qb"]], ["Q", "VDD", "QB"], ["PU0", "PU1"]),
+    )
+
+
+def junctions(sizes):
+    """Drawn junction area (um2) and perimeter (um) of each device's two terminals, keyed by device and net.
+
+    A junction between two gates is shared equally by both devices and its perimeter includes the gate edges,
+    as Magic's extraction counts them."""
+    x, y, width, length = plan(sizes)
+    end_region = DIFF_OVER_CONTACT + CONTACT // 2
+    shares = {}
+    for _, _, gates, contacts, nets, devices in strips(x, y, width, length):
+        for index, net in enumerate(nets):
+            left = gates[index - 1] if index > 0 else None
+            right = gates[index] if index < len(gates) else None
+            start = left[0] + left[2] if left else contacts[0] - end_region
+            stop = right[0] if right else contacts[-1] + end_region
+            span = stop - start
+            sides = [gate for gate in (left, right) if gate]
+            narrow, wide = min(g[1] for g in sides), max(g[1] for g in sides)
+            area = narrow * span + (wide - narrow) * (span - POLY_TO_DIFF)
+            perimeter = 2 * (span + wide)
+            owners = [devices[k] for k in (index - 1, index) if 0 <= k < len(devices)]
+            for owner in owners:
+                shares[(owner, net)] = (area / len(owners) / 1e6, perimeter / len(owners) / 1000)
+    return shares
+
+
 def frame(sizes):
     """Drawn pitch of the cell in um (width along the wordlines, height along the bitlines) and its plan."""
     x, y, _, _ = plan(sizes)
@@ -319,23 +363,9 @@ def cell(sizes, name="bitcell8t", hvt=False):
     rect(drawn, BOUNDARY, 0, 0, right, top)
     storage = max(length["pd"], length["pu"])
 
-    # place the NMOS strips
-    g0 = x["g0"] - length["pd"] // 2
-    g1 = x["g1"] - length["pd"] // 2
-    write = strip(drawn, y["ntop"], False,
-                  [(x["ax0"], width["ax"], length["ax"]), (g0, width["pd"], length["pd"]),
-                   (g1, width["pd"], length["pd"]), (x["ax1"], width["ax"], length["ax"])],
-                  [x["wbl"], x["q"], x["mid"], x["qb"], x["wblb"]])
-    read = strip(drawn, y["ntop"], False,
-                 [(x["rpd"], width["rpd"], length["rpd"]), (x["ra"], width["ra"], length["ra"])],
-                 [x["rvss"], None, x["rbl"]])
-
-    # place the PMOS strip
-    p0 = x["g0"] - length["pu"] // 2
-    p1 = x["g1"] - length["pu"] // 2
-    pull_up = strip(drawn, y["pbottom"], True,
-                    [(p0, width["pu"], length["pu"]), (p1, width["pu"], length["pu"])],
-                    [x["q"], x["mid"], x["qb"]])
+    # place the three strips
+    write, read, pull_up = (strip(drawn, edge, upward, gates, contacts)
+                            for edge, upward, gates, contacts, _, _ in strips(x, y, width, length))
 
     # join the inverter gates across the gap
     for centre in (x["g0"], x["g1"]):

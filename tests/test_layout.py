@@ -65,3 +65,33 @@ def test_frame_is_on_the_grid_and_rejects_a_short_device():
         cell_template.frame(dict(LOWER, pd=(0.40, 0.15)))
     with pytest.raises(KeyError):
         cell_template.frame({name: LOWER[name] for name in ("pd", "pu", "ax", "ra")})
+
+
+# junction areas and perimeters that Magic extracted from the column drawn at these sizes
+EXTRACTED_SIZES = {"pd": (0.60, 0.15), "pu": (0.42, 0.17), "ax": (0.60, 0.15), "ra": (1.43, 0.15), "rpd": (1.47, 0.15)}
+EXTRACTED = {
+    ("PD1", "QB"): (0.1005, 0.935), ("PD1", "VSS"): (0.1515, 1.105),
+    ("AX1", "WBLB"): (0.171, 1.77), ("AX1", "QB"): (0.1005, 0.935),
+    ("RPD", "RN"): (0.23738, 1.795), ("RPD", "VSS"): (0.41895, 3.51),
+    ("RA", "RBL"): (0.40755, 3.43), ("RA", "RN"): (0.23738, 1.795),
+    ("PU1", "QB"): (0.1197, 1.41), ("PU1", "VDD"): (0.10185, 0.905),
+}
+
+
+def test_junctions_match_the_extraction():
+    shares = cell_template.junctions(EXTRACTED_SIZES)
+    for key, (area, perimeter) in EXTRACTED.items():
+        print("%s %s: %.5f um2 %.3f um drawn, %.5f um2 %.3f um extracted" % (*key, *shares[key], area, perimeter))
+        assert shares[key][0] == pytest.approx(area, abs=1e-5)
+        assert shares[key][1] == pytest.approx(perimeter, abs=1e-3)
+    assert len(shares) == 16
+
+
+def test_junctions_follow_the_width():
+    narrow = cell_template.junctions(LOWER)
+    wide = cell_template.junctions(dict(LOWER, rpd=(0.84, 0.15)))
+    print("RPD source %.4f to %.4f um2" % (narrow[("RPD", "VSS")][0], wide[("RPD", "VSS")][0]))
+    assert wide[("RPD", "VSS")][0] == pytest.approx(2 * narrow[("RPD", "VSS")][0])
+    assert wide[("RA", "RBL")] == narrow[("RA", "RBL")]
+    with pytest.raises(KeyError):
+        cell_template.junctions({name: LOWER[name] for name in ("pd", "pu", "ax", "ra")})
