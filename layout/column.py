@@ -21,7 +21,7 @@ TAP_EVERY = 4
 # A contact sits this far from the next gate's centre, so a gate pad clears the neighbouring stub in li1.
 GATE_TO_CONTACT = CONTACT + LI1_SPACE
 TRACK_PITCH = 2 * (VIA_SIZE // 2 + MET_OVER_VIA) + template.MET1_SPACE
-MARGIN = 400
+MARGIN = NWELL_OVER_PDIFF
 
 # tap strips, bottom to top: edge margin, tap, edge margin
 TAP_HEIGHT = CONTACT + 2 * DIFF_OVER_CONTACT
@@ -30,38 +30,42 @@ PAD_HALF_WIDTH = CONTACT // 2 + template.POLY_OVER_CONTACT
 PAD_HALF_HEIGHT = CONTACT // 2 + template.POLY_OVER_CONTACT_END
 LI1_PAD_HALF_HEIGHT = 175
 
-# read_sense: one NMOS and two PMOS strips, junctions named by net ("~" is an uncontacted joint)
-READ_SENSE = {
-    "n": [["SAEB", ("XEN", "SAE"), "VSS", ("XSN2", "RBL"), "~", ("XSN1", "RBL"), "SO", ("XTN", "SAE"), "LAT",
-           ("XFN2", "SAEB"), "~", ("XFN1", "Q"), "VSS", ("XQN", "LAT"), "Q"]],
-    "p": [["SAEB", ("XEP", "SAE"), "VDD", ("XSP", "RBL"), "SO", ("XTP", "SAEB"), "LAT", ("XFP2", "SAE"), "~",
-           ("XFP1", "Q"), "VDD", ("XQP", "LAT"), "Q"],
-          [1020, "RBL", ("XPRE", "PRE_B"), "VDD", ("XKEEP", "SO"), "RBL"]],
-}
+# Each periphery block is folded into slices of the cell's width, listed from the array down. A slice has one
+# NMOS and one PMOS row of strips, whose junctions are named by net ("~" is an uncontacted joint) and may start
+# with an offset in nm, and a track for every net in its channel, counted from the NMOS row up.
+READ_SENSE = [
+    {"n": [["SAEB", ("XEN", "SAE"), "VSS"]],
+     "p": [["RBL", ("XPRE", "PRE_B"), "VDD", ("XKEEP", "SO"), "RBL"]],
+     "tracks": {"SAEB": 0, "SAE": 1, "RBL": 2, "SO": 3, "PRE_B": 4}},
+    {"n": [["VSS", ("XSN2", "RBL"), "~", ("XSN1", "RBL"), "SO"]],
+     "p": [["SAEB", ("XEP", "SAE"), "VDD", ("XSP", "RBL"), "SO"]],
+     "tracks": {"RBL": 0, "SO": 1, "SAE": 2, "SAEB": 3}},
+    {"n": [["SO", ("XTN", "SAE"), "LAT", ("XFN2", "SAEB"), "~", ("XFN1", "Q"), "VSS", ("XQN", "LAT"), "Q"]],
+     "p": [[680, "SO", ("XTP", "SAEB"), "LAT", ("XFP2", "SAE"), "~", ("XFP1", "Q"), "VDD", ("XQP", "LAT"), "Q"]],
+     "tracks": {"LAT": 0, "SO": 1, "Q": 2, "SAEB": 3, "SAE": 4}},
+]
 
-# read_sense tracks, from the NMOS row up
-READ_SENSE_TRACKS = {"RBL": 0, "SAE": 1, "SAEB": 2, "PRE_B": 3, "Q": 4, "SO": 5, "LAT": 6}
+# The PMOS halves of the registers sit one gate to the right of the NMOS halves, so no transmission gate's two
+# gates share an x.
+WRITE_DRIVER = [
+    {"n": [[680, "WBL", ("XBLN1", "WDEN"), "~", ("XBLN2", "SB"), "VSS", ("XBBN2", "SF"), "~", ("XBBN1", "WDEN"), "WBLB"]],
+     "p": [["WBL", ("XBLP1", "WDEN"), "VDD", ("XBLP2", "SB"), "WBL"],
+           ["WBLB", ("XBBP2", "SF"), "VDD", ("XBBP1", "WDEN"), "WBLB"]],
+     "tracks": {"WDEN": 0, "WBL": 1, "SB": 2, "SF": 3, "WBLB": 4}},
+    {"n": [["MB", ("XSTN", "CLKP"), "S", ("XSHN", "CLKB"), "SF", ("XSFN", "SB"), "VSS", ("XSIN", "S"), "SB"]],
+     "p": [[680, "MB", ("XSTP", "CLKB"), "S", ("XSHP", "CLKP"), "SF", ("XSFP", "SB"), "VDD", ("XSIP", "S"), "SB"]],
+     "tracks": {"SF": 0, "S": 1, "MB": 2, "SB": 3, "CLKB": 4, "CLKP": 5}},
+    {"n": [["DI", ("XMTN", "CLKB"), "M", ("XMHN", "CLKP"), "MF", ("XMFN", "MB"), "VSS", ("XMIN", "M"), "MB"]],
+     "p": [[680, "DI", ("XMTP", "CLKP"), "M", ("XMHP", "CLKB"), "MF", ("XMFP", "MB"), "VDD", ("XMIP", "M"), "MB"]],
+     "tracks": {"MF": 0, "M": 1, "DI": 2, "MB": 3, "CLKP": 4, "CLKB": 5}},
+    {"n": [["CLKB", ("XCBN", "CLK"), "VSS", ("XCPN", "CLKB"), "CLKP"], ["VSS", ("XDIN", "D"), "DI"]],
+     "p": [["CLKB", ("XCBP", "CLK"), "VDD", ("XCPP", "CLKB"), "CLKP"], ["VDD", ("XDIP", "D"), "DI"]],
+     "tracks": {"CLKB": 0, "CLK": 1, "CLKP": 2, "D": 3, "DI": 4}},
+]
 
-# write_driver: clock phases, D register, bitline drivers
-WRITE_DRIVER = {
-    "n": [["CLKB", ("XCBN", "CLK"), "VSS", ("XCPN", "CLKB"), "CLKP"],
-          ["VSS", ("XDIN", "D"), "DI", ("XMTN", "CLKB"), "M", ("XMHN", "CLKP"), "MF", ("XMFN", "MB"), "VSS",
-           ("XMIN", "M"), "MB", ("XSTN", "CLKP"), "S", ("XSHN", "CLKB"), "SF", ("XSFN", "SB"), "VSS", ("XSIN", "S"),
-           "SB"],
-          [460, "WBL", ("XBLN1", "WDEN"), "~", ("XBLN2", "SB"), "VSS", ("XBBN2", "SF"), "~", ("XBBN1", "WDEN"), "WBLB"]],
-    "p": [["CLKB", ("XCBP", "CLK"), "VDD", ("XCPP", "CLKB"), "CLKP"],
-          [680, "VDD", ("XDIP", "D"), "DI", ("XMTP", "CLKP"), "M", ("XMHP", "CLKB"), "MF", ("XMFP", "MB"), "VDD",
-           ("XMIP", "M"), "MB", ("XSTP", "CLKB"), "S", ("XSHP", "CLKP"), "SF", ("XSFP", "SB"), "VDD", ("XSIP", "S"),
-           "SB"],
-          [340, "WBL", ("XBLP2", "SB"), "VDD", ("XBLP1", "WDEN"), "WBL"],
-          [340, "WBLB", ("XBBP1", "WDEN"), "VDD", ("XBBP2", "SF"), "WBLB"]],
-}
-
-# write_driver tracks, from the NMOS row up
-# The PMOS half of the register sits one gate to the right of the NMOS half, so no transmission gate's two gates
-# share an x and the order below lets every pad and stub reach its track without crossing.
-WRITE_DRIVER_TRACKS = {"SF": 0, "S": 1, "CLK": 2, "SB": 3, "WDEN": 4, "CLKP": 5, "MF": 6, "M": 7, "DI": 8, "MB": 9,
-                       "WBL": 10, "CLKB": 11, "WBLB": 12, "D": 13}
+# nets that join slices on met2: a free lane between the bitlines, or a bitline's own x below the bitline's end
+RISERS = {"SO": "lane0", "SAE": "lane1", "SAEB": "lane2",
+          "SB": "lane0", "SF": "lane1", "MB": "lane2", "CLKB": "wbl", "CLKP": "rbl", "DI": "wblb"}
 
 
 class LayoutError(Exception):
@@ -116,16 +120,13 @@ def place_row(strips, devices, kind):
     return placed, cursor - DIFF_SPACE
 
 
-def gate_matrix(name, netlist, rows, tracks, extra_tracks=()):
-    """A block in one NMOS and one PMOS row with a channel of met1 tracks between them."""
-    devices = device_sizes(netlist)
+def gate_matrix(name, devices, rows, tracks, width):
+    """A slice in one NMOS and one PMOS row with a channel of met1 tracks between them."""
     drawn = gdstk.Cell(name)
     n_rows, n_right = place_row(rows["n"], devices, "n")
     p_rows, p_right = place_row(rows["p"], devices, "p")
-    used = {gate[3] for _, gates in n_rows + p_rows for gate in gates}
-    if used != set(devices):
-        raise LayoutError("%s: devices not drawn: %s" % (name, sorted(set(devices) - used)))
-    width = max(n_right, p_right) + MARGIN
+    if max(n_right, p_right) + MARGIN > width:
+        raise LayoutError("%s needs %d nm, wider than the cell's %d nm" % (name, max(n_right, p_right) + MARGIN, width))
     n_width = max(gate[1] for _, gates in n_rows for gate in gates)
     p_width = max(gate[1] for _, gates in p_rows for gate in gates)
     count = max(tracks.values()) + 1
@@ -193,9 +194,6 @@ def gate_matrix(name, netlist, rows, tracks, extra_tracks=()):
         spans[net] = (min(low, x), max(high, x))
 
     # draw the tracks
-    for net, extent in extra_tracks:
-        low, high = spans.get(net, extent)
-        spans[net] = (min(low, extent[0]), max(high, extent[1]))
     track_half = VIA_SIZE // 2 + MET_OVER_VIA
     track_end = VIA_SIZE // 2 + MET_OVER_VIA_END
     for net, (low, high) in spans.items():
@@ -207,7 +205,7 @@ def gate_matrix(name, netlist, rows, tracks, extra_tracks=()):
 
     # tap the substrate and the well along the block, under the rails
     for bottom, well in ((tap_low, False), (well_tap, True)):
-        xs = template.tap(drawn, MARGIN // 2, bottom, width - MARGIN // 2, bottom + TAP_HEIGHT, well)
+        xs = template.tap(drawn, MARGIN, bottom, width - MARGIN, bottom + TAP_HEIGHT, well)
         y = bottom + TAP_HEIGHT // 2
         for x in xs[::2]:
             square(drawn, MCON, x, y, CONTACT)
@@ -215,10 +213,8 @@ def gate_matrix(name, netlist, rows, tracks, extra_tracks=()):
 
     # cover wells and implants
     rect(drawn, NWELL, 0, pbottom - NWELL_OVER_PDIFF, width, height)
-    rect(drawn, NSDM, MARGIN // 2 - IMPLANT_OVER_DIFF, ntop - n_width - IMPLANT_OVER_DIFF,
-         width - MARGIN // 2 + IMPLANT_OVER_DIFF, ntop + IMPLANT_OVER_DIFF)
-    rect(drawn, PSDM, MARGIN // 2 - IMPLANT_OVER_DIFF, pbottom - IMPLANT_OVER_DIFF,
-         width - MARGIN // 2 + IMPLANT_OVER_DIFF, ptop + IMPLANT_OVER_DIFF)
+    rect(drawn, NSDM, 0, ntop - n_width - IMPLANT_OVER_DIFF, width, ntop + IMPLANT_OVER_DIFF)
+    rect(drawn, PSDM, 0, pbottom - IMPLANT_OVER_DIFF, width, ptop + IMPLANT_OVER_DIFF)
     rect(drawn, template.BOUNDARY, 0, 0, width, height)
     rails = {"VSS": tap_low + TAP_HEIGHT // 2, "VDD": well_tap + TAP_HEIGHT // 2}
     return {"cell": drawn, "width": width, "height": height, "tracks": track_y, "spans": spans, "rails": rails}
@@ -286,30 +282,55 @@ def tap_row(sizes):
     return drawn
 
 
+def lanes(x):
+    """Free met2 lanes between the bitlines and straps of the cell, left to right."""
+    pitch = 2 * (VIA_SIZE // 2 + MET_OVER_VIA) + template.MET2_SPACE
+    taken = sorted(x[place] for place in ("wbl", "vss_strap", "vdd_strap", "wblb", "rbl"))
+    free = []
+    for low, high in zip(taken, taken[1:]):
+        lane = low + pitch
+        while lane + pitch <= high:
+            free.append(lane)
+            lane += pitch
+    return free
+
+
 def column(sizes, hvt=False):
-    """The column: write_driver, read_sense and sixteen cells in mirrored rows, with ports labelled on metal."""
+    """The column: sixteen cells in mirrored rows over read_sense and write_driver, with ports labelled on metal."""
     _, _, x, y = template.frame(sizes)
-    cell_height = y["height"]
+    cell_width, cell_height = x["width"], y["height"]
     bitcell = template.cell(sizes, hvt=hvt)
     taps = tap_row(sizes)
     half = VIA_SIZE // 2 + MET_OVER_VIA
-    write = gate_matrix("write_driver", ROOT / "cells" / "write_driver.spice", WRITE_DRIVER, WRITE_DRIVER_TRACKS)
-    sense = gate_matrix("read_sense", ROOT / "cells" / "read_sense.spice", READ_SENSE, READ_SENSE_TRACKS,
-                        extra_tracks=[("RBL", (x["rbl"], x["rbl"]))])
+    reach = VIA_SIZE // 2 + MET_OVER_VIA_END
+    places = dict(x)
+    places.update({"lane%d" % k: lane for k, lane in enumerate(lanes(x))})
     top = gdstk.Cell("column")
-    block_gap = 200
+    cells = [top, bitcell, taps]
+    gap = 200
 
-    # stack the periphery under the array
-    sense_y = write["height"] + block_gap
-    array_y = sense_y + sense["height"] + block_gap
-    # mirror the write driver so its bitline drivers sit under the bitlines
-    top.add(gdstk.Reference(write["cell"], (write["width"] / 1000, 0), rotation=math.pi, x_reflection=True))
-    write["spans"] = {net: (write["width"] - high, write["width"] - low) for net, (low, high) in write["spans"].items()}
-    top.add(gdstk.Reference(sense["cell"], (0, sense_y / 1000)))
+    # draw the slices, write_driver lowest
+    slices = []
+    for block, table in (("write_driver", WRITE_DRIVER), ("read_sense", READ_SENSE)):
+        devices = device_sizes(ROOT / "cells" / ("%s.spice" % block))
+        drawn = []
+        for number, part in enumerate(table):
+            drawn.append(gate_matrix("%s_%d" % (block, number), devices, part, part["tracks"], cell_width))
+        used = [gate[0] for part in table for kind in "np" for strip_items in part[kind]
+                for gate in strip_items if isinstance(gate, tuple)]
+        if sorted(used) != sorted(devices):
+            raise LayoutError("%s: devices drawn %s, netlist %s" % (block, sorted(used), sorted(devices)))
+        slices += [(block, item) for item in reversed(drawn)]
+    level = 0
+    for block, item in slices:
+        item["y"] = level
+        top.add(gdstk.Reference(item["cell"], (0, level / 1000)))
+        cells.append(item["cell"])
+        level += item["height"] + gap
+    array_y = level
 
     # place the cells in mirrored rows with a tap row every few rows
     rows = []
-    level = array_y
     for row in range(ROWS):
         if row % TAP_EVERY == 0:
             top.add(gdstk.Reference(taps, (0, level / 1000)))
@@ -324,21 +345,27 @@ def column(sizes, hvt=False):
     top.add(gdstk.Reference(taps, (0, level / 1000)))
     array_top = level + TAP_ROW
 
-    # bring the bitlines down to their tracks
-    drops = (("rbl", "RBL", sense, sense_y), ("wbl", "WBL", write, 0), ("wblb", "WBLB", write, 0))
-    for place, net, block, offset in drops:
-        track = offset + block["tracks"][net]
-        low, high = block["spans"][net]
-        reach = VIA_SIZE // 2 + MET_OVER_VIA_END
-        rect(top, MET1, min(x[place] - reach, low), track - half, max(x[place] + reach, high), track + half)
-        rect(top, MET2, x[place] - half, track - VIA_SIZE // 2 - MET_OVER_VIA_END, x[place] + half, array_y)
-        square(top, VIA, x[place], track, VIA_SIZE)
+    # join every net's tracks on met2: bitlines from the array, the rest on their risers
+    risers = {"RBL": ("rbl", array_y), "WBL": ("wbl", array_y), "WBLB": ("wblb", array_y)}
+    for net, place in RISERS.items():
+        if place not in places:
+            raise LayoutError("no met2 lane %s for %s in a cell this narrow" % (place, net))
+        risers.setdefault(net, (place, None))
+    for net, (place, upper) in risers.items():
+        lane = places[place]
+        levels = [item["y"] + item["tracks"][net] for _, item in slices if net in item["tracks"]]
+        for (_, item), track in ((pair, pair[1]["y"] + pair[1]["tracks"][net]) for pair in slices if net in pair[1]["tracks"]):
+            low, high = item["spans"][net]
+            rect(top, MET1, min(lane - reach, low), track - half, max(lane + reach, high), track + half)
+            square(top, VIA, lane, track, VIA_SIZE)
+        rect(top, MET2, lane - half, min(levels) - reach, lane + half, upper if upper else max(levels) + reach)
 
-    # run the supply straps down both blocks
+    # run the supply straps down every slice
     for place, net in (("vss_strap", "VSS"), ("vdd_strap", "VDD")):
-        rect(top, MET2, x[place] - half, write["rails"][net] - VIA_SIZE // 2 - MET_OVER_VIA_END, x[place] + half, array_y)
-        for block, offset in ((write, 0), (sense, sense_y)):
-            square(top, VIA, x[place], offset + block["rails"][net], VIA_SIZE)
+        bottom = slices[0][1]["y"] + slices[0][1]["rails"][net] - reach
+        rect(top, MET2, x[place] - half, bottom, x[place] + half, array_y)
+        for _, item in slices:
+            square(top, VIA, x[place], item["y"] + item["rails"][net], VIA_SIZE)
         template.label(top, MET2_LABEL, x[place], array_top - half, net)
 
     # label the wordlines and the periphery's ports
@@ -346,11 +373,13 @@ def column(sizes, hvt=False):
         for net, track in (("WWL", "wwl"), ("RWL", "rwl")):
             level = bottom + cell_height - y[track] if flipped else bottom + y[track]
             template.label(top, MET1_LABEL, 100, level, "%s%d" % (net, row))
-    ports = (("CLK", "WCLK", write, 0), ("D", "D", write, 0), ("WDEN", "WDEN", write, 0),
-             ("PRE_B", "PRE_B", sense, sense_y), ("SAE", "SAE", sense, sense_y), ("Q", "Q", sense, sense_y))
-    for net, port, block, offset in ports:
-        low, _ = block["spans"][net]
-        template.label(top, MET1_LABEL, low, offset + block["tracks"][net], port)
-    cells = [top, write["cell"], sense["cell"], bitcell, taps]
-    return cells, {"width": max(write["width"], sense["width"], x["width"]), "height": array_top,
-                   "cell": (x["width"], cell_height)}
+    ports = {"write_driver": {"CLK": "WCLK", "D": "D", "WDEN": "WDEN"},
+             "read_sense": {"PRE_B": "PRE_B", "SAE": "SAE", "Q": "Q"}}
+    labelled = set()
+    for block, item in slices:
+        for net, port in ports[block].items():
+            if net in item["tracks"] and port not in labelled:
+                low, _ = item["spans"][net]
+                template.label(top, MET1_LABEL, low, item["y"] + item["tracks"][net], port)
+                labelled.add(port)
+    return cells, {"width": cell_width, "height": array_top, "cell": (cell_width, cell_height)}

@@ -45,11 +45,10 @@ def main():
     first = min(rows)
 
     # draw the whole column and a zoom on the two lowest rows
-    figure, axes = plt.subplots(1, 3, figsize=(10, 6), gridspec_kw={"width_ratios": [1, 1.6, 1.6]})
+    figure, axes = plt.subplots(1, 3, figsize=(9, 7), gridspec_kw={"width_ratios": [1, 2.2, 1]})
     panel(axes[0], top, (left - 1, bottom - 1, right + 1, top_y + 1), "column")
     panel(axes[1], top, (-0.3, first - 0.6, cell_width + 0.3, first + 2 * cell_height + 0.3), "rows 0 and 1")
     panel(axes[2], top, (left - 0.3, bottom - 0.3, right + 0.3, first - 0.4), "write_driver and read_sense")
-    axes[2].set_aspect("auto")
     handles, labels = axes[1].get_legend_handles_labels()
     figure.legend(handles, labels, loc="lower center", ncol=len(LAYERS), fontsize=8, frameon=False)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
