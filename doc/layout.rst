@@ -40,29 +40,39 @@ the height, because RA and RPD are the widest devices.
 Column floorplan
 ----------------
 
-========================  ================================================================
-Part, bottom to top       Content
-========================  ================================================================
-write_driver              gate matrix, mirrored so the bitline drivers sit under the bitlines
-read_sense                gate matrix: precharge, keeper, skewed sense inverter, latch
-array                     16 cells in mirrored rows, a substrate tap row every 4 rows
-========================  ================================================================
+The column is exactly one cell wide (4.080 um) and 95.69 um tall, 390.97 um2 in all, so sixteen columns tile
+at the cell pitch. From the bottom up it holds write_driver, read_sense and the array. Each periphery block is
+folded into slices of the cell's width.
 
-The column measures 14.33 um by 74.15 um. Row 0 is next to read_sense. A tap row holds a substrate tap under
-a met1 VSS strip and joins the rails of the two rows beside it, so no NMOS device is more than two cell rows
-from a substrate tap (Magic's LU.2 latch-up rule allows 15 um). The supply straps and the bitlines continue on
-met2 down to the periphery, where the straps meet each block's rails and each bitline drops to its track.
+==============  ===================================================================
+Slice           Devices
+==============  ===================================================================
+write_driver 3  clock phase inverters (CLKB, CLKP) and the data input inverter
+write_driver 2  master latch: two transmission gates and two inverters
+write_driver 1  slave latch: two transmission gates and two inverters
+write_driver 0  WBL and WBLB drivers
+read_sense 2    latch input gate, hold feedback and output inverter
+read_sense 1    skewed sense inverter and the latch enable inverter's PMOS
+read_sense 0    precharge, keeper and the latch enable inverter's NMOS
+array           16 cells in mirrored rows, a substrate tap row every 4 rows
+==============  ===================================================================
 
-Each periphery block has one NMOS and one PMOS diffusion row with vertical gates. Every net has its own met1
+Row 0 of the array is next to read_sense 0. A tap row holds a substrate tap under a met1 VSS strip and joins
+the rails of the two rows beside it, so no NMOS device is more than two cell rows from a substrate tap (Magic's
+LU.2 latch-up rule allows 15 um). Every slice has its own substrate tap under its VSS rail and its own n-well
+tap under its VDD rail.
+
+Each slice has one NMOS and one PMOS diffusion row with vertical gates. Every net of the slice has its own met1
 track in the channel between the rows, listed in ``layout/column.py``. Gates reach their track through a poly
-pad and li1, and junctions through an li1 stub. Sources on a supply run into the tap strip under the rail
-beside their row. The script checks that no stub or pad of one net crosses one of another net before it draws
-the channel. Two transmission gates driven by complementary clocks can't both reach their tracks when their
-NMOS and PMOS gates share an x, so the PMOS half of the D register is placed one gate to the right of the NMOS
-half.
+pad and li1, and junctions through an li1 stub. Sources on a supply run into the tap strip beside their row.
+The script checks that no stub or pad of one net crosses one of another net before it draws the channel. Two
+transmission gates driven by complementary clocks can't both reach their tracks when their NMOS and PMOS gates
+share an x, so the PMOS half of each latch is placed one gate to the right of the NMOS half.
 
-The periphery is wider than the cell (14.33 um against 4.08 um), so sixteen of these columns do not tile at the
-cell pitch. Folding read_sense and write_driver into the cell pitch is not done.
+Nets that span slices (SO, SAE and SAEB in read_sense, SB, SF, MB, CLKB, CLKP and DI in write_driver) rise on
+met2, in the lanes between the bitlines and straps or on a bitline's own x below the slice where that bitline
+ends. The bitlines drop on met2 to their tracks (RBL to read_sense 0 and 1, WBL and WBLB to write_driver 0),
+and the supply straps meet every slice's rails.
 
 Ports
 -----
@@ -90,20 +100,25 @@ Check                  Result
 =====================  ======================================================================
 drc                    no error in the kit's KLayout deck and in Magic's full rules
 lvs                    Magic and netgen match the layout to cells/column.spice and its leaves
-pex                    Magic extracts capacitance only; column.wiring_fF is 141.9 fF
+pex                    Magic extracts capacitance only; column.wiring_fF is 157.5 fF
 column_rw              0 bit errors at tt 1.8 V 27 C, ss 1.62 V -20 C and ff 1.98 V 85 C
 fault                  the planted missing bitline mcon fails lvs
 =====================  ======================================================================
 
 The column_rw testbench drives every port through sky130_fd_sc_hd__inv_2 gates, writes 0 into row 5 and reads
 it, then writes 1 and reads it, on the extracted netlist. The extracted wire capacitance of the bitlines,
-summed from ``build/extracted/column.spice``, is 14.0 fF on RBL, 16.7 fF on WBL and 13.8 fF on WBLB, where
-the level netlists had estimated 1.96 fF each from met1 at 0.12 fF/um.
+summed from ``build/extracted/column.spice``, is 14.3 fF on RBL, 17.9 fF on WBL and 15.6 fF on WBLB. The
+critical-path level still estimates 6.61 fF for each bitline of its cut columns (met1 at 0.12 fF/um over 16
+cell heights), about half of what the extraction finds. SAE carries 4.9 fF of wire inside the column because
+it rises through all three read_sense slices.
 
 The clean result for other sizes was checked with ``signoff run signoff/column.toml --only drc`` on columns drawn
-at the lower and upper corners of the search's bounds and at four random points inside them. LVS was run at the
-current sizes only. A pull-up drawn as the high-threshold PMOS (the hvtp layer) was checked for drc, not lvs.
+at the lower and upper corners of the search's bounds and at six random points inside them. The slices are
+sized for the narrowest cell the bounds allow (4.06 um), and the script stops with an error if one does not fit.
+LVS was run at the current sizes only. A pull-up drawn as the high-threshold PMOS (the hvtp layer) was checked
+for drc, not lvs.
 
 The bitcell's netlist keeps the junction areas and perimeters that the pick writes, which are not the drawn ones
-(the extraction gives PD 0.10 and 0.15 um2 where the netlist has 0.174 um2). Benches on the extracted
-column use the drawn values.
+(the extraction gives PD 0.1005 and 0.1515 um2 where the netlist has 0.174 um2). ``cell_template.junctions()``
+returns the drawn values for any sizes, and they equal Magic's extraction at the current sizes. Benches on the
+extracted column use the drawn values.
