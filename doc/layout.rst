@@ -113,7 +113,8 @@ cell heights), about half of what the extraction finds. SAE carries 4.9 fF of wi
 it rises through all three read_sense slices.
 
 The clean result for other sizes was checked with ``signoff run signoff/column.toml --only drc`` on columns drawn
-at the lower and upper corners of the search's bounds and at six random points inside them. The slices are
+at the lower and upper corners of the search's bounds and at six random points inside them, and on three columns
+abutted side by side at the current sizes, both corners and one mixed point. The slices are
 sized for the narrowest cell the bounds allow (4.06 um), and the script stops with an error if one does not fit.
 LVS was run at the current sizes only. A pull-up drawn as the high-threshold PMOS (the hvtp layer) was checked
 for drc, not lvs.

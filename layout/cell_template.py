@@ -440,8 +440,7 @@ def cell(sizes, name="bitcell8t", hvt=False):
     rect(drawn, NSDM, 0, 0, right, y["ntop"] + IMPLANT_OVER_DIFF)
     rect(drawn, PSDM, x["q"] - half - DIFF_OVER_CONTACT - IMPLANT_OVER_DIFF, y["pbottom"] - IMPLANT_OVER_DIFF,
          x["qb"] + half + DIFF_OVER_CONTACT + IMPLANT_OVER_DIFF, top)
-    rect(drawn, NSDM, x["tap"] - tap_half - IMPLANT_OVER_DIFF, tap_bottom - IMPLANT_OVER_DIFF,
-         x["tap"] + tap_half + IMPLANT_OVER_DIFF, top)
+    rect(drawn, NSDM, x["tap"] - tap_half - IMPLANT_OVER_DIFF, tap_bottom - IMPLANT_OVER_DIFF, right, top)
     if hvt:
         rect(drawn, HVTP, x["q"] - half - DIFF_OVER_CONTACT - IMPLANT_OVER_DIFF, y["pbottom"] - IMPLANT_OVER_DIFF,
              x["qb"] + half + DIFF_OVER_CONTACT + IMPLANT_OVER_DIFF, top)

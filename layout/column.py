@@ -206,6 +206,7 @@ def gate_matrix(name, devices, rows, tracks, width):
     # tap the substrate and the well along the block, under the rails
     for bottom, well in ((tap_low, False), (well_tap, True)):
         xs = template.tap(drawn, MARGIN, bottom, width - MARGIN, bottom + TAP_HEIGHT, well)
+        rect(drawn, NSDM if well else PSDM, 0, bottom - IMPLANT_OVER_DIFF, width, bottom + TAP_HEIGHT + IMPLANT_OVER_DIFF)
         y = bottom + TAP_HEIGHT // 2
         for x in xs[::2]:
             square(drawn, MCON, x, y, CONTACT)
@@ -270,6 +271,7 @@ def tap_row(sizes):
     drawn = gdstk.Cell("tap_row")
     bottom = (TAP_ROW - TAP_HEIGHT) // 2
     xs = template.tap(drawn, DIFF_SPACE // 2, bottom, right - DIFF_SPACE // 2, bottom + TAP_HEIGHT, False)
+    rect(drawn, PSDM, 0, bottom - IMPLANT_OVER_DIFF, right, bottom + TAP_HEIGHT + IMPLANT_OVER_DIFF)
     y = bottom + TAP_HEIGHT // 2
     for licon in xs[::2]:
         square(drawn, MCON, licon, y, CONTACT)
