@@ -284,6 +284,26 @@ def tap_row(sizes):
     return drawn
 
 
+def place_array(top, bitcell, taps, cell_height, level, count=ROWS):
+    """Cells in mirrored rows from the given y up, with a tap row every few rows and at both ends.
+
+    Returns each row's bottom y and whether it is flipped, and the y of the array's top."""
+    rows = []
+    for row in range(count):
+        if row % TAP_EVERY == 0:
+            top.add(gdstk.Reference(taps, (0, level / 1000)))
+            level += TAP_ROW
+        if row % 2 == 0:
+            top.add(gdstk.Reference(bitcell, (0, level / 1000)))
+            rows.append((level, False))
+        else:
+            top.add(gdstk.Reference(bitcell, (0, (level + cell_height) / 1000), x_reflection=True))
+            rows.append((level, True))
+        level += cell_height
+    top.add(gdstk.Reference(taps, (0, level / 1000)))
+    return rows, level + TAP_ROW
+
+
 def lanes(x):
     """Free met2 lanes between the bitlines and straps of the cell, left to right."""
     pitch = 2 * (VIA_SIZE // 2 + MET_OVER_VIA) + template.MET2_SPACE
@@ -331,21 +351,8 @@ def column(sizes, hvt=False):
         level += item["height"] + gap
     array_y = level
 
-    # place the cells in mirrored rows with a tap row every few rows
-    rows = []
-    for row in range(ROWS):
-        if row % TAP_EVERY == 0:
-            top.add(gdstk.Reference(taps, (0, level / 1000)))
-            level += TAP_ROW
-        if row % 2 == 0:
-            top.add(gdstk.Reference(bitcell, (0, level / 1000)))
-            rows.append((level, False))
-        else:
-            top.add(gdstk.Reference(bitcell, (0, (level + cell_height) / 1000), x_reflection=True))
-            rows.append((level, True))
-        level += cell_height
-    top.add(gdstk.Reference(taps, (0, level / 1000)))
-    array_top = level + TAP_ROW
+    # place the cells
+    rows, array_top = place_array(top, bitcell, taps, cell_height, level)
 
     # join every net's tracks on met2: bitlines from the array, the rest on their risers
     risers = {"RBL": ("rbl", array_y), "WBL": ("wbl", array_y), "WBLB": ("wblb", array_y)}

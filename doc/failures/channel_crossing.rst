@@ -8,3 +8,7 @@ channel check before drawing.
 
 The PMOS half of the register is now placed one gate to the right of the NMOS half, and the track order in
 ``layout/column.py`` was chosen so that every NMOS-side pad and stub ends below every PMOS-side one it overlaps.
+
+When the bitline drivers were folded into their own slice, the PMOS strips first ran BLP2 (gate SB) before BLP1
+(gate WDEN), opposite to the NMOS stack's WDEN over SB, and no track order was free of crossings. The PMOS
+strips now take the NMOS stack's gate order.
