@@ -1,16 +1,15 @@
 """Column of the sram16x16 array"""
 
-import math
 import re
 from pathlib import Path
 
 import gdstk
 
 import cell_template as template
-from cell_template import (CONTACT, CONTACT_TO_GATE, DIFF, DIFF_OVER_CONTACT, DIFF_SPACE, IMPLANT_OVER_DIFF, LI1,
+from cell_template import (CONTACT, CONTACT_TO_GATE, DIFF_OVER_CONTACT, DIFF_SPACE, IMPLANT_OVER_DIFF, LI1,
                            LI1_SPACE, LICON, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL, MET_OVER_VIA, MET_OVER_VIA_END,
                            NPC, NPC_OVER_CONTACT, NSDM, NWELL, NWELL_OVER_PDIFF, NWELL_OVER_TAP, POLY,
-                           POLY_CONTACT_TO_DIFF, POLY_CONTACT_TO_PDIFF, POLY_ENDCAP, POLY_SPACE, PSDM, VIA, VIA_SIZE,
+                           POLY_CONTACT_TO_DIFF, POLY_CONTACT_TO_PDIFF, POLY_SPACE, PSDM, VIA, VIA_SIZE,
                            nm, rect, square)
 
 ROOT = Path(__file__).resolve().parent.parent
