@@ -116,7 +116,9 @@ The clean result for other sizes was checked with ``signoff run signoff/column.t
 at the lower and upper corners of the search's bounds and at six random points inside them, and on three columns
 abutted side by side at the current sizes, both corners and one mixed point. The slices are
 sized for the narrowest cell the bounds allow (4.06 um), and the script stops with an error if one does not fit.
-LVS was run at the current sizes only. A pull-up drawn as the high-threshold PMOS (the hvtp layer) was checked
+LVS was also run, with ``signoff run signoff/column.toml --only drc,lvs`` in a scratch copy whose bitcell netlist
+held the new sizes, at both corners of the bounds and at PD 1.02/0.15, PU 0.42/0.30, AX 0.55/0.22, RA 1.50/0.15
+and RPD 0.60/0.27 um, and matched each time. A pull-up drawn as the high-threshold PMOS (the hvtp layer) was checked
 for drc, not lvs.
 
 The bitcell's netlist keeps the junction areas and perimeters that the pick writes, which are not the drawn ones
