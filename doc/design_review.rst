@@ -92,3 +92,59 @@ whose cover is not built yet says so, and the missing part stands in ``signoff/p
      - The tap rule and read_margin time SAE's fall from the sense output's arrival at the latch input, and
        mean - 4 sigma of that margin must be at least the latch's simulated setup time at the same corner.
      - Project row read_margin, not built yet (listed in ``signoff/pending`` with this rule).
+   * - F1
+     - Read energy was 4.12 pJ at tt, 1.8 V and 27 C against the 3 pJ limit: the 16 write drivers clocked
+       their D registers in every read, ctrl took 1.2 pJ, and the read stack picked for read current alone
+       loaded each read bitline with 16 wide drains.
+     - serious
+     - The D registers are clocked only in write cycles through one latch-based clock gate in ctrl, ctrl's
+       drivers are sized to their loads, and the search bounds the read bitlines' energy at 1.1 pJ.
+     - Row read_energy, and the split by block in the read-energy failure note.
+   * - F2
+     - The recorded front came from a 12-generation run whose stop rule never fired, so the cell was not
+       picked from a settled front.
+     - serious
+     - A stop rule over a window of five generations with thresholds derived from the population, the
+       whole search run, and the hypervolume of its front compared with that of a random sample of as many
+       cells.
+     - Stop-rule cases in ``tests/test_sizing.py``, and the header of ``doc/front.csv`` (command, seed,
+       generations and stop reason).
+   * - F3
+     - A clean-clone CI took about 10,200 CPU seconds, about 90 minutes on a 2-core machine, before the
+       extracted column and read_margin were added, against a hard limit of 2 hours.
+     - serious
+     - A CPU budget for all configurations together, read_margin on a short testbench, a 15 ns low-mode
+       cycle, fewer power-up states at the corners, and ``-j`` from the cores and free memory.
+     - The run-time page, from the CPU time of each testbench in the CI run.
+   * - F4
+     - At ss, 1.62 V and -20 C the launch from CLK to the replica wordline takes 1.46 ns of a 2.66 ns
+       access, and SAE_REQ rises about 0.55 ns after the nominal bitline has crossed the trip.
+     - minor
+     - None required, since access meets its limit with 1.8 ns to spare. read_margin shows how much of the
+       tap is needed.
+     - Rows read_margin_fast, read_margin_low and fast_access.
+   * - F5
+     - The CLK pin carried 16 register clocks, ctrl's clock buffer and about 10 fF of wire, and rose in
+       0.54 ns at ss, 1.62 V and -20 C.
+     - minor
+     - The clock gate of F1 takes the 16 registers off the pin.
+     - Row fast_access, and the pin capacitance in the datasheet (not written yet).
+   * - F6
+     - The blocks to be drawn held ideal capacitors, which LVS refuses and which extraction replaces.
+     - serious
+     - The drawn column's and replica's schematics hold no capacitor, and estimated wire loads stay only
+       on what is not drawn.
+     - lvs of ``signoff/column.toml`` and ``signoff/replica.toml``.
+   * - F7
+     - Standby leakage is 9.10 nA a bit at ff, 1.45 V and 70 C against the 2 nA stretch row, and the
+       cell accounts for only 0.37 nA of it.
+     - minor
+     - The leakage is split by block in the leakage page, with the cuts that would bring it under the
+       stretch row.
+     - Row standby_leakage (stretch, printed).
+   * - F8
+     - The plan's figures for the kit mapping were taken at a bias that it did not state.
+     - minor
+     - The architecture quotes the project's own figures with their bias (17.9, 32.9 and 52.5 uA for a
+       1/0.15 um nfet at VGS = VDS = 0.9 V in fs, tt and sf).
+     - Kit-mapping case of the sizing tests.

@@ -100,18 +100,27 @@ share of the 16 read bitlines in the read-energy budget of the architecture.
 Recorded run
 ------------
 
-The front in doc/front.csv and doc/front.png comes from a reduced run, not the full search:
+The front in doc/front.csv and doc/front.png comes from the whole search:
 
 .. code-block:: sh
 
-   python3 -m sizing.search --reuse-start --generations 12
+   python3 -m sizing.search --jobs 3
 
-It ran 12 generations (seed 20240611) and stopped on its generation limit, so the adaptive stop
-was never reached. Spacing changed by 3 to 41% a generation and the extent ratio ranged from 0.60
-to 1.28, while DGD stayed below 0.025 from generation 1 on. The start point's 40-sample runs were read from build/sizing/start (they ran just
-before, with the same cell). The full search is ``python3 -m sizing.search`` (``make front``). It
-runs the start point's 40-sample benches itself, and at about 75 s a generation on a loaded machine
-takes up to about 55 minutes. All figures are schematic (no extraction).
+It ran 24 of at most 40 generations (seed 20240611, 768 cells simulated) and stopped because the front
+had settled over generations 19 to 23. Over that window spacing lay between 0.110 and 0.129, the extent
+ratio between 0.996 and 1.033, and DGD between 0.00002 and 0.0078. The search took 1,267 s with three
+parallel runs, including the start point's 40-sample runs. All figures are schematic.
+
+The search's front is worth its cost. ``python3 -m sizing.hypervolume --jobs 3`` simulated a seeded
+random sample of as many cells (768, seed 20240612, uniform on the search's grid and bounds) and took
+its feasible front (28 points of 299 feasible cells, in doc/front_random.csv). With the objectives of
+both fronts scaled to the range of their union and the reference point at 1.1 on each axis, the
+search's front has a hypervolume of 1.104 and the random sample's 0.626 ("SIDe-O toolbox for surrogate-based design and optimization of integrated
+inductors", Section 3.3, compares fronts the same way).
+
+Each cell of the search is simulated with junction areas from a 0.29 um diffusion rule. The drawn cell's
+junctions are smaller (0.10 and 0.15 um^2 against 0.17 um^2 for the pull-down), and the extracted column
+and replica carry the drawn values.
 
 Pick
 ----
@@ -124,30 +133,29 @@ benches at every corner at 0 and 70 C and the 40-sample write bench at snfp 0 C.
 mean less four times the highest hold sigma is below 120 mV, or the write mean less four sigma is
 below 140 mV, the next larger point is tried, then the smaller ones.
 
-Point 12 of the recorded front passed on the first try:
+Point 20 of the recorded front passed on the first try:
 
 =======  =========
 Pair     W/L (um)
 =======  =========
 PD       0.60/0.15
-PU       0.42/0.17
-AX       0.60/0.15
-RA       1.43/0.15
-RPD      1.47/0.15
+PU       0.42/0.15
+AX       0.62/0.17
+RA       0.90/0.15
+RPD      1.32/0.15
 =======  =========
 
 ==============================================  ==========
-Figure (schematic, build/sizing/pick/point12)   Value
+Figure (schematic, build/sizing/pick/point20)   Value
 ==============================================  ==========
-Read current, ss 1.35 V 0 C (nominal)           165.1 uA
-Leakage per bit, ff 1.45 V 70 C (nominal)       0.37 nA
-Template area                                   5.17 um^2
-Hold SNM, lowest mean of 10 groups (fnsp 0 C)   466.1 mV
-Hold SNM, highest sigma                         16.6 mV
-Hold, lowest mean - 4 x highest sigma           399.8 mV
-Write margin mean, snfp 1.35 V 0 C              336.5 mV
-Write margin sigma                              31.0 mV
-Write, mean - 4 sigma                           212.5 mV
+Read current, ss 1.35 V 0 C (nominal)           114.5 uA
+Leakage per bit, ff 1.45 V 70 C (nominal)       1.20 nA
+Drawn cell area                                 13.51 um^2
+Read-bitline energy of a word (estimate)        1.08 pJ
+Hold SNM, lowest mean of 10 groups              474.3 mV
+Hold SNM, highest sigma                         16.8 mV
+Hold, lowest mean - 4 x highest sigma           407.3 mV
+Write, mean - 4 sigma (snfp 1.35 V 0 C)         239.8 mV
 ==============================================  ==========
 
 The leakage covers the cell alone. Periphery leakage is added in the macro's own leakage bench.
