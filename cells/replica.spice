@@ -20,7 +20,6 @@ XDUMMY12 VDD VSS VSS VDD rblr VDD VSS bitcell8t
 XDUMMY13 VDD VSS VSS VDD rblr VDD VSS bitcell8t
 XDUMMY14 VDD VSS VSS VDD rblr VDD VSS bitcell8t
 XDUMMY15 VDD VSS VSS VDD rblr VDD VSS bitcell8t
-CRBLR rblr VSS 3.07f
 
 * precharge
 XPRE rblr PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same precharge as the sense stage
@@ -57,9 +56,4 @@ XB1P SELB SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 XB1N SELB SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XB2P SAE_REQ SELB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives the wire to the control block
 XB2N SAE_REQ SELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half the PMOS for an even trip
-
-* local wires
-CDET det VSS 0.5f
-CSEL SEL VSS 0.3f
-CSAE_REQ SAE_REQ VSS 2f
 .ends

@@ -2,14 +2,16 @@ Replica read bitline
 ====================
 
 The replica column times the sense-amplifier enable. It holds a bitline named
-``rblr`` that matches a data read bitline: 16 bitcell8t instances and the same
-3.07 fF of met1. Two of the cells (k = 2) are replica cells. Their RWL is
-RWL_REP, and their write port is tied (WWL to VDD, WBL to VSS, WBLB to VDD) so
-they store 0 and discharge ``rblr`` on every read. The other 14 cells are
-dummies with RWL at VSS. Each replica cell has its own keeper, identical to the
-keeper of the sense stage (PMOS 0.42/1.0 um gated by the detector output), so
-the replica bitline sees the same cell-to-keeper ratio as a data bitline.
-``rblr`` is precharged by the same PMOS (0.84/0.15 um) on PRE_B.
+``rblr`` that matches a data read bitline: 16 bitcell8t instances on a met2
+line of the same length, width and neighbours. The schematic holds no wire
+capacitor, because the replica is drawn and extraction supplies its loads. Two
+of the cells (k = 2) are replica cells. Their RWL is RWL_REP, and their write
+port is tied (WWL to VDD, WBL to VSS, WBLB to VDD) so they store 0 and
+discharge ``rblr`` on every read. The other 14 cells are dummies with RWL at
+VSS. Each replica cell has its own keeper, identical to the keeper of the
+sense stage (PMOS 0.42/1.0 um gated by the detector output), so the replica
+bitline sees the same cell-to-keeper ratio as a data bitline. ``rblr`` is
+precharged by the same PMOS (0.84/0.15 um) on PRE_B.
 
 A detector inverter on ``rblr`` drives a four-stage delay chain (long-channel
 inverters, 0.42/0.25 um). The fast tap is taken after two stages and the low
@@ -149,3 +151,49 @@ tt 1.35 V (tb_read_sense), against 0.5 ns and 1.1 ns. SAE to Q at 1.62 V and
 RWL_REP against 2.4 ns. The budget has no separate line for ctrl's delay from
 SAE_REQ to SAE, which must fit in what is left (250 ps in fast mode, about
 1 ns in low mode).
+
+Tap window
+----------
+
+The replica_tap testbench of signoff/replica.toml times the replica alone.
+PRE_B is released first, and RWL_REP rises 0.5 ns later. Both are driven by
+sky130_fd_sc_hd__inv_2 gates from 100 ps edges through the 10.3 fF row wire
+that the top level estimates. SAE_REQ drives the same 10.3 fF of wire along
+the array into a sky130_fd_sc_hd__nand2_1, which stands for the SAE gate of
+ctrl. The figure is SAE_REQ at 50% after RWL_REP at 50%. Rows fast_tap and
+low_tap hold it inside the window below at every corner of the configuration,
+at the mode's lowest supply and both ends of its temperature range.
+
+The lower end follows timing rule 1. It is the weak cell's crossing time plus
+15%, taken at the slowest of ss and snfp at each end of the temperature range.
+tb_replica gives these crossing times with the picked cell (schematic, run
+with ``signoff sim`` at ss and snfp):
+
+=================  ======  =====  ======  =====
+Crossing (ps)      ss      ss     snfp    snfp
+                   cold    hot    cold    hot
+=================  ======  =====  ======  =====
+Fast, 1.62 V       220     200    168     159
+Low, 1.35 V        462     374    309     276
+=================  ======  =====  ======  =====
+
+Cold is -20 C in fast mode and 0 C in low mode, hot is 85 C and 70 C.
+
+The upper end is what the access budget leaves. The budget gives the replica
+the weak cell's crossing and the margin before SAE (1.0 ns in fast mode,
+2.4 ns in low mode). ctrl needs part of that to turn SAE_REQ into SAE. On the
+critical path (schematic, access testbench at ss with SAE_REQ and SAE saved)
+that takes 208 ps at 1.62 V and -20 C and 336 ps at 1.35 V and 0 C. The rest
+is raised by the budget's 15% for extraction, because the row is judged on
+the extracted replica.
+
+=========  ===============================  ===============================
+Row        Lower end (ps)                   Upper end (ps)
+=========  ===============================  ===============================
+fast_tap   253 (1.15 x 220)                 910 (1.15 x (1000 - 208))
+low_tap    531 (1.15 x 462)                 2370 (1.15 x (2400 - 336))
+=========  ===============================  ===============================
+
+Note that the crossing times come from the schematic column with its
+estimated wire loads. They must be taken again once the column's extracted
+netlist is in the critical path.
