@@ -20,6 +20,7 @@ layout:
 
 plot: layout
 	$(PYTHON) layout/plot.py
+	$(PYTHON) layout/plot_replica.py
 
 cases:
 	$(PYTHON) tests/cases/reads/make_cases.py

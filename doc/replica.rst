@@ -8,30 +8,32 @@ capacitor, because the replica is drawn and extraction supplies its loads. Two
 of the cells (k = 2) are replica cells. Their RWL is RWL_REP, and their write
 port is tied (WWL to VDD, WBL to VSS, WBLB to VDD) so they store 0 and
 discharge ``rblr`` on every read. The other 14 cells are dummies with RWL at
-VSS. Each replica cell has its own keeper, identical to the keeper of the
-sense stage (PMOS 0.42/1.0 um gated by the detector output), so the replica
-bitline sees the same cell-to-keeper ratio as a data bitline. ``rblr`` is
-precharged by the same PMOS (0.84/0.15 um) on PRE_B.
+VSS and the same tied write port. Each replica cell has its own keeper,
+identical to the keeper of the sense stage (PMOS 0.42/1.0 um gated by the
+detector output), so the replica bitline sees the same cell-to-keeper ratio as
+a data bitline. ``rblr`` is precharged by the same PMOS (0.84/0.15 um) on
+PRE_B.
 
-A detector inverter on ``rblr`` drives a four-stage delay chain (long-channel
-inverters, 0.42/0.25 um). The fast tap is taken after two stages and the low
-tap after four. A transmission-gate multiplexer selects the fast tap with
-MODE = 1 and the low tap with MODE = 0, and two inverters buffer the result to
-SAE_REQ. SAE_REQ rises after the selected tap and falls once precharge has
-restored ``rblr`` above the detector threshold.
+A detector inverter on ``rblr``, drawn and sized like the sense stage's skewed
+inverter, raises ``det`` when the bitline passes the sense trip. The fast tap
+is ``det`` itself. The low tap (TAPLOW) follows two minimum-length inverters.
+A transmission-gate multiplexer selects the fast tap with MODE = 1 and the low
+tap with MODE = 0, and two inverters buffer the result to SAE_REQ. SAE_REQ
+rises after the selected tap and falls once precharge has restored ``rblr``
+above the detector threshold.
 
 Ports
 -----
 
-============  =====  ====================================================
-Port          Dir    Meaning
-============  =====  ====================================================
-RWL_REP       in     replica wordline, from the matched decoder driver
-PRE_B         in     precharge, active low
-MODE          in     1 selects the fast tap, 0 the low tap
-SAE_REQ       out    request for the sense-amplifier enable, to ctrl
+============  ======  ===================================================
+Port          Dir     Meaning
+============  ======  ===================================================
+RWL_REP       in      replica wordline, from the matched decoder driver
+PRE_B         in      precharge, active low
+MODE          in      1 selects the fast tap, 0 the low tap
+SAE_REQ       out     request for the sense-amplifier enable, to ctrl
 VDD, VSS      supply
-============  =====  ====================================================
+============  ======  ===================================================
 
 Timing rules
 ------------
@@ -79,78 +81,65 @@ The detector is the sense stage's own skewed inverter (PMOS 1.5/0.15 um over
 two 0.42/0.15 um NMOS in series). Its threshold is the sense trip, about
 0.51 VDD at ss and 0.58 to 0.6 VDD at snfp, so it moves with the sense trip
 over process, supply and temperature. With k = 2 the replica bitline reaches
-that threshold in about 0.75 of a weak cell's crossing time. One replica
+that threshold in less time than a weak cell takes to cross it. One replica
 cell would track a data cell most closely but carries a whole cell's
-mismatch. Two cells halve the mismatch variance, and the delay chain supplies
-the remaining time. The taps were placed after two and four stages so that
-both rules hold with room at every corner. The fast tap leaves more than
-180% of the crossing time to spare, which is far more than rule 1 needs,
-because the lead that rule 2 asks for includes the sense inverter's own delay
-after the trip and the setup time.
+mismatch. Two cells halve the mismatch variance, and the multiplexer, the
+buffer and ctrl's SAE gate supply the remaining time in fast mode.
+
+The first schematic placed the taps after two and four long-channel stages.
+Once the replica was drawn, the wiring of the chain slowed it by about two
+times and the fast tap missed the access budget, so the fast tap now comes
+straight from the detector and the low tap after two minimum-length
+inverters. The design failure note "Replica tap too slow once drawn" gives
+the figures. The schematic still keeps more than the 15% that rule 1 asks for
+(table below). In fast mode the margin that rule 2 asks for lies in ctrl,
+because SAE rises about 0.2 ns after SAE_REQ and falls only after its pulse
+(about 0.5 ns). The read_margin row of the critical path holds rule 2 under
+mismatch.
 
 Results
 -------
 
-The figures come from the tb_replica testbench (schematic, with estimated
-wire loads), run with ``signoff sim`` at each corner and condition below.
-Delays are from the wordline's 50% point. The latch setup time is from the
-tb_read_sense testbench (88 ps at ss 1.62 V -20 C, 53 ps at tt 1.8 V).
+The figures come from the tb_replica testbench, run with ``signoff sim`` at
+ss and snfp at each condition below, with the picked cell (RA 1.43/0.15 um,
+RPD 1.47/0.15 um). The schematic rows hold the replica's schematic (no wire
+capacitor) and data bitlines loaded by the old 3.07 fF estimate. The drawn rows
+hold the extracted replica and data bitlines loaded by 17 fF, the extracted
+wire capacitance of a drawn data bitline with its neighbour (see Drawn replica).
+Delays are from the wordline's 50% point. Spare and lead are given for the tap
+of the mode at that supply (fast tap at 1.62 V, low tap at 1.35 V). Spare is
+the tap delay less the weak crossing time, over the weak crossing time. Lead is
+the tap delay less the weak SO arrival.
 
-=================  ====  ======  ======  =====  =====  ======  ======
-Corner             Trip  Weak    Weak    Fast   Low    Spare   Lead
-                   (mV)  cross   SO      tap    tap    (%)     (ps)
-                         (ps)    (ps)    (ps)   (ps)
-=================  ====  ======  ======  =====  =====  ======  ======
-ss 1.62 V -20 C    832   249     371     818    933    228     446
-ss 1.62 V 85 C     923   234     353     750    867    221     397
-snfp 1.62 V -20 C  933   196     301     623    719    218     322
-snfp 1.62 V 85 C   1028  191     295     602    700    215     307
-ss 1.35 V 0 C      722   509     753     1476   1683   231     930
-ss 1.35 V 70 C     770   425     645     1232   1416   233     771
-snfp 1.35 V 0 C    815   365     578     1030   1188   226     610
-snfp 1.35 V 70 C   871   332     526     932    1080   225     554
-=================  ====  ======  ======  =====  =====  ======  ======
+==================  =========  ======  ======  =====  =====  ======  =====
+Corner              Netlist    Weak    Weak    Fast   Low    Spare   Lead
+                               cross   SO      tap    tap    (%)     (ps)
+                               (ps)    (ps)    (ps)   (ps)
+==================  =========  ======  ======  =====  =====  ======  =====
+ss 1.62 V -20 C     schematic  220     323     382    499    74      59
+ss 1.62 V 85 C      schematic  200     300     363    472    82      63
+snfp 1.62 V -20 C   schematic  168     255     305    394    82      50
+snfp 1.62 V 85 C    schematic  159     246     306    394    92      60
+ss 1.35 V 0 C       schematic  462     665     674    872    89      207
+ss 1.35 V 70 C      schematic  374     555     582    754    102     199
+snfp 1.35 V 0 C     schematic  309     477     493    639    107     162
+snfp 1.35 V 70 C    schematic  276     431     464    599    117     168
+ss 1.62 V -20 C     drawn      275     400     578    793    110     179
+ss 1.62 V 85 C      drawn      256     376     540    738    111     164
+snfp 1.62 V -20 C   drawn      212     316     456    621    116     139
+snfp 1.62 V 85 C    drawn      204     306     451    611    121     145
+ss 1.35 V 0 C       drawn      555     808     1032   1401   152     593
+ss 1.35 V 70 C      drawn      463     686     878    1195   158     508
+snfp 1.35 V 0 C     drawn      382     592     746    1017   166     424
+snfp 1.35 V 70 C    drawn      346     535     692    940    172     405
+==================  =========  ======  ======  =====  =====  ======  =====
 
-Spare and lead are given for the tap of the mode at that supply (fast tap at
-1.62 V, low tap at 1.35 V). Spare is the tap delay less the weak crossing time,
-over the weak crossing time. Lead is the tap delay less the weak SO arrival.
-
-These figures were taken with the provisional cell (RA = RPD = 0.84/0.15 um).
-The cell picked from the front has RA 1.43/0.15 um and RPD 1.47/0.15 um, and
-tb_replica was run again with it at ss, keeping the 112 mV shift (Pelgrom's
-law gives about 21 mV of sigma at the new widths, so 28 mV is conservative).
-
-=================  ======  ======  =====  =====  ======  ======
-Corner             Weak    Weak    Fast   Low    Spare   Lead
-                   cross   SO      tap    tap    (%)     (ps)
-                   (ps)    (ps)    (ps)   (ps)
-=================  ======  ======  =====  =====  ======  ======
-ss 1.62 V -20 C    216     324     798    913    269     474
-ss 1.62 V 85 C     197     302     726    843    269     424
-ss 1.35 V 0 C      453     663     1447   1654   265     991
-ss 1.35 V 70 C     367     555     1197   1381   276     826
-=================  ======  ======  =====  =====  ======  ======
-
-tb_read_sense, run again with the picked cell at ss 1.62 V -20 C and tt 1.8 V,
-gives the same latch setup times (88 ps and 53 ps). The snfp rows were not run
-again with the picked cell.
-
-The figures are for nominal replica devices. Rule 2 under the replica's own
-mismatch (mean less 4 sigma of the lead) is not covered by this testbench and
-is held by the read_margin row of the critical path.
-
-Access budget
--------------
-
-At 1.62 V and 85 C (ss) the weak cell crosses the trip 234 ps after RWL
-against 600 ps in the budget, and SAE_REQ rises 750 ps after RWL_REP against
-the 1.0 ns that the budget allows for the crossing and the margin together.
-SAE to Q through the latch is 225 ps at ss 1.62 V -20 C and 278 ps at
-tt 1.35 V (tb_read_sense), against 0.5 ns and 1.1 ns. SAE to Q at 1.62 V and
-85 C was not run. In low mode at 1.35 V and 70 C SAE_REQ rises 1.42 ns after
-RWL_REP against 2.4 ns. The budget has no separate line for ctrl's delay from
-SAE_REQ to SAE, which must fit in what is left (250 ps in fast mode, about
-1 ns in low mode).
+The latch setup time is 88 ps at ss 1.62 V -20 C and 53 ps at tt 1.8 V
+(tb_read_sense). In fast mode on the schematic the lead up to SAE_REQ alone
+(50 to 63 ps) is shorter than the setup time, and the rule is met only
+through ctrl's SAE pulse. The figures are for nominal replica devices. Rule 2
+under the replica's own mismatch is held by the read_margin row of the
+critical path, not by this testbench.
 
 Tap window
 ----------
@@ -161,23 +150,14 @@ sky130_fd_sc_hd__inv_2 gates from 100 ps edges through the 10.3 fF row wire
 that the top level estimates. SAE_REQ drives the same 10.3 fF of wire along
 the array into a sky130_fd_sc_hd__nand2_1, which stands for the SAE gate of
 ctrl. The figure is SAE_REQ at 50% after RWL_REP at 50%. Rows fast_tap and
-low_tap hold it inside the window below at every corner of the configuration,
-at the mode's lowest supply and both ends of its temperature range.
+low_tap hold it inside the window below at every corner of the configuration
+(tt, ss, ff and snfp), at the mode's lowest supply and both ends of its
+temperature range.
 
 The lower end follows timing rule 1. It is the weak cell's crossing time plus
-15%, taken at the slowest of ss and snfp at each end of the temperature range.
-tb_replica gives these crossing times with the picked cell (schematic, run
-with ``signoff sim`` at ss and snfp):
-
-=================  ======  =====  ======  =====
-Crossing (ps)      ss      ss     snfp    snfp
-                   cold    hot    cold    hot
-=================  ======  =====  ======  =====
-Fast, 1.62 V       220     200    168     159
-Low, 1.35 V        462     374    309     276
-=================  ======  =====  ======  =====
-
-Cold is -20 C in fast mode and 0 C in low mode, hot is 85 C and 70 C.
+15%, taken from the slowest of ss and snfp in the drawn rows of the table
+above (275 ps in fast mode, 555 ps in low mode). The schematic rows give
+lower crossing times (220 ps and 462 ps), so the drawn ones set the window.
 
 The upper end is what the access budget leaves. The budget gives the replica
 the weak cell's crossing and the margin before SAE (1.0 ns in fast mode,
@@ -190,10 +170,107 @@ the extracted replica.
 =========  ===============================  ===============================
 Row        Lower end (ps)                   Upper end (ps)
 =========  ===============================  ===============================
-fast_tap   253 (1.15 x 220)                 910 (1.15 x (1000 - 208))
-low_tap    531 (1.15 x 462)                 2370 (1.15 x (2400 - 336))
+fast_tap   316 (1.15 x 275)                 910 (1.15 x (1000 - 208))
+low_tap    638 (1.15 x 555)                 2370 (1.15 x (2400 - 336))
 =========  ===============================  ===============================
 
-Note that the crossing times come from the schematic column with its
-estimated wire loads. They must be taken again once the column's extracted
-netlist is in the critical path.
+Note that the drawn crossing times take the data bitline's extracted wire
+capacitance as one lumped load on the schematic column. They must be taken
+again once the column's extracted netlist is in the critical path.
+
+On the schematic, which has no wire load, the replica is faster than the
+window allows at ff (269 ps fast, 494 ps low). The rows are judged on the
+extracted netlist, and the macro's benches must use it too.
+
+Access budget
+-------------
+
+On the extracted replica at ss 1.62 V the fast tap is 612 ps (-20 C) and
+570 ps (85 C). With ctrl's 208 ps, SAE rises about 0.82 ns after RWL_REP,
+against the 1.15 ns that the budget allows for the crossing and the margin
+after extraction. In low mode at ss 1.35 V 0 C the low tap is 1482 ps, and
+SAE rises about 1.82 ns after RWL_REP against 2.76 ns. SAE to Q through the
+latch is 225 ps at ss 1.62 V -20 C and 278 ps at tt 1.35 V (tb_read_sense),
+against 0.5 ns and 1.1 ns. SAE to Q at 1.62 V and 85 C was not run.
+
+Drawn replica
+-------------
+
+``python3 layout/draw.py`` (``make layout``) writes build/gds/replica.gds with
+layout/replica.py, and ``python3 layout/plot_replica.py`` draws the figure
+below. The replica is 13.93 um wide and 68.98 um tall (961.8 um2).
+
+.. image:: replica.png
+
+The periphery is drawn at the bottom in the column's gate-matrix style, with
+one NMOS and one PMOS row, vertical poly and one met1 track for each net in
+the channel between them. The array sits 0.2 um above it and is stacked
+exactly as in the column: 16 bitcell8t rows, mirrored in pairs so that they
+share rails, with the column's own tap row below rows 0, 4, 8 and 12 and
+above row 15. The replica cells are rows 7 and 8, so each has a dummy on
+either side. A wordline strip of 0.8 um on the left carries RWL_REP in met2
+from those two rows down to its track. Every WWL is tied to the VDD strap and
+every dummy RWL to the VSS strap by a via on the strap, and a tie row of
+0.6 um above the array joins WBL to the VSS strap and WBLB to the VDD strap
+in met2.
+
+The detector is drawn like the sense inverter of read_sense: the NMOS stack
+runs VSS, XDETN2, XDETN1, ``det`` from left to right, the PMOS is VDD, XDETP,
+``det``, and the precharge and keeper strip keeps read_sense's order with the
+second keeper added. The two halves of the multiplexer take separate columns,
+because their NMOS and PMOS gates take opposite phases of MODE and no track
+order could serve both at one place.
+
+=====  ========  ==================================================
+Track  Net       Terminals
+=====  ========  ==================================================
+0      MODE      pass-gate gates, MODE inverter input, port
+1      TAPLOW    chain output, low-tap pass gates
+2      d1        chain middle
+3      SAE_REQ   buffer output, port
+4      MODEB     MODE inverter output, pass-gate gates
+5      SEL       multiplexer output, buffer input
+6      RWL_REP   from the wordline strip, port
+7      SELB      buffer middle
+8      rblr      bitline drop, precharge, keepers, detector gates
+9      PRE_B     precharge gate, port
+10     det       detector output, keeper gates, chain input, fast tap
+=====  ========  ==================================================
+
+The replica bitline is the cell's RBL line in met2 from the top tap row down
+to track 8, 62.6 um in all, against 62.3 um for a data bitline from the top
+tap row to its sense stage. The drawn data bitline has 14.03 fF of extracted
+wire capacitance in the column alone (``signoff extract signoff/column.toml
+column``). The replica bitline without its right-hand neighbour gave 13.79 fF.
+In the macro a data bitline also has the next column's WBL beside it, 0.3 um
+away, so the replica draws that line too (tied to VSS), which brings
+``rblr`` to 16.91 fF. The drawn rows of the results table take 17 fF for a
+data bitline in the array.
+
+Substrate taps run along the bottom of the periphery and in every tap row of
+the array, at most four cell rows (14.2 um) apart, inside the kit's 15 um
+latch-up distance. The n-wells are tapped in every bitcell and along the top
+of the periphery. Every port is labelled on metal in the top cell, RWL_REP on
+met2 and the others on met1.
+
+Checks
+------
+
+``signoff run signoff/replica.toml -j 2`` signs the replica off
+(SIGNOFF PASS): zero DRC errors in KLayout and Magic, an LVS match in netgen,
+and both rows met on the extracted netlist (C only) at every corner. Note that
+the configuration includes no locked limits file, so its rows are the
+project's own. The extracted tap delays (ps) are:
+
+==================  =====  =====  =====  =====
+Condition           tt     ss     ff     snfp
+==================  =====  =====  =====  =====
+Fast, 1.62 V -20 C  494    612    408    482
+Fast, 1.62 V 85 C   468    570    394    476
+Low, 1.35 V 0 C     1104   1482   850    1069
+Low, 1.35 V 70 C    969    1258   769    987
+==================  =====  =====  =====  =====
+
+The same rows on the schematic (``signoff sim signoff/replica.toml
+replica_tap --schematic``) range from 269 to 413 ps in fast mode and from 494
+to 940 ps in low mode.

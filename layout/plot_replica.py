@@ -1,0 +1,48 @@
+"""Plot the drawn replica column"""
+
+import sys
+from pathlib import Path
+
+import gdstk
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from plot import LAYERS, panel  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds" / "replica.gds"
+PNG = ROOT / "doc" / "replica.png"
+
+
+def main():
+    if not GDS.is_file():
+        sys.exit("plot_replica: %s is missing, run make layout first" % GDS)
+    library = gdstk.read_gds(str(GDS))
+    top = next(c for c in library.top_level() if c.name == "replica")
+    (left, bottom), (right, top_y) = top.bounding_box()
+    periphery = next(c for c in library.cells if c.name == "replica_periphery")
+    (_, _), (_, periphery_top) = periphery.bounding_box()
+    cell = next(c for c in library.cells if c.name == "bitcell8t")
+    (_, _), (cell_width, cell_height) = cell.bounding_box()
+    placed = [r.origin for r in top.references if r.cell.name == "bitcell8t"]
+    rows = sorted(y for _, y in placed)
+    array_right = placed[0][0] + cell_width
+
+    # draw the whole replica, the two replica rows and the periphery
+    figure, axes = plt.subplots(1, 3, figsize=(10, 6), gridspec_kw={"width_ratios": [1, 1.6, 1.6]})
+    panel(axes[0], top, (left - 1, bottom - 1, right + 1, top_y + 1), "replica")
+    panel(axes[1], top, (left - 0.3, rows[7] - cell_height - 0.4, array_right + 1.0, rows[8] + cell_height + 0.4),
+          "replica rows 7 and 8")
+    panel(axes[2], top, (left - 0.3, bottom - 0.3, right + 0.3, periphery_top + 0.3), "periphery")
+    axes[2].set_aspect("auto")
+    handles, labels = axes[1].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="lower center", ncol=len(LAYERS), fontsize=8, frameon=False)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    figure.savefig(PNG, dpi=80)
+    print("plot_replica: wrote %s" % PNG.relative_to(ROOT))
+
+
+if __name__ == "__main__":
+    main()
