@@ -100,12 +100,15 @@ mismatch.
 Results
 -------
 
-The figures come from the tb_replica testbench, run with ``signoff sim`` at
-ss and snfp at each condition below, with the picked cell (RA 1.43/0.15 um,
-RPD 1.47/0.15 um). The schematic rows hold the replica's schematic (no wire
-capacitor) and data bitlines loaded by the old 3.07 fF estimate. The drawn rows
-hold the extracted replica and data bitlines loaded by 17 fF, the extracted
-wire capacitance of a drawn data bitline with its neighbour (see Drawn replica).
+The figures come from the tb_replica testbench with the picked cell
+(RA 1.43/0.15 um, RPD 1.47/0.15 um) at ss and snfp. The drawn rows hold the
+extracted replica and data bitlines loaded by 17 fF, the extracted wire
+capacitance of a drawn data bitline with its neighbour (see Drawn replica).
+They were printed by ``signoff sim benches/unit/replica.toml tb_replica``,
+whose rows fast_spare and low_spare hold rule 1 (at least 15%). The schematic
+rows hold the replica's schematic (no wire capacitor) and data bitlines loaded
+by the first 3.07 fF estimate, from the same command with ``--schematic --at
+crbl=3.07f``.
 Delays are from the wordline's 50% point. Spare and lead are given for the tap
 of the mode at that supply (fast tap at 1.62 V, low tap at 1.35 V). Spare is
 the tap delay less the weak crossing time, over the weak crossing time. Lead is
@@ -116,14 +119,14 @@ Corner              Netlist    Weak    Weak    Fast   Low    Spare   Lead
                                cross   SO      tap    tap    (%)     (ps)
                                (ps)    (ps)    (ps)   (ps)
 ==================  =========  ======  ======  =====  =====  ======  =====
-ss 1.62 V -20 C     schematic  220     323     382    499    74      59
-ss 1.62 V 85 C      schematic  200     300     363    472    82      63
-snfp 1.62 V -20 C   schematic  168     255     305    394    82      50
-snfp 1.62 V 85 C    schematic  159     246     306    394    92      60
-ss 1.35 V 0 C       schematic  462     665     674    872    89      207
-ss 1.35 V 70 C      schematic  374     555     582    754    102     199
-snfp 1.35 V 0 C     schematic  309     477     493    639    107     162
-snfp 1.35 V 70 C    schematic  276     431     464    599    117     168
+ss 1.62 V -20 C     schematic  216     319     379    495    75      60
+ss 1.62 V 85 C      schematic  197     297     360    469    83      63
+snfp 1.62 V -20 C   schematic  165     252     302    392    83      50
+snfp 1.62 V 85 C    schematic  157     244     304    392    94      60
+ss 1.35 V 0 C       schematic  453     655     665    864    91      209
+ss 1.35 V 70 C      schematic  367     548     576    748    104     200
+snfp 1.35 V 0 C     schematic  304     471     488    634    108     163
+snfp 1.35 V 70 C    schematic  272     426     460    595    119     169
 ss 1.62 V -20 C     drawn      275     400     578    793    110     179
 ss 1.62 V 85 C      drawn      256     376     540    738    111     164
 snfp 1.62 V -20 C   drawn      212     316     456    621    116     139
@@ -157,13 +160,13 @@ temperature range.
 The lower end follows timing rule 1. It is the weak cell's crossing time plus
 15%, taken from the slowest of ss and snfp in the drawn rows of the table
 above (275 ps in fast mode, 555 ps in low mode). The schematic rows give
-lower crossing times (220 ps and 462 ps), so the drawn ones set the window.
+lower crossing times (216 ps and 453 ps), so the drawn ones set the window.
 
 The upper end is what the access budget leaves. The budget gives the replica
 the weak cell's crossing and the margin before SAE (1.0 ns in fast mode,
 2.4 ns in low mode). ctrl needs part of that to turn SAE_REQ into SAE. On the
-critical path (schematic, access testbench at ss with SAE_REQ and SAE saved)
-that takes 208 ps at 1.62 V and -20 C and 336 ps at 1.35 V and 0 C. The rest
+critical path (schematic, a copy of the access testbench that also saves
+SAE_REQ and SAE, run at ss and not kept in the project) that takes 208 ps at 1.62 V and -20 C and 336 ps at 1.35 V and 0 C. The rest
 is raised by the budget's 15% for extraction, because the row is judged on
 the extracted replica.
 
@@ -192,6 +195,11 @@ after extraction. In low mode at ss 1.35 V 0 C the low tap is 1482 ps, and
 SAE rises about 1.82 ns after RWL_REP against 2.76 ns. SAE to Q through the
 latch is 225 ps at ss 1.62 V -20 C and 278 ps at tt 1.35 V (tb_read_sense),
 against 0.5 ns and 1.1 ns. SAE to Q at 1.62 V and 85 C was not run.
+
+The critical path still holds the replica's schematic, which has no wire load
+now, as has the column's. With it, ``signoff sim signoff/sram16x16.toml access
+--corner ss`` gives 2.25 ns at 1.62 V -20 C in fast mode and 4.01 ns at
+1.35 V 0 C in low mode. Those figures are faster than the drawn blocks will be.
 
 Drawn replica
 -------------

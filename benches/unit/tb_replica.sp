@@ -1,6 +1,9 @@
 * Replica timing testbench
 .param mode=1
 
+* data bitline wire: the first estimate, or 17f for a drawn bitline with its neighbour
+.param crbl=3.07f
+
 * read-stack threshold sigma of the cell's RA and RPD (0.84/0.15 um) from a 40-sample mismatch run
 .param sigra=28m sigrpd=28m
 .param dvra={4*sigra} dvrpd={4*sigrpd}
@@ -49,7 +52,7 @@ XW12 VSS VSS VDD VDD rbl_weak VDD VSS bitcell8t
 XW13 VSS VSS VDD VDD rbl_weak VDD VSS bitcell8t
 XW14 VSS VSS VDD VDD rbl_weak VDD VSS bitcell8t
 XW15 VSS rwl_weak VDD VDD rbl_weak vdd_weak VSS bitcell8t
-CRBLW rbl_weak VSS 3.07f
+CRBLW rbl_weak VSS {crbl}
 XSW rbl_weak pre_b VSS qw VDD VSS read_sense
 XQW qw VSS VSS VDD VDD qw_y sky130_fd_sc_hd__inv_1
 CQW qw VSS 5f
@@ -71,7 +74,7 @@ XN12 VSS VSS VDD VDD rbl_nom VDD VSS bitcell8t
 XN13 VSS VSS VDD VDD rbl_nom VDD VSS bitcell8t
 XN14 VSS VSS VDD VDD rbl_nom VDD VSS bitcell8t
 XN15 VSS rwl VDD VDD rbl_nom VDD VSS bitcell8t
-CRBLN rbl_nom VSS 3.07f
+CRBLN rbl_nom VSS {crbl}
 XSN rbl_nom pre_b VSS qn VDD VSS read_sense
 XQN qn VSS VSS VDD VDD qn_y sky130_fd_sc_hd__inv_1
 CQN qn VSS 5f
