@@ -185,6 +185,13 @@ On the schematic, which has no wire load, the replica is faster than the
 window allows at ff (269 ps fast, 494 ps low). The rows are judged on the
 extracted netlist, and the macro's benches must use it too.
 
+Rule 1 also holds away from the rows' supplies. With the drawn loads at ss,
+snfp and ff, -20 and 85 C, the fast tap leaves 123 to 135% of the crossing
+time to spare at 1.98 V and 97 to 110% at 1.45 V, and the low tap 199 to 219%
+and 168 to 185% (``signoff sim benches/unit/replica.toml tb_replica --corner
+ss,snfp,ff --at vdd=1.98 --at temp=-20,85``, and the same at 1.45 V). So
+low-voltage mode at a fast-mode supply only costs time.
+
 Access budget
 -------------
 
@@ -268,7 +275,8 @@ Checks
 (SIGNOFF PASS): zero DRC errors in KLayout and Magic, an LVS match in netgen,
 and both rows met on the extracted netlist (C only) at every corner. Note that
 the configuration includes no locked limits file, so its rows are the
-project's own. The extracted tap delays (ps) are:
+project's own. The whole run takes about 37 s of wall time and 73 s of CPU
+time here, with one thread a run. The extracted tap delays (ps) are:
 
 ==================  =====  =====  =====  =====
 Condition           tt     ss     ff     snfp
