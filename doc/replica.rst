@@ -127,14 +127,14 @@ ss 1.35 V 0 C       schematic  453     655     665    864    91      209
 ss 1.35 V 70 C      schematic  367     548     576    748    104     200
 snfp 1.35 V 0 C     schematic  304     471     488    634    108     163
 snfp 1.35 V 70 C    schematic  272     426     460    595    119     169
-ss 1.62 V -20 C     drawn      275     400     578    793    110     179
-ss 1.62 V 85 C      drawn      256     376     540    738    111     164
-snfp 1.62 V -20 C   drawn      212     316     456    621    116     139
-snfp 1.62 V 85 C    drawn      204     306     451    611    121     145
-ss 1.35 V 0 C       drawn      555     808     1032   1401   152     593
-ss 1.35 V 70 C      drawn      463     686     878    1195   158     508
-snfp 1.35 V 0 C     drawn      382     592     746    1017   166     424
-snfp 1.35 V 70 C    drawn      346     535     692    940    172     405
+ss 1.62 V -20 C     drawn      275     400     617    824    124     217
+ss 1.62 V 85 C      drawn      256     376     567    756    122     192
+snfp 1.62 V -20 C   drawn      212     316     482    641    128     166
+snfp 1.62 V 85 C    drawn      204     306     472    624    131     166
+ss 1.35 V 0 C       drawn      555     808     1124   1485   167     677
+ss 1.35 V 70 C      drawn      463     686     939    1246   169     559
+snfp 1.35 V 0 C     drawn      382     592     796    1060   177     467
+snfp 1.35 V 70 C    drawn      346     535     731    971    180     436
 ==================  =========  ======  ======  =====  =====  ======  =====
 
 The latch setup time is 88 ps at ss 1.62 V -20 C and 53 ps at tt 1.8 V
@@ -186,20 +186,20 @@ window allows at ff (269 ps fast, 494 ps low). The rows are judged on the
 extracted netlist, and the macro's benches must use it too.
 
 Rule 1 also holds away from the rows' supplies. With the drawn loads at ss,
-snfp and ff, -20 and 85 C, the fast tap leaves 123 to 135% of the crossing
-time to spare at 1.98 V and 97 to 110% at 1.45 V, and the low tap 199 to 219%
-and 168 to 185% (``signoff sim benches/unit/replica.toml tb_replica --corner
+snfp and ff, -20 and 85 C, the fast tap leaves 132 to 144% of the crossing
+time to spare at 1.98 V and 112 to 121% at 1.45 V, and the low tap 203 to 223%
+and 177 to 193% (``signoff sim benches/unit/replica.toml tb_replica --corner
 ss,snfp,ff --at vdd=1.98 --at temp=-20,85``, and the same at 1.45 V). So
 low-voltage mode at a fast-mode supply only costs time.
 
 Access budget
 -------------
 
-On the extracted replica at ss 1.62 V the fast tap is 612 ps (-20 C) and
-570 ps (85 C). With ctrl's 208 ps, SAE rises about 0.82 ns after RWL_REP,
+On the extracted replica at ss 1.62 V the fast tap is 651 ps (-20 C) and
+597 ps (85 C). With ctrl's 208 ps, SAE rises about 0.86 ns after RWL_REP,
 against the 1.15 ns that the budget allows for the crossing and the margin
-after extraction. In low mode at ss 1.35 V 0 C the low tap is 1482 ps, and
-SAE rises about 1.82 ns after RWL_REP against 2.76 ns. SAE to Q through the
+after extraction. In low mode at ss 1.35 V 0 C the low tap is 1561 ps, and
+SAE rises about 1.90 ns after RWL_REP against 2.76 ns. SAE to Q through the
 latch is 225 ps at ss 1.62 V -20 C and 278 ps at tt 1.35 V (tb_read_sense),
 against 0.5 ns and 1.1 ns. SAE to Q at 1.62 V and 85 C was not run.
 
@@ -213,60 +213,69 @@ Drawn replica
 
 ``python3 layout/draw.py`` (``make layout``) writes build/gds/replica.gds with
 layout/replica.py, and ``python3 layout/plot_replica.py`` draws the figure
-below. The replica is 13.93 um wide and 68.98 um tall (961.8 um2).
+below. The replica is 4.56 um wide and 86.16 um tall (393.2 um2). It is as
+wide as a cell, plus the neighbour line described below.
 
 .. image:: replica.png
 
-The periphery is drawn at the bottom in the column's gate-matrix style, with
-one NMOS and one PMOS row, vertical poly and one met1 track for each net in
-the channel between them. The array sits 0.2 um above it and is stacked
-exactly as in the column: 16 bitcell8t rows, mirrored in pairs so that they
-share rails, with the column's own tap row below rows 0, 4, 8 and 12 and
-above row 15. The replica cells are rows 7 and 8, so each has a dummy on
-either side. A wordline strip of 0.8 um on the left carries RWL_REP in met2
-from those two rows down to its track. Every WWL is tied to the VDD strap and
-every dummy RWL to the VSS strap by a via on the strap, and a tie row of
-0.6 um above the array joins WBL to the VSS strap and WBLB to the VDD strap
-in met2.
+The array is placed by the column's own function, so it is stacked exactly as
+in the column: 16 bitcell8t rows, mirrored in pairs so that they share rails,
+with the column's tap row below rows 0, 4, 8 and 12 and above row 15. The
+replica cells are rows 7 and 8, so each has a dummy on either side. Every WWL
+is tied to the VDD strap and every dummy RWL to the VSS strap by a via on the
+strap. RWL_REP comes down from rows 7 and 8 in met2 on a free lane between
+the VDD strap and WBLB, so WBLB shields it from the replica bitline, and it
+reaches the bottom edge of the block. A tie row of 0.8 um above the array
+joins WBL to the VSS strap and WBLB to the VDD strap in met2.
 
-The detector is drawn like the sense inverter of read_sense: the NMOS stack
-runs VSS, XDETN2, XDETN1, ``det`` from left to right, the PMOS is VDD, XDETP,
-``det``, and the precharge and keeper strip keeps read_sense's order with the
-second keeper added. The two halves of the multiplexer take separate columns,
-because their NMOS and PMOS gates take opposite phases of MODE and no track
-order could serve both at one place.
+The periphery is folded into five slices of the cell's width in the column's
+gate-matrix style. Each slice has one NMOS and one PMOS row, vertical poly and
+one met1 track for each net in the channel. From the array down:
 
-=====  ========  ==================================================
-Track  Net       Terminals
-=====  ========  ==================================================
-0      MODE      pass-gate gates, MODE inverter input, port
-1      TAPLOW    chain output, low-tap pass gates
-2      d1        chain middle
-3      SAE_REQ   buffer output, port
-4      MODEB     MODE inverter output, pass-gate gates
-5      SEL       multiplexer output, buffer input
-6      RWL_REP   from the wordline strip, port
-7      SELB      buffer middle
-8      rblr      bitline drop, precharge, keepers, detector gates
-9      PRE_B     precharge gate, port
-10     det       detector output, keeper gates, chain input, fast tap
-=====  ========  ==================================================
+======  =============================================  ==========================
+Slice   Devices                                        Tracks, from the NMOS row
+======  =============================================  ==========================
+0       precharge, two keepers; MODE inverter NMOS     MODEB MODE rblr PRE_B det
+1       detector stack and PMOS; MODE inverter PMOS    rblr det MODE MODEB
+2       low-tap chain (two inverters)                  det d1 TAPLOW
+3       multiplexer, PMOS one gate to the right        det SEL TAPLOW MODE MODEB
+4       output buffer                                  SEL SELB SAE_REQ
+======  =============================================  ==========================
+
+The detector slice is drawn as the sense stage's inverter slice. The NMOS
+stack runs VSS, XDETN2, XDETN1, ``det`` from left to right, and the PMOS row
+holds the MODE inverter's PMOS and then XDETP, so XDETP sits over XDETN1 in
+the place of the sense inverter's PMOS, with the same orientation. Slice 0
+keeps read_sense's precharge and keeper strip with the second keeper added.
+Nets that join slices run on met2 risers:
+
+========  ====================================
+Net       Riser
+========  ====================================
+rblr      the bitline itself, down to slice 1
+det       free lane 0
+MODE      the WBL column, below the array
+MODEB     the WBLB column, below the array
+TAPLOW    free lane 2
+SEL       free lane 3
+RWL_REP   free lane 1, array to bottom edge
+========  ====================================
 
 The replica bitline is the cell's RBL line in met2 from the top tap row down
-to track 8, 62.6 um in all, against 62.3 um for a data bitline from the top
-tap row to its sense stage. The drawn data bitline has 14.03 fF of extracted
-wire capacitance in the column alone (``signoff extract signoff/column.toml
-column``). The replica bitline without its right-hand neighbour gave 13.79 fF.
-In the macro a data bitline also has the next column's WBL beside it, 0.3 um
-away, so the replica draws that line too (tied to VSS), which brings
-``rblr`` to 16.91 fF. The drawn rows of the results table take 17 fF for a
-data bitline in the array.
+to its track in slice 1, 66.2 um in all, the same length as a data bitline
+from the top tap row to its sense inverter. The drawn data bitline has
+14.32 fF of extracted wire capacitance in the column alone (``signoff extract
+signoff/column.toml column``), and the replica bitline without its right-hand
+neighbour gave 14.19 fF. In the macro a data bitline also has the next
+column's WBL beside it, 0.3 um away, so the replica draws that line too (tied
+to VSS across the tie row), which brings ``rblr`` to 17.04 fF. The drawn rows
+of the results table take 17 fF for a data bitline in the array.
 
-Substrate taps run along the bottom of the periphery and in every tap row of
+Substrate taps run along the bottom of every slice and in every tap row of
 the array, at most four cell rows (14.2 um) apart, inside the kit's 15 um
 latch-up distance. The n-wells are tapped in every bitcell and along the top
-of the periphery. Every port is labelled on metal in the top cell, RWL_REP on
-met2 and the others on met1.
+of every slice. Every port is labelled on metal in the top cell: RWL_REP,
+MODE, VDD and VSS on met2, PRE_B and SAE_REQ on met1.
 
 Checks
 ------
@@ -275,16 +284,16 @@ Checks
 (SIGNOFF PASS): zero DRC errors in KLayout and Magic, an LVS match in netgen,
 and both rows met on the extracted netlist (C only) at every corner. Note that
 the configuration includes no locked limits file, so its rows are the
-project's own. The whole run takes about 37 s of wall time and 73 s of CPU
-time here, with one thread a run. The extracted tap delays (ps) are:
+project's own. The whole run takes about 32 s of wall time and 64 s of
+CPU time here, with one thread a run. The extracted tap delays (ps) are:
 
 ==================  =====  =====  =====  =====
 Condition           tt     ss     ff     snfp
 ==================  =====  =====  =====  =====
-Fast, 1.62 V -20 C  494    612    408    482
-Fast, 1.62 V 85 C   468    570    394    476
-Low, 1.35 V 0 C     1104   1482   850    1069
-Low, 1.35 V 70 C    969    1258   769    987
+Fast, 1.62 V -20 C  523    651    431    508
+Fast, 1.62 V 85 C   489    597    412    497
+Low, 1.35 V 0 C     1159   1561   890    1110
+Low, 1.35 V 70 C    1005   1306   798    1016
 ==================  =====  =====  =====  =====
 
 The same rows on the schematic (``signoff sim signoff/replica.toml

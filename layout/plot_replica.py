@@ -22,21 +22,19 @@ def main():
     library = gdstk.read_gds(str(GDS))
     top = next(c for c in library.top_level() if c.name == "replica")
     (left, bottom), (right, top_y) = top.bounding_box()
-    periphery = next(c for c in library.cells if c.name == "replica_periphery")
-    (_, _), (_, periphery_top) = periphery.bounding_box()
     cell = next(c for c in library.cells if c.name == "bitcell8t")
     (_, _), (cell_width, cell_height) = cell.bounding_box()
     placed = [r.origin for r in top.references if r.cell.name == "bitcell8t"]
     rows = sorted(y for _, y in placed)
     array_right = placed[0][0] + cell_width
+    periphery_top = min(r.origin[1] for r in top.references if r.cell.name == "tap_row")
 
     # draw the whole replica, the two replica rows and the periphery
-    figure, axes = plt.subplots(1, 3, figsize=(10, 6), gridspec_kw={"width_ratios": [1, 1.6, 1.6]})
+    figure, axes = plt.subplots(1, 3, figsize=(9, 7), gridspec_kw={"width_ratios": [1, 1.6, 1.6]})
     panel(axes[0], top, (left - 1, bottom - 1, right + 1, top_y + 1), "replica")
     panel(axes[1], top, (left - 0.3, rows[7] - cell_height - 0.4, array_right + 1.0, rows[8] + cell_height + 0.4),
           "replica rows 7 and 8")
-    panel(axes[2], top, (left - 0.3, bottom - 0.3, right + 0.3, periphery_top + 0.3), "periphery")
-    axes[2].set_aspect("auto")
+    panel(axes[2], top, (left - 0.3, bottom - 0.3, right + 0.3, periphery_top + 0.3), "periphery slices")
     handles, labels = axes[1].get_legend_handles_labels()
     figure.legend(handles, labels, loc="lower center", ncol=len(LAYERS), fontsize=8, frameon=False)
     figure.tight_layout(rect=(0, 0.05, 1, 1))

@@ -11,5 +11,6 @@ minimum pass gates slowed by about two times. Minimum-length chain stages alone 
 
 The fast tap now takes the detector output straight to the multiplexer, and the low tap follows two
 minimum-length inverters (0.42/0.15 and 0.84/0.15 um). The pass gates are 0.84 um and the buffer has
-0.84/1.68 um and 1.68/3.36 um stages. The fast tap is 612 ps and the low tap 1482 ps on the extracted
-netlist at the same corners, and the replica design note gives every corner.
+0.84/1.68 um and 1.68/3.36 um stages. The fast tap is 651 ps and the low tap 1561 ps on the extracted
+netlist of the replica as now drawn, in slices of the cell's width, at the same corners. The replica design
+note gives every corner.
