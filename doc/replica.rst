@@ -299,3 +299,10 @@ Low, 1.35 V 70 C    1005   1306   798    1016
 The same rows on the schematic (``signoff sim signoff/replica.toml
 replica_tap --schematic``) range from 269 to 413 ps in fast mode and from 494
 to 940 ps in low mode.
+
+Under mismatch the taps move little. A copy of signoff/replica.toml whose rows
+take 20 samples with fixed seeds at ss (not kept in the project) gives a sigma
+of 10.6 ps on the fast tap at 1.62 V -20 C and 25.3 ps on the low tap at
+1.35 V 0 C, both on the extracted netlist. That is about 1.6% of the tap, so
+four sigma stays far inside the window. The read_margin row, with mismatch
+on the data cell as well, is still to be built.
