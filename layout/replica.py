@@ -160,6 +160,4 @@ def replica(sizes, hvt=False):
 
     width = neighbour + half + template.MET2_SPACE // 2
     rect(top, template.BOUNDARY, 0, 0, width, tie_top)
-    outline = {"width": width, "height": tie_top, "array_y": array_y,
-               "rblr_um": (array_top - slices[1]["y"] - slices[1]["tracks"]["rblr"]) / 1000}
-    return cells, outline
+    return cells, {"width": width, "height": tie_top}
