@@ -2,34 +2,38 @@ Replica read bitline
 ====================
 
 The replica column times the sense-amplifier enable. It holds a bitline named
-``rblr`` that matches a data read bitline: 16 bitcell8t instances and the same
-3.07 fF of met1. Two of the cells (k = 2) are replica cells. Their RWL is
-RWL_REP, and their write port is tied (WWL to VDD, WBL to VSS, WBLB to VDD) so
-they store 0 and discharge ``rblr`` on every read. The other 14 cells are
-dummies with RWL at VSS. Each replica cell has its own keeper, identical to the
-keeper of the sense stage (PMOS 0.42/1.0 um gated by the detector output), so
-the replica bitline sees the same cell-to-keeper ratio as a data bitline.
-``rblr`` is precharged by the same PMOS (0.84/0.15 um) on PRE_B.
+``rblr`` that matches a data read bitline: 16 bitcell8t instances on a met2
+line of the same length, width and neighbours. The schematic holds no wire
+capacitor, because the replica is drawn and extraction supplies its loads. Two
+of the cells (k = 2) are replica cells. Their RWL is RWL_REP, and their write
+port is tied (WWL to VDD, WBL to VSS, WBLB to VDD) so they store 0 and
+discharge ``rblr`` on every read. The other 14 cells are dummies with RWL at
+VSS and the same tied write port. Each replica cell has its own keeper,
+identical to the keeper of the sense stage (PMOS 0.42/1.0 um gated by the
+detector output), so the replica bitline sees the same cell-to-keeper ratio as
+a data bitline. ``rblr`` is precharged by the same PMOS (0.84/0.15 um) on
+PRE_B.
 
-A detector inverter on ``rblr`` drives a four-stage delay chain (long-channel
-inverters, 0.42/0.25 um). The fast tap is taken after two stages and the low
-tap after four. A transmission-gate multiplexer selects the fast tap with
-MODE = 1 and the low tap with MODE = 0, and two inverters buffer the result to
-SAE_REQ. SAE_REQ rises after the selected tap and falls once precharge has
-restored ``rblr`` above the detector threshold.
+A detector inverter on ``rblr``, drawn and sized like the sense stage's skewed
+inverter, raises ``det`` when the bitline passes the sense trip. The fast tap
+is ``det`` itself. The low tap (TAPLOW) follows two minimum-length inverters.
+A transmission-gate multiplexer selects the fast tap with MODE = 1 and the low
+tap with MODE = 0, and two inverters buffer the result to SAE_REQ. SAE_REQ
+rises after the selected tap and falls once precharge has restored ``rblr``
+above the detector threshold.
 
 Ports
 -----
 
-============  =====  ====================================================
-Port          Dir    Meaning
-============  =====  ====================================================
-RWL_REP       in     replica wordline, from the matched decoder driver
-PRE_B         in     precharge, active low
-MODE          in     1 selects the fast tap, 0 the low tap
-SAE_REQ       out    request for the sense-amplifier enable, to ctrl
+============  ======  ===================================================
+Port          Dir     Meaning
+============  ======  ===================================================
+RWL_REP       in      replica wordline, from the matched decoder driver
+PRE_B         in      precharge, active low
+MODE          in      1 selects the fast tap, 0 the low tap
+SAE_REQ       out     request for the sense-amplifier enable, to ctrl
 VDD, VSS      supply
-============  =====  ====================================================
+============  ======  ===================================================
 
 Timing rules
 ------------
@@ -77,75 +81,228 @@ The detector is the sense stage's own skewed inverter (PMOS 1.5/0.15 um over
 two 0.42/0.15 um NMOS in series). Its threshold is the sense trip, about
 0.51 VDD at ss and 0.58 to 0.6 VDD at snfp, so it moves with the sense trip
 over process, supply and temperature. With k = 2 the replica bitline reaches
-that threshold in about 0.75 of a weak cell's crossing time. One replica
+that threshold in less time than a weak cell takes to cross it. One replica
 cell would track a data cell most closely but carries a whole cell's
-mismatch. Two cells halve the mismatch variance, and the delay chain supplies
-the remaining time. The taps were placed after two and four stages so that
-both rules hold with room at every corner. The fast tap leaves more than
-180% of the crossing time to spare, which is far more than rule 1 needs,
-because the lead that rule 2 asks for includes the sense inverter's own delay
-after the trip and the setup time.
+mismatch. Two cells halve the mismatch variance, and the multiplexer, the
+buffer and ctrl's SAE gate supply the remaining time in fast mode.
+
+The first schematic placed the taps after two and four long-channel stages.
+Once the replica was drawn, the wiring of the chain slowed it by about two
+times and the fast tap missed the access budget, so the fast tap now comes
+straight from the detector and the low tap after two minimum-length
+inverters. The design failure note "Replica tap too slow once drawn" gives
+the figures. The schematic still keeps more than the 15% that rule 1 asks for
+(table below). In fast mode the margin that rule 2 asks for lies in ctrl,
+because SAE rises about 0.2 ns after SAE_REQ and falls only after its pulse
+(about 0.5 ns). The read_margin row of the critical path holds rule 2 under
+mismatch.
 
 Results
 -------
 
-The figures come from the tb_replica testbench (schematic, with estimated
-wire loads), run with ``signoff sim`` at each corner and condition below.
-Delays are from the wordline's 50% point. The latch setup time is from the
-tb_read_sense testbench (88 ps at ss 1.62 V -20 C, 53 ps at tt 1.8 V).
+The figures come from the tb_replica testbench with the picked cell
+(RA 1.43/0.15 um, RPD 1.47/0.15 um) at ss and snfp. The drawn rows hold the
+extracted replica and data bitlines loaded by 17 fF, the extracted wire
+capacitance of a drawn data bitline with its neighbour (see Drawn replica).
+They were printed by ``signoff sim benches/unit/replica.toml tb_replica``,
+whose rows fast_spare and low_spare hold rule 1 (at least 15%). The schematic
+rows hold the replica's schematic (no wire capacitor) and data bitlines loaded
+by the first 3.07 fF estimate, from the same command with ``--schematic --at
+crbl=3.07f``.
+Delays are from the wordline's 50% point. Spare and lead are given for the tap
+of the mode at that supply (fast tap at 1.62 V, low tap at 1.35 V). Spare is
+the tap delay less the weak crossing time, over the weak crossing time. Lead is
+the tap delay less the weak SO arrival.
 
-=================  ====  ======  ======  =====  =====  ======  ======
-Corner             Trip  Weak    Weak    Fast   Low    Spare   Lead
-                   (mV)  cross   SO      tap    tap    (%)     (ps)
-                         (ps)    (ps)    (ps)   (ps)
-=================  ====  ======  ======  =====  =====  ======  ======
-ss 1.62 V -20 C    832   249     371     818    933    228     446
-ss 1.62 V 85 C     923   234     353     750    867    221     397
-snfp 1.62 V -20 C  933   196     301     623    719    218     322
-snfp 1.62 V 85 C   1028  191     295     602    700    215     307
-ss 1.35 V 0 C      722   509     753     1476   1683   231     930
-ss 1.35 V 70 C     770   425     645     1232   1416   233     771
-snfp 1.35 V 0 C    815   365     578     1030   1188   226     610
-snfp 1.35 V 70 C   871   332     526     932    1080   225     554
-=================  ====  ======  ======  =====  =====  ======  ======
+==================  =========  ======  ======  =====  =====  ======  =====
+Corner              Netlist    Weak    Weak    Fast   Low    Spare   Lead
+                               cross   SO      tap    tap    (%)     (ps)
+                               (ps)    (ps)    (ps)   (ps)
+==================  =========  ======  ======  =====  =====  ======  =====
+ss 1.62 V -20 C     schematic  216     319     379    495    75      60
+ss 1.62 V 85 C      schematic  197     297     360    469    83      63
+snfp 1.62 V -20 C   schematic  165     252     302    392    83      50
+snfp 1.62 V 85 C    schematic  157     244     304    392    94      60
+ss 1.35 V 0 C       schematic  453     655     665    864    91      209
+ss 1.35 V 70 C      schematic  367     548     576    748    104     200
+snfp 1.35 V 0 C     schematic  304     471     488    634    108     163
+snfp 1.35 V 70 C    schematic  272     426     460    595    119     169
+ss 1.62 V -20 C     drawn      275     400     617    824    124     217
+ss 1.62 V 85 C      drawn      256     376     567    756    122     192
+snfp 1.62 V -20 C   drawn      212     316     482    641    128     166
+snfp 1.62 V 85 C    drawn      204     306     472    624    131     166
+ss 1.35 V 0 C       drawn      555     808     1124   1485   167     677
+ss 1.35 V 70 C      drawn      463     686     939    1246   169     559
+snfp 1.35 V 0 C     drawn      382     592     796    1060   177     467
+snfp 1.35 V 70 C    drawn      346     535     731    971    180     436
+==================  =========  ======  ======  =====  =====  ======  =====
 
-Spare and lead are given for the tap of the mode at that supply (fast tap at
-1.62 V, low tap at 1.35 V). Spare is the tap delay less the weak crossing time,
-over the weak crossing time. Lead is the tap delay less the weak SO arrival.
+The latch setup time is 88 ps at ss 1.62 V -20 C and 53 ps at tt 1.8 V
+(tb_read_sense). In fast mode on the schematic the lead up to SAE_REQ alone
+(50 to 63 ps) is shorter than the setup time, and the rule is met only
+through ctrl's SAE pulse. The figures are for nominal replica devices. Rule 2
+under the replica's own mismatch is held by the read_margin row of the
+critical path, not by this testbench.
 
-These figures were taken with the provisional cell (RA = RPD = 0.84/0.15 um).
-The cell picked from the front has RA 1.43/0.15 um and RPD 1.47/0.15 um, and
-tb_replica was run again with it at ss, keeping the 112 mV shift (Pelgrom's
-law gives about 21 mV of sigma at the new widths, so 28 mV is conservative).
+Tap window
+----------
 
-=================  ======  ======  =====  =====  ======  ======
-Corner             Weak    Weak    Fast   Low    Spare   Lead
-                   cross   SO      tap    tap    (%)     (ps)
-                   (ps)    (ps)    (ps)   (ps)
-=================  ======  ======  =====  =====  ======  ======
-ss 1.62 V -20 C    216     324     798    913    269     474
-ss 1.62 V 85 C     197     302     726    843    269     424
-ss 1.35 V 0 C      453     663     1447   1654   265     991
-ss 1.35 V 70 C     367     555     1197   1381   276     826
-=================  ======  ======  =====  =====  ======  ======
+The replica_tap testbench of signoff/replica.toml times the replica alone.
+PRE_B is released first, and RWL_REP rises 0.5 ns later. Both are driven by
+sky130_fd_sc_hd__inv_2 gates from 100 ps edges through the 10.3 fF row wire
+that the top level estimates. SAE_REQ drives the same 10.3 fF of wire along
+the array into a sky130_fd_sc_hd__nand2_1, which stands for the SAE gate of
+ctrl. The figure is SAE_REQ at 50% after RWL_REP at 50%. Rows fast_tap and
+low_tap hold it inside the window below at every corner of the configuration
+(tt, ss, ff and snfp), at the mode's lowest supply and both ends of its
+temperature range.
 
-tb_read_sense, run again with the picked cell at ss 1.62 V -20 C and tt 1.8 V,
-gives the same latch setup times (88 ps and 53 ps). The snfp rows were not run
-again with the picked cell.
+The lower end follows timing rule 1. It is the weak cell's crossing time plus
+15%, taken from the slowest of ss and snfp in the drawn rows of the table
+above (275 ps in fast mode, 555 ps in low mode). The schematic rows give
+lower crossing times (216 ps and 453 ps), so the drawn ones set the window.
 
-The figures are for nominal replica devices. Rule 2 under the replica's own
-mismatch (mean less 4 sigma of the lead) is not covered by this testbench and
-is held by the read_margin row of the critical path.
+The upper end is what the access budget leaves. The budget gives the replica
+the weak cell's crossing and the margin before SAE (1.0 ns in fast mode,
+2.4 ns in low mode). ctrl needs part of that to turn SAE_REQ into SAE. On the
+critical path (schematic, a copy of the access testbench that also saves
+SAE_REQ and SAE, run at ss and not kept in the project) that takes 208 ps at 1.62 V and -20 C and 336 ps at 1.35 V and 0 C. The rest
+is raised by the budget's 15% for extraction, because the row is judged on
+the extracted replica.
+
+=========  ===============================  ===============================
+Row        Lower end (ps)                   Upper end (ps)
+=========  ===============================  ===============================
+fast_tap   316 (1.15 x 275)                 910 (1.15 x (1000 - 208))
+low_tap    638 (1.15 x 555)                 2370 (1.15 x (2400 - 336))
+=========  ===============================  ===============================
+
+Note that the drawn crossing times take the data bitline's extracted wire
+capacitance as one lumped load on the schematic column. They must be taken
+again once the column's extracted netlist is in the critical path.
+
+On the schematic, which has no wire load, the replica is faster than the
+window allows at ff (269 ps fast, 494 ps low). The rows are judged on the
+extracted netlist, and the macro's benches must use it too.
+
+Rule 1 also holds away from the rows' supplies. With the drawn loads at ss,
+snfp and ff, -20 and 85 C, the fast tap leaves 132 to 144% of the crossing
+time to spare at 1.98 V and 112 to 121% at 1.45 V, and the low tap 203 to 223%
+and 177 to 193% (``signoff sim benches/unit/replica.toml tb_replica --corner
+ss,snfp,ff --at vdd=1.98 --at temp=-20,85``, and the same at 1.45 V). So
+low-voltage mode at a fast-mode supply only costs time.
 
 Access budget
 -------------
 
-At 1.62 V and 85 C (ss) the weak cell crosses the trip 234 ps after RWL
-against 600 ps in the budget, and SAE_REQ rises 750 ps after RWL_REP against
-the 1.0 ns that the budget allows for the crossing and the margin together.
-SAE to Q through the latch is 225 ps at ss 1.62 V -20 C and 278 ps at
-tt 1.35 V (tb_read_sense), against 0.5 ns and 1.1 ns. SAE to Q at 1.62 V and
-85 C was not run. In low mode at 1.35 V and 70 C SAE_REQ rises 1.42 ns after
-RWL_REP against 2.4 ns. The budget has no separate line for ctrl's delay from
-SAE_REQ to SAE, which must fit in what is left (250 ps in fast mode, about
-1 ns in low mode).
+On the extracted replica at ss 1.62 V the fast tap is 651 ps (-20 C) and
+597 ps (85 C). With ctrl's 208 ps, SAE rises about 0.86 ns after RWL_REP,
+against the 1.15 ns that the budget allows for the crossing and the margin
+after extraction. In low mode at ss 1.35 V 0 C the low tap is 1561 ps, and
+SAE rises about 1.90 ns after RWL_REP against 2.76 ns. SAE to Q through the
+latch is 225 ps at ss 1.62 V -20 C and 278 ps at tt 1.35 V (tb_read_sense),
+against 0.5 ns and 1.1 ns. SAE to Q at 1.62 V and 85 C was not run.
+
+The critical path still holds the replica's schematic, which has no wire load
+now, as has the column's. With it, ``signoff sim signoff/sram16x16.toml access
+--corner ss`` gives 2.25 ns at 1.62 V -20 C in fast mode and 4.01 ns at
+1.35 V 0 C in low mode. Those figures are faster than the drawn blocks will be.
+
+Drawn replica
+-------------
+
+``python3 layout/draw.py`` (``make layout``) writes build/gds/replica.gds with
+layout/replica.py, and ``python3 layout/plot_replica.py`` draws the figure
+below. The replica is 4.56 um wide and 86.16 um tall (393.2 um2). It is as
+wide as a cell, plus the neighbour line described below.
+
+.. image:: replica.png
+
+The array is placed by the column's own function, so it is stacked exactly as
+in the column: 16 bitcell8t rows, mirrored in pairs so that they share rails,
+with the column's tap row below rows 0, 4, 8 and 12 and above row 15. The
+replica cells are rows 7 and 8, so each has a dummy on either side. Every WWL
+is tied to the VDD strap and every dummy RWL to the VSS strap by a via on the
+strap. RWL_REP comes down from rows 7 and 8 in met2 on a free lane between
+the VDD strap and WBLB, so WBLB shields it from the replica bitline, and it
+reaches the bottom edge of the block. A tie row of 0.8 um above the array
+joins WBL to the VSS strap and WBLB to the VDD strap in met2.
+
+The periphery is folded into five slices of the cell's width in the column's
+gate-matrix style. Each slice has one NMOS and one PMOS row, vertical poly and
+one met1 track for each net in the channel. From the array down:
+
+======  =============================================  ==========================
+Slice   Devices                                        Tracks, from the NMOS row
+======  =============================================  ==========================
+0       precharge, two keepers; MODE inverter NMOS     MODEB MODE rblr PRE_B det
+1       detector stack and PMOS; MODE inverter PMOS    rblr det MODE MODEB
+2       low-tap chain (two inverters)                  det d1 TAPLOW
+3       multiplexer, PMOS one gate to the right        det SEL TAPLOW MODE MODEB
+4       output buffer                                  SEL SELB SAE_REQ
+======  =============================================  ==========================
+
+The detector slice is drawn as the sense stage's inverter slice. The NMOS
+stack runs VSS, XDETN2, XDETN1, ``det`` from left to right, and the PMOS row
+holds the MODE inverter's PMOS and then XDETP, so XDETP sits over XDETN1 in
+the place of the sense inverter's PMOS, with the same orientation. Slice 0
+keeps read_sense's precharge and keeper strip with the second keeper added.
+Nets that join slices run on met2 risers:
+
+========  ====================================
+Net       Riser
+========  ====================================
+rblr      the bitline itself, down to slice 1
+det       free lane 0
+MODE      the WBL column, below the array
+MODEB     the WBLB column, below the array
+TAPLOW    free lane 2
+SEL       free lane 3
+RWL_REP   free lane 1, array to bottom edge
+========  ====================================
+
+The replica bitline is the cell's RBL line in met2 from the top tap row down
+to its track in slice 1, 66.2 um in all, the same length as a data bitline
+from the top tap row to its sense inverter. The drawn data bitline has
+14.32 fF of extracted wire capacitance in the column alone (``signoff extract
+signoff/column.toml column``), and the replica bitline without its right-hand
+neighbour gave 14.19 fF. In the macro a data bitline also has the next
+column's WBL beside it, 0.3 um away, so the replica draws that line too (tied
+to VSS across the tie row), which brings ``rblr`` to 17.04 fF. The drawn rows
+of the results table take 17 fF for a data bitline in the array.
+
+Substrate taps run along the bottom of every slice and in every tap row of
+the array, at most four cell rows (14.2 um) apart, inside the kit's 15 um
+latch-up distance. The n-wells are tapped in every bitcell and along the top
+of every slice. Every port is labelled on metal in the top cell: RWL_REP,
+MODE, VDD and VSS on met2, PRE_B and SAE_REQ on met1.
+
+Checks
+------
+
+``signoff run signoff/replica.toml -j 2`` signs the replica off
+(SIGNOFF PASS): zero DRC errors in KLayout and Magic, an LVS match in netgen,
+and both rows met on the extracted netlist (C only) at every corner. Note that
+the configuration includes no locked limits file, so its rows are the
+project's own. The whole run takes about 32 s of wall time and 64 s of
+CPU time here, with one thread a run. The extracted tap delays (ps) are:
+
+==================  =====  =====  =====  =====
+Condition           tt     ss     ff     snfp
+==================  =====  =====  =====  =====
+Fast, 1.62 V -20 C  523    651    431    508
+Fast, 1.62 V 85 C   489    597    412    497
+Low, 1.35 V 0 C     1159   1561   890    1110
+Low, 1.35 V 70 C    1005   1306   798    1016
+==================  =====  =====  =====  =====
+
+The same rows on the schematic (``signoff sim signoff/replica.toml
+replica_tap --schematic``) range from 269 to 413 ps in fast mode and from 494
+to 940 ps in low mode.
+
+Under mismatch the taps move little. A copy of signoff/replica.toml whose rows
+take 20 samples with fixed seeds at ss (not kept in the project) gives a sigma
+of 10.6 ps on the fast tap at 1.62 V -20 C and 25.3 ps on the low tap at
+1.35 V 0 C, both on the extracted netlist. That is about 1.6% of the tap, so
+four sigma stays far inside the window. The read_margin row, with mismatch
+on the data cell as well, is still to be built.
