@@ -1,5 +1,5 @@
 * Control: input registers, delayed clock, read and write timing
-* RD register storage nodes for .ic: rd_m and rd_mb (master), rd_s and rd_sb (slave); RD set is rd_m = rd_s = vdd, rd_mb = rd_sb = 0
+* RD register storage nodes for .ic, in xread: rd_m and rd_mb (master), rd_s and rd_sb (slave); RD set is rd_m = rd_s = vdd, rd_mb = rd_sb = 0
 
 * inverter, minimum
 .subckt ctrl_inv1 A Y VDD VSS
@@ -9,25 +9,19 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 p
 
 * inverter, twice minimum
 .subckt ctrl_inv2 A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ local loads of 10 to 25 fF
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ local loads of 7 to 25 fF, such as the RD and PRE_B drivers' inputs
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice the nfet for equal edges
 .ends
 
-* inverter, clock driver
+* inverter, write clock driver
 .subckt ctrl_inv3 A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ clock nets of 7 registers, about 30 fF
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ WCLK into 16 register clock inputs and 10 fF of wire, about 43 fF
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ twice the nfet for equal edges
-.ends
-
-* inverter, RD driver
-.subckt ctrl_inv8 A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ RD into 17 NAND3 inputs and 3.1 fF (about 50 fF), fanout near 3 from the 3.6 um stage before it
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the nfet for equal edges
 .ends
 
 * inverter, output driver
 .subckt ctrl_inv5 A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ port loads of 30 to 50 fF
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock phases, RD, SAE and port loads of 35 to 70 fF, fanout 4 to 7
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet for equal edges
 .ends
 
@@ -47,10 +41,10 @@ XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 
 * NAND2, precharge driver
 .subckt ctrl_nand2x A B Y VDD VSS
-XNA X A VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two-stack, PRE_B fall as an inverter of 2 um
-XNB Y B X VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XNA
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PRE_B into 17 precharge gates and 4.9 fF, about 32 fF
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XPA
+XNA X A VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-stack, PRE_B falls as an inverter of 1 um, well inside the cycle
+XNB Y B X VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XNA
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PRE_B into 17 precharge gates and 10 fF of wire (about 33 fF), high two stages before RWL
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XPA
 .ends
 
 * NAND3, input C next to the output
@@ -110,7 +104,54 @@ XTFN LF CKP L VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 XTFP LF CKN L VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum pass gate
 .ends
 
-.subckt ctrl CLK EN WE A0 A1 A2 A3 SAE_REQ A0Q A1Q A2Q A3Q RD WR WDEN PRE_B SAE VDD VSS
+* read timing: RD register on CLKD, RD and PRE_B drivers, SAE and its clear
+.subckt ctrl_read CLKD CLKDB RDDB SAE_REQ RD PRE_B SAE VDD VSS
+* RD register on CLKD with asynchronous clear (CLR high)
+* It stores the inverted read enable, so RD and PRE_B are two stages from the slave node.
+* master, open while CLKD is low
+XRTMN RDDB CLKDB rd_mb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum pass gate
+XRTMP RDDB CLKD rd_mb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum pass gate
+XRMNA rd_m rd_mb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the slave pass gate and its load
+XRMNB rd_m CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clear pull-down, sets the SAE pulse end
+XRMPA RMX rd_mb VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ two-stack NOR, raises rd_s at the start of a read
+XRMPB rd_m CLR RMX VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as XRMPA
+XRFMN RMF rd_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds only
+XRFMP RMF rd_m VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds only
+XRTFN RMF CLKD rd_mb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum pass gate
+XRTFP RMF CLKDB rd_mb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum pass gate
+* slave, open while CLKD is high
+XRTSN rd_m CLKD rd_s VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives both output buffers, about 10 fF
+XRTSP rd_m CLKDB rd_s VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as XRTSN
+XRISN rd_sb rd_s VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ feeds only the hold NOR
+XRISP rd_sb rd_s VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ feeds only the hold NOR
+XRFSNA RSF rd_sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds only
+XRFSNB RSF CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clear holds rd_s low while CLKD is low
+XRFSPA RSX rd_sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds only
+XRFSPB RSF CLR RSX VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds only
+XRTGN RSF CLKDB rd_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum pass gate
+XRTGP RSF CLKD rd_s VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum pass gate
+
+* RD buffer
+XRB1 rd_s RDN VDD VSS ctrl_inv2
+XRB2 RDN RD VDD VSS ctrl_inv5
+
+* SAE, RD and SAE_REQ
+XSA1 SAE_REQ RD SAEN VDD VSS ctrl_nand2
+XSA2 SAEN SAE VDD VSS ctrl_inv5
+
+* PRE_B, high while RD or SAE is high
+* Precharge must not restart before the output latches have closed, so PRE_B falls only after SAE has.
+XPB1 rd_s PRN VDD VSS ctrl_inv2
+XPB2 SAE SAEX VDD VSS ctrl_inv1
+XPB3 PRN SAEX PRE_B VDD VSS ctrl_nand2x
+
+* clear from the delayed SAE
+* RD is set only by a CLKD edge, so the clear cannot hold off the next read and SAE_REQ alone cannot raise SAE.
+XCL1 SAE CL1 VDD VSS ctrl_dly
+XCL2 CL1 CLR VDD VSS ctrl_dly
+.ends
+
+.subckt ctrl CLK EN WE A0 A1 A2 A3 SAE_REQ A0Q A1Q A2Q A3Q RD WR WDEN WCLK PRE_B SAE VDD VSS
 
 * clock buffer
 XCK1 CLK CKN VDD VSS ctrl_inv5
@@ -160,53 +201,21 @@ CCLKD CLKD VSS 2f
 XWEB WEQ WEQB VDD VSS ctrl_inv1
 XRDD ENQ WEQB RDDB VDD VSS ctrl_nand2
 
-* RD register on CLKD with asynchronous clear (CLR high)
-* It stores the inverted read enable, so RD and PRE_B are two stages from the slave node.
-* master, open while CLKD is low
-XRTMN RDDB CLKDB rd_mb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum pass gate
-XRTMP RDDB CLKD rd_mb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum pass gate
-XRMNA rd_m rd_mb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the slave pass gate and its load
-XRMNB rd_m CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clear pull-down, sets the SAE pulse end
-XRMPA RMX rd_mb VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ two-stack NOR, raises rd_s at the start of a read
-XRMPB rd_m CLR RMX VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as XRMPA
-XRFMN RMF rd_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds only
-XRFMP RMF rd_m VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds only
-XRTFN RMF CLKD rd_mb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum pass gate
-XRTFP RMF CLKDB rd_mb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum pass gate
-* slave, open while CLKD is high
-XRTSN rd_m CLKD rd_s VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives both output buffers, about 10 fF
-XRTSP rd_m CLKDB rd_s VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as XRTSN
-XRISN rd_sb rd_s VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ feeds only the hold NOR
-XRISP rd_sb rd_s VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ feeds only the hold NOR
-XRFSNA RSF rd_sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds only
-XRFSNB RSF CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clear holds rd_s low while CLKD is low
-XRFSPA RSX rd_sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds only
-XRFSPB RSF CLR RSX VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds only
-XRTGN RSF CLKDB rd_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum pass gate
-XRTGP RSF CLKD rd_s VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum pass gate
-
-* RD buffer
-XRB1 rd_s RDN VDD VSS ctrl_inv3
-XRB2 RDN RD VDD VSS ctrl_inv8
-
-* SAE, RD and SAE_REQ
-XSA1 SAE_REQ RD SAEN VDD VSS ctrl_nand2
-XSA2 SAEN SAE VDD VSS ctrl_inv5
-
-* PRE_B, high while RD or SAE is high
-* Precharge must not restart before the output latches have closed, so PRE_B falls only after SAE has.
-XPB1 rd_s PRN VDD VSS ctrl_inv3
-XPB2 SAE SAEX VDD VSS ctrl_inv1
-XPB3 PRN SAEX PRE_B VDD VSS ctrl_nand2x
-
-* clear from the delayed SAE
-* RD is set only by a CLKD edge, so the clear cannot hold off the next read and SAE_REQ alone cannot raise SAE.
-XCL1 SAE CL1 VDD VSS ctrl_dly
-XCL2 CL1 CLR VDD VSS ctrl_dly
+* read timing: RD register, RD and PRE_B drivers, SAE
+XREAD CLKD CLKDB RDDB SAE_REQ RD PRE_B SAE VDD VSS ctrl_read
 
 * write wordline enable and write driver enable
 XWR1 ENQ WEQ CLKD WRN VDD VSS ctrl_nand3
 XWR2 WRN WR VDD VSS ctrl_inv5
 XWD1 ENQ WEQ WDN VDD VSS ctrl_nand2
 XWD2 WDN WDEN VDD VSS ctrl_inv5
+
+* write clock gate for the write drivers' data registers
+* The enable latch opens only after CKP has fallen (its nfet on CKPB, its pfet on CKP), so a new
+* enable reaches the AND one latch delay after the clock has gone low and WCLK cannot glitch.
+XWG1 EN WE WGN VDD VSS ctrl_nand2
+XWGI CKP CKPB VDD VSS ctrl_inv1
+XWGL WGN CKP CKPB WGL WGE VDD VSS ctrl_latch
+XWG2 WGE CKP WCN VDD VSS ctrl_nand2
+XWG3 WCN WCLK VDD VSS ctrl_inv3
 .ends

@@ -39,6 +39,25 @@ def gate_ff(pair):
     return width * length * COX_FF_PER_UM2 + 2 * width * OVERLAP_FF_PER_UM
 
 
+def gate_load_ff(cell, subckt, net):
+    """Gate capacitance that a net sees at the devices of one subcircuit."""
+    total, inside = 0.0, False
+    for line in (HERE / f"{cell}.spice").read_text().splitlines():
+        tokens = line.split()
+        if tokens[:2] == [".subckt", subckt]:
+            inside = True
+        elif tokens[:1] == [".ends"]:
+            inside = False
+        elif inside and len(tokens) > 5 and tokens[0].upper().startswith("X") and tokens[5].startswith("sky130_fd_pr__"):
+            if tokens[2] == net:
+                size = dict(token.split("=") for token in tokens[6:] if "=" in token)
+                width, length = float(size["w"]), float(size["l"])
+                total += width * length * COX_FF_PER_UM2 + 2 * width * OVERLAP_FF_PER_UM
+    if total == 0:
+        raise SystemExit(f"make_levels: no gate on {net} in {subckt} of cells/{cell}.spice")
+    return total
+
+
 def names(prefix, count=ROWS):
     return " ".join(f"{prefix}{i}" for i in range(count))
 
@@ -57,20 +76,20 @@ def shared_blocks(lines):
     """Control, decoder, replica and the wires that span every column."""
     span_ff = (COLUMNS + 1) * CELL_WIDTH_UM * MET1_FF_PER_UM
     lines += ["* control, decoder and replica",
-              "XCTRL CLK EN WE A0 A1 A2 A3 SAE_REQ A0Q A1Q A2Q A3Q RD WR WDEN PRE_B SAE VDD VSS ctrl",
+              "XCTRL CLK EN WE A0 A1 A2 A3 SAE_REQ A0Q A1Q A2Q A3Q RD WR WDEN WCLK PRE_B SAE VDD VSS ctrl",
               f"XDEC A0Q A1Q A2Q A3Q RD WR {names('RWL')} {names('WWL')} RWL_REP VDD VSS decoder",
               "XREP RWL_REP PRE_B MODE SAE_REQ VDD VSS replica", "",
               "* wordline wires across the array and replica"]
     lines += [f"C{net}{i} {net}{i} VSS {fmt(span_ff)}f" for net in ("RWL", "WWL") for i in range(ROWS)]
     lines += [f"CRWL_REP RWL_REP VSS {fmt(span_ff)}f", "", "* control wires along the array"]
-    lines += [f"C{net} {net} VSS {fmt(span_ff)}f" for net in ("PRE_B", "SAE", "WDEN", "CLK")]
+    lines += [f"C{net} {net} VSS {fmt(span_ff)}f" for net in ("PRE_B", "SAE", "WDEN", "WCLK")]
 
 
 def top():
     lines = [BANNER, *(f".include {block}.spice" for block in ("column", "ctrl", "decoder", "replica")), "", f".subckt sram16x16 CLK EN WE MODE A0 A1 A2 A3 {names('D')} {names('Q')} VDD VSS"]
     shared_blocks(lines)
     lines += ["", "* columns, 15 at the far end from the decoder"]
-    lines += [f"XCOL{j} {names('WWL')} {names('RWL')} CLK D{j} WDEN PRE_B SAE Q{j} VDD VSS column" for j in range(COLUMNS)]
+    lines += [f"XCOL{j} {names('WWL')} {names('RWL')} WCLK D{j} WDEN PRE_B SAE Q{j} VDD VSS column" for j in range(COLUMNS)]
     return "\n".join(lines + [".ends"]) + "\n"
 
 
@@ -80,24 +99,53 @@ def critical_path():
     wwl_missing = (COLUMNS - 1) * 2 * gate_ff("ax")
     bitline_ff = ROWS * CELL_HEIGHT_UM * MET1_FF_PER_UM
     lines = [BANNER, *(f".include {block}.spice" for block in ("column", "ctrl", "decoder", "replica")), "",
-             f".subckt column_cut WWL RWL CLK D WDEN PRE_B SAE Q VDD VSS",
+             ".subckt column_cut WWL RWL WCLK D WDEN PRE_B SAE Q VDD VSS",
              "XC WWL RWL WBL WBLB RBL VDD VSS bitcell8t"]
     lines += [f"C{net} {net} VSS {fmt(bitline_ff)}f" for net in ("RBL", "WBL", "WBLB")]
-    lines += ["XSENSE RBL PRE_B SAE Q VDD VSS read_sense", "XWRITE CLK D WDEN WBL WBLB VDD VSS write_driver", ".ends", "",
+    lines += ["XSENSE RBL PRE_B SAE Q VDD VSS read_sense", "XWRITE WCLK D WDEN WBL WBLB VDD VSS write_driver", ".ends", "",
               f".subckt critical_path CLK EN WE MODE A0 A1 A2 A3 {names('D')} {names('Q')} VDD VSS"]
     shared_blocks(lines)
     lines += ["", "* gates of the 15 cut cells on each other row"]
     lines += [f"CRWL{i}_CELLS RWL{i} VSS {fmt(rwl_missing)}f" for i in range(ROWS) if i != CRITICAL_ROW]
     lines += [f"CWWL{i}_CELLS WWL{i} VSS {fmt(wwl_missing)}f" for i in range(ROWS) if i != CRITICAL_ROW]
     lines += ["", "* critical column whole, the rest cut"]
-    lines.append(f"XCOL{COLUMNS - 1} {names('WWL')} {names('RWL')} CLK D{COLUMNS - 1} WDEN PRE_B SAE Q{COLUMNS - 1} VDD VSS column")
-    lines += [f"XCUT{j} WWL{CRITICAL_ROW} RWL{CRITICAL_ROW} CLK D{j} WDEN PRE_B SAE Q{j} VDD VSS column_cut" for j in range(COLUMNS - 1)]
+    lines.append(f"XCOL{COLUMNS - 1} {names('WWL')} {names('RWL')} WCLK D{COLUMNS - 1} WDEN PRE_B SAE Q{COLUMNS - 1} VDD VSS column")
+    lines += [f"XCUT{j} WWL{CRITICAL_ROW} RWL{CRITICAL_ROW} WCLK D{j} WDEN PRE_B SAE Q{j} VDD VSS column_cut" for j in range(COLUMNS - 1)]
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+def read_path():
+    """The critical column, the replica, the drivers of their read rows and ctrl's read timing."""
+    span_ff = (COLUMNS + 1) * CELL_WIDTH_UM * MET1_FF_PER_UM
+    others = COLUMNS - 1
+    loads = {
+        "RD": (ROWS - 1) * gate_load_ff("decoder", "dec_wl", "EN") + 3.1,
+        "RWL": span_ff + others * gate_ff("ra"),
+        "RWL_REP": span_ff,
+        "PRE_B": span_ff + others * gate_load_ff("read_sense", "read_sense", "PRE_B"),
+        "SAE": span_ff + others * gate_load_ff("read_sense", "read_sense", "SAE"),
+        "CLKD": 2 + gate_load_ff("ctrl", "ctrl_nand3", "C"),
+    }
+    unselected = " ".join(["VSS"] * (ROWS - 1))
+    lines = [BANNER, *(f".include {block}.spice" for block in ("column", "ctrl", "decoder", "replica")), "",
+             ".subckt read_path CLKDB RDDB LO HI MODE Q VDD VSS", "",
+             "* read timing of ctrl from its delayed clock",
+             "XCLKD CLKDB CLKD VDD VSS ctrl_inv2",
+             "XREAD CLKD CLKDB RDDB SAE_REQ RD PRE_B SAE VDD VSS ctrl_read", "",
+             "* drivers of the critical read row and the replica row",
+             "XROW LO HI RD RWL VDD VSS dec_wl",
+             "XREPROW VDD VDD RD RWL_REP VDD VSS dec_wl", "",
+             f"* critical column with row {CRITICAL_ROW} selected, write port idle",
+             f"XCOL {' '.join(['VSS'] * ROWS)} {unselected} RWL VSS VSS VSS PRE_B SAE Q VDD VSS column",
+             "XREP RWL_REP PRE_B MODE SAE_REQ VDD VSS replica", "",
+             "* wires, and the gates of the other rows and columns"]
+    lines += [f"C{net} {net} VSS {fmt(value)}f" for net, value in loads.items()]
     return "\n".join(lines + [".ends"]) + "\n"
 
 
 def main():
     levels = (("column", "Column level", column()), ("sram16x16", "sram16x16 top level", top()),
-              ("critical_path", "Critical path level", critical_path()))
+              ("critical_path", "Critical path level", critical_path()), ("read_path", "Read path level", read_path()))
     for name, title, text in levels:
         (HERE / f"{name}.spice").write_text(f"* {title}\n" + text)
         print(f"make_levels: wrote cells/{name}.spice")

@@ -37,7 +37,7 @@ XDA2 sal 0 0 vdrv vdrv a2 sky130_fd_sc_hd__inv_2
 XDA3 sah 0 0 vdrv vdrv a3 sky130_fd_sc_hd__inv_2
 
 * control and decoder under test
-XCTRL clk en we a0 a1 a2 a3 sae_req a0q a1q a2q a3q rd wr wden pre_b sae vdd 0 ctrl
+XCTRL clk en we a0 a1 a2 a3 sae_req a0q a1q a2q a3q rd wr wden wclk pre_b sae vdd 0 ctrl
 XDEC a0q a1q a2q a3q rd wr
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
@@ -90,17 +90,17 @@ XS2 s1 0 0 vdrv vdrv sae_req sky130_fd_sc_hd__buf_2
 VLOW slow 0 {vdd}
 XDLOW slow 0 0 vdrv vdrv req_low sky130_fd_sc_hd__inv_2
 XIDLE clk req_low req_low req_low req_low req_low req_low req_low
-+ ia0q ia1q ia2q ia3q rd_idle wr_idle wden_idle pre_b_idle sae_idle vdd 0 ctrl
++ ia0q ia1q ia2q ia3q rd_idle wr_idle wden_idle wclk_idle pre_b_idle sae_idle vdd 0 ctrl
 
 * power-up with RD set in both controls
-.ic v(xctrl.rd_m)={vdd} v(xctrl.rd_mb)=0 v(xctrl.rd_s)={vdd} v(xctrl.rd_sb)=0
-.ic v(xidle.rd_m)={vdd} v(xidle.rd_mb)=0 v(xidle.rd_s)={vdd} v(xidle.rd_sb)=0
+.ic v(xctrl.xread.rd_m)={vdd} v(xctrl.xread.rd_mb)=0 v(xctrl.xread.rd_s)={vdd} v(xctrl.xread.rd_sb)=0
+.ic v(xidle.xread.rd_m)={vdd} v(xidle.xread.rd_mb)=0 v(xidle.xread.rd_s)={vdd} v(xidle.xread.rd_sb)=0
 
 .control
 set num_threads=1
 option klu
 save v(per) v(vdd) v(a0q) v(clk) v(rd) v(wr) v(sae) v(sae_req) v(rwl_rep) v(pre_b) v(rd_idle) v(pre_b_idle)
-+ v(xctrl.clkd) v(xctrl.clr) v(xctrl.rd_m)
++ v(xctrl.clkd) v(xctrl.xread.clr) v(xctrl.xread.rd_m)
 + v(xdec.pl0) v(xdec.pl3) v(xdec.ph1) v(xdec.ph2)
 + v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7)
 + v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
@@ -162,7 +162,7 @@ foreach k 3 4 7
   let r = -1
   meas tran w trig v(sae) val=$&half rise=1 td=$&tk targ v(sae) val=$&half fall=1 td=$&tk
   meas tran f trig v(sae) val=$&half rise=1 td=$&tk targ v(rd) val=$&half fall=1 td=$&tk
-  meas tran c trig v(xctrl.clr) val=$&half fall=1 td=$&tk targ v(xctrl.clkd) val=$&half rise=1 td=$&tn
+  meas tran c trig v(xctrl.xread.clr) val=$&half fall=1 td=$&tk targ v(xctrl.clkd) val=$&half rise=1 td=$&tn
   meas tran r trig v(sae) val=$&half fall=1 td=$&tk targ v(pre_b) val=$&half fall=1 td=$&tk
   if w < 0 | f < 0 | c < 0 | r < 0
     let failed = failed + 1
@@ -222,7 +222,7 @@ foreach k 3 5
   let tc = $k * per - 0.1n
   let a = -1
   let g = -1
-  meas tran a when v(xctrl.rd_m)=$&half cross=1 td=$&tk
+  meas tran a when v(xctrl.xread.rd_m)=$&half cross=1 td=$&tk
   meas tran g when v(xctrl.clkd)=$&half rise=1 td=$&tc
   if a < 0 | g < 0
     let failed = failed + 1
