@@ -222,12 +222,147 @@ def powerup_deck():
     lines = header("First accesses after power-up", "critical", params) + drivers(ops) + [""]
     lines += initial_data("critical", patterns.power_up_words())
     lines += ["", "* power-up state of the read register, SAE and the replica bitline",
-              ".ic v(xcp.xctrl.rd_m)={rd_up*vdd} v(xcp.xctrl.rd_s)={rd_up*vdd}",
-              ".ic v(xcp.xctrl.rd_mb)={(1-rd_up)*vdd} v(xcp.xctrl.rd_sb)={(1-rd_up)*vdd}",
+              ".ic v(xcp.xctrl.xread.rd_m)={rd_up*vdd} v(xcp.xctrl.xread.rd_s)={rd_up*vdd}",
+              ".ic v(xcp.xctrl.xread.rd_mb)={(1-rd_up)*vdd} v(xcp.xctrl.xread.rd_sb)={(1-rd_up)*vdd}",
               ".ic v(xcp.sae)={sae_up*vdd} v(xcp.xrep.rblr)={rblr_up*vdd}", ""]
     vectors = ["v(tper_ns)", "v(vdd)"] + [f"v(q{bit})" for bit in range(patterns.BITS)]
     lines += ["* saved nodes", ".save " + " ".join(vectors), "",
               f".tran 0.1n {stop_time(ops)} uic", ""] + waveform_block(vectors) + [".end"]
+    return "\n".join(lines) + "\n"
+
+
+SETUP_STEPS = 16
+
+
+def setup_sources():
+    """Sources of the setup latch: in step k its bitline falls a growing lead before its SAE falls."""
+    rbl, sae = ["0 0"], ["0 0"]
+    for k in range(SETUP_STEPS):
+        begin = f"sweep_start+{k}*sweep_period"
+        fall = f"{begin}+0.5*sweep_period"
+        lead = f"lead_step*{k}"
+        back = f"{begin}+0.85*sweep_period"
+        rbl += [f"{{{fall}-{lead}}} 0", f"{{{fall}-{lead}+{EDGE:.3g}}} {{vdd}}", f"{{{back}}} {{vdd}}", f"{{{back}+{EDGE:.3g}}} 0"]
+        sae += [f"{{{fall}}} 0", f"{{{fall}+{EDGE:.3g}}} {{vdd}}", f"{{{back}}} {{vdd}}", f"{{{back}+{EDGE:.3g}}} 0"]
+
+    def source(name, points):
+        body = "\n+ ".join(" ".join(points[i:i + 4]) for i in range(0, len(points), 4))
+        return f"V{name} {name}_src 0 PWL(\n+ {body})"
+
+    return [source("ls_rbl", rbl), source("ls_sae", sae)]
+
+
+READ_MARGIN_CONTROL = """.control
+save v(vdd) v(SO) v(SAE) v(SETUP_SO) v(SETUP_SAE) v(SETUP_Q)
+tran $&step $&stop
+let half = v(vdd)[0]/2
+
+* time SAE's fall from SO's rise in the read of the critical cell
+let t_so = -1
+let t_sae = -1
+meas tran t_so when v(SO)=$&half rise=1
+meas tran t_sae when v(SAE)=$&half fall=1
+if t_so < 0 | t_sae < 0
+  echo "read_margin: the read of the critical cell was not timed"
+  quit 1
+end
+let lead = t_sae - t_so
+
+* latch setup: going down from the longest lead, the last lead that captures before the first miss
+* The failure values of the measures lie outside any voltage or time that the run can give.
+let setup = -1
+let open = 1
+let misses = 0
+foreach k STEPS
+  let t_so_k = -1
+  let t_sae_k = -1
+  let q_k = -10
+  let q_at = sweep_start + ($k - 0.2)*sweep_period
+  meas tran t_so_k when v(SETUP_SO)=$&half rise=$k
+  meas tran t_sae_k when v(SETUP_SAE)=$&half fall=$k
+  meas tran q_k find v(SETUP_Q) at=$&q_at
+  if t_so_k < 0 | t_sae_k < 0 | q_k < -5
+    echo "read_margin: setup step $k was not timed"
+    quit 1
+  end
+  if q_k < half
+    if open > 0
+      let setup = t_sae_k - t_so_k
+    end
+  else
+    let open = 0
+    let misses = misses + 1
+  end
+end
+if setup < 0 | misses = 0
+  echo "read_margin: the setup steps did not bracket the latch's setup time"
+  quit 1
+end
+
+let lead_ps = lead*1e12
+let setup_ps = setup*1e12
+let margin_ps = (lead - setup)*1e12
+echo "lead_ps = $&lead_ps"
+echo "setup_ps = $&setup_ps"
+echo "margin_ps = $&margin_ps"
+.endc
+.end
+"""
+
+BENCH_NODES = {"SETUP_SO": "xls.so", "SETUP_SAE": "ls_sae", "SETUP_Q": "ls_q", "SO": "xpath.xcol.xsense.so", "SAE": "xpath.sae"}
+
+
+def read_margin_control(nodes=BENCH_NODES, steps=SETUP_STEPS):
+    """Measurement of the read margin, on the named nodes."""
+    text = READ_MARGIN_CONTROL.replace("STEPS", " ".join(str(k) for k in range(steps, 0, -1)))
+    for key, node in nodes.items():
+        text = text.replace(f"v({key})", f"v({node})")
+    return text
+
+
+def read_margin_deck():
+    cells = [f"xpath.xcol.xc{row}" for row in range(patterns.WORDS)]
+    lines = ["* Read margin: SAE fall against the sense output of the critical cell", BANNER,
+             ".param mode=1",
+             ".param read_at=1n",
+             ".param sweep_start=0.2n",
+             ".param sweep_period={mode > 0.5 ? 1n : 1.6n}",
+             ".param lead_step={mode > 0.5 ? 25p : 40p}",
+             ".include ../cells/read_path.spice", "",
+             "* supplies",
+             "VDD vdd 0 {vdd}",
+             "VDRV vdrv 0 {vdd}", "",
+             "* inputs through kit inverters, sources inverted: CLKD rises at read_at, a read of row 15",
+             f"Vclkdb clkdb_src 0 PWL(0 0 {{read_at}} 0 {{read_at+{EDGE:.3g}}} {{vdd}})",
+             "Vrddb rddb_src 0 {vdd}",
+             "Vline line_src 0 0",
+             "Vmode mode_src 0 {vdd*(1-mode)}"]
+    for name in ("clkdb", "rddb", "mode"):
+        lines.append(f"Xdrv_{name} {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__inv_2")
+    lines += ["Xdrv_lo line_src 0 0 vdrv vdrv lo sky130_fd_sc_hd__inv_2",
+              "Xdrv_hi line_src 0 0 vdrv vdrv hi sky130_fd_sc_hd__inv_2", "",
+              "* read path and its output load",
+              "Xpath clkdb rddb lo hi mode q vdd 0 read_path",
+              "Xload q 0 0 vdrv vdrv qload sky130_fd_sc_hd__inv_1",
+              "Cload q 0 5f", "",
+              f"* latch setup: a second sense stage stepped through {SETUP_STEPS} leads while the read runs"]
+    lines += setup_sources()
+    lines += ["Xls_rbl ls_rbl_src 0 0 vdrv vdrv ls_rbl sky130_fd_sc_hd__inv_2",
+              "Xls_sae ls_sae_src 0 0 vdrv vdrv ls_sae sky130_fd_sc_hd__inv_2",
+              "Xls ls_rbl vdd ls_sae ls_q vdd 0 read_sense",
+              "Xls_load ls_q 0 0 vdrv vdrv ls_qload sky130_fd_sc_hd__inv_1",
+              "Cls_load ls_q 0 5f", "",
+              f"* row {CRITICAL_ROW} stores 0 and the other rows 1, RD cleared, both latches holding a 1"]
+    entries = [f"v({cell}.q)={{{0 if row == CRITICAL_ROW else 1}*vdd}} v({cell}.qb)={{{1 if row == CRITICAL_ROW else 0}*vdd}}"
+               for row, cell in enumerate(cells)]
+    entries += ["v(xpath.xread.rd_s)=0 v(xpath.xread.rd_sb)={vdd}", "v(xpath.xcol.xsense.lat)=0 v(xls.lat)=0"]
+    lines += [".ic " + " ".join(entries[i:i + 2]) for i in range(0, len(entries), 2)]
+    lines += ["", "* times for the control section",
+              ".csparam step={mode > 0.5 ? 20p : 40p}",
+              ".csparam sweep_start={sweep_start}",
+              ".csparam sweep_period={sweep_period}",
+              f".csparam stop={{sweep_start+{SETUP_STEPS}*sweep_period}}", ""]
+    lines += read_margin_control().splitlines()
     return "\n".join(lines) + "\n"
 
 
@@ -241,6 +376,7 @@ def main():
         "access": access_deck(),
         "rbl": rbl_deck(),
         "powerup": powerup_deck(),
+        "read_margin": read_margin_deck(),
     }
     for name, text in decks.items():
         (HERE / f"{name}.sp").write_text(text)
