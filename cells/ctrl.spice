@@ -120,7 +120,7 @@ XRFMP RMF rd_m VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 XRTFN RMF CLKD rd_mb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum pass gate
 XRTFP RMF CLKDB rd_mb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum pass gate
 * slave, open while CLKD is high
-XRTSN rd_m CLKD rd_s VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives both output buffers, about 10 fF
+XRTSN rd_m CLKD rd_s VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives both output buffers, about 8 fF
 XRTSP rd_m CLKDB rd_s VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as XRTSN
 XRISN rd_sb rd_s VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ feeds only the hold NOR
 XRISP rd_sb rd_s VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ feeds only the hold NOR
@@ -212,7 +212,7 @@ XWD2 WDN WDEN VDD VSS ctrl_inv5
 
 * write clock gate for the write drivers' data registers
 * The enable latch opens only after CKP has fallen (its nfet on CKPB, its pfet on CKP), so a new
-* enable reaches the AND one latch delay after the clock has gone low and WCLK cannot glitch.
+* enable reaches the AND one latch delay after the clock has gone low and WCLK does not glitch.
 XWG1 EN WE WGN VDD VSS ctrl_nand2
 XWGI CKP CKPB VDD VSS ctrl_inv1
 XWGL WGN CKP CKPB WGL WGE VDD VSS ctrl_latch

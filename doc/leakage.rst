@@ -1,0 +1,59 @@
+Standby leakage
+===============
+
+In standby the clock is stopped and EN is low, so every node of the macro sits at a static level and the
+supply current is leakage alone. The leak testbench holds the whole macro with the all-zeros word in every
+row, at ff, 1.45 V and 70 C in low-voltage mode, and averages the supply current from 180 to 200 ns. The
+specification's stretch row asks for at most 2 nA a bit, which is 512 nA for the 256 bits.
+
+Split by block
+--------------
+
+The figures come from the schematic. The testbench was run with ``signoff sim signoff/sram16x16.toml
+leak --corner ff --at mode=0 --at vdd=1.45 --at temp=70``, which gives 9.12 nA a bit, and its deck was
+split with ``python3 benches/energy_split.py leak RUN/run.sp OUT``, which gives each block a supply
+source of its own.
+
+=============================  =============  ===========  ======
+Block                          nA a bit       nA in all    Share
+=============================  =============  ===========  ======
+decoder                        3.55           908          38%
+16 write drivers               2.79           715          30%
+ctrl                           1.46           372          16%
+columns, without drivers       1.31           336          14%
+replica                        0.14           36           2%
+macro                          9.25           2,368
+=============================  =============  ===========  ======
+
+The split's total is 1.4% above the testbench's own figure. The difference was not traced, and the
+shares are good to that much. The cells alone leak 0.37 nA a bit (95 nA in all), so the
+columns' other 241 nA is the 16 sense stages, about 15 nA each.
+
+Where the current goes
+----------------------
+
+The largest single term is the output stage of the 33 wordline drivers. Every unselected wordline is
+held low by its driver, whose 2.4 um PMOS is off with the full supply across it, so about 80 um of
+PMOS leaks in the decoder. Each write driver holds both bitlines high with WDEN low, and one of its two
+2 um NMOS pull-down stacks has only its upper device off, because the lower device follows the stored
+data. ctrl holds seven 2.0/4.0 um drivers and the precharge NAND at static levels, and each sense stage
+has its 1.5 um sense PMOS off with the bitline precharged.
+
+Reaching 2 nA a bit
+-------------------
+
+The periphery must come down from about 2.27 uA to about 400 nA, a factor of more than five, while the
+cells keep their 95 nA. The steps below are in order of their share, and none has been made or run:
+
+- Draw the wordline drivers' output PMOS, and the decoder's predecode line drivers, as the kit's
+  high-threshold PMOS (``sky130_fd_pr__pfet_01v8_hvt``). This slows the wordline's rise, which the
+  access budget can afford in fast mode (2.58 ns against 4.5 ns at ss) but which must be checked in
+  low mode.
+- Put the write drivers' pull-down stacks off in both legs in standby (gate the lower devices with WDEN
+  as well as the data), or lengthen their channels, and check the write margin again.
+- Use the high-threshold PMOS and longer channels in ctrl's drivers that are not on the read path (WR,
+  WDEN, WCLK, the dummy predecode path).
+- Keep the sense PMOS fast, and take its share from a longer channel on the sense stage's output
+  inverter instead.
+
+Take the figures again once the column and the replica are drawn and extracted.

@@ -1,0 +1,101 @@
+Read margin under mismatch
+==========================
+
+The output latch of a sense stage closes when SAE falls, so the sense output (SO) of the cell being
+read must have reached the latch input a setup time before that edge. The replica times SAE, and the
+second timing rule of the replica ("Timing rules" in the replica note) asks that the mean less 4 sigma
+of the lead of SO over SAE's fall is at least the latch's simulated setup time at the same corner. The
+read_margin testbench measures that lead under mismatch of every device, replica included.
+
+Testbench
+---------
+
+The testbench runs the read path level (``cells/read_path.spice``, written by ``cells/make_levels.py``):
+
+- one column (the column level, 16 cells, read_sense and write_driver), with row 15, the row farthest
+  from the sense stage, selected and storing 0, and the other 15 rows storing 1,
+- the replica column with its mode-selected tap,
+- two wordline drivers of the decoder (``dec_wl``), one for the critical row and one for the replica row,
+- the read timing of ctrl (``ctrl_read``: the RD register on CLKD, the RD and PRE_B drivers, the SAE gate
+  and its clear), fed from CLKDB through ctrl's own CLKD inverter.
+
+Kit inverters (``sky130_fd_sc_hd__inv_2``) drive CLKDB, the read enable, the predecoded lines of the
+critical row and MODE with 100 ps source edges. The other 15 columns and rows are estimated loads on RD,
+RWL, PRE_B, SAE and CLKD, computed by ``cells/make_levels.py`` from the gate sizes of the cells that
+they stand for, as in the critical path level. The testbench holds about 600 MOSFETs, against about
+1,700 at the critical path level.
+
+In the same transient a second read_sense stage measures the latch's setup time. Its bitline and SAE are
+driven by kit inverters through 16 steps (25 ps apart in fast mode and 40 ps in low mode), in which the
+bitline falls a growing lead before SAE falls. A step captures when Q is low 0.3 of a step period after
+SAE's fall. Going down from the longest lead, the setup time is the lead at SO and SAE of the last step
+that captures before the first one that misses. The run fails, and prints no figure, when no step misses,
+when the longest lead does not capture, or when any edge is missing.
+
+The testbench prints, for each sample:
+
+===========  ==============================================================================
+Figure       Meaning
+===========  ==============================================================================
+lead_ps      SAE at 50% falling, less SO of the critical column at 50% rising
+setup_ps     setup time of the second latch, as above
+margin_ps    lead_ps less setup_ps
+===========  ==============================================================================
+
+Each sample's setup is taken on a latch with its own mismatch draw, so the spread of margin_ps holds
+the spread of the setup time as well as that of the lead. The rows therefore judge margin_ps, which is
+a little stricter than comparing the lead with a nominal setup time.
+
+The measurement in the control section is tested by ``tests/test_read_margin.py`` on ideal waveforms
+with known edges.
+
+Rows
+----
+
+The rows read_margin_fast and read_margin_low take the mean of margin_ps over 40 samples, and
+read_margin_fast_sigma and read_margin_low_sigma its sigma, at ss and snfp and both temperature ends of
+each mode. The goals read_margin_fast_4sigma_ps and read_margin_low_4sigma_ps take the lowest mean less
+four times the highest sigma, and must be at least 0. The sigma rows carry the bound that the goal and
+a lead inside the access limit imply (4.5 ns and 12 ns over four).
+
+Results
+-------
+
+The figures below come from the schematic, with ``signoff sim signoff/sram16x16.toml read_margin
+--corner ss,snfp --at mode=1 --at vdd=1.62 --at temp=-20,85 --samples 40`` and the same at
+``mode=0``, ``vdd=1.35`` and ``temp=0,70``. Each condition holds 40 samples.
+
+====================  ==========  =========  ==========  =========  ============  ===========
+Condition             Lead mean   Lead       Lead mean   Setup      Margin mean   Margin mean
+                      (ps)        sigma      - 4 sigma   mean (ps)  (ps)          - 4 sigma
+====================  ==========  =========  ==========  =========  ============  ===========
+ss 1.62 V -20 C       1643.3      31.7       1516.4      88.6       1554.6        1430.6
+ss 1.62 V 85 C        1587.8      29.0       1471.9      89.7       1498.2        1387.6
+snfp 1.62 V -20 C     1316.8      25.5       1214.6      77.0       1239.8        1139.9
+snfp 1.62 V 85 C      1329.6      24.0       1233.6      81.6       1248.0        1155.3
+ss 1.35 V 0 C         3107.1      83.4       2773.6      157.5      2949.6        2630.9
+ss 1.35 V 70 C        2697.5      61.5       2451.6      143.2      2554.4        2321.9
+snfp 1.35 V 0 C       2310.6      56.7       2083.9      133.5      2177.0        1964.6
+snfp 1.35 V 70 C      2155.6      48.5       1961.4      125.7      2029.9        1834.7
+====================  ==========  =========  ==========  =========  ============  ===========
+
+Fast mode is at 1.62 V, low mode at 1.35 V. The goals come to 1,116 ps in fast mode (1,239.8 ps less
+four times 31.0 ps) and 1,711 ps in low mode (2,029.9 ps less four times 79.7 ps), against at least 0.
+The setup times have a sigma of 6 to 25 ps, which includes the steps of 25 ps and 40 ps. The nominal
+setup time at ss, 1.62 V and -20 C is 87.7 ps, against 88 ps from the read_sense unit testbench.
+
+The lead is long because it holds both the replica's lead of SAE's rise over the sense output and the
+whole SAE pulse, which ctrl's clear loop sets. Its sigma is 24 to 32 ps in fast mode and 48 to 83 ps in
+low mode.
+
+Run time
+--------
+
+One run takes about 5 s of CPU (4.9 s at snfp, 1.62 V and 85 C, 5.2 s at ss, 1.35 V and 0 C, measured
+with ``/usr/bin/time`` on the decks that ``signoff sim`` wrote) and peaks at 362 MB. About 4.5 s of it
+is the loading of the models. The 320 runs of the four rows therefore take about 1,600 s of CPU.
+
+The transient takes a 20 ps largest step in fast mode and 40 ps in low mode. At ss, 1.62 V and -20 C a
+5 ps step moves the lead by 2 ps and the setup time by 1 ps, and a 50 ps step moves the lead by 13 ps.
+At ss, 1.35 V and 0 C the 40 ps step moves the lead by 9 ps and the setup time by 4 ps against 20 ps,
+and halves the run time (10.2 s with 20 ps).
