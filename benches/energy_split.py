@@ -2,7 +2,6 @@
 
 import argparse
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -16,8 +15,12 @@ BLOCKS = {
     "vdd_ctrl": ("sram16x16", "xctrl"),
     "vdd_decoder": ("sram16x16", "xdec"),
     "vdd_replica": ("sram16x16", "xrep"),
-    "vdd_write": ("column", "xwrite"),
 }
+
+# the column types its write driver out flat, as devices named xwrite_*
+WRITE_NET = "vdd_write"
+WRITE_PREFIX = "xwrite_"
+SUPPLIES = [*BLOCKS, WRITE_NET]
 NAMES = {"vdd": "columns without write drivers", "vdd_ctrl": "ctrl", "vdd_decoder": "decoder",
          "vdd_replica": "replica", "vdd_write": "16 write drivers"}
 
@@ -66,7 +69,32 @@ def split_netlist(text):
             parent, instance = BLOCKS[net]
             raise SplitError(f"found {instance} in {parent} {count} times, expected once")
     # the first line of a deck is its title, so the global nets follow it
-    return "\n".join(lines[:1] + [".global " + " ".join(BLOCKS)] + lines[1:]) + "\n"
+    return "\n".join(lines[:1] + [".global " + " ".join(SUPPLIES)] + lines[1:]) + "\n"
+
+
+def split_writers(text):
+    """Move the VDD terminals of the column's write-driver devices onto their own supply net."""
+    lines = text.splitlines()
+    subckt = None
+    moved = 0
+    for k, line in enumerate(lines):
+        tokens = line.split()
+        if not tokens:
+            continue
+        head = tokens[0].lower()
+        if head == ".subckt":
+            subckt = tokens[1].lower()
+        elif head == ".ends":
+            subckt = None
+        elif subckt == "column" and head.startswith(WRITE_PREFIX):
+            if len(tokens) < 6:
+                raise SplitError(f"write-driver device with fewer than four terminals: {line}")
+            tokens[1:5] = [WRITE_NET if net.upper() == "VDD" else net for net in tokens[1:5]]
+            lines[k] = " ".join(tokens)
+            moved += 1
+    if not moved:
+        raise SplitError("no write-driver device (xwrite_*) in the column; split a run of the schematic (--schematic)")
+    return "\n".join(lines) + "\n"
 
 
 def split_deck(text, measure):
@@ -78,16 +106,16 @@ def split_deck(text, measure):
         if tokens[:3] and [t.lower() for t in tokens[:3]] == ["vdd", "vdd", "0"]:
             source_seen = True
             out.append(line)
-            out += [f"{source_name(net)} {net} 0 {' '.join(tokens[3:])}" for net in BLOCKS]
+            out += [f"{source_name(net)} {net} 0 {' '.join(tokens[3:])}" for net in SUPPLIES]
             continue
         if tokens[:1] and tokens[0].lower() == ".save":
-            out.append(line + " " + " ".join(f"{source_name(net).lower()}#branch" for net in BLOCKS))
+            out.append(line + " " + " ".join(f"{source_name(net).lower()}#branch" for net in SUPPLIES))
             continue
         match = re.match(rf"\.meas\s+tran\s+{measure}\s+(\w+)\s+i\(vdd\)(.*)$", line.strip(), re.IGNORECASE)
         if match:
             measure_seen = True
             out.append(line)
-            out += [f".meas tran {measure}_{net} {match[1]} i({source_name(net)}){match[2]}" for net in BLOCKS]
+            out += [f".meas tran {measure}_{net} {match[1]} i({source_name(net)}){match[2]}" for net in SUPPLIES]
             continue
         out.append(line)
     if not source_seen:
@@ -107,7 +135,7 @@ def supply(text):
 def read_measures(log, measure):
     """Each block's measure from an ngspice log; a missing or unreadable one is an error."""
     values = {}
-    for net in ["vdd", *BLOCKS]:
+    for net in ["vdd", *SUPPLIES]:
         name = measure if net == "vdd" else f"{measure}_{net}"
         match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.IGNORECASE | re.MULTILINE)
         if not match:
@@ -153,7 +181,7 @@ def main():
             raise SplitError(f"cells.spice defines {parent}, which would hide the split copy in the deck")
     vdd = supply(deck)
     args.out.mkdir(parents=True, exist_ok=True)
-    shutil.copy(args.run.parent / "cells.spice", args.out / "cells.spice")
+    (args.out / "cells.spice").write_text(split_writers(cells))
     (args.out / "split.sp").write_text(split_deck(split_netlist(deck), measure))
     (args.out / ".spiceinit").write_text(spice_init())
     print(f"energy_split: wrote {args.out / 'split.sp'}, running ngspice", flush=True)

@@ -12,10 +12,6 @@ import energy_split  # noqa: E402
 
 DECK = """* small macro
 .param vdd=1.8
-.subckt column A VDD VSS
-XC0 A VDD VSS bitcell8t
-XWRITE A VDD VSS write_driver
-.ends
 .subckt sram16x16 A VDD VSS
 XCTRL A VDD VSS ctrl
 XDEC A VDD VSS decoder
@@ -38,6 +34,15 @@ read_charge_vdd_write = -3.0e-13
 """
 
 
+CELLS = """* cells
+.subckt column WBL WDEN VDD VSS
+XC0_PU0 xc0_q xc0_qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XWRITE_BLP1 WBL WDEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XWRITE_BLN1 WBL WDEN xwrite_bln VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15
+.ends
+"""
+
+
 def split(deck=DECK):
     return energy_split.split_deck(energy_split.split_netlist(deck), "read_charge")
 
@@ -49,13 +54,25 @@ def test_blocks_get_their_own_supply():
     assert "XCTRL A vdd_ctrl VSS ctrl" in lines
     assert "XDEC A vdd_decoder VSS decoder" in lines
     assert "XREP A vdd_replica VSS replica" in lines
-    assert "XWRITE A vdd_write VSS write_driver" in lines
-    # cells and columns stay on the macro supply
-    assert "XC0 A VDD VSS bitcell8t" in lines
+    # columns stay on the macro supply
     assert "XCOL0 A VDD VSS column" in lines
     assert "VVDD_CTRL vdd_ctrl 0 {vdd}" in lines
     assert ".meas tran read_charge_vdd_write integ i(VVDD_WRITE) from=1n to=2n" in lines
     assert "vvdd_replica#branch" in [line for line in lines if line.startswith(".save")][0]
+
+
+def test_write_drivers_get_their_own_supply():
+    print("split the write drivers out of a flat column")
+    lines = energy_split.split_writers(CELLS).splitlines()
+    assert "XWRITE_BLP1 WBL WDEN vdd_write vdd_write sky130_fd_pr__pfet_01v8 w=1.0 l=0.15" in lines
+    assert "XWRITE_BLN1 WBL WDEN xwrite_bln VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15" in lines
+    assert "XC0_PU0 xc0_q xc0_qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15" in lines
+
+
+def test_extracted_column_fails():
+    print("an extracted column has no named write-driver devices")
+    with pytest.raises(energy_split.SplitError):
+        energy_split.split_writers(CELLS.replace("XWRITE_BLP1", "X1").replace("XWRITE_BLN1", "X2"))
 
 
 def test_energy_known_answer():
