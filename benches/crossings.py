@@ -9,12 +9,16 @@ import sys
 CORNERS = ["snfp", "fnsp", "ss_cold_fast", "ss_cold_low", "snfp_cold_low", "ff_hot_low", "fnsp_hot_low",
            "ss_wire_low", "ff_wire_high"]
 
-# figure, lower bound, upper bound (None: printed only)
+# cases run with MODE = 0, at the low mode's supply
+LOW_MODE = {"ss_cold_low", "snfp_cold_low", "ff_hot_low", "fnsp_hot_low"}
+
+# figure, lower bound, upper bound (None: printed only), and the mode that the bound holds in (None: both).
+# The fast tap below 1.62 V is outside the specification, so its figures are only printed there.
 CHECKS = {
     "read_sense": [("fire_margin_mv", 150, None), ("long_hold_margin_mv", 150, None),
                    ("rwl_to_trip_ps", None, None), ("sae_to_q0_ps", None, None), ("latch_setup_ps", None, None)],
-    "replica": [("fast_spare_pct", 15, None), ("low_spare_pct", 15, None),
-                ("fast_lead_ps", 0, None), ("low_lead_ps", 0, None)],
+    "replica": [("fast_spare_pct", 15, None, "fast"), ("low_spare_pct", 15, None),
+                ("fast_lead_ps", 0, None, "fast"), ("low_lead_ps", 0, None)],
     "write_driver": [("write0_ps", 0, None), ("write1_ps", 0, None),
                      ("wbl_low_mv", None, 100), ("wblb_low_mv", None, 100)],
     "decoder": [("decode_errors", None, 0), ("unselected_wl_max_v", None, 0.1), ("t_rd_rwl_ns", None, None)],
@@ -40,13 +44,16 @@ def read_figures(path):
     return figures
 
 
-def judge(bench, figures):
+def judge(bench, figures, mode="fast"):
     """Rows of (figure, value, bound text, status) for one bench at one corner."""
     rows = []
-    for name, low, high in CHECKS[bench]:
+    for name, low, high, *only in CHECKS[bench]:
         if name not in figures:
             raise KeyError("%s printed no %s" % (bench, name))
         value = figures[name]
+        if only and only[0] != mode:
+            rows.append((name, value, "%s mode only" % only[0], ""))
+            continue
         bound = []
         ok = True
         if low is not None:
@@ -66,7 +73,8 @@ def table(folder, corners=CORNERS):
     for corner in corners:
         for bench in CHECKS:
             figures = read_figures(os.path.join(folder, "spec", bench, corner, "run.log"))
-            for name, value, bound, status in judge(bench, figures):
+            mode = "low" if corner in LOW_MODE else "fast"
+            for name, value, bound, status in judge(bench, figures, mode):
                 misses += status == "MISSED"
                 lines.append((corner, bench, name, "%.4g" % value, bound, status))
     return lines, misses

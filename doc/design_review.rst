@@ -42,8 +42,8 @@ whose cover is not built yet says so, and the missing part stands in ``signoff/p
      - serious
      - Each replica cell has its own keeper, MODE selects a tap after the detector, and k, the detector and
        the taps are derived in the replica design note.
-     - Project row read_margin, not built yet (listed in ``signoff/pending``). The access rows run the
-       replica at every corner and the rbl rows at ff and fnsp, without mismatch.
+     - Project rows read_margin_fast and read_margin_low (40 samples with mismatch on every device, replica
+       included), the replica's own tap rows in ``signoff/replica.toml``, and the access and rbl rows.
    * - R5
      - With no reset pin, RD can power up set with precharge off, SAE_REQ high and no SAE edge to clear it.
      - serious
@@ -91,7 +91,7 @@ whose cover is not built yet says so, and the missing part stands in ``signoff/p
      - serious
      - The tap rule and read_margin time SAE's fall from the sense output's arrival at the latch input, and
        mean - 4 sigma of that margin must be at least the latch's simulated setup time at the same corner.
-     - Project row read_margin, not built yet (listed in ``signoff/pending`` with this rule).
+     - Project rows read_margin_fast and read_margin_low with their goals, on the read path level.
    * - F1
      - Read energy was 4.12 pJ at tt, 1.8 V and 27 C against the 3 pJ limit: the 16 write drivers clocked
        their D registers in every read, ctrl took 1.2 pJ, and the read stack picked for read current alone

@@ -29,18 +29,18 @@ different pairs are always drawn wide enough for unequal widths, so the frame ne
 ========================================  ===============================
 Figure (drawn, current sizes)             Value
 ========================================  ===============================
-Cell width, along the wordlines           4.080 um
-Cell height, along the bitlines           3.445 um
-Cell area                                 14.056 um2
+Cell width, along the wordlines           4.100 um
+Cell height, along the bitlines           3.295 um
+Cell area                                 13.509 um2
 ========================================  ===============================
 
-The sizes are PD 0.60/0.15, PU 0.42/0.17, AX 0.60/0.15, RA 1.43/0.15 and RPD 1.47/0.15 um. The read stack sets
-the height, because RA and RPD are the widest devices.
+The sizes are PD 0.60/0.15, PU 0.42/0.15, AX 0.62/0.17, RA 0.90/0.15 and RPD 1.32/0.15 um (point 20 of the
+front). The read stack sets the height, because RPD is the widest device.
 
 Column floorplan
 ----------------
 
-The column is exactly one cell wide (4.080 um) and 95.69 um tall, 390.97 um2 in all, so sixteen columns tile
+The column is exactly one cell wide (4.100 um) and 93.28 um tall, 382.4 um2 in all, so sixteen columns tile
 at the cell pitch. From the bottom up it holds write_driver, read_sense and the array. Each periphery block is
 folded into slices of the cell's width.
 

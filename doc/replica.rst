@@ -213,7 +213,7 @@ Drawn replica
 
 ``python3 layout/draw.py`` (``make layout``) writes build/gds/replica.gds with
 layout/replica.py, and ``python3 layout/plot_replica.py`` draws the figure
-below. The replica is 4.56 um wide and 86.16 um tall (393.2 um2). It is as
+below. With the picked cell the replica is 4.58 um wide and 83.75 um tall (383.6 um2). It is as
 wide as a cell, plus the neighbour line described below.
 
 .. image:: replica.png

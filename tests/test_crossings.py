@@ -31,6 +31,14 @@ def test_bounds_on_both_sides():
     assert [row[3] for row in rows] == ["MISSED", "met", "MISSED", "met"]
 
 
+def test_fast_tap_is_judged_in_fast_mode_only():
+    figures = {"fast_spare_pct": 10, "low_spare_pct": 20, "fast_lead_ps": -5, "low_lead_ps": 5}
+    rows = crossings.judge("replica", figures, "low")
+    assert [row[3] for row in rows] == ["", "met", "", "met"]
+    rows = crossings.judge("replica", figures, "fast")
+    assert [row[3] for row in rows] == ["MISSED", "met", "MISSED", "met"]
+
+
 def test_error_line_fails():
     with pytest.raises(ValueError):
         crossings.read_figures(os.path.join(CASES, "decoder_error.log"))
