@@ -57,14 +57,15 @@ XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one pfet pulls up
 .ends
 
-* predecode gate copy, same devices as the decoder's
+* predecode gate at half scale, half the devices of the decoder's
+* It drives a half-scale copy of the line load, so it keeps the delay of a predecode line at half the charge.
 .subckt ctrl_pre A B LINE VDD VSS
-XNA X A VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ copy of the decoder's predecode NAND2
-XNB NB B X VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ copy
-XPA NB A VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ copy
-XPB NB B VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ copy
-XNL LINE NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ copy of the line driver
-XPL LINE NB VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ copy
+XNA X A VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ half of the decoder's predecode NAND2
+XNB NB B X VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ half
+XPA NB A VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ half
+XPB NB B VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ half
+XNL LINE NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ half of the line driver
+XPL LINE NB VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half
 .ends
 
 * positive-edge register, transmission-gate master and slave
@@ -183,12 +184,12 @@ XMXP1 LTT TB EDGE VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 XMXN2 LTB TB EDGE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ on the CLKD path
 XMXP2 LTB T EDGE VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ on the CLKD path
 
-* dummy predecode stage, complement inverter, NAND2 and loaded line
+* dummy predecode stage at half scale, complement inverter, NAND2 and loaded line
 XDI EDGE EDGEB VDD VSS ctrl_inv1
 XDP EDGEB VDD DLINE VDD VSS ctrl_pre
-XDLN VSS DLINE VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gates of 8 NAND3 nfet inputs lumped
-XDLP VDD DLINE VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18 $ gates of 8 NAND3 pfet inputs lumped
-CDL DLINE VSS 3.1f
+XDLN VSS DLINE VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the gates of 8 NAND3 nfet inputs, lumped
+XDLP VDD DLINE VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ half the gates of 8 NAND3 pfet inputs, lumped
+CDL DLINE VSS 1.55f
 
 * margin stages, then CLKD and its complement
 * Three inverters at fanout 2 to 3 add about three FO4 (56 ps at ff, 110 ps at ss, delay tables) beyond the dummy.
