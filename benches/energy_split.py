@@ -41,10 +41,8 @@ def source_name(net):
     return "V" + net.upper()
 
 
-def split_netlist(text):
-    """Move each block's VDD pin onto its own global supply net."""
-    lines = text.splitlines()
-    found = {net: 0 for net in BLOCKS}
+def element_lines(lines):
+    """(index, tokens, enclosing subcircuit) of every element line of a netlist."""
     subckt = None
     for k, line in enumerate(lines):
         tokens = line.split()
@@ -53,14 +51,21 @@ def split_netlist(text):
         head = tokens[0].lower()
         if head == ".subckt":
             subckt = tokens[1].lower()
-            continue
-        if head == ".ends":
+        elif head == ".ends":
             subckt = None
-            continue
+        else:
+            yield k, tokens, subckt
+
+
+def split_netlist(text):
+    """Move each block's VDD pin onto its own global supply net."""
+    lines = text.splitlines()
+    found = {net: 0 for net in BLOCKS}
+    for k, tokens, subckt in element_lines(lines):
         for net, (parent, instance) in BLOCKS.items():
-            if subckt == parent and head == instance:
+            if subckt == parent and tokens[0].lower() == instance:
                 if len(tokens) < 4 or tokens[-3].upper() != "VDD":
-                    raise SplitError(f"{instance} in {parent} has no VDD pin before its last port: {line}")
+                    raise SplitError(f"{instance} in {parent} has no VDD pin before its last port: {lines[k]}")
                 tokens[-3] = net
                 lines[k] = " ".join(tokens)
                 found[net] += 1
@@ -75,20 +80,11 @@ def split_netlist(text):
 def split_writers(text):
     """Move the VDD terminals of the column's write-driver devices onto their own supply net."""
     lines = text.splitlines()
-    subckt = None
     moved = 0
-    for k, line in enumerate(lines):
-        tokens = line.split()
-        if not tokens:
-            continue
-        head = tokens[0].lower()
-        if head == ".subckt":
-            subckt = tokens[1].lower()
-        elif head == ".ends":
-            subckt = None
-        elif subckt == "column" and head.startswith(WRITE_PREFIX):
+    for k, tokens, subckt in element_lines(lines):
+        if subckt == "column" and tokens[0].lower().startswith(WRITE_PREFIX):
             if len(tokens) < 6:
-                raise SplitError(f"write-driver device with fewer than four terminals: {line}")
+                raise SplitError(f"write-driver device with fewer than four terminals: {lines[k]}")
             tokens[1:5] = [WRITE_NET if net.upper() == "VDD" else net for net in tokens[1:5]]
             lines[k] = " ".join(tokens)
             moved += 1

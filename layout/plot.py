@@ -33,6 +33,15 @@ def panel(axis, cell, window, title):
     axis.set_xlabel("um", fontsize=7)
 
 
+def save(figure, axes, png, dpi):
+    """Add one legend under the panels and write the figure."""
+    handles, labels = axes[1].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="lower center", ncol=len(LAYERS), fontsize=8, frameon=False)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    figure.savefig(png, dpi=dpi)
+    print("plot: wrote %s" % png.relative_to(ROOT))
+
+
 def main():
     if not GDS.is_file():
         sys.exit("plot: %s is missing, run make layout first" % GDS)
@@ -49,11 +58,7 @@ def main():
     panel(axes[0], top, (left - 1, bottom - 1, right + 1, top_y + 1), "column")
     panel(axes[1], top, (-0.3, first - 0.6, cell_width + 0.3, first + 2 * cell_height + 0.3), "rows 0 and 1")
     panel(axes[2], top, (left - 0.3, bottom - 0.3, right + 0.3, first - 0.4), "write_driver and read_sense")
-    handles, labels = axes[1].get_legend_handles_labels()
-    figure.legend(handles, labels, loc="lower center", ncol=len(LAYERS), fontsize=8, frameon=False)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    figure.savefig(PNG, dpi=90)
-    print("plot: wrote %s" % PNG.relative_to(ROOT))
+    save(figure, axes, PNG, 90)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from plot import LAYERS, panel  # noqa: E402
+from plot import panel, save  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "replica.gds"
@@ -35,11 +35,7 @@ def main():
     panel(axes[1], top, (left - 0.3, rows[7] - cell_height - 0.4, array_right + 1.0, rows[8] + cell_height + 0.4),
           "replica rows 7 and 8")
     panel(axes[2], top, (left - 0.3, bottom - 0.3, right + 0.3, periphery_top + 0.3), "periphery slices")
-    handles, labels = axes[1].get_legend_handles_labels()
-    figure.legend(handles, labels, loc="lower center", ncol=len(LAYERS), fontsize=8, frameon=False)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    figure.savefig(PNG, dpi=80)
-    print("plot_replica: wrote %s" % PNG.relative_to(ROOT))
+    save(figure, axes, PNG, 80)
 
 
 if __name__ == "__main__":
