@@ -316,16 +316,20 @@ def lanes(x):
     return free
 
 
-def column(sizes, hvt=False):
-    """The column: sixteen cells in mirrored rows over read_sense and write_driver, with ports labelled on metal."""
+def array_parts(sizes, hvt=False):
+    """Cell frame, the bitcell and tap row cells, and the x places of the lanes, shared by column and replica."""
     _, _, x, y = template.frame(sizes)
-    cell_width, cell_height = x["width"], y["height"]
-    bitcell = template.cell(sizes, hvt=hvt)
-    taps = tap_row(sizes)
-    half = VIA_SIZE // 2 + MET_OVER_VIA
-    reach = VIA_SIZE // 2 + MET_OVER_VIA_END
     places = dict(x)
     places.update({"lane%d" % k: lane for k, lane in enumerate(lanes(x))})
+    return x, y, template.cell(sizes, hvt=hvt), tap_row(sizes), places
+
+
+def column(sizes, hvt=False):
+    """The column: sixteen cells in mirrored rows over read_sense and write_driver, with ports labelled on metal."""
+    x, y, bitcell, taps, places = array_parts(sizes, hvt)
+    cell_width, cell_height = x["width"], y["height"]
+    half = VIA_SIZE // 2 + MET_OVER_VIA
+    reach = VIA_SIZE // 2 + MET_OVER_VIA_END
     top = gdstk.Cell("column")
     cells = [top, bitcell, taps]
     gap = 200

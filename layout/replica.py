@@ -6,7 +6,7 @@ import gdstk
 
 import cell_template as template
 from cell_template import MET1, MET1_LABEL, MET2, MET2_LABEL, MET_OVER_VIA, MET_OVER_VIA_END, VIA, VIA_SIZE, rect, square
-from column import LayoutError, device_sizes, gate_matrix, lanes, place_array, tap_row
+from column import LayoutError, array_parts, device_sizes, gate_matrix, place_array
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "cells" / "replica.spice"
@@ -57,14 +57,10 @@ def via_stack(drawn, x, y):
 
 def replica(sizes, hvt=False):
     """The replica column: the column's array over the replica's periphery slices, as wide as a cell."""
-    _, _, x, y = template.frame(sizes)
+    x, y, bitcell, taps, places = array_parts(sizes, hvt)
     cell_width, cell_height = x["width"], y["height"]
-    bitcell = template.cell(sizes, hvt=hvt)
-    taps = tap_row(sizes)
     half = VIA_SIZE // 2 + MET_OVER_VIA
     reach = VIA_SIZE // 2 + MET_OVER_VIA_END
-    places = dict(x)
-    places.update({"lane%d" % k: lane for k, lane in enumerate(lanes(x))})
     top = gdstk.Cell("replica")
     cells = [top, bitcell, taps]
 
