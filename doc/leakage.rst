@@ -10,24 +10,24 @@ Split by block
 --------------
 
 The figures come from the schematic. The testbench was run with ``signoff sim signoff/sram16x16.toml
-leak --corner ff --at mode=0 --at vdd=1.45 --at temp=70``, which gives 9.12 nA a bit, and its deck was
+leak --corner ff --at mode=0 --at vdd=1.45 --at temp=70``, which gives 9.06 nA a bit, and its deck was
 split with ``python3 benches/energy_split.py leak RUN/run.sp OUT``, which gives each block a supply
 source of its own.
 
 =============================  =============  ===========  ======
 Block                          nA a bit       nA in all    Share
 =============================  =============  ===========  ======
-decoder                        3.55           908          38%
+decoder                        3.55           908          39%
 16 write drivers               2.79           715          30%
-ctrl                           1.46           372          16%
+ctrl                           1.39           356          15%
 columns, without drivers       1.31           336          14%
 replica                        0.14           36           2%
-macro                          9.25           2,368
+macro                          9.18           2,351
 =============================  =============  ===========  ======
 
-The split's total is 1.4% above the testbench's own figure. The difference was not traced, and the
-shares are good to that much. The cells alone leak 0.37 nA a bit (95 nA in all), so the
-columns' other 241 nA is the 16 sense stages, about 15 nA each.
+The split's total is 1.3% above the testbench's own figure. The difference was not traced, and the
+shares are good to that much. The design review puts the cell alone at 0.37 nA a bit (95 nA in all),
+so the columns' other 241 nA is the 16 sense stages, about 15 nA each.
 
 Where the current goes
 ----------------------
@@ -36,13 +36,13 @@ The largest single term is the output stage of the 33 wordline drivers. Every un
 held low by its driver, whose 2.4 um PMOS is off with the full supply across it, so about 80 um of
 PMOS leaks in the decoder. Each write driver holds both bitlines high with WDEN low, and one of its two
 2 um NMOS pull-down stacks has only its upper device off, because the lower device follows the stored
-data. ctrl holds seven 2.0/4.0 um drivers and the precharge NAND at static levels, and each sense stage
+data. ctrl holds six 2.0/4.0 um drivers and the precharge NAND at static levels, and each sense stage
 has its 1.5 um sense PMOS off with the bitline precharged.
 
 Reaching 2 nA a bit
 -------------------
 
-The periphery must come down from about 2.27 uA to about 400 nA, a factor of more than five, while the
+The periphery must come down from about 2.26 uA to about 400 nA, a factor of more than five, while the
 cells keep their 95 nA. The steps below are in order of their share, and none has been made or run:
 
 - Draw the wordline drivers' output PMOS, and the decoder's predecode line drivers, as the kit's

@@ -23,6 +23,7 @@ rbl          fnsp, 1.45 V, 70 C, low mode    200                 1.46 GB        
 powerup      ss and fnsp, 16 states          42 each             1.45 GB         40
 hold         one sample                      about 3             small           400
 write        one sample                      about 3             small           40 (and 40 under the fault)
+read_margin  one sample, either mode         about 5             362 MB          320
 ===========  ==============================  ==================  ==============  ==========
 
 The march runs above started from initial conditions (``uic``) with a 0.5 ns largest step. The committed

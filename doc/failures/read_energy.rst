@@ -8,18 +8,18 @@ energy --corner tt --at mode=1 --at vdd=1.8 --at temp=27``, and its deck was the
 ``python3 benches/energy_split.py energy RUN/run.sp OUT``. The script gives ctrl, the decoder, the
 replica and the write drivers of every column a supply source of their own, reruns the deck and prints
 each block's share. Its total equals the testbench's figure (3.747 pJ against 3.7471 pJ in the first
-attempt).
+attempt, 3.565 pJ against 3.5651 pJ in the third).
 
-============================  ==============  ==============  ==============
-Block (pJ)                    First macro     Clock gate      ctrl sized
-============================  ==============  ==============  ==============
-columns, without drivers      1.90            1.898           1.887
-16 write drivers              0.40            0.000           0.000
-ctrl                          1.20            1.250           1.167
-decoder                       0.40            0.396           0.398
-replica                       0.21            0.203           0.202
-macro                         4.12            3.747           3.654
-============================  ==============  ==============  ==============
+============================  ===========  ===========  ===========  ===========
+Block (pJ)                    First macro  Clock gate   ctrl sized   Half dummy
+============================  ===========  ===========  ===========  ===========
+columns, without drivers      1.90         1.898        1.887        1.865
+16 write drivers              0.40         0.000        0.000        0.000
+ctrl                          1.20         1.250        1.167        1.093
+decoder                       0.40         0.396        0.398        0.402
+replica                       0.21         0.203        0.202        0.206
+macro                         4.12         3.747        3.654        3.565
+============================  ===========  ===========  ===========  ===========
 
 The first macro's column is the earlier split of that macro, also one supply source for each block at tt.
 
@@ -57,7 +57,7 @@ CLKD stages run at fanout 2 to 3 because they set the timing margin after the du
 were kept. Their own input and drain capacitance is a few fF, worth under 0.02 pJ.
 
 With both changes, fast-mode access (access testbench, critical path, schematic) is 2.58 ns at ss,
-1.62 V and -20 C, against 2.70 ns before, 2.44 ns at ss and 85 C, and 2.05 ns at snfp and 85 C. The CLK
+1.62 V and -20 C, against 2.70 ns before, 2.44 ns at ss and 85 C, and 2.05 ns at snfp at both ends. The CLK
 pin's edge is faster now that it drives ctrl alone, and the RD driver is slower, and these runs do not
 separate the two.
 
@@ -66,31 +66,62 @@ checkerboard and its inverse back with no bit errors at tt in fast mode (1.8 V) 
 (1.4 V, 27 C), and its highest unselected wordline is 16.4 mV and 11.2 mV against the 100 mV of the
 wl_glitch row. March C- and the other corners were not run.
 
+Attempt 3: half-scale dummy predecode
+-------------------------------------
+
+The CLKD chain's dummy predecode stage was a full copy of a predecode gate driving a lumped copy of a
+predecode line (eight NAND3 inputs and 3.1 fF), and it switches in every cycle. It is now a half-scale
+copy driving half that load, which keeps its delay at half the charge. The inverters after it are
+unchanged.
+
+The ctrl unit testbench (``benches/unit/tb_ctrl.sp``, run in plain ngspice with the model includes that
+``signoff sim`` writes and the kit's standard-cell netlists) gives the CLKD margin, the time from the
+old row's predecode lines falling below 10% to RD or WR reaching 10%, as follows.
+
+=======================  ==============  ==============
+Corner                   Full dummy      Half dummy
+=======================  ==============  ==============
+ss, 1.62 V, -20 C        0.329 ns        0.348 ns
+ff, 1.98 V, 85 C         0.197 ns        0.179 ns
+=======================  ==============  ==============
+
+At ff the margin is still more than three FO4 (56 ps, delay tables). RWL rises 22 ps later at ss and
+10 ps earlier at ff.
+
+With the half-scale dummy, the checker testbench reads back with no bit errors at tt in both modes
+(wl_glitch 16.4 mV and 11.9 mV), and powerup has no bit errors in its eight power-up states at tt and
+at ss. Access is 2.57 ns at ss, 1.62 V and -20 C in fast mode, and 4.61 ns at ss, 1.35 V and 0 C in low
+mode (4.87 ns for the first macro). At ff, 1.98 V and 85 C in fast mode, the corner where wl_glitch was
+highest for the first macro, the checker reads back with no bit errors and the highest unselected
+wordline is 23.1 mV, as before. March C- and the other corners of checker and powerup were not run.
+
 What remains
 ------------
 
-The columns take 1.89 pJ. They hold the 16 read bitlines, each with 16 drains of the picked read stack
-(RA 1.43/0.15 um, RPD 1.47/0.15 um), its precharge, the sense stages and the latches, and every bitline
-swings fully at tt because the replica is timed for a weak cell at ss. This share follows the cell. The
+The macro now takes 3.57 pJ, and the columns take 1.87 pJ of it. They hold the 16 read bitlines, each
+with 16 drains of the picked read stack (RA 1.43/0.15 um, RPD 1.47/0.15 um), its precharge, the sense
+stages and the latches, and every bitline swings fully at tt because the replica is timed for a weak
+cell at ss. This share follows the cell. The
 sizing search bounds the read-bitline energy of its points, and the figure must be taken again with
 the cell that it picks.
 
-ctrl still takes 1.17 pJ against 0.5 pJ in the budget. An estimate from gate capacitance puts most of it
+ctrl still takes 1.09 pJ against 0.5 pJ in the budget. An estimate from gate capacitance puts most of it
 in loads that ctrl drives and cannot shrink: the 16 sense stages' SAE inputs and wire (about 70 fF),
-RD (52 fF), PRE_B (40 fF), the two clock phases of seven registers (75 fF), and the dummy register and
-predecode path that time CLKD (about 0.25 pJ). The row stands in ``signoff/pending`` with 3.65 pJ.
+RD (52 fF), PRE_B (40 fF), the two clock phases of seven registers (75 fF), and the dummy register,
+edge detector and dummy predecode that time CLKD (about 0.2 pJ). The row stands in
+``signoff/pending`` with 3.57 pJ.
 
 At the corners
 --------------
 
-The row is stated at tt only. The same testbench, with the same design as the last column above, reads
-as follows at the corners (``signoff sim`` with ``--corner ss --at vdd=1.62 --at temp=-20`` and
+The row is stated at tt only. The same testbench, with the design of the last column above, reads as
+follows at the corners (``signoff sim`` with ``--corner ss --at vdd=1.62 --at temp=-20`` and
 ``--corner ff --at vdd=1.98 --at temp=85``, fast mode, schematic):
 
 =======================  ==============  ===============
 Corner                   Charge (pC)     Energy (pJ)
 =======================  ==============  ===============
-ss, 1.62 V, -20 C        1.774           2.87
-tt, 1.8 V, 27 C          2.030           3.65
-ff, 1.98 V, 85 C         2.460           4.87
+ss, 1.62 V, -20 C        1.753           2.84
+tt, 1.8 V, 27 C          1.981           3.57
+ff, 1.98 V, 85 C         2.415           4.78
 =======================  ==============  ===============
