@@ -58,6 +58,15 @@ def gate_load_ff(cell, subckt, net):
     return total
 
 
+def wire_ff(cell, name):
+    """Value of a wire capacitor of a block, in fF."""
+    for line in (HERE / f"{cell}.spice").read_text().splitlines():
+        tokens = line.split()
+        if tokens[:1] == [name] and len(tokens) == 4 and tokens[3].endswith("f"):
+            return float(tokens[3][:-1])
+    raise SystemExit(f"make_levels: no capacitor {name} in cells/{cell}.spice")
+
+
 def names(prefix, count=ROWS):
     return " ".join(f"{prefix}{i}" for i in range(count))
 
@@ -119,12 +128,12 @@ def read_path():
     span_ff = (COLUMNS + 1) * CELL_WIDTH_UM * MET1_FF_PER_UM
     others = COLUMNS - 1
     loads = {
-        "RD": (ROWS - 1) * gate_load_ff("decoder", "dec_wl", "EN") + 3.1,
+        "RD": (ROWS - 1) * gate_load_ff("decoder", "dec_wl", "EN") + wire_ff("decoder", "CRD"),
         "RWL": span_ff + others * gate_ff("ra"),
         "RWL_REP": span_ff,
         "PRE_B": span_ff + others * gate_load_ff("read_sense", "read_sense", "PRE_B"),
         "SAE": span_ff + others * gate_load_ff("read_sense", "read_sense", "SAE"),
-        "CLKD": 2 + gate_load_ff("ctrl", "ctrl_nand3", "C"),
+        "CLKD": wire_ff("ctrl", "CCLKD") + gate_load_ff("ctrl", "ctrl_nand3", "C"),
     }
     unselected = " ".join(["VSS"] * (ROWS - 1))
     lines = [BANNER, *(f".include {block}.spice" for block in ("column", "ctrl", "decoder", "replica")), "",

@@ -93,7 +93,10 @@ With the half-scale dummy, the checker testbench reads back with no bit errors a
 at ss. Access is 2.57 ns at ss, 1.62 V and -20 C in fast mode, and 4.61 ns at ss, 1.35 V and 0 C in low
 mode (4.87 ns for the first macro). At ff, 1.98 V and 85 C in fast mode, the corner where wl_glitch was
 highest for the first macro, the checker reads back with no bit errors and the highest unselected
-wordline is 23.1 mV, as before. March C- and the other corners of checker and powerup were not run.
+wordline is 23.1 mV, as before. The rbl testbench gives a stay-high margin of at least 661.9 mV in fast
+mode (ff and fnsp, 1.62 and 1.98 V, 85 C) and 555.7 mV in low mode (1.35 and 1.45 V, 70 C), the same as
+the first macro's 662 mV and 555 mV. March C- and the other corners of checker and powerup were not
+run.
 
 What remains
 ------------
