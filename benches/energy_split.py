@@ -2,7 +2,6 @@
 
 import argparse
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -11,15 +10,25 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "sram16x16.toml"
 
-# block supply net: (subcircuit, instance)
+# supply net of each part: (subcircuit, instances, name)
 BLOCKS = {
-    "vdd_ctrl": ("sram16x16", "xctrl"),
-    "vdd_decoder": ("sram16x16", "xdec"),
-    "vdd_replica": ("sram16x16", "xrep"),
-    "vdd_write": ("column", "xwrite"),
+    "vdd_write": ("column", ("xwrite",), "16 write drivers"),
+    "vdd_ctrl": ("sram16x16", ("xctrl",), "ctrl"),
+    "vdd_decoder": ("sram16x16", ("xdec",), "decoder"),
+    "vdd_replica": ("sram16x16", ("xrep",), "replica"),
 }
-NAMES = {"vdd": "columns without write drivers", "vdd_ctrl": "ctrl", "vdd_decoder": "decoder",
-         "vdd_replica": "replica", "vdd_write": "16 write drivers"}
+CTRL_PARTS = {
+    "vdd_clock": ("ctrl", ("xck1", "xck2"), "clock buffer and register clocks"),
+    "vdd_read": ("ctrl", ("xread",), "RD register, RD, PRE_B and SAE"),
+    "vdd_dummy": ("ctrl", ("xrt", "xti", "xlt", "xlb", "xdi", "xdp", "xdm1", "xdm2", "xdm3"),
+                  "dummy register and predecode, CLKD"),
+    "vdd_registers": ("ctrl", ("xra0", "xra1", "xra2", "xra3", "xren", "xrwe"), "input registers"),
+    "vdd_gate": ("ctrl", ("xwg1", "xwgi", "xwgl", "xwg2", "xwg3"), "write clock gate"),
+}
+SPLITS = {
+    "blocks": (BLOCKS, "columns without write drivers"),
+    "ctrl": (CTRL_PARTS, "rest of the macro"),
+}
 
 # measure on the macro supply, and how each testbench turns it into its figure
 KINDS = {
@@ -38,10 +47,10 @@ def source_name(net):
     return "V" + net.upper()
 
 
-def split_netlist(text):
-    """Move each block's VDD pin onto its own global supply net."""
+def split_netlist(text, parts=BLOCKS):
+    """Move the VDD pin of each part's instances onto the part's own supply net."""
     lines = text.splitlines()
-    found = {net: 0 for net in BLOCKS}
+    found = {(net, instance): 0 for net, (_, instances, _) in parts.items() for instance in instances}
     subckt = None
     for k, line in enumerate(lines):
         tokens = line.split()
@@ -54,23 +63,31 @@ def split_netlist(text):
         if head == ".ends":
             subckt = None
             continue
-        for net, (parent, instance) in BLOCKS.items():
-            if subckt == parent and head == instance:
+        for net, (parent, instances, _) in parts.items():
+            if subckt == parent and head in instances:
                 if len(tokens) < 4 or tokens[-3].upper() != "VDD":
-                    raise SplitError(f"{instance} in {parent} has no VDD pin before its last port: {line}")
+                    raise SplitError(f"{head} in {parent} has no VDD pin before its last port: {line}")
                 tokens[-3] = net
                 lines[k] = " ".join(tokens)
-                found[net] += 1
-    for net, count in found.items():
+                found[net, head] += 1
+    for (net, instance), count in found.items():
         if count != 1:
-            parent, instance = BLOCKS[net]
-            raise SplitError(f"found {instance} in {parent} {count} times, expected once")
-    # the first line of a deck is its title, so the global nets follow it
-    return "\n".join(lines[:1] + [".global " + " ".join(BLOCKS)] + lines[1:]) + "\n"
+            raise SplitError(f"found {instance} in {parts[net][0]} {count} times, expected once")
+    return "\n".join(lines) + "\n"
 
 
-def split_deck(text, measure):
-    """Add a source for every block supply and repeat the supply measure on each."""
+def defines(text, subckt):
+    return re.search(rf"^\.subckt\s+{subckt}\s", text, re.IGNORECASE | re.MULTILINE) is not None
+
+
+def add_globals(text, parts=BLOCKS):
+    """Declare the supply nets global; the first line of a deck is its title, so they follow it."""
+    lines = text.splitlines()
+    return "\n".join(lines[:1] + [".global " + " ".join(parts)] + lines[1:]) + "\n"
+
+
+def split_deck(text, measure, parts=BLOCKS):
+    """Add a source for every part's supply and repeat the supply measure on each."""
     out = []
     source_seen = measure_seen = False
     for line in text.splitlines():
@@ -78,16 +95,16 @@ def split_deck(text, measure):
         if tokens[:3] and [t.lower() for t in tokens[:3]] == ["vdd", "vdd", "0"]:
             source_seen = True
             out.append(line)
-            out += [f"{source_name(net)} {net} 0 {' '.join(tokens[3:])}" for net in BLOCKS]
+            out += [f"{source_name(net)} {net} 0 {' '.join(tokens[3:])}" for net in parts]
             continue
         if tokens[:1] and tokens[0].lower() == ".save":
-            out.append(line + " " + " ".join(f"{source_name(net).lower()}#branch" for net in BLOCKS))
+            out.append(line + " " + " ".join(f"{source_name(net).lower()}#branch" for net in parts))
             continue
         match = re.match(rf"\.meas\s+tran\s+{measure}\s+(\w+)\s+i\(vdd\)(.*)$", line.strip(), re.IGNORECASE)
         if match:
             measure_seen = True
             out.append(line)
-            out += [f".meas tran {measure}_{net} {match[1]} i({source_name(net)}){match[2]}" for net in BLOCKS]
+            out += [f".meas tran {measure}_{net} {match[1]} i({source_name(net)}){match[2]}" for net in parts]
             continue
         out.append(line)
     if not source_seen:
@@ -104,10 +121,10 @@ def supply(text):
     return float(match[1])
 
 
-def read_measures(log, measure):
-    """Each block's measure from an ngspice log; a missing or unreadable one is an error."""
+def read_measures(log, measure, parts=BLOCKS):
+    """Each part's measure from an ngspice log; a missing or unreadable one is an error."""
     values = {}
-    for net in ["vdd", *BLOCKS]:
+    for net in ["vdd", *parts]:
         name = measure if net == "vdd" else f"{measure}_{net}"
         match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.IGNORECASE | re.MULTILINE)
         if not match:
@@ -123,12 +140,13 @@ def figures(values, vdd, kind):
     return {net: convert(value, vdd) for net, value in values.items()}
 
 
-def table(split, unit):
+def table(split, unit, parts=BLOCKS, rest="columns without write drivers"):
     total = sum(split.values())
-    rows = [f"{'Block':32s}{unit:>12s}{'share':>8s}"]
-    for net in ["vdd", "vdd_write", "vdd_ctrl", "vdd_decoder", "vdd_replica"]:
-        rows.append(f"{NAMES[net]:32s}{split[net]:12.3f}{split[net] / total:8.1%}")
-    rows.append(f"{'macro':32s}{total:12.3f}")
+    names = {"vdd": rest} | {net: name for net, (_, _, name) in parts.items()}
+    rows = [f"{'Part':36s}{unit:>12s}{'share':>8s}"]
+    for net in ["vdd", *parts]:
+        rows.append(f"{names[net]:36s}{split[net]:12.3f}{split[net] / total:8.1%}")
+    rows.append(f"{'macro':36s}{total:12.3f}")
     return "\n".join(rows)
 
 
@@ -142,19 +160,27 @@ def main():
     parser.add_argument("kind", choices=sorted(KINDS))
     parser.add_argument("run", type=Path, help="run.sp of a signoff sim run of the energy or leak testbench")
     parser.add_argument("out", type=Path, help="folder for the split deck and its log")
+    parser.add_argument("--split", choices=sorted(SPLITS), default="blocks",
+                        help="the macro's blocks, or the parts of ctrl")
     args = parser.parse_args()
     measure, unit, _ = KINDS[args.kind]
+    parts, rest = SPLITS[args.split]
 
-    # write the split deck beside a copy of the cells
+    # split each part where its subcircuit is defined; ngspice keeps the first copy, that of cells.spice
     deck = args.run.read_text()
     cells = (args.run.parent / "cells.spice").read_text()
-    for parent in {parent for parent, _ in BLOCKS.values()}:
-        if re.search(rf"^\.subckt\s+{parent}\s", cells, re.IGNORECASE | re.MULTILINE):
-            raise SplitError(f"cells.spice defines {parent}, which would hide the split copy in the deck")
     vdd = supply(deck)
+    in_cells = {net: part for net, part in parts.items() if defines(cells, part[0])}
+    in_deck = {net: part for net, part in parts.items() if net not in in_cells}
+    if in_cells:
+        cells = split_netlist(cells, in_cells)
+    if in_deck:
+        deck = split_netlist(deck, in_deck)
+
+    # write the split deck beside its cells
     args.out.mkdir(parents=True, exist_ok=True)
-    shutil.copy(args.run.parent / "cells.spice", args.out / "cells.spice")
-    (args.out / "split.sp").write_text(split_deck(split_netlist(deck), measure))
+    (args.out / "cells.spice").write_text(cells)
+    (args.out / "split.sp").write_text(split_deck(add_globals(deck, parts), measure, parts))
     (args.out / ".spiceinit").write_text(spice_init())
     print(f"energy_split: wrote {args.out / 'split.sp'}, running ngspice", flush=True)
 
@@ -163,8 +189,8 @@ def main():
     (args.out / "split.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SplitError(f"ngspice exited with {result.returncode}, see {args.out / 'split.log'}")
-    split = figures(read_measures(result.stdout, measure), vdd, args.kind)
-    print(table(split, unit))
+    split = figures(read_measures(result.stdout, measure, parts), vdd, args.kind)
+    print(table(split, unit, parts, rest))
 
 
 if __name__ == "__main__":

@@ -38,8 +38,38 @@ read_charge_vdd_write = -3.0e-13
 """
 
 
+CTRL = """* cells
+.subckt ctrl CLK VDD VSS
+XCK1 CLK CKN VDD VSS ctrl_inv5
+XCK2 CKN CKP VDD VSS ctrl_inv5
+XREAD CKP RD VDD VSS ctrl_read
+XRT TB CKP T VDD VSS ctrl_dff
+XTI T TB VDD VSS ctrl_inv1
+XLT TB CKP LT VDD VSS ctrl_latch
+XLB LT LTT VDD VSS ctrl_inv2
+XDI T EDGEB VDD VSS ctrl_inv1
+XDP EDGEB VDD DLINE VDD VSS ctrl_pre
+XDM1 DLINE DM1 VDD VSS ctrl_inv1
+XDM2 DM1 CLKDB VDD VSS ctrl_inv2
+XDM3 CLKDB CLKD VDD VSS ctrl_inv2
+XRA0 A0 CKP A0Q VDD VSS ctrl_dff
+XRA1 A1 CKP A1Q VDD VSS ctrl_dff
+XRA2 A2 CKP A2Q VDD VSS ctrl_dff
+XRA3 A3 CKP A3Q VDD VSS ctrl_dff
+XREN EN CKP ENQ VDD VSS ctrl_dff
+XRWE WE CKP WEQ VDD VSS ctrl_dff
+XWG1 EN WE WGN VDD VSS ctrl_nand2
+XWGI CKP CKPB VDD VSS ctrl_inv1
+XWGL WGN CKP WGE VDD VSS ctrl_latch
+XWG2 WGE CKP WCN VDD VSS ctrl_nand2
+XWG3 WCN WCLK VDD VSS ctrl_inv3
+XWR2 WRN WR VDD VSS ctrl_inv5
+.ends
+"""
+
+
 def split(deck=DECK):
-    return energy_split.split_deck(energy_split.split_netlist(deck), "read_charge")
+    return energy_split.split_deck(energy_split.add_globals(energy_split.split_netlist(deck)), "read_charge")
 
 
 def test_blocks_get_their_own_supply():
@@ -106,3 +136,22 @@ def test_deck_without_supply_measure_fails():
         split(DECK.replace("integ i(VDD)", "integ i(VDRV)"))
     with pytest.raises(energy_split.SplitError):
         energy_split.supply(DECK.replace(".param vdd=1.8\n", ""))
+
+
+def test_ctrl_parts_get_their_own_supply():
+    print("split the parts of a small ctrl")
+    lines = energy_split.split_netlist(CTRL, energy_split.CTRL_PARTS).splitlines()
+    assert "XCK2 CKN CKP vdd_clock VSS ctrl_inv5" in lines
+    assert "XREAD CKP RD vdd_read VSS ctrl_read" in lines
+    assert "XDP EDGEB VDD DLINE vdd_dummy VSS ctrl_pre" in lines
+    assert "XRWE WE CKP WEQ vdd_registers VSS ctrl_dff" in lines
+    assert "XWG3 WCN WCLK vdd_gate VSS ctrl_inv3" in lines
+    # a driver outside every part stays on the block supply
+    assert "XWR2 WRN WR VDD VSS ctrl_inv5" in lines
+    assert energy_split.defines(CTRL, "ctrl") and not energy_split.defines(CTRL, "sram16x16")
+
+
+def test_ctrl_without_a_part_fails():
+    print("a ctrl that lacks one dummy stage")
+    with pytest.raises(energy_split.SplitError):
+        energy_split.split_netlist(CTRL.replace("XDM2 DM1 CLKDB VDD VSS ctrl_inv2\n", ""), energy_split.CTRL_PARTS)

@@ -104,14 +104,25 @@ What remains
 The macro now takes 3.57 pJ, and the columns take 1.87 pJ of it. They hold the 16 read bitlines, each
 with 16 drains of the picked read stack (RA 1.43/0.15 um, RPD 1.47/0.15 um), its precharge, the sense
 stages and the latches, and every bitline swings fully at tt because the replica is timed for a weak
-cell at ss. This share follows the cell. The
-sizing search bounds the read-bitline energy of its points, and the figure must be taken again with
-the cell that it picks.
+cell at ss. This share follows the cell. The sizing search bounds the read-bitline energy of its
+points, and the figure must be taken again with the cell that it picks.
 
-ctrl still takes 1.09 pJ against 0.5 pJ in the budget. An estimate from gate capacitance puts most of it
-in loads that ctrl drives and cannot shrink: the 16 sense stages' SAE inputs and wire (about 70 fF),
-RD (52 fF), PRE_B (40 fF), the two clock phases of seven registers (75 fF), and the dummy register,
-edge detector and dummy predecode that time CLKD (about 0.2 pJ). The row stands in
+ctrl still takes 1.09 pJ against 0.5 pJ in the budget. ``python3 benches/energy_split.py energy
+RUN/run.sp OUT --split ctrl`` gives its parts a supply source each, on the third attempt's deck:
+
+=====================================  ==============
+Part of ctrl                           Energy (pJ)
+=====================================  ==============
+RD register, RD, PRE_B and SAE         0.619
+dummy register and predecode, CLKD     0.241
+clock buffer and register clocks       0.187
+input registers                        0.039
+write clock gate                       0.008
+=====================================  ==============
+
+The rest of ctrl (the write enables and the read enable input) does not switch in a read. Most of
+the read timing's share is the loads that it drives outside ctrl: by gate capacitance, the
+16 sense stages' SAE inputs and wire (about 70 fF), RD (52 fF) and PRE_B (40 fF). The row stands in
 ``signoff/pending`` with 3.57 pJ.
 
 At the corners
