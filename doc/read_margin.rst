@@ -22,8 +22,10 @@ The testbench runs the read path level (``cells/read_path.spice``, written by ``
 Kit inverters (``sky130_fd_sc_hd__inv_2``) drive CLKDB, the read enable, the predecoded lines of the
 critical row and MODE with 100 ps source edges. The other 15 columns and rows are estimated loads on RD,
 RWL, PRE_B, SAE and CLKD, computed by ``cells/make_levels.py`` from the gate sizes of the cells that
-they stand for, as in the critical path level. The testbench holds about 600 MOSFETs, against about
-1,700 at the critical path level.
+they stand for, as in the critical path level. The testbench holds 440 MOSFETs, against about
+1,700 at the critical path level. Because it instantiates ``ctrl_read`` and ``dec_wl`` rather than
+ctrl and the decoder, ``signoff`` names only bitcell8t, read_sense, write_driver, the replica and the
+kit inverters as its cells, and the other two blocks come in through the level's own includes.
 
 In the same transient a second read_sense stage measures the latch's setup time. Its bitline and SAE are
 driven by kit inverters through 16 steps (25 ps apart in fast mode and 40 ps in low mode), in which the
