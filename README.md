@@ -87,8 +87,10 @@ Run the tests:
 
     make check
 
-`make front` runs the bitcell sizing search and `make tables` writes the device and gate-delay tables into
-`build/tables/`. Items not met yet, and parts not built yet, are listed in `signoff/pending`.
+`make front` runs the bitcell sizing search, `make tables` writes the device and gate-delay tables into
+`build/tables/`, `make layout` draws the column and the replica into `build/gds/`, `make plot` redraws
+their pictures in `doc/`, and `make crossings` runs each block's testbench at the crossings of the
+operating ranges. Items not met yet, and parts not built yet, are listed in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -98,7 +100,7 @@ Run the tests:
 | benches/ | ngspice testbenches, their generator and the measurement scripts |
 | sizing/ | the NSGA-II search of the bitcell |
 | tables/ | gm/ID and gate-delay tables |
-| layout/ | the cell template of the search |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the bitcell template of the search, and the gdstk script that draws the column and the replica |
+| signoff/ | the sign-off configurations (the macro, the drawn column, the drawn replica), the locked limits and the pending list |
 | tests/ | pytest cases; own inputs in tests/cases, outside files in tests/fixtures |
 | doc/ | the design review, design notes and the run-time record |
