@@ -25,6 +25,13 @@ replica                        0.14           36           2%
 macro                          9.18           2,351
 =============================  =============  ===========  ======
 
+This split was taken with the first macro's cell (RA 1.43/0.15 um, RPD 1.47/0.15 um, PU 0.42/0.17 um). The
+picked cell (point 20 of the front) leaks 1.20 nA a bit alone at ff, 1.45 V and 70 C where that cell
+leaked 0.37 nA, and the clean-clone CI run of the macro with it gives 10.02 nA a bit with the extracted
+column and replica (``signoff run signoff/sram16x16.toml``), 10.02 nA on the schematic as well
+(``--schematic``). The blocks other than the columns did not change, so the cell's extra 0.83 nA a bit
+accounts for the rise.
+
 The split's total is 1.3% above the testbench's own figure. The difference was not traced, and the
 shares are good to that much. The design review puts the cell alone at 0.37 nA a bit (95 nA in all),
 so the columns' other 241 nA is the 16 sense stages, about 15 nA each.
@@ -42,8 +49,10 @@ has its 1.5 um sense PMOS off with the bitline precharged.
 Reaching 2 nA a bit
 -------------------
 
-The periphery must come down from about 2.26 uA to about 400 nA, a factor of more than five, while the
-cells keep their 95 nA. The steps below are in order of their share, and none has been made or run:
+With the picked cell the 256 cells take about 307 nA of the 512 nA that the stretch row allows, so the
+periphery must come down from about 2.26 uA to about 200 nA, a factor of more than ten. A cell from
+the low-leakage end of the front (point 22 leaks 0.04 nA a bit for 2% more area and the same read
+current) would leave the periphery about 500 nA, a factor of about five. The steps below are in order of their share, and none has been made or run:
 
 - Draw the wordline drivers' output PMOS, and the decoder's predecode line drivers, as the kit's
   high-threshold PMOS (``sky130_fd_pr__pfet_01v8_hvt``). This slows the wordline's rise, which the
@@ -56,4 +65,4 @@ cells keep their 95 nA. The steps below are in order of their share, and none ha
 - Keep the sense PMOS fast, and take its share from a longer channel on the sense stage's output
   inverter instead.
 
-Take the figures again once the column and the replica are drawn and extracted.
+The split has not been taken again with the drawn column and replica; the CI figure above is the macro's total.

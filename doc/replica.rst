@@ -94,8 +94,8 @@ inverters. The design failure note "Replica tap too slow once drawn" gives
 the figures. The schematic still keeps more than the 15% that rule 1 asks for
 (table below). In fast mode the margin that rule 2 asks for lies in ctrl,
 because SAE rises about 0.2 ns after SAE_REQ and falls only after its pulse
-(about 0.5 ns). The read_margin row of the critical path holds rule 2 under
-mismatch.
+(about 0.5 ns). The read_margin rows, on the read path level, hold rule 2
+under mismatch.
 
 Results
 -------
@@ -141,8 +141,8 @@ The latch setup time is 88 ps at ss 1.62 V -20 C and 53 ps at tt 1.8 V
 (tb_read_sense). In fast mode on the schematic the lead up to SAE_REQ alone
 (50 to 63 ps) is shorter than the setup time, and the rule is met only
 through ctrl's SAE pulse. The figures are for nominal replica devices. Rule 2
-under the replica's own mismatch is held by the read_margin row of the
-critical path, not by this testbench.
+under the replica's own mismatch is held by the read_margin rows on the read
+path level, not by this testbench.
 
 Tap window
 ----------
@@ -203,10 +203,11 @@ SAE rises about 1.90 ns after RWL_REP against 2.76 ns. SAE to Q through the
 latch is 225 ps at ss 1.62 V -20 C and 278 ps at tt 1.35 V (tb_read_sense),
 against 0.5 ns and 1.1 ns. SAE to Q at 1.62 V and 85 C was not run.
 
-The critical path still holds the replica's schematic, which has no wire load
-now, as has the column's. With it, ``signoff sim signoff/sram16x16.toml access
---corner ss`` gives 2.25 ns at 1.62 V -20 C in fast mode and 4.01 ns at
-1.35 V 0 C in low mode. Those figures are faster than the drawn blocks will be.
+The macro's testbenches now simulate the extracted replica and column. In the
+clean-clone CI run the access rows read 2.49 ns at ss 1.62 V -20 C in fast mode
+and 4.58 ns at ss 1.35 V 0 C in low mode, and read_margin's goals are 1,003 ps
+(fast) and 1,697 ps (low) against at least 0 (``signoff run
+signoff/sram16x16.toml``, extracted column and replica).
 
 Drawn replica
 -------------

@@ -1,45 +1,80 @@
 Simulation run time
 ===================
 
-``signoff run signoff/sram16x16.toml`` holds about 560 ngspice runs, most of them short. The whole-macro
-testbenches (march, checker, energy and leak) hold about 3,600 MOSFETs, and the critical-path testbenches
-(access, rbl and powerup) about 1,700. The figures below were measured with ``signoff sim`` on this
-machine (8 cores, 23 GB), each run on one thread, with up to seven runs sharing the machine, so CPU time
-and wall time of a run are nearly equal.
+``.ci/run`` builds the project, runs the tests and then ``signoff run`` on the three configurations. The
+macro's configuration holds about 830 ngspice runs. The whole-macro testbenches (march, checker, energy
+and leak) hold about 3,600 MOSFETs with 16 extracted columns and the extracted replica, the critical-path
+testbenches (access, rbl and powerup) about 1,700, and the read path level of read_margin about 440. Each
+run uses one thread, and ``.ci/run`` and ``make`` set ``signoff run -j`` to the smaller of the cores
+present and the whole-macro runs that the free memory holds (2.9 GB each, with 2 GB kept free).
 
 Per-testbench cost
 ------------------
 
-===========  ==============================  ==================  ==============  ==========
-Testbench    Run measured                    Wall time (s)       Peak memory     Runs in CI
-===========  ==============================  ==================  ==============  ==========
-march        tt, 1.8 V, fast mode            1507                2.88 GB         2
-march        tt, 1.4 V, low mode             1770                2.88 GB         (above)
-checker      tt, 1.8 V, fast mode            715                 2.88 GB         10
-energy       tt, 1.8 V                       271                 2.87 GB         1
-leak         ff, 1.45 V, 70 C                412                 2.87 GB         1
-access       tt, 1.8 V                       92                  1.45 GB         20
-rbl          fnsp, 1.45 V, 70 C, low mode    200                 1.46 GB         8
-powerup      ss and fnsp, 16 states          42 each             1.45 GB         40
-hold         one sample                      about 3             small           400
-write        one sample                      about 3             small           40 (and 40 under the fault)
-read_margin  one sample, either mode         about 5             362 MB          320
-===========  ==============================  ==================  ==============  ==========
+The table gives the clean-clone CI run of the drawn column and replica (``HOME=$(mktemp -d) bash .ci/run``
+under ``/usr/bin/time``, 8 cores, ``-j 7``). A run's time is taken from its deck to its log, and with at
+most seven runs on eight cores the CPU time of a run equals its wall time within a few percent. Memory is
+the peak of one run, measured with ``/usr/bin/time`` on single runs.
 
-The march runs above started from initial conditions (``uic``) with a 0.5 ns largest step. The committed
-march and checker testbenches start from the operating point instead (see below), and checker takes a
-0.5 ns largest step where the measured run took 0.25 ns.
+===========  ==========  ==============  ==============  ==============
+Testbench    Runs        Total (s)       Per run (s)     Peak memory
+===========  ==========  ==============  ==============  ==============
+checker      10          5,456           546             2.9 GB
+march        2           2,617           1,309           2.9 GB
+read_margin  320         1,654           5.2             0.36 GB
+access       20          1,250           62              1.5 GB
+rbl          8           705             88              1.5 GB
+powerup      16          436             27              1.5 GB
+energy       1           237             237             2.9 GB
+hold         400         194             0.5             small
+leak         1           88              88              2.9 GB
+write        40          17              0.4             small
+column       3 + checks  about 30                        small
+replica      8 + checks  about 64                        small
+===========  ==========  ==============  ==============  ==============
 
-Parallel runs
--------------
+The simulations add up to about 12,700 s. The whole CI took 13,008 CPU seconds (user and system time of
+``.ci/run`` and all its children) and 37.3 minutes of wall time here.
 
-A whole-macro run peaks at 2.88 GB, so six of them take 17.3 GB and seven would take 20.2 GB. CI and
-``make`` therefore run ``signoff run -j 6``, which keeps every mix of runs under 20 GB.
+Against the budget
+------------------
+
+The budget for this stage is 11,000 CPU seconds and 35 minutes here, and the run exceeds both, by
+about 2,000 s and 2.3 minutes. On a 2-core machine the same run takes about 6,500 s of simulation in two
+streams plus about 5 minutes of building and tests, about 110 minutes, inside CI's hard limit of 2 hours
+with about 10 minutes to spare. The two additions of this stage cost more than the levers saved.
+
+- The extracted column and replica make a whole-macro run about a third slower (checker took about
+  415 s a run on the first macro's schematic with estimated wires, and 546 s extracted). Magic's
+  extraction adds about 580 coupling capacitors a column, and the time goes into the extra time points
+  at the edges.
+- read_margin's 320 runs cost 1,654 s, of which about 4.5 s a run is the loading of the models.
+- The power-up row now takes the state that no SAE edge clears (RD set, replica bitline low) at every
+  corner and all eight states at tt only, 16 runs where it took 40 (about 700 s saved). Every state
+  had passed at every corner on the first macro.
+- The low-mode cycle is 15 ns where it was 25 ns, the rated cycle that checker now shows at every corner.
+
+Levers that were tried and not taken:
+
+- Looser tolerances. checker at tt, 1.8 V on the first macro's schematic with ``reltol=3e-3
+  vntol=1e-5`` read two words wrong (16 bit errors, reads of words 6 and 12 returned all ones), and its
+  Q waveforms differ from the default run by up to 1.95 V. The cause was not analysed, and every
+  testbench keeps the default tolerances.
+- A larger largest step. checker at tt, 1.8 V (extracted column and replica) with a 1 ns largest step
+  took 548 s against 551 s with 0.5 ns, and its Q waveforms moved by up to 406 mV at an edge, so the
+  step is not what sets the run time.
+- A 12 ns low-mode cycle. checker at ss and snfp, 1.35 V and 0 C (extracted) still reads without error
+  at 12 ns, but takes 521 s against 549 s at 15 ns, 5% less, so the cycle stays at 15 ns.
+
+What is left would change what the testbenches cover: fewer corners of checker and march (their rows
+are locked), fewer mismatch samples (read_margin's 40 are the row's), or an extraction with fewer
+coupling capacitors, which signoff does not offer.
 
 Solver and start-up choices
 ---------------------------
 
-Three settings decide the run time, and each was measured on the energy testbench at tt.
+Three settings decide the run time, and each was measured on the energy testbench at tt on the first
+macro.
 
 - ngspice's HSPICE-compatible parsing (``set ngbehavior=hs``) loads the PDK's binned devices about 4.5
   times faster (1,600 devices: 56.6 s by default, 12.4 s with it). The hold figure at tt, 1.35 V and 0 C
@@ -53,10 +88,7 @@ Three settings decide the run time, and each was measured on the energy testbenc
   whose runs all completed.
 
 The largest step is 0.05 ns in access, 0.1 ns in rbl, powerup and energy, 0.5 ns in march and checker,
-and 1 ns in leak. Edges are resolved by the truncation-error control and the breakpoints of the input
-sources, but the access figure still depends on the largest step: at ss, 1.62 V and -20 C it reads
-2.70 ns with 0.05 ns and 2.86 ns with 0.1 ns (access testbench, schematic), so access keeps the finer step.
-
-``.ci/run`` on a clean clone took 3,419 s of wall time with ``-j 6``, of which 3,303 s were the spec
-group of ``signoff run`` (3,328 s in all with the 0.1 ns step in access). The march runs start first and
-set the length of the run.
+1 ns in leak, and 20 ps (fast mode) or 40 ps (low mode) in read_margin. Edges are resolved by the
+truncation-error control and the breakpoints of the input sources, but the access figure still depends
+on the largest step: at ss, 1.62 V and -20 C it read 2.70 ns with 0.05 ns and 2.86 ns with 0.1 ns (access
+testbench, schematic, first macro), so access keeps the finer step.

@@ -139,3 +139,52 @@ ss, 1.62 V, -20 C        1.753           2.84
 tt, 1.8 V, 27 C          1.981           3.57
 ff, 1.98 V, 85 C         2.415           4.78
 =======================  ==============  ===============
+
+Attempt 4: a cell picked under a read-bitline energy bound
+----------------------------------------------------------
+
+The sizing search now holds the read-bitline energy of a word at or under 1.1 pJ (see the sizing page),
+and the whole search picked point 20 of its front (RA 0.90/0.15 um, RPD 1.32/0.15 um). With that cell
+and the ctrl of attempt 3, the energy testbench on the schematic (``signoff sim signoff/sram16x16.toml
+energy --schematic --corner tt --at mode=1 --at vdd=1.8 --at temp=27``, then ``energy_split.py`` on its
+deck) gives 3.02 pJ.
+
+=====================================  ==============
+Block                                  Energy (pJ)
+=====================================  ==============
+columns, without drivers               1.412
+16 write drivers                       0.000
+ctrl                                   1.088
+decoder                                0.341
+replica                                0.178
+macro                                  3.020
+=====================================  ==============
+
+With the column and replica drawn
+---------------------------------
+
+The row is judged with the extracted column and replica, and the clean-clone CI run reads 4.96 pJ
+(``signoff run signoff/sram16x16.toml``, extracted column and replica, schematic ctrl and decoder). The
+drawn wires add 1.94 pJ, about 0.6 pF switched in a read, or 37 fF a column. The largest part is the
+read bitline, which Magic extracts at 14 to 17 fF against the 6.6 fF that the search and the schematic
+assumed (0.12 fF/um over the cell height). The rest is the wire of the sense stage's own nodes (SO,
+the latch, SAEB and Q) and the column's share of PRE_B and SAE. The supply split cannot be repeated on
+the extraction, because the extracted column is flat and its write-driver devices carry no names, so
+the split above stays on the schematic.
+
+What the row needs
+------------------
+
+The row stands in ``signoff/pending`` with 4.96 pJ after four attempts. Reaching 3 pJ with the drawn
+column needs about 2 pJ less, and no single change gives that.
+
+- The read bitline swings fully at tt, because RWL stays on until SAE falls. A read wordline that falls
+  when SAE rises (the sense output is then held by the latch and by the keeper being off) would stop the
+  bitline near the sense trip at tt and save about a third of the bitlines' 1.2 to 1.3 pJ (16 bitlines
+  of about 25 fF each, drains and wire, over a full swing).
+- Moving the read bitline from met2 to met3, away from the wordlines and rails on met1, would take
+  about half of its wire capacitance off, about 0.35 pJ.
+- The search's wire term must use the extracted capacitance per um (about 0.22 fF/um of column) in place
+  of 0.12 fF/um, so that the picked cell carries the real bitline.
+- ctrl's read timing drives SAE, RD and PRE_B across 16 columns (about 160 fF with their drawn wires),
+  about 0.6 pJ, which a narrower SAE pulse and a split PRE_B driver would reduce only a little.

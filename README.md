@@ -41,36 +41,60 @@ set MODE, and clear MODE before you lower VDD.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet, so no figure is extracted), and was
-printed by `signoff run signoff/sram16x16.toml` as `.ci/run` runs it on a clean clone. The typical column
-gives the row's figure at tt where the row runs there, and the worst column the worst over every corner
-and condition of the row. Unmet rows and parts not built yet are listed in `signoff/pending`.
+The figures below were printed by `signoff run` as `.ci/run` runs it on a clean clone. The column and the
+replica are drawn, and every testbench that holds them simulates their extraction (capacitance only,
+from Magic), while ctrl and the decoder stay schematic with estimated wire loads. The Source column says
+which. Typical is the row's figure at tt where the row runs there, worst is the worst over every corner
+and condition of the row, and the margin is the distance of the worst figure from the limit. Unmet rows
+and parts not built yet are listed in `signoff/pending`.
 
-| Row | Limit | Typical | Worst | Testbench |
-|---|---|---|---|---|
-| march_fast_typ | 0 bit errors | 0 (1.8 V) | | march |
-| march_low_typ | 0 bit errors | 0 (1.4 V) | | march |
-| checker_fast | 0 bit errors | 0 | 0 | checker |
-| checker_low_slow, _typ, _fast | 0 bit errors | 0 (1.4 V) | 0 | checker |
-| wl_glitch (project) | at most 100 mV | 19.8 mV | 23.1 mV (ff) | checker |
-| fast_access | at most 4.5 ns | 2.20 ns (tt 1.62 V -20 C), 2.10 ns (85 C) | 2.70 ns (ss 1.62 V -20 C) | access (critical path) |
-| low_access | at most 12 ns | 3.77 ns (tt 1.35 V 0 C), 3.33 ns (70 C) | 4.87 ns (ss 1.35 V 0 C) | access (critical path) |
-| low_access_stretch | at most 8 ns | as low_access | as low_access | access (critical path) |
-| rbl_margin_fast | at least 150 mV | not run at tt | 662 mV (ff, 1.62 V, 85 C) | rbl (critical path) |
-| rbl_margin_low | at least 150 mV | not run at tt | 555 mV (ff, 1.35 V, 70 C) | rbl (critical path) |
-| hold_snm_mean | at least 120 mV | | 466.1 mV (fnsp, 0 C) | hold, 40 samples |
-| hold_snm_sigma | at most 138 mV | | 16.6 mV (fnsp, 0 C) | hold, 40 samples |
-| hold_snm_4sigma_mv (goal) | at least 120 mV | | 399.8 mV | hold |
-| write_margin_mean | at least 140 mV | | 336.5 mV (snfp, 0 C) | write, 40 samples |
-| write_margin_sigma | at most 302 mV | | 31.0 mV (snfp, 0 C) | write, 40 samples |
-| write_margin_4sigma_mv (goal) | at least 140 mV | | 212.5 mV | write |
-| read_energy | at most 3 pJ | 4.12 pJ, not met | | energy |
-| standby_leakage (stretch) | at most 2 nA | | 9.10 nA (ff), not met | leak |
-| powerup (project) | 0 bit errors | 0 | 0 (8 states at every corner) | powerup (critical path) |
-| model_fast, model_low | at most 10% | not built | | |
-| bist_bench, bist_reset, flow_* | see the limits | not built | | |
+| Row | Limit | Typical | Worst | Margin | Source | Testbench |
+|---|---|---|---|---|---|---|
+| march_fast_typ | 0 bit errors | 0 (1.8 V) | | | extracted | march |
+| march_low_typ | 0 bit errors | 0 (1.4 V) | | | extracted | march |
+| checker_fast | 0 bit errors | 0 | 0 (every corner) | | extracted | checker |
+| checker_low_slow, _typ, _fast | 0 bit errors | 0 (1.4 V) | 0 (every corner) | | extracted | checker |
+| wl_glitch (project) | at most 100 mV | 39.0 mV | 47.0 mV (ff) | 53 mV | extracted | checker |
+| fast_access | at most 4.5 ns | 2.03 ns (1.62 V, -20 C) | 2.49 ns (ss, 1.62 V, -20 C) | 2.01 ns | extracted | access (critical path) |
+| low_access | at most 12 ns | 3.52 ns (1.35 V, 0 C) | 4.58 ns (ss, 1.35 V, 0 C) | 7.42 ns | extracted | access (critical path) |
+| low_access_stretch | at most 8 ns | as low_access | 4.58 ns | 3.42 ns | extracted | access (critical path) |
+| rbl_margin_fast | at least 150 mV | not run at tt | 654 mV (ff, 1.62 V, 85 C) | 504 mV | extracted | rbl (critical path) |
+| rbl_margin_low | at least 150 mV | not run at tt | 550 mV (ff, 1.35 V, 70 C) | 400 mV | extracted | rbl (critical path) |
+| hold_snm_mean | at least 120 mV | 568.5 mV (0 C) | 474.3 mV (fnsp, 0 C) | 354 mV | schematic, cell alone | hold, 40 samples |
+| hold_snm_sigma | at most 138 mV | | 16.8 mV (fnsp, 0 C) | | schematic, cell alone | hold, 40 samples |
+| hold_snm_4sigma_mv (goal) | at least 120 mV | | 407.3 mV | 287 mV | schematic, cell alone | hold |
+| write_margin_mean | at least 140 mV | | 343.8 mV (snfp, 0 C) | 204 mV | schematic, cell alone | write, 40 samples |
+| write_margin_sigma | at most 302 mV | | 26.0 mV (snfp, 0 C) | | schematic, cell alone | write, 40 samples |
+| write_margin_4sigma_mv (goal) | at least 140 mV | | 239.8 mV | 100 mV | schematic, cell alone | write |
+| read_margin_fast (project) | mean at least 0 ps | | 1,096 ps (snfp, -20 C) | | extracted | read_margin, 40 samples |
+| read_margin_low (project) | mean at least 0 ps | | 1,912 ps (snfp, 70 C) | | extracted | read_margin, 40 samples |
+| read_margin_fast_4sigma_ps (goal) | at least 0 ps | | 1,003 ps | 1,003 ps | extracted | read_margin |
+| read_margin_low_4sigma_ps (goal) | at least 0 ps | | 1,697 ps | 1,697 ps | extracted | read_margin |
+| read_energy | at most 3 pJ | 4.96 pJ, not met | | 1.96 pJ over | extracted | energy |
+| standby_leakage (stretch) | at most 2 nA | | 10.02 nA (ff), not met | | extracted | leak |
+| powerup (project) | 0 bit errors | 0 | 0 (every corner) | | extracted | powerup (critical path) |
+| powerup_states (project) | 0 bit errors | 0 (8 states) | | | extracted | powerup (critical path) |
+| column_rw (column) | 0 bit errors | 0 | 0 (tt, ss, ff) | | extracted | column_rw |
+| fast_tap (replica) | 316 to 910 ps | | 427 ps | | extracted | replica_tap |
+| low_tap (replica) | 638 to 2,370 ps | | 817 ps | | extracted | replica_tap |
+| model_fast, model_low | at most 10% | not built | | | | |
+| bist_bench, bist_reset, flow_* | see the limits | not built | | | | |
 
-The planted fault (write access devices drawn with L = 1.5 um) is caught by write_margin_mean.
+read_margin's figure is the lead of SAE's fall over the critical cell's sense output less the latch's
+setup time, taken on each sample. The replica's tap rows report their figure nearest a limit.
+
+The same access testbench on the schematic (ctrl, decoder, column and replica all schematic, `signoff sim
+... access --schematic`) gives 2.12 ns at ss, 1.62 V and -20 C and 3.76 ns at ss, 1.35 V and 0 C, against
+2.49 ns and 4.58 ns extracted: the schematics of the drawn blocks carry no wire, and the extraction adds
+14 to 17 fF on each read bitline and 2 to 4.5 fF on each node of the replica's delay chain.
+
+Read energy rose from 3.02 pJ on the schematic to 4.96 pJ with the drawn column, mostly in the read
+bitlines' wire; the read-energy note under doc/failures records the four attempts and what the row
+still needs. The planted faults are caught: the write access devices drawn with L = 1.5 um by
+write_margin_mean, and a missing bitline contact in the column's layout by the column's lvs.
+
+The cell is 4.10 by 3.30 um (13.51 um2), the column 4.10 by 93.28 um (383.0 um2, 155 fF of wire) and the
+replica 4.58 by 83.75 um (383.9 um2, 117 fF of wire). The layout page and the replica note show both.
 
 ## Setting up
 
