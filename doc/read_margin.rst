@@ -90,6 +90,30 @@ The lead is long because it holds both the replica's lead of SAE's rise over the
 whole SAE pulse, which ctrl's clear loop sets. Its sigma is 24 to 32 ps in fast mode and 48 to 83 ps in
 low mode.
 
+With the drawn column and replica
+--------------------------------
+
+The clean-clone CI run (``signoff run signoff/sram16x16.toml``) simulates the extracted column and
+replica with the picked cell (point 20 of the front), and gives the figures below (margin_ps, 40 samples
+per condition).
+
+====================  ============  =============  ===============
+Condition             Margin mean   Margin sigma   Mean - 4 sigma
+                      (ps)          (ps)           (ps)
+====================  ============  =============  ===============
+ss 1.62 V -20 C       1354.5        23.3           1261.1
+ss 1.62 V 85 C        1311.7        19.6           1233.3
+snfp 1.62 V -20 C     1096.3        15.9           1032.5
+snfp 1.62 V 85 C      1116.3        15.6           1053.7
+ss 1.35 V 0 C         2727.6        53.8           2512.3
+ss 1.35 V 70 C        2359.9        43.2           2187.2
+snfp 1.35 V 0 C       2044.9        42.5           1875.1
+snfp 1.35 V 70 C      1911.8        38.5           1757.8
+====================  ============  =============  ===============
+
+The goals take the lowest mean less four times the highest sigma: 1,003 ps in fast mode and 1,697 ps in
+low mode, against at least 0.
+
 Run time
 --------
 
