@@ -64,8 +64,8 @@ Levers that were tried and not taken:
   took 548 s against 551 s with 0.5 ns, and its Q waveforms moved by up to 406 mV at an edge, so the
   step is not what sets the run time.
 - Gear integration (``.options method=gear``). checker at tt, 1.8 V (extracted) took 659 s against
-  551 s with the default trapezoidal rule, on a machine loaded by a CI run, and its Q edges moved by
-  up to 1.01 V at an edge.
+  551 s with the default trapezoidal rule, on a machine loaded by a CI run, and its Q waveforms differ
+  from the default run's by up to 1.01 V at an edge.
 - A 12 ns low-mode cycle. checker at ss and snfp, 1.35 V and 0 C (extracted) still reads without error
   at 12 ns, but takes 521 s against 549 s at 15 ns, 5% less, so the cycle stays at 15 ns.
 
