@@ -11,44 +11,47 @@ present and the whole-macro runs that the free memory holds (2.9 GB each, with 2
 Per-testbench cost
 ------------------
 
-The table gives the clean-clone CI run of the drawn column and replica (``HOME=$(mktemp -d) bash .ci/run``
-under ``/usr/bin/time``, 8 cores, ``-j 7``). A run's time is taken from its deck to its log, and with at
-most seven runs on eight cores the CPU time of a run equals its wall time within a few percent. Memory is
-the peak of one run, measured with ``/usr/bin/time`` on single runs.
+The table gives the clean-clone CI run of commit 673fb7a (``HOME=$(mktemp -d) bash .ci/run`` under
+``/usr/bin/time``, 8 cores, ``-j 7``). A run's time is taken from its deck to its log, and with at most
+seven runs on eight cores the CPU time of a run equals its wall time within a few percent. Memory is the
+peak of one run, measured with ``/usr/bin/time`` on single runs.
 
 ===========  ==========  ==============  ==============  ==============
 Testbench    Runs        Total (s)       Per run (s)     Peak memory
 ===========  ==========  ==============  ==============  ==============
-checker      10          5,456           546             2.9 GB
-march        2           2,617           1,309           2.9 GB
-read_margin  320         1,654           5.2             0.36 GB
-access       20          1,250           62              1.5 GB
-rbl          8           705             88              1.5 GB
-powerup      16          436             27              1.5 GB
-energy       1           237             237             2.9 GB
-hold         400         194             0.5             small
-leak         1           88              88              2.9 GB
-write        40          17              0.4             small
+checker      10          4,894           489             2.9 GB
+march        2           2,386           1,193           2.9 GB
+read_margin  320         1,344           4.2             0.36 GB
+access       20          1,073           54              1.5 GB
+rbl          8           580             73              1.5 GB
+powerup      16          321             20              1.5 GB
+energy       1           187             187             2.9 GB
+hold         400         166             0.4             small
+leak         1           81              81              2.9 GB
+write        40          13              0.3             small
 column       3 + checks  about 30                        small
 replica      8 + checks  about 64                        small
 ===========  ==========  ==============  ==============  ==============
 
-The simulations add up to about 12,700 s. The whole CI took 13,008 CPU seconds (user and system time of
-``.ci/run`` and all its children) and 37.3 minutes of wall time here.
+The simulations add up to 11,045 s. The whole CI took 11,349 CPU seconds (user and system time of
+``.ci/run`` and all its children) and 32.4 minutes of wall time here (one more checker run shared the machine for 11 of them). An earlier CI run of the same
+circuits, on a machine that other simulations shared, took 13,008 CPU seconds and 37.3 minutes, so the
+figures move by about 15% with the load of the machine.
 
 Against the budget
 ------------------
 
-The budget for this stage is 11,000 CPU seconds and 35 minutes here, and the run exceeds both, by
-about 2,000 s and 2.3 minutes. On a 2-core machine the same run takes about 6,500 s of simulation in two
-streams plus about 5 minutes of building and tests, about 110 minutes, inside CI's hard limit of 2 hours
-with about 10 minutes to spare. The two additions of this stage cost more than the levers saved.
+The budget for this stage is 11,000 CPU seconds and 35 minutes here. The run meets the wall time and
+exceeds the CPU budget by about 350 s (3%), which is inside the spread between two runs. On a 2-core
+machine the simulations take about 5,500 s in two streams plus about 5 minutes of building and tests,
+about 97 minutes, inside CI's hard limit of 2 hours. The two additions of this stage cost about as much
+as the levers saved.
 
-- The extracted column and replica make a whole-macro run about a third slower (checker took about
-  415 s a run on the first macro's schematic with estimated wires, and 546 s extracted). Magic's
+- The extracted column and replica make a whole-macro run 18 to 32% slower (checker took about
+  415 s a run on the first macro's schematic with estimated wires, and 489 to 546 s extracted). Magic's
   extraction adds about 580 coupling capacitors a column, and the time goes into the extra time points
   at the edges.
-- read_margin's 320 runs cost 1,654 s, of which about 4.5 s a run is the loading of the models.
+- read_margin's 320 runs cost 1,344 s, most of it the loading of the models (about 4 s a run).
 - The power-up row now takes the state that no SAE edge clears (RD set, replica bitline low) at every
   corner and all eight states at tt only, 16 runs where it took 40 (about 700 s saved). Every state
   had passed at every corner on the first macro.
