@@ -54,6 +54,9 @@ VIA_SIZE = 150
 VIA_SPACE = 170
 MET_OVER_VIA = 55
 MET_OVER_VIA_END = 85
+# via landings: half width across a line, and reach along it from the via's centre
+VIA_HALF = VIA_SIZE // 2 + MET_OVER_VIA
+VIA_REACH = VIA_SIZE // 2 + MET_OVER_VIA_END
 MET2_SPACE = 140
 NWELL_OVER_PDIFF = 180
 NWELL_OVER_TAP = 180
@@ -108,15 +111,17 @@ def mcon(cell, x, y, horizontal=True):
     rect(cell, MET1, x - long, y - short, x + long, y + short)
 
 
-def via(cell, x, y, horizontal=True, met2=True):
-    """met1 to met2 via with landings on both metals."""
+def via(cell, x, y, horizontal=True, met2=True, met2_horizontal=None):
+    """met1 to met2 via with landings on both metals; the met2 landing runs as the met1 one unless told."""
     square(cell, VIA, x, y, VIA_SIZE)
-    long, short = VIA_SIZE // 2 + MET_OVER_VIA_END, VIA_SIZE // 2 + MET_OVER_VIA
-    if not horizontal:
-        long, short = short, long
-    rect(cell, MET1, x - long, y - short, x + long, y + short)
+
+    def landing(layer, along_x):
+        long, short = (VIA_REACH, VIA_HALF) if along_x else (VIA_HALF, VIA_REACH)
+        rect(cell, layer, x - long, y - short, x + long, y + short)
+
+    landing(MET1, horizontal)
     if met2:
-        rect(cell, MET2, x - long, y - short, x + long, y + short)
+        landing(MET2, horizontal if met2_horizontal is None else met2_horizontal)
 
 
 def li1_pad(cell, x, y, horizontal=True):
@@ -273,7 +278,7 @@ def plan(sizes):
     x["tap"] = x["width"] - NWELL_OVER_TAP - TAP_OVER_CONTACT - CONTACT // 2
 
     # met2 supply straps between WBL and WBLB
-    strap_pitch = 2 * (VIA_SIZE // 2 + MET_OVER_VIA) + MET2_SPACE
+    strap_pitch = 2 * VIA_HALF + MET2_SPACE
     x["vss_strap"] = x["wbl"] + strap_pitch
     x["vdd_strap"] = x["vss_strap"] + strap_pitch
     if x["vdd_strap"] + strap_pitch > x["wblb"]:
@@ -281,7 +286,7 @@ def plan(sizes):
 
     # rows, bottom to top: VSS rail, NMOS row, RWL track, WWL track, PMOS row, VDD rail
     y = {"rail": MCON_SPACE // 2 + CONTACT + MET1_OVER_MCON}
-    bitline_pad = VIA_SIZE // 2 + MET_OVER_VIA
+    bitline_pad = VIA_HALF
     lowest = 0
     for span in (width["ax"], width["ra"]):
         centres = contact_centres(-span, 0)
@@ -415,7 +420,7 @@ def cell(sizes, name="bitcell8t", hvt=False):
     square(drawn, MCON, x["mid"], y["mcon_vdd"], CONTACT)
 
     # bring the bitlines up to met2
-    bitline = VIA_SIZE // 2 + MET_OVER_VIA
+    bitline = VIA_HALF
     for place, centres in (("wbl", write[0]), ("wblb", write[4]), ("rbl", read[2])):
         centre = centres[-1]
         square(drawn, MCON, x[place], centre, CONTACT)

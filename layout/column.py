@@ -7,7 +7,7 @@ import gdstk
 
 import cell_template as template
 from cell_template import (CONTACT, CONTACT_TO_GATE, DIFF_OVER_CONTACT, DIFF_SPACE, IMPLANT_OVER_DIFF, LI1,
-                           LI1_SPACE, LICON, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL, MET_OVER_VIA, MET_OVER_VIA_END,
+                           LI1_SPACE, LICON, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL,
                            NPC, NPC_OVER_CONTACT, NSDM, NWELL, NWELL_OVER_PDIFF, NWELL_OVER_TAP, POLY,
                            POLY_CONTACT_TO_DIFF, POLY_CONTACT_TO_PDIFF, POLY_SPACE, PSDM, VIA, VIA_SIZE,
                            nm, rect, square)
@@ -19,7 +19,7 @@ TAP_EVERY = 4
 # gate matrix pitch
 # A contact sits this far from the next gate's centre, so a gate pad clears the neighbouring stub in li1.
 GATE_TO_CONTACT = CONTACT + LI1_SPACE
-TRACK_PITCH = 2 * (VIA_SIZE // 2 + MET_OVER_VIA) + template.MET1_SPACE
+TRACK_PITCH = 2 * template.VIA_HALF + template.MET1_SPACE
 MARGIN = NWELL_OVER_PDIFF
 
 # tap strips, bottom to top: edge margin, tap, edge margin
@@ -193,8 +193,8 @@ def gate_matrix(name, devices, rows, tracks, width):
         spans[net] = (min(low, x), max(high, x))
 
     # draw the tracks
-    track_half = VIA_SIZE // 2 + MET_OVER_VIA
-    track_end = VIA_SIZE // 2 + MET_OVER_VIA_END
+    track_half = template.VIA_HALF
+    track_end = template.VIA_REACH
     for net, (low, high) in spans.items():
         if net in track_y:
             rect(drawn, MET1, low - track_end, track_y[net] - track_half, high + track_end, track_y[net] + track_half)
@@ -275,7 +275,7 @@ def tap_row(sizes):
     for licon in xs[::2]:
         square(drawn, MCON, licon, y, CONTACT)
     rect(drawn, MET1, 0, 0, right, TAP_ROW)
-    half = VIA_SIZE // 2 + MET_OVER_VIA
+    half = template.VIA_HALF
     for place in ("wbl", "wblb", "rbl", "vss_strap", "vdd_strap"):
         rect(drawn, MET2, x[place] - half, 0, x[place] + half, TAP_ROW)
     square(drawn, VIA, x["vss_strap"], y, VIA_SIZE)
@@ -305,7 +305,7 @@ def place_array(top, bitcell, taps, cell_height, level, count=ROWS):
 
 def lanes(x):
     """Free met2 lanes between the bitlines and straps of the cell, left to right."""
-    pitch = 2 * (VIA_SIZE // 2 + MET_OVER_VIA) + template.MET2_SPACE
+    pitch = 2 * template.VIA_HALF + template.MET2_SPACE
     taken = sorted(x[place] for place in ("wbl", "vss_strap", "vdd_strap", "wblb", "rbl"))
     free = []
     for low, high in zip(taken, taken[1:]):
@@ -328,8 +328,7 @@ def column(sizes, hvt=False):
     """The column: sixteen cells in mirrored rows over read_sense and write_driver, with ports labelled on metal."""
     x, y, bitcell, taps, places = array_parts(sizes, hvt)
     cell_width, cell_height = x["width"], y["height"]
-    half = VIA_SIZE // 2 + MET_OVER_VIA
-    reach = VIA_SIZE // 2 + MET_OVER_VIA_END
+    half, reach = template.VIA_HALF, template.VIA_REACH
     top = gdstk.Cell("column")
     cells = [top, bitcell, taps]
     gap = 200

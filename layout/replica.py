@@ -5,7 +5,7 @@ from pathlib import Path
 import gdstk
 
 import cell_template as template
-from cell_template import MET1, MET1_LABEL, MET2, MET2_LABEL, MET_OVER_VIA, MET_OVER_VIA_END, VIA, VIA_SIZE, rect, square
+from cell_template import MET1, MET1_LABEL, MET2, MET2_LABEL, VIA, VIA_SIZE, rect, square
 from column import LayoutError, array_parts, device_sizes, gate_matrix, place_array
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,20 +47,11 @@ GAP = 200
 TIE_ROW = 800
 
 
-def via_stack(drawn, x, y):
-    """met1 to met2 via, its met1 landing along a horizontal track and its met2 landing along a vertical line."""
-    square(drawn, VIA, x, y, VIA_SIZE)
-    long, short = VIA_SIZE // 2 + MET_OVER_VIA_END, VIA_SIZE // 2 + MET_OVER_VIA
-    rect(drawn, MET1, x - long, y - short, x + long, y + short)
-    rect(drawn, MET2, x - short, y - long, x + short, y + long)
-
-
 def replica(sizes, hvt=False):
     """The replica column: the column's array over the replica's periphery slices, as wide as a cell."""
     x, y, bitcell, taps, places = array_parts(sizes, hvt)
     cell_width, cell_height = x["width"], y["height"]
-    half = VIA_SIZE // 2 + MET_OVER_VIA
-    reach = VIA_SIZE // 2 + MET_OVER_VIA_END
+    half, reach = template.VIA_HALF, template.VIA_REACH
     top = gdstk.Cell("replica")
     cells = [top, bitcell, taps]
 
@@ -117,15 +108,15 @@ def replica(sizes, hvt=False):
 
     # tie every write wordline to VDD and every dummy read wordline to VSS on the straps
     for row in range(len(rows)):
-        via_stack(top, x["vdd_strap"], row_y(row, "wwl"))
+        template.via(top, x["vdd_strap"], row_y(row, "wwl"), met2_horizontal=False)
         if row not in REPLICA_ROWS:
-            via_stack(top, x["vss_strap"], row_y(row, "rwl"))
+            template.via(top, x["vss_strap"], row_y(row, "rwl"), met2_horizontal=False)
 
     # bring the replica wordlines down their lane to the bottom of the block
     wordline = places[WORDLINE_LANE]
     replica_ys = [row_y(row, "rwl") for row in REPLICA_ROWS]
     for wordline_y in replica_ys:
-        via_stack(top, wordline, wordline_y)
+        template.via(top, wordline, wordline_y, met2_horizontal=False)
     rect(top, MET2, wordline - half, 0, wordline + half, max(replica_ys) + reach)
 
     # tie the write bitlines to the straps above the array
