@@ -33,10 +33,16 @@ SIZES = pick.cell_sizes(CELL.read_text(), CELL)
 # cell outline: width along the wordlines, height along the bitlines
 CELL_WIDTH_UM, CELL_HEIGHT_UM, _, _ = cell_template.frame(SIZES)
 
+# wire of a line that spans every column and the replica
+SPAN_FF = (COLUMNS + 1) * CELL_WIDTH_UM * MET1_FF_PER_UM
+
+
+def gate_cap_ff(width, length):
+    return width * length * COX_FF_PER_UM2 + 2 * width * OVERLAP_FF_PER_UM
+
 
 def gate_ff(pair):
-    width, length = SIZES[pair]
-    return width * length * COX_FF_PER_UM2 + 2 * width * OVERLAP_FF_PER_UM
+    return gate_cap_ff(*SIZES[pair])
 
 
 def gate_load_ff(cell, subckt, net):
@@ -51,8 +57,7 @@ def gate_load_ff(cell, subckt, net):
         elif inside and len(tokens) > 5 and tokens[0].upper().startswith("X") and tokens[5].startswith("sky130_fd_pr__"):
             if tokens[2] == net:
                 size = dict(token.split("=") for token in tokens[6:] if "=" in token)
-                width, length = float(size["w"]), float(size["l"])
-                total += width * length * COX_FF_PER_UM2 + 2 * width * OVERLAP_FF_PER_UM
+                total += gate_cap_ff(float(size["w"]), float(size["l"]))
     if total == 0:
         raise SystemExit(f"make_levels: no gate on {net} in {subckt} of cells/{cell}.spice")
     return total
@@ -119,15 +124,14 @@ def column():
 
 def shared_blocks(lines):
     """Control, decoder, replica and the wires that span every column."""
-    span_ff = (COLUMNS + 1) * CELL_WIDTH_UM * MET1_FF_PER_UM
     lines += ["* control, decoder and replica",
               "XCTRL CLK EN WE A0 A1 A2 A3 SAE_REQ A0Q A1Q A2Q A3Q RD WR WDEN WCLK PRE_B SAE VDD VSS ctrl",
               f"XDEC A0Q A1Q A2Q A3Q RD WR {names('RWL')} {names('WWL')} RWL_REP VDD VSS decoder",
               "XREP RWL_REP PRE_B MODE SAE_REQ VDD VSS replica", "",
               "* wordline wires across the array and replica"]
-    lines += [f"C{net}{i} {net}{i} VSS {fmt(span_ff)}f" for net in ("RWL", "WWL") for i in range(ROWS)]
-    lines += [f"CRWL_REP RWL_REP VSS {fmt(span_ff)}f", "", "* control wires along the array"]
-    lines += [f"C{net} {net} VSS {fmt(span_ff)}f" for net in ("PRE_B", "SAE", "WDEN", "WCLK")]
+    lines += [f"C{net}{i} {net}{i} VSS {fmt(SPAN_FF)}f" for net in ("RWL", "WWL") for i in range(ROWS)]
+    lines += [f"CRWL_REP RWL_REP VSS {fmt(SPAN_FF)}f", "", "* control wires along the array"]
+    lines += [f"C{net} {net} VSS {fmt(SPAN_FF)}f" for net in ("PRE_B", "SAE", "WDEN", "WCLK")]
 
 
 def top():
@@ -161,14 +165,13 @@ def critical_path():
 
 def read_path():
     """The critical column, the replica, the drivers of their read rows and ctrl's read timing."""
-    span_ff = (COLUMNS + 1) * CELL_WIDTH_UM * MET1_FF_PER_UM
     others = COLUMNS - 1
     loads = {
         "RD": (ROWS - 1) * gate_load_ff("decoder", "dec_wl", "EN") + wire_ff("decoder", "CRD"),
-        "RWL": span_ff + others * gate_ff("ra"),
-        "RWL_REP": span_ff,
-        "PRE_B": span_ff + others * gate_load_ff("read_sense", "read_sense", "PRE_B"),
-        "SAE": span_ff + others * gate_load_ff("read_sense", "read_sense", "SAE"),
+        "RWL": SPAN_FF + others * gate_ff("ra"),
+        "RWL_REP": SPAN_FF,
+        "PRE_B": SPAN_FF + others * gate_load_ff("read_sense", "read_sense", "PRE_B"),
+        "SAE": SPAN_FF + others * gate_load_ff("read_sense", "read_sense", "SAE"),
         "CLKD": wire_ff("ctrl", "CCLKD") + gate_load_ff("ctrl", "ctrl_nand3", "C"),
     }
     unselected = " ".join(["VSS"] * (ROWS - 1))
