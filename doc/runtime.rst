@@ -36,13 +36,15 @@ replica      8 + checks  about 64                        small
 The simulations add up to 11,045 s. The whole CI took 11,349 CPU seconds (user and system time of
 ``.ci/run`` and all its children) and 32.4 minutes of wall time here (one more checker run shared the machine for 11 of them). An earlier CI run of the same
 circuits, on a machine that other simulations shared, took 13,008 CPU seconds and 37.3 minutes, so the
-figures move by about 15% with the load of the machine.
+figures move by about 15% with the load of the machine. A third run on commit 9a167ba, whose netlists and
+drawn polygons equal those of 673fb7a, took 11,559 CPU seconds and 33.0 minutes with nothing else on the
+machine.
 
 Against the budget
 ------------------
 
 The budget for this stage is 11,000 CPU seconds and 35 minutes here. The run meets the wall time and
-exceeds the CPU budget by about 350 s (3%), which is inside the spread between two runs. On a 2-core
+exceeds the CPU budget by 350 to 560 s (3 to 5%) in the two runs on a quiet machine. On a 2-core
 machine the simulations take about 5,500 s in two streams plus about 5 minutes of building and tests,
 about 97 minutes, inside CI's hard limit of 2 hours. The two additions of this stage cost about as much
 as the levers saved.
