@@ -220,9 +220,24 @@ def rows_of(figure, corner_name, corners, searches):
     return rows
 
 
+def kept_rows(path, jobs):
+    """Rows of an earlier table for the figures and corners that this run leaves alone."""
+    with open(path) as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    rows = []
+    for row in csv.DictReader(lines):
+        if row["pin"] == "all" or (row["figure"], row["corner"]) in jobs:
+            continue
+        row["value_ns"] = None if row["value_ns"] == "unbracketed" else float(row["value_ns"])
+        row["vdd"], row["temp"] = float(row["vdd"]), float(row["temp"])
+        rows.append(row)
+    return rows
+
+
 def write_table(rows, path, command):
     missing = [row for row in rows if row["value_ns"] is None]
     quoted = []
+    rows = sorted(rows, key=lambda row: (["setup", "hold", "cycle"].index(row["figure"]), row["mode"], row["corner"]))
     for figure in ("setup", "hold", "cycle"):
         for mode in ("fast", "low"):
             group = [row for row in rows if row["figure"] == figure and row["mode"] == mode]
@@ -252,6 +267,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/timing")
     parser.add_argument("--table", default=TABLE)
     parser.add_argument("-j", type=int, default=2, help="runs at a time")
+    parser.add_argument("--keep", action="store_true", help="keep the table's rows of other figures and corners")
     args = parser.parse_args(argv)
 
     corners = corner_table()
@@ -273,7 +289,7 @@ def main(argv=None):
                 say("input_timing: %s at %s stopped: %s" % (job[0], job[1], error))
                 results[job] = None
 
-    rows = []
+    rows = kept_rows(os.path.join(ROOT, args.table), set(jobs)) if args.keep else []
     for (figure, corner), searches in results.items():
         if searches is None:
             mode = mode_of(corners[corner])
