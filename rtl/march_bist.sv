@@ -1,14 +1,9 @@
 // March C- self-test controller
 
-// Reset is asynchronous and active low. Release it away from the rising edge of clk, because
-// the release is not synchronised here.
-//
-// The state advances on the rising edge. The macro's inputs are launched from registers on the
-// falling edge, so they settle half a period before and after the macro samples them on the
-// same rising edge. A read's word is compared on the next rising edge, because Q changes only
-// an access time after the edge that starts the read.
 module march_bist (
     input  logic        clk,
+    // Asynchronous and active low. Release it away from the rising edge of clk, because the
+    // release is not synchronised here.
     input  logic        reset_n,
     input  logic        start,
     output logic        done,
@@ -105,6 +100,7 @@ module march_bist (
     end
 
     // compare each read one cycle after the macro samples it
+    // Q changes only an access time after the read's edge, so it is stable at the next rising edge.
     // An unknown Q is written into fail rather than tested in an if, so that it shows.
     assign mismatch = |(sram_q ^ {16{check_value}});
 
@@ -124,6 +120,7 @@ module march_bist (
     end
 
     // launch the macro's inputs on the falling edge
+    // They then settle half a period before and after the rising edge at which the macro samples them.
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
             sram_en <= 1'b0;

@@ -70,7 +70,7 @@ module march_bist_tb;
     assign #(OUTPUT_DELAY_NS) pin_a = sram_a;
     assign #(OUTPUT_DELAY_NS) pin_d = sram_d;
 
-    // The read terms are the plan's fast-mode timing budget (ss, 1.62 V, hot), not measurements.
+    // The read terms are the architecture's fast-mode timing budget (ss, 1.62 V, hot), not measurements.
     // The bitline term is 20 fF over 0.6 V at 20 uA, so 0.6 ns at 1.62 V and 0.78 ns at 1.8 V.
     // Setup, hold and cycle are round assumptions of this bench.
     sram16x16 #(
