@@ -8,7 +8,7 @@ export DESIGN_NICKNAME = march_bist
 export PLATFORM = sky130hd
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES ?= $(PROJECT_ROOT)/rtl/march_bist.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/march_bist.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # timing corners
