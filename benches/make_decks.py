@@ -176,7 +176,7 @@ def access_deck():
     reads = [k for k, op in enumerate(ops) if op.kind == "read"]
     falling, rising = reads[1], reads[2]
     lines = header("Read access, clock to data, on the critical path", "critical") + drivers(ops) + [""]
-    lines += initial_data("critical", patterns.power_up_words()) + [""]
+    lines += initial_data("critical", patterns.access_words()) + [""]
     lines += ["* saved nodes", ".save v(clk) " + " ".join(f"v(q{bit})" for bit in range(patterns.BITS)), "",
               f".tran 0.05n {stop_time(ops)} uic", "",
               "* clock to each bit, falling then rising data"]

@@ -55,15 +55,20 @@ def energy():
 
 def access():
     """Critical row 15: a falling read after a row that reads all ones, then a rising read."""
-    return idle(2) + [Op("write", 15, 0), Op("write", 14, ALL_ONES), Op("read", 14, ALL_ONES),
-                      Op("read", 15, 0), Op("write", 15, ALL_ONES), Op("read", 15, ALL_ONES)] + idle(1)
+    return idle(2) + [Op("read", 14, ALL_ONES), Op("read", 15, 0), Op("write", 15, ALL_ONES),
+                      Op("read", 15, ALL_ONES)] + idle(1)
+
+
+def access_words():
+    """Power-up data of the access bench: row 14 all ones, the critical row 15 all zeros."""
+    words = power_up_words()
+    words[14], words[15] = ALL_ONES, 0
+    return words
 
 
 def rbl():
-    """Stay-high word at row 8 after its complement at row 7, every other row storing 0."""
-    ops = idle(2) + [Op("write", a, 0) for a in range(WORDS) if a != 8]
-    ops += [Op("write", 8, ALL_ONES), Op("read", 7, 0), Op("read", 8, ALL_ONES)]
-    return ops + idle(1)
+    """Stay-high word at row 8 after its complement at row 7; the data is set at power-up."""
+    return idle(2) + [Op("read", 7, 0), Op("read", 8, ALL_ONES)] + idle(1)
 
 
 def power_up_words():
