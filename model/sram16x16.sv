@@ -37,6 +37,8 @@ module sram16x16 #(
     logic [15:0] memory [16];
     logic        ready = 1'b0;
     logic        last_en = 1'bx;
+    logic        last_we = 1'bx;
+    logic [3:0]  last_address = 'x;
     logic        mode_error = 1'b0;
     int unsigned read_token = 0;
     real         last_clk = -1.0e9;
@@ -91,8 +93,17 @@ module sram16x16 #(
         join_none
     endtask
 
+    // a write whose address may be wrong leaves the word, or every word, unknown
+    task automatic spoil_word(logic [3:0] address);
+        if ($isunknown(address))
+            for (int word = 0; word < 16; word++)
+                memory[word] = 'x;
+        else
+            memory[address] = 'x;
+    endtask
+
     task automatic spoil_output(string reason);
-        $display("%0t ns sram16x16 error: %s", $realtime, reason);
+        $display("%0.3f ns sram16x16 error: %s", $realtime, reason);
         read_token++;
         Q = 'x;
     endtask
@@ -100,9 +111,13 @@ module sram16x16 #(
     // input changes for the setup and hold checks
     always @(A or EN or WE) begin
         last_input = $realtime;
-        if (EN === 1'b1 || last_en === 1'b1)
-            if ($realtime - last_clk < hold_ns(MODE) && $realtime > last_clk)
-                spoil_output("hold time of A, EN or WE violated");
+        if (last_en !== 1'b0 && $realtime - last_clk < hold_ns(MODE) && $realtime > last_clk) begin
+            if (last_we !== 1'b0) begin
+                spoil_word(last_address);
+                spoil_word(A);
+            end
+            spoil_output("hold time of A, EN or WE violated");
+        end
     end
 
     always @(D) begin
@@ -140,19 +155,20 @@ module sram16x16 #(
         real now;
 
         now = $realtime;
-        access = (EN !== 1'b0);
         violation = 1'b0;
 
-        if (access && now - last_input < setup_ns(MODE)) begin
-            $display("%0t ns sram16x16 error: setup time of A, EN or WE violated", now);
+        // an input that moved inside the setup window makes the cycle's kind unknown too
+        if (now - last_input < setup_ns(MODE) && ready) begin
+            $display("%0.3f ns sram16x16 error: setup time of A, EN or WE violated", now);
             violation = 1'b1;
         end
-        if (access && WE !== 1'b0 && now - last_data < setup_ns(MODE)) begin
-            $display("%0t ns sram16x16 error: setup time of D violated", now);
+        access = (EN !== 1'b0) || violation;
+        if (EN !== 1'b0 && WE !== 1'b0 && now - last_data < setup_ns(MODE)) begin
+            $display("%0.3f ns sram16x16 error: setup time of D violated", now);
             violation = 1'b1;
         end
-        if (last_en === 1'b1 && now - last_clk < cycle_ns(MODE)) begin
-            $display("%0t ns sram16x16 error: cycle shorter than %0.2f ns after an access", now,
+        if (last_en !== 1'b0 && now - last_clk < cycle_ns(MODE)) begin
+            $display("%0.3f ns sram16x16 error: cycle shorter than %0.2f ns after an access", now,
                      cycle_ns(MODE));
             violation = 1'b1;
         end
@@ -172,13 +188,9 @@ module sram16x16 #(
             // write, whole word, Q held
             if (WE !== 1'b0) begin
                 if (violation || $isunknown(A) || $isunknown(EN) || $isunknown(WE)) begin
-                    if ($isunknown(A))
-                        for (int word = 0; word < 16; word++)
-                            memory[word] = 'x;
-                    else
-                        memory[A] = 'x;
+                    spoil_word(A);
                     if (violation)
-                        $display("%0t ns sram16x16 error: write of word %0d lost", now, A);
+                        $display("%0.3f ns sram16x16 error: write of word %0d lost", now, A);
                 end else
                     memory[A] = D;
             end
@@ -192,7 +204,9 @@ module sram16x16 #(
             end
         end
 
-        last_en = EN;
+        last_en = access ? (EN === 1'b0 ? 1'bx : EN) : 1'b0;
+        last_we = WE;
+        last_address = A;
         last_clk = now;
     end
 

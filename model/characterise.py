@@ -1,0 +1,252 @@
+"""Model bench: block parameters, the model in Icarus, and the transistor critical path at one corner"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BENCH_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]
+SPICEINIT = "set ngbehavior=hs\nset num_threads=1\n"
+AC_HZ = 1e9
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+READ_ROW = ["t_launch", "t_wordline", "t_bitline", "t_tap", "t_sae_q_fall", "t_sae_q_rise", "t_sae_q_far"]
+REPLICA_DC = ["i_hold", "v_trip", "z_real", "z_imag"]
+ACCESS = ["t_access_ns"]
+CONSTRAINTS = ["setup", "hold", "cycle"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def measures(log, names):
+    """Values of the named .meas results in an ngspice log; any missing or failed one is an error."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(rf"\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", line)
+        if match and match.group(1).lower() in names:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(found[name])]
+    if bad:
+        raise BenchError(f"value of {', '.join(bad)} is not finite")
+    return found
+
+
+def subckts(text, names):
+    """The .subckt blocks of the named cells, as the kit's netlist holds them."""
+    blocks = []
+    for name in names:
+        match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends", text, re.M | re.S | re.I)
+        if not match:
+            raise BenchError(f"cell {name} is not in the kit's netlist")
+        blocks.append(match.group(0))
+    return "\n".join(blocks) + "\n"
+
+
+def without_includes(text):
+    return "".join(line for line in text.splitlines(True) if not line.lower().startswith(".include"))
+
+
+def compose(header, netlist, kit_cells, body):
+    """A runnable deck: the corner's header, the blocks, the bench cells, then the bench without its title."""
+    title, _, rest = body.partition("\n")
+    return f"{title}\n{header}\n{netlist}\n{kit_cells}\n{without_includes(rest)}"
+
+
+def access_body():
+    """The access testbench with the critical path level typed in, its blocks coming from the netlist."""
+    deck = (ROOT / "benches/access.sp").read_text()
+    level = without_includes((ROOT / "cells/critical_path.spice").read_text())
+    include = ".include ../cells/critical_path.spice"
+    if include not in deck:
+        raise BenchError("the access testbench no longer includes the critical path level")
+    return deck.replace(include, level)
+
+
+def with_trip(deck, v_trip):
+    """The read row testbench with the detector trip measured at this corner."""
+    default = ".param v_trip={vdd/2}"
+    if default not in deck:
+        raise BenchError("the read row testbench has no detector trip parameter")
+    return deck.replace(default, f".param v_trip={v_trip:.6g}")
+
+
+def run_ngspice(deck_text, folder, name):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice failed on {name} (exit {done.returncode})")
+    if re.search(r"^\s*(error|fatal)", log, re.M | re.I) or "simulation(s) aborted" in log:
+        raise BenchError(f"ngspice reported an error on {name}")
+    return log
+
+
+def parameters(read_row, replica, vdd, mode):
+    """Model parameters from the two block testbenches, in ns, fF, uA and V."""
+    admittance = complex(replica["z_real"], replica["z_imag"]) ** -1
+    capacitance_ff = admittance.imag / (2 * math.pi * AC_HZ) * 1e15
+    current_ua = -replica["i_hold"] * 1e6
+    if capacitance_ff <= 0 or current_ua <= 0:
+        raise BenchError(f"replica bitline of {capacitance_ff:.3g} fF and {current_ua:.3g} uA is not physical")
+    if not 0 < replica["v_trip"] < vdd:
+        raise BenchError(f"detector trip of {replica['v_trip']:.3g} V is outside the supply")
+    tap = read_row["t_tap"] * 1e9
+    return {
+        "T_LAUNCH_NS": read_row["t_launch"] * 1e9,
+        "T_WORDLINE_NS": read_row["t_wordline"] * 1e9,
+        "C_RBL_FF": capacitance_ff,
+        "V_TRIP": replica["v_trip"],
+        "I_READ_UA": current_ua,
+        "T_TAP_FAST_NS": tap if mode else 0.0,
+        "T_TAP_LOW_NS": 0.0 if mode else tap,
+        "T_SAE_Q_NS": max(read_row["t_sae_q_fall"], read_row["t_sae_q_rise"], read_row["t_sae_q_far"]) * 1e9,
+    }
+
+
+def bitline_ns(params, vdd):
+    return params["C_RBL_FF"] * (vdd - params["V_TRIP"]) / params["I_READ_UA"]
+
+
+def constraints(table, mode):
+    """Setup, hold and shortest cycle of one mode from the input timing table (pin 'all' rows)."""
+    name = "fast" if mode else "low"
+    values = {}
+    lines = [line for line in table.splitlines() if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise BenchError("the input timing table is empty")
+    columns = lines[0].split(",")
+    for line in lines[1:]:
+        row = dict(zip(columns, line.split(",")))
+        if row.get("pin") == "all" and row.get("mode") == name:
+            try:
+                values[row["figure"]] = float(row["value_ns"])
+            except (KeyError, ValueError) as error:
+                raise BenchError(f"unreadable input timing row: {line}") from error
+    missing = [figure for figure in CONSTRAINTS if figure not in values]
+    if missing:
+        raise BenchError(f"the input timing table has no {', '.join(missing)} for {name} mode")
+    upper = name.upper()
+    return {f"T_SETUP_{upper}_NS": values["setup"], f"T_HOLD_{upper}_NS": values["hold"],
+            f"T_CYCLE_{upper}_NS": values["cycle"]}
+
+
+def testbench(params, vdd, mode, period_ns):
+    """A read of a written word through the model; prints the clock-to-Q time."""
+    overrides = ",\n        ".join(f".{name}({value:.6g})" for name, value in sorted(params.items()))
+    half = period_ns / 2
+    return f"""`timescale 1ns / 1ps
+module model_access;
+    logic clk = 0, en = 0, we = 0, mode = {int(mode)};
+    logic [3:0] address = 4'd15;
+    logic [15:0] data = 16'h5a5a;
+    wire [15:0] q;
+    real vdd = {vdd};
+    real edge_time;
+
+    sram16x16 #(
+        {overrides}
+    ) u_macro (.CLK(clk), .EN(en), .WE(we), .MODE(mode), .A(address), .D(data), .Q(q), .VDD(vdd));
+
+    always #({half}) clk = ~clk;
+
+    // idle, write, read, then time Q from the read's edge
+    initial begin
+        @(negedge clk);
+        en = 1; we = 1;
+        @(negedge clk);
+        we = 0;
+        @(posedge clk);
+        edge_time = $realtime;
+        @(q);
+        if (q !== 16'h5a5a)
+            $fatal(1, "model read %h", q);
+        $display("model_access_ns = %0.4f", $realtime - edge_time);
+        $finish;
+    end
+
+    initial begin
+        #({20 * period_ns});
+        $fatal(1, "model gave no read data");
+    end
+endmodule
+"""
+
+
+def run_model(params, vdd, mode, period_ns, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = folder / "model_access.sv"
+    bench.write_text(testbench(params, vdd, mode, period_ns))
+    binary = folder / "model_access.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(bench),
+                               str(ROOT / "model/sram16x16.sv")], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")
+    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    (folder / "model_access.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "error" in done.stdout.lower() or "fatal" in done.stdout.lower():
+        raise BenchError(f"the model run failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    return measures(done.stdout, ["model_access_ns"])["model_access_ns"]
+
+
+def error_pct(model_ns, transistor_ns):
+    if transistor_ns <= 0:
+        raise BenchError(f"transistor access of {transistor_ns} ns")
+    return 100 * abs(model_ns - transistor_ns) / transistor_ns
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    mode = int(round(float(os.environ.get("SIGNOFF_MODE", "1"))))
+    period_ns = 10.0 if mode else 15.0
+    kit_cells = subckts(KIT_CELLS.read_text(), BENCH_CELLS)
+
+    # block testbenches, the replica's trip first because the read row times from it
+    print("model: replica and read row testbenches", flush=True)
+    replica = measures(run_ngspice(compose(header, netlist, kit_cells, (ROOT / "model/replica_dc.sp").read_text()),
+                                   folder, "replica_dc"), REPLICA_DC)
+    row_deck = with_trip((ROOT / "model/read_row.sp").read_text(), replica["v_trip"])
+    read_row = measures(run_ngspice(compose(header, netlist, kit_cells, row_deck), folder, "read_row"), READ_ROW)
+    params = parameters(read_row, replica, vdd, mode)
+    table = (ROOT / "doc/input_timing.csv").read_text()
+    params.update(constraints(table, 1))
+    params.update(constraints(table, 0))
+    for name, value in params.items():
+        print(f"{name.lower()} = {value:.5g}")
+    print(f"bitline_ns = {bitline_ns(params, vdd):.5g}")
+    print(f"bitline_transient_ns = {read_row['t_bitline'] * 1e9:.5g}")
+
+    # model
+    print("model: Icarus", flush=True)
+    model_ns = run_model(params, vdd, mode, period_ns, folder)
+
+    # transistors
+    print("model: critical path", flush=True)
+    transistor_ns = measures(run_ngspice(compose(header, netlist, kit_cells, access_body()), folder, "access"),
+                             ACCESS)["t_access_ns"]
+    print(f"model_access_ns = {model_ns:.4f}")
+    print(f"transistor_access_ns = {transistor_ns:.4f}")
+    print(f"access_error_pct = {error_pct(model_ns, transistor_ns):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
