@@ -6,7 +6,7 @@ CORES := $(shell nproc)
 BY_MEMORY := $(shell awk '/MemAvailable/ {print int(($$2 / 1048576 - 2) / 3)}' /proc/meminfo)
 JOBS ?= $(shell echo $$(( $(CORES) < $(BY_MEMORY) ? $(CORES) : $(BY_MEMORY) )))
 
-.PHONY: all build levels decks layout plot cases tables front crossings check signoff clean
+.PHONY: all build levels decks layout plot cases tables front crossings timing check signoff clean
 
 all: build signoff
 
@@ -42,6 +42,9 @@ crossings: build
 	signoff sim benches/unit/crossings.toml read_sense replica write_driver decoder ctrl \
 		--corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 	$(PYTHON) benches/crossings.py build/crossings
+
+timing: build
+	$(PYTHON) benches/input_timing.py --out build/timing -j $(JOBS)
 
 check:
 	$(PYTHON) -m pytest tests -q

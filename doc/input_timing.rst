@@ -79,4 +79,37 @@ The extracted access is longest cold in both modes (2.49 ns at -20 C and 4.58 ns
 of ctrl and of the write drivers are slowest cold at ss and fastest hot at ff at these supplies. Setup
 is therefore taken cold and hold hot. The other temperature end is listed under Not run.
 
-RESULTS_PLACEHOLDER
+Results
+-------
+
+The table below is the worst figure of each kind over the pins and edges, from the run of
+``make timing`` (``python3 benches/input_timing.py``) that wrote ``doc/input_timing.csv``. Every figure is
+from the critical-path level with the drawn column and replica extracted (capacitance only), nominal
+devices, no mismatch. The CSV holds each pin and edge. The CPU time of that run was not recorded.
+
+=================  =========  ===========  ==============================  ==========================
+Figure             Fast mode  Low mode     Worst pin and edge              Corner
+=================  =========  ===========  ==============================  ==========================
+Setup              0.046 ns   0.140 ns     A falling (fast), EN falling    ss, lowest supply, cold
+                                           (low)
+Hold               0.224 ns   0.355 ns     D falling in both modes         ff, top supply, hot
+Shortest cycle     2.78 ns    5.20 ns      write and read pattern          ss, lowest supply, cold
+=================  =========  ===========  ==============================  ==========================
+
+D may change up to 0.29 ns (fast) and 0.50 ns (low) after the clock edge and still be written, because
+the write drivers sample it on WCLK, which comes through the clock gate after CLK. For the same reason D
+must be held longer than the other inputs. The address and the controls are sampled by ctrl's input
+registers right at CLK, so their setup and hold are a few tens of picoseconds.
+
+The datasheet quotes these figures as the macro's setup, hold and cycle, and the real-number model checks
+its inputs against them. They carry no allowance for mismatch or for the input slope of a user's
+driver, which the testbenches fix at 100 ps.
+
+Not run
+-------
+
+- Setup and the shortest cycle at the hot end of the slow corner, and hold at the cold end of the fast
+  corner. The configuration holds these corners (``ss_hot_fast``, ``ss_hot_low``, ``ff_cold_fast``), and
+  ``python3 benches/input_timing.py --corner NAME --keep`` adds one to the table.
+- The snfp corners (the configuration holds ``snfp_cold_fast`` and ``snfp_cold_low``), the fnsp corner
+  and mismatch samples.

@@ -55,10 +55,30 @@ def without_includes(text):
     return "".join(line for line in text.splitlines(True) if not line.lower().startswith(".include"))
 
 
+def header_params(header):
+    return set(re.findall(r"^\.param\s+(\w+)\s*=", header, re.M | re.I))
+
+
+def without_params(text, names):
+    """The bench without its own defaults of the header's parameters, which would otherwise win."""
+    pattern = re.compile(r"^\.param\s+(\w+)\s*=", re.I)
+    kept = []
+    for line in text.splitlines(True):
+        match = pattern.match(line)
+        if match and match.group(1).lower() in {name.lower() for name in names}:
+            continue
+        kept.append(line)
+    return "".join(kept)
+
+
 def compose(header, netlist, kit_cells, body):
     """A runnable deck: the corner's header, the blocks, the bench cells, then the bench without its title."""
     title, _, rest = body.partition("\n")
-    return f"{title}\n{header}\n{netlist}\n{kit_cells}\n{without_includes(rest)}"
+    for name in ("vdd", "mode"):
+        if name not in header_params(header):
+            raise BenchError(f"the corner's header sets no {name}")
+    rest = without_params(without_includes(rest), header_params(header))
+    return f"{title}\n{header}\n{netlist}\n{kit_cells}\n{rest}"
 
 
 def access_body():

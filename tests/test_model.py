@@ -130,3 +130,18 @@ def test_model_refuses_a_missing_parameter(tmp_path):
     params = {"T_LAUNCH_NS": 1.0}
     with pytest.raises(characterise.BenchError):
         characterise.run_model(params, 1.8, 1, 10.0, tmp_path)
+
+
+def test_header_parameters_win_over_the_bench_defaults():
+    header = ".param vdd=1.35\n.param mode=0.0\n"
+    body = "* bench\n.param mode=1\n.param tper={mode > 0.5 ? 6n : 9n}\n.include x.spice\n"
+    deck = characterise.compose(header, "", "", body)
+    assert ".param mode=1" not in deck
+    assert ".param mode=0.0" in deck
+    assert ".param tper={mode > 0.5 ? 6n : 9n}" in deck
+    assert ".include" not in deck
+
+
+def test_header_without_mode_is_refused():
+    with pytest.raises(characterise.BenchError):
+        characterise.compose(".param vdd=1.8\n", "", "", "* bench\n.param mode=1\n")
