@@ -6,7 +6,7 @@ CORES := $(shell nproc)
 BY_MEMORY := $(shell awk '/MemAvailable/ {print int(($$2 / 1048576 - 2) / 3)}' /proc/meminfo)
 JOBS ?= $(shell echo $$(( $(CORES) < $(BY_MEMORY) ? $(CORES) : $(BY_MEMORY) )))
 
-.PHONY: all build levels decks layout plot cases tables front crossings check signoff clean
+.PHONY: all build levels decks layout plot flow cases tables front crossings check signoff clean
 
 all: build signoff
 
@@ -24,6 +24,12 @@ layout:
 plot: layout
 	$(PYTHON) layout/plot.py
 	$(PYTHON) layout/plot_replica.py
+
+FLOW_GDS = build/flow/results/sky130hd/march_bist/base/6_final.gds
+
+flow:
+	$(PYTHON) flow/run_flow.py --out build/flow
+	klayout -zz -r flow/plot_layout.py -rd gds=$(FLOW_GDS) -rd png=doc/bist_layout.png
 
 cases:
 	$(PYTHON) tests/cases/reads/make_cases.py

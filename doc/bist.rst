@@ -147,3 +147,5 @@ Synthesis
 ``synth -top march_bist`` gives 123 generic cells, 23 of them registers (7 on the falling edge). Mapped to
 the sky130_fd_sc_hd typical library by ``dfflibmap`` and ``abc`` alone, the controller has 99 cells and
 1,051 um2 of cell area. These counts come from Yosys, not from the stock flow.
+The placed and routed controller, with its slack at the slow and fast corners, is described in
+"Self-test controller through the stock flow".

@@ -17,6 +17,7 @@ import figures  # noqa: E402
 ROOT = os.path.dirname(FLOW_DIR)
 CORNERS = ("slow", "fast")
 DESIGN_PATH = os.path.join("sky130hd", "march_bist", "base")
+MOST_CORES = 2
 
 # the flow's own worst slack and the per-corner report must agree to the report's rounding
 AGREEMENT_NS = 0.005
@@ -27,9 +28,17 @@ def progress(text):
 
 
 def core_count():
-    if os.environ.get("NUM_CORES"):
-        return int(os.environ["NUM_CORES"])
-    return len(os.sched_getaffinity(0))
+    return min(len(os.sched_getaffinity(0)), MOST_CORES)
+
+
+def work_folder(out):
+    if out:
+        return os.path.abspath(os.path.join(ROOT, out))
+
+    # Work under sign-off's own run folder when there is one, so that runs never share a folder.
+    if os.environ.get("SIGNOFF_DIR"):
+        return os.path.join(os.path.abspath(os.environ["SIGNOFF_DIR"]), "flow")
+    return os.path.join(ROOT, "build", "flow")
 
 
 def run_make(work, cores):
@@ -95,11 +104,13 @@ def read_figures(work):
 
 def main():
     parser = argparse.ArgumentParser(description="Take the controller through the stock sky130hd flow.")
-    parser.add_argument("--out", default="build/flow", help="work folder, emptied first")
-    parser.add_argument("--cores", type=int, default=None, help="NUM_CORES (default: NUM_CORES or nproc)")
+    parser.add_argument("--out", default=None,
+                        help="work folder, emptied first (default: SIGNOFF_DIR/flow under sign-off, else build/flow)")
+    parser.add_argument("--cores", type=int, default=None,
+                        help=f"NUM_CORES (default: the cores this process may use, at most {MOST_CORES})")
     arguments = parser.parse_args()
 
-    work = os.path.abspath(os.path.join(ROOT, arguments.out))
+    work = work_folder(arguments.out)
     cores = arguments.cores or core_count()
     start = time.monotonic()
     try:

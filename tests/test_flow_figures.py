@@ -9,6 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 
 import figures  # noqa: E402
+import run_flow  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "flow")
 CORNERS = ("slow", "fast")
@@ -93,3 +94,18 @@ def test_route_count_that_is_no_number_fails():
 def test_missing_route_report_fails(tmp_path):
     with pytest.raises(figures.FlowReportError, match="cannot be read"):
         figures.read_route_violations(str(tmp_path / "5_2_route.json"))
+
+
+def test_work_folder_is_under_the_signoff_run_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert run_flow.work_folder(None) == os.path.join(str(tmp_path), "flow")
+    assert run_flow.work_folder("build/flow_other") == os.path.join(ROOT, "build", "flow_other")
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert run_flow.work_folder(None) == os.path.join(ROOT, "build", "flow")
+
+
+def test_cores_are_the_usable_ones_up_to_two(monkeypatch):
+    monkeypatch.setattr(run_flow.os, "sched_getaffinity", lambda pid: {3})
+    assert run_flow.core_count() == 1
+    monkeypatch.setattr(run_flow.os, "sched_getaffinity", lambda pid: {0, 1, 2, 3, 4, 5, 6, 7})
+    assert run_flow.core_count() == 2
