@@ -27,7 +27,8 @@ set read_data [get_ports {sram_q[*]}]
 set_input_delay -clock clk -max 4.5 $read_data
 set_input_delay -clock clk -min 0.0 $read_data
 
-# macro inputs at its fast-mode setup and hold
+# Give the macro's inputs 0.5 ns of setup and 0.3 ns of hold, which cover its measured fast-mode
+# figures (0.05 ns and 0.22 ns in the input timing page) with room for the wires to the macro.
 set macro_inputs [get_ports {sram_en sram_we sram_a[*] sram_d[*]}]
 set_output_delay -clock clk -max 0.5 $macro_inputs
 set_output_delay -clock clk -min -0.3 $macro_inputs
