@@ -6,7 +6,7 @@ CORES := $(shell nproc)
 BY_MEMORY := $(shell awk '/MemAvailable/ {print int(($$2 / 1048576 - 2) / 3)}' /proc/meminfo)
 JOBS ?= $(shell echo $$(( $(CORES) < $(BY_MEMORY) ? $(CORES) : $(BY_MEMORY) )))
 
-.PHONY: all build levels decks layout plot cases tables front crossings check signoff clean
+.PHONY: all build levels decks layout plot cases tables front crossings datasheet-data check signoff clean
 
 all: build signoff
 
@@ -42,6 +42,18 @@ crossings: build
 	signoff sim benches/unit/crossings.toml read_sense replica write_driver decoder ctrl \
 		--corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 	$(PYTHON) benches/crossings.py build/crossings
+
+DATASHEET = build/datasheet
+
+datasheet-data: build
+	signoff sim benches/unit/datasheet.toml pin_cap --corner tt -j $(JOBS) --out $(DATASHEET)/pin_cap
+	$(PYTHON) benches/datasheet/pin_cap.py $(DATASHEET)/pin_cap/spec/pin_cap/tt --csv doc/pin_capacitance.csv
+	signoff sim signoff/sram16x16.toml hold --corner tt --at vdd=1.35 --at temp=27 --samples 0 -j $(JOBS) \
+		--out $(DATASHEET)/hold
+	signoff sim signoff/sram16x16.toml write --corner snfp --at vdd=1.35 --at temp=0 -j $(JOBS) \
+		--out $(DATASHEET)/write
+	$(PYTHON) benches/datasheet/plots.py --hold $(DATASHEET)/hold/spec/hold/tt_temp_27.0_vdd_1.35 \
+		--write $(DATASHEET)/write/spec/write --out doc
 
 check:
 	$(PYTHON) -m pytest tests -q
