@@ -6,7 +6,7 @@ CORES := $(shell nproc)
 BY_MEMORY := $(shell awk '/MemAvailable/ {print int(($$2 / 1048576 - 2) / 3)}' /proc/meminfo)
 JOBS ?= $(shell echo $$(( $(CORES) < $(BY_MEMORY) ? $(CORES) : $(BY_MEMORY) )))
 
-.PHONY: all build levels decks layout plot flow cases tables front crossings timing check signoff clean
+.PHONY: all build levels decks layout plot flow cases tables front crossings timing datasheet-data datasheet-access check signoff clean
 
 all: build signoff
 
@@ -51,6 +51,21 @@ crossings: build
 
 timing: build
 	$(PYTHON) benches/input_timing.py --out build/timing -j $(JOBS)
+
+DATASHEET = build/datasheet
+
+datasheet-data: build
+	signoff sim benches/unit/datasheet.toml pin_cap --corner tt -j $(JOBS) --out $(DATASHEET)/pin_cap
+	$(PYTHON) benches/datasheet/pin_cap.py $(DATASHEET)/pin_cap/spec/pin_cap/tt --csv doc/pin_capacitance.csv
+	signoff sim signoff/sram16x16.toml hold --corner tt --at vdd=1.35 --at temp=27 --samples 0 -j $(JOBS) \
+		--out $(DATASHEET)/hold
+	signoff sim signoff/sram16x16.toml write --corner snfp --at vdd=1.35 --at temp=0 -j $(JOBS) \
+		--out $(DATASHEET)/write
+	$(PYTHON) benches/datasheet/plots.py --hold $(DATASHEET)/hold/spec/hold/tt_temp_27.0_vdd_1.35 \
+		--write $(DATASHEET)/write/spec/write --out doc
+
+datasheet-access: build
+	$(PYTHON) benches/datasheet/access_sweep.py --out $(DATASHEET)/access -j $(JOBS)
 
 check:
 	$(PYTHON) -m pytest tests -q
