@@ -103,12 +103,18 @@ def initial_data(level, words):
     return lines
 
 
-def header(title, level, extra_params=()):
+# Clock period by mode (low, fast). checker, march and access run at the datasheet's rated cycle, and
+# the other testbenches keep the longer period that their figures were first taken at.
+BENCH_PERIOD = ("15n", "10n")
+RATED_CYCLE = ("10n", "5n")
+
+
+def header(title, level, extra_params=(), period=BENCH_PERIOD):
     subckt, inst, include = LEVELS[level]
     pins = " ".join(pin_names())
     return [f"* {title}", BANNER,
             ".param mode=1",
-            ".param tper={mode > 0.5 ? 10n : 15n}",
+            f".param tper={{mode > 0.5 ? {period[1]} : {period[0]}}}",
             *extra_params,
             f".include {include}", "",
             "* macro and supply",
@@ -130,9 +136,9 @@ def last_read(ops):
     return max(k for k, op in enumerate(ops) if op.kind == "read")
 
 
-def read_deck(title, ops, level, step, with_wordlines):
+def read_deck(title, ops, level, step, with_wordlines, period=BENCH_PERIOD):
     _, inst, _ = LEVELS[level]
-    lines = header(title, level) + drivers(ops) + [""]
+    lines = header(title, level, period=period) + drivers(ops) + [""]
     vectors = ["v(tper_ns)", "v(vdd)"] + [f"v(q{bit})" for bit in range(patterns.BITS)]
     if with_wordlines:
         vectors += [f"v({inst}.{port}{row})" for port in ("rwl", "wwl") for row in range(patterns.WORDS)]
@@ -175,7 +181,8 @@ def access_deck():
     ops = patterns.access()
     reads = [k for k, op in enumerate(ops) if op.kind == "read"]
     falling, rising = reads[1], reads[2]
-    lines = header("Read access, clock to data, on the critical path", "critical") + drivers(ops) + [""]
+    title = "Read access, clock to data, on the critical path"
+    lines = header(title, "critical", period=RATED_CYCLE) + drivers(ops) + [""]
     lines += initial_data("critical", patterns.access_words()) + [""]
     lines += ["* saved nodes", ".save v(clk) " + " ".join(f"v(q{bit})" for bit in range(patterns.BITS)), "",
               f".tran 0.05n {stop_time(ops)} uic", "",
@@ -369,9 +376,10 @@ def read_margin_deck():
 
 def main():
     decks = {
-        "march": read_deck("March C- on the whole macro", patterns.march_c_minus(), "whole", "0.5n", False),
+        "march": read_deck("March C- on the whole macro", patterns.march_c_minus(), "whole", "0.5n", False,
+                            RATED_CYCLE),
         "checker": read_deck("Checkerboard and its inverse on the whole macro", patterns.checkerboard(),
-                             "whole", "0.5n", True),
+                             "whole", "0.5n", True, RATED_CYCLE),
         "energy": energy_deck(),
         "leak": leak_deck(),
         "access": access_deck(),

@@ -233,7 +233,7 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     vdd = float(os.environ["SIGNOFF_VDD"])
     mode = int(round(float(os.environ.get("SIGNOFF_MODE", "1"))))
-    period_ns = 10.0 if mode else 15.0
+    period_ns = 5.0 if mode else 10.0
     kit_cells = subckts(KIT_CELLS.read_text(), BENCH_CELLS)
 
     # block testbenches, the replica's trip first because the read row times from it
