@@ -128,7 +128,8 @@ whose cover is not built yet says so, and the missing part stands in ``signoff/p
        0.54 ns at ss, 1.62 V and -20 C.
      - minor
      - The clock gate of F1 takes the 16 registers off the pin.
-     - Row fast_access, and the pin capacitance in the datasheet (not written yet).
+     - Row fast_access, and the pin capacitance table of the datasheet (``make datasheet-data``, 7.6 fF on
+       CLK at tt, 1.8 V and 27 C, extracted).
    * - F6
      - The blocks to be drawn held ideal capacitors, which LVS refuses and which extraction replaces.
      - serious
@@ -148,3 +149,26 @@ whose cover is not built yet says so, and the missing part stands in ``signoff/p
      - The architecture quotes the project's own figures with their bias (17.9, 32.9 and 52.5 uA for a
        1/0.15 um nfet at VGS = VDS = 0.9 V in fs, tt and sf).
      - Kit-mapping case of the sizing tests.
+   * - M1
+     - The model testbench's low-mode runs kept the block testbenches' own ``.param mode=1``, so the model
+       and the transistors were compared in fast mode at the low-mode supply (4.21 ns against 4.58 ns
+       for the access testbench at ss, 1.35 V and 0 C).
+     - serious
+     - The corner's header now wins over a testbench's own default, and a header without supply or mode
+       is refused. The note on the model testbench's mode records it.
+     - Header cases of ``tests/test_model.py``, and row model_low.
+   * - M2
+     - The model's wordline term is the replica row's (RD to RWL_REP), which has no predecoder. A data row
+       whose predecoded address arrives after RD opens late, and the model does not see it.
+     - minor
+     - None in the design, since ctrl launches RD from the delayed clock after the predecode has settled
+       (R3). The planted fault ``tests/faults/predecode_length.patch`` slows the predecode line and is
+       caught by model_fast (11.6% at ss, 1.62 V and -20 C).
+     - Row model_fast and the fault above.
+   * - L1
+     - Icarus 13 returns 1 from ``$isunknown`` on a concatenation of known values, so the controller's
+       testbench counted false unknown outputs.
+     - minor
+     - The testbench counts unknown bits with its own function. The note on the unknown-value test
+       records it.
+     - Rows bist_bench and bist_reset, and ``tests/test_run_bist.py``.
