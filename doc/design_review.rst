@@ -113,8 +113,10 @@ whose cover is not built yet says so, and the missing part stands in ``signoff/p
      - A clean-clone CI took about 10,200 CPU seconds, about 90 minutes on a 2-core machine, before the
        extracted column and read_margin were added, against a hard limit of 2 hours.
      - serious
-     - A CPU budget for all configurations together, read_margin on a short testbench, a 15 ns low-mode
-       cycle, fewer power-up states at the corners, and ``-j`` from the cores and free memory.
+     - A CPU budget for all configurations together, read_margin on a short testbench, checker, march and
+       access at the rated cycle (5 ns and 10 ns), fewer power-up states at the corners, and ``-j`` from
+       the cores and free memory. The last CI run, on a slower machine, took 26,349 CPU seconds, and the
+       budget is not shown to be met (run-time page).
      - The run-time page, from the CPU time of each testbench in the CI run.
    * - F4
      - At ss, 1.62 V and -20 C the launch from CLK to the replica wordline takes 1.46 ns of a 2.66 ns

@@ -56,9 +56,8 @@ that switches every address bit and reads all zeros right before all ones on the
 passes when every read is correct at the end of its own cycle, which includes read access fitting in
 the cycle.
 
-Setup and hold run at a 10 ns period in both modes. The low mode's extracted access is 4.58 ns at its
-slow corner, and every read of the testbench is checked, so the period leaves the sampled edges
-unchanged while it saves a third of the run time against the 15 ns of the access testbench.
+Setup and hold run at a period of 10 ns in fast mode and 15 ns in low mode, well above the extracted
+access at the slow corner (2.49 ns and 4.58 ns), so the sampled edges do not depend on the period.
 
 Corners
 -------

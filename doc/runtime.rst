@@ -11,53 +11,70 @@ present and the whole-macro runs that the free memory holds (2.9 GB each, with 2
 Per-testbench cost
 ------------------
 
-The table gives the clean-clone CI run of commit 673fb7a (``HOME=$(mktemp -d) bash .ci/run`` under
-``/usr/bin/time``, 8 cores, ``-j 7``). A run's time is taken from its deck to its log, and with at most
-seven runs on eight cores the CPU time of a run equals its wall time within a few percent. Memory is the
-peak of one run, measured with ``/usr/bin/time`` on single runs.
+The table gives the clean-clone CI run of commit 624790a (``HOME=$(mktemp -d) bash .ci/run`` under
+``/usr/bin/time``, 8 cores, ``-j 7``) beside the earlier record of commit 673fb7a. A run's time is taken
+from its deck to its log, and with at most seven runs on eight cores the CPU time of a run equals its
+wall time within a few percent. The flow's figure is its own CPU count.
 
-===========  ==========  ==============  ==============  ==============
-Testbench    Runs        Total (s)       Per run (s)     Peak memory
-===========  ==========  ==============  ==============  ==============
-checker      10          4,894           489             2.9 GB
-march        2           2,386           1,193           2.9 GB
-read_margin  320         1,344           4.2             0.36 GB
-access       20          1,073           54              1.5 GB
-rbl          8           580             73              1.5 GB
-powerup      16          321             20              1.5 GB
-energy       1           187             187             2.9 GB
-hold         400         166             0.4             small
-leak         1           81              81              2.9 GB
-write        40          13              0.3             small
-column       3 + checks  about 30                        small
-replica      8 + checks  about 64                        small
-===========  ==========  ==============  ==============  ==============
+===========  ==========  ==============  ==============  ===================  =================================
+Testbench    Runs        Total (s)       Per run (s)     Per run, 673fb7a     Change of the testbench since
+===========  ==========  ==============  ==============  ===================  =================================
+checker      10          9,242           924             489                  rated cycle (5 ns, 10 ns)
+march        2           4,306           2,153           1,193                rated cycle
+read_margin  320         4,384           13.7            4.2                  none
+model        20          2,663           133                                  new
+access       20          1,503           75              54                   rated cycle, two cycles fewer
+powerup      16          895             56              20                   none
+energy       1           417             417             187                  none
+rbl          8           405             51              73                   data set at power-up
+leak         1           404             404             81                   none
+hold         400         347             0.9             0.4                  none
+flow         1           296             296                                  new
+write        40          28              0.7             0.3                  none
+bist         1           under 5                                              new
+===========  ==========  ==============  ==============  ===================  =================================
 
-The simulations add up to 11,045 s. The whole CI took 11,349 CPU seconds (user and system time of
-``.ci/run`` and all its children) and 32.4 minutes of wall time here (one more checker run shared the machine for 11 of them). An earlier CI run of the same
-circuits, on a machine that other simulations shared, took 13,008 CPU seconds and 37.3 minutes, so the
-figures move by about 15% with the load of the machine. A third run on commit 9a167ba, whose netlists and
-drawn polygons equal those of 673fb7a, took 11,559 CPU seconds and 33.0 minutes with nothing else on the
-machine.
+The three planted faults of the macro's configuration took 469 s of wall time at ``-j 2`` (the
+predecoder fault reruns model_fast at its 10 conditions). The whole CI took 26,349 CPU seconds (user
+and system time of ``.ci/run`` and all its children) and 70.1 minutes of wall time.
 
 Against the budget
 ------------------
 
-The budget for this stage is 11,000 CPU seconds and 35 minutes here. The run meets the wall time and
-exceeds the CPU budget by 350 to 560 s (3 to 5%) in the two runs on a quiet machine. On a 2-core
-machine the simulations take about 5,500 s in two streams plus about 5 minutes of building and tests,
-about 97 minutes, inside CI's hard limit of 2 hours. The two additions of this stage cost about as much
-as the levers saved.
+The budget is 12,000 CPU seconds with the model testbench and the flow, and 40 minutes of wall time
+here. This run misses both, by a factor of about 2.2 in CPU time.
 
-- The extracted column and replica make a whole-macro run 18 to 32% slower (checker took about
-  415 s a run on the first macro's schematic with estimated wires, and 489 to 546 s extracted). Magic's
-  extraction adds about 580 coupling capacitors a column, and the time goes into the extra time points
-  at the edges.
-- read_margin's 320 runs cost 1,344 s, most of it the loading of the models (about 4 s a run).
-- The power-up row now takes the state that no SAE edge clears (RD set, replica bitline low) at every
-  corner and all eight states at tt only, 16 runs where it took 40 (about 700 s saved). Every state
-  had passed at every corner on the first macro.
-- The low-mode cycle is 15 ns where it was 25 ns, the rated cycle that checker now shows at every corner.
+The machine of this run is slower than the one of the earlier record, and its runs slow each other
+down. Every testbench whose deck did not change took 2.2 to 5 times as long a run: read_margin 13.7 s
+against 4.2 s, powerup 56 s against 20 s, energy 417 s against 187 s, hold 0.9 s against 0.4 s and leak
+404 s against 81 s. The machine reports an AMD EPYC at 2.0 GHz. checker at tt, 1.8 V and 27 C took
+650 s alone on the quiet machine (``signoff sim ... checker --corner tt``) against 943 s in the CI with
+six other whole-macro runs beside it, so about a third of each whole-macro run's CPU time in the CI went
+to contention between the runs. Memory bandwidth is the likely cause (2.9 GB a run), but it was not
+measured. The same testbench took 551 s at the 10 ns cycle in a measurement on the earlier machine, and
+the 5 ns cycle saves about 16%.
+
+If the factor of 2.2 of the unchanged testbenches held for all of them, the CI would take about
+12,000 CPU seconds on the earlier machine. That estimate was not measured, and the budget is not shown
+to be met by this run. On a 2-core machine as slow as this one, if two runs at a time lost nothing to
+contention, the simulations would still take about 26,349 / 1.45 / 2 s, or 2.5 hours, beyond CI's hard
+limit of 2 hours.
+
+The levers of this stage, each measured on this machine:
+
+- checker, march and access run at the datasheet's rated cycle, 5 ns in fast mode and 10 ns in low
+  mode, where they ran at 10 ns and 15 ns. checker at ss in fast mode took 804 s against 958 s (16%
+  less), and access at ss, 1.62 V and -20 C 72 s against 93 s (23% less), both with other runs on the
+  machine. The access figure moved by 3 ps (2.4905 ns against 2.4935 ns) and 0.2 ps in low mode. checker
+  reads without a bit error at the rated cycle at every corner of the CI run.
+- access reads the critical row right after a read of its complement, with the data set at power-up,
+  where it first wrote both rows: two cycles fewer, with the same figure at ss, 1.62 V and -20 C.
+- rbl sets its data at power-up, where it wrote 16 words first: 32 s against 73 s a run in a
+  measurement before this CI. Its figure rose by 9 mV (663 mV against 654 mV at ff, 1.62 V and 85 C).
+  The read cycles that it measures are the same, and the cause of the 9 mV was not traced.
+- The model testbench's block testbenches take about half of its run (replica DC 16 s and read row
+  36 s of 111 s at ss, 1.62 V and -20 C), and the rest is the access testbench, which the rows need
+  as the transistors' figure.
 
 Levers that were tried and not taken:
 
@@ -71,8 +88,8 @@ Levers that were tried and not taken:
 - Gear integration (``.options method=gear``). checker at tt, 1.8 V (extracted) took 659 s against
   551 s with the default trapezoidal rule, on a machine loaded by a CI run, and its Q waveforms differ
   from the default run's by up to 1.01 V at an edge.
-- A 12 ns low-mode cycle. checker at ss and snfp, 1.35 V and 0 C (extracted) still reads without error
-  at 12 ns, but takes 521 s against 549 s at 15 ns, 5% less, so the cycle stays at 15 ns.
+- A 12 ns low-mode cycle alone. checker at ss and snfp, 1.35 V and 0 C (extracted) still read without
+  error at 12 ns, but took 521 s against 549 s at 15 ns, 5% less. The rated cycles above replaced it.
 
 What is left would change what the testbenches cover: fewer corners of checker and march (their rows
 are locked), fewer mismatch samples (read_margin's 40 are the row's), or an extraction with fewer

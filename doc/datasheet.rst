@@ -1,0 +1,337 @@
+sram16x16 datasheet
+===================
+
+sram16x16 is a 16-word by 16-bit static RAM macro on SKY130 (sky130A, logic rules) for a scratchpad
+beside a small processor or accelerator. Its 8T cell has a read port decoupled from the storage nodes,
+so a read never disturbs the cell. Each cycle reads or writes one whole word at the rising edge of CLK.
+A read is self-timed by a replica bitline, and the MODE pin selects a fast mode at 1.62 to 1.98 V or a
+low-voltage mode at 1.35 to 1.45 V.
+
+Each figure below names its source: the real-number **model**, the **schematic**, or the **extracted**
+layout (the drawn column and replica extracted by Magic, capacitance only, with ctrl and the decoder as
+schematics carrying estimated wire loads). Unless a figure names another run, it comes from the
+clean-clone CI run listed under `Sources of the figures`_.
+
+Features
+--------
+
+- 16 words of 16 bits, 256 bits, one read or write of a whole word each cycle
+- 8T cell with a separate read port: no read disturbance, no column multiplexer, no half-selected cell
+- Read self-timed by a replica column of two cells, whose tap follows MODE
+- Fast mode: 1.62 to 1.98 V, -20 to 85 C, read access 2.49 ns at the slow corner (extracted)
+- Low-voltage mode: 1.35 to 1.45 V, 0 to 70 C, read access 4.58 ns at the slow corner (extracted)
+- Q holds the last word read through write and idle cycles
+- A real-number SystemVerilog model (``model/sram16x16.sv``) within 5.1% of the transistors' access
+- A March C- self-test controller (``rtl/march_bist.sv``) routed by the stock sky130_fd_sc_hd flow
+
+Block diagram
+-------------
+
+::
+
+            A[3:0] WE EN CLK MODE                      D[15:0]
+                 |                                        |
+            +----v-----+   RD, WR, PRE_B, SAE    +--------v--------+
+            |   ctrl   |------------------------>| 16 x column     |
+            +----+-----+                         |  16 x bitcell8t |
+                 | A_q, RD, WR                   |  write_driver   |
+            +----v-----+  RWL[15:0] WWL[15:0]    |  read_sense     |
+            | decoder  |------------------------>|  (precharge,    |
+            +----------+                         |   keeper, sense,|
+                 | RWL_REP                       |   latch)        |
+            +----v-----+  SAE_REQ -> ctrl        +--------+--------+
+            | replica  |  (MODE-selected tap)             |
+            +----------+                               Q[15:0]
+
+ctrl registers A, EN and WE at CLK and launches the read wordline (RD) or the write wordline (WR) from a
+delayed copy of CLK, so the address has settled before a wordline opens. In a read, the replica row's
+wordline opens with the selected row, and the replica bitline's detector, through the tap that MODE
+selects, tells ctrl when the weakest cell has developed its bitline. ctrl then pulses SAE, and the
+column's output latches take the sensed word and hold it on Q after SAE falls. In a write, ctrl's clock
+gate clocks the write drivers' D registers, and the drivers hold both write bitlines for the whole cycle.
+
+Pins
+----
+
+The input capacitance is the largest over the rising and falling edge of a 100 ps rail-to-rail ramp, at
+tt, 1.8 V and 27 C (extracted, ``make datasheet-data``, method in the datasheet data page). A[3:0] is
+measured on A0 and D[15:0] on D0, because every bit of a bus drives its own copy of the same circuit.
+
+=======  =========  ========  ===========================================================
+Pin      Direction  C_in      Function
+=======  =========  ========  ===========================================================
+CLK      input      7.6 fF    rising edge starts the cycle
+EN       input      8.0 fF    1 accesses the macro in this cycle, 0 is an idle cycle
+WE       input      8.2 fF    1 writes, 0 reads (sampled with EN)
+MODE     input      8.1 fF    1 is fast mode, 0 is low-voltage mode (static, see below)
+A[3:0]   input      5.5 fF    word address
+D[15:0]  input      2.3 fF    write data
+Q[15:0]  output               read data, held until the next read
+VDD      supply               1.35 to 1.98 V, by mode
+VSS      supply               ground
+=======  =========  ========  ===========================================================
+
+The SPICE port order of the top subcircuit (``cells/sram16x16.spice``) is ``CLK EN WE MODE A0 A1 A2 A3
+D0 .. D15 Q0 .. Q15 VDD VSS``. The testbenches load each Q with a sky130_fd_sc_hd__inv_1 and 5 fF.
+
+Operation
+---------
+
+=====  =====  ===========================================================
+EN     WE     Cycle
+=====  =====  ===========================================================
+0      x      idle: no wordline opens, Q holds
+1      0      read: the word at A appears on Q after the access time
+1      1      write: D is written into the word at A, Q holds
+=====  =====  ===========================================================
+
+Operating conditions
+--------------------
+
+=============================  ================  ======================
+Condition                      Fast mode         Low-voltage mode
+=============================  ================  ======================
+MODE                           1                 0
+VDD                            1.62 to 1.98 V    1.35 to 1.45 V
+Junction temperature           -20 to 85 C       0 to 70 C
+Rated cycle                    5 ns              10 ns
+=============================  ================  ======================
+
+The rated cycle is the period at which the checkerboard testbench (write the checkerboard, read it,
+write its inverse, read it) runs without a bit error at every corner of the mode in the sign-off run.
+
+Power-up and MODE changes
+-------------------------
+
+The macro has no reset pin. Follow these rules:
+
+- After VDD is up, give the macro one clocked idle cycle (EN low at a rising edge of CLK) before the
+  first access. That cycle clears the read launch register, which can power up set. The first accesses
+  after power-up from every state of that register, the sense enable and the replica bitline were read
+  back without a bit error (rows powerup and powerup_states, extracted).
+- The words hold unknown data after power-up until they are written, and Q is unknown until the first
+  read.
+- Until that idle cycle the macro may draw supply current in a state that a clock edge ends. The pin
+  capacitance testbench started from an operating point that drew 0.94 mA at tt and 1.8 V, and the
+  current was gone after the idle cycle. Which state and block drew it was not traced.
+- Change MODE only after EN has been low for a whole cycle, and keep it static while you access the
+  macro.
+- Raise VDD to at least 1.62 V before you set MODE to 1, and clear MODE before VDD falls below 1.62 V.
+
+The model checks each rule and puts X on Q with an error message when one is broken.
+
+Timing
+------
+
+Read access is from CLK at 50% to the last Q bit at 50%, with each input driven by a
+sky130_fd_sc_hd__inv_2 from a 100 ps edge.
+
+.. image:: access_supply.png
+
+The plot shows the read access against VDD at every corner, at the cold end of each mode where it is
+longest. Lines are the model and circles the extracted critical path, both from
+``make datasheet-access`` (``doc/access_supply.csv``).
+
+The access at every corner of the sign-off rows fast_access and low_access (extracted critical path,
+at each mode's lowest supply) is below. The limits are 4.5 ns in fast mode and 12 ns in low-voltage mode
+(stretch 8 ns). The snfp corner is the kit's fs section and fnsp its sf section.
+
+==========  ===============  ===============  ===============  ===============
+Corner      Fast, 1.62 V,    Fast, 1.62 V,    Low, 1.35 V,     Low, 1.35 V,
+            -20 C            85 C             0 C              70 C
+==========  ===============  ===============  ===============  ===============
+tt          2.03 ns          1.99 ns          3.52 ns          3.19 ns
+ss          2.49 ns          2.41 ns          4.58 ns          4.04 ns
+ff          1.70 ns          1.68 ns          2.77 ns          2.57 ns
+snfp        2.05 ns          2.06 ns          3.58 ns          3.37 ns
+fnsp        2.12 ns          1.97 ns          3.82 ns          3.22 ns
+==========  ===============  ===============  ===============  ===============
+
+Setup, hold and the shortest cycle come from the input timing page (extracted critical path, nominal
+devices): setup at the slow corner and the mode's lowest supply, cold, hold at the fast corner and the
+mode's top supply, hot.
+
+=====================================  ===========  ================  ===========================
+Figure                                 Fast mode    Low-voltage mode  Worst pin
+=====================================  ===========  ================  ===========================
+Setup of A, EN, WE, D before CLK       0.05 ns      0.14 ns           A (fast), EN (low)
+Hold of A, EN, WE, D after CLK         0.22 ns      0.36 ns           D
+Shortest cycle                         2.78 ns      5.20 ns           write and read pattern
+Rated cycle                            5 ns         10 ns             checkerboard at every corner
+=====================================  ===========  ================  ===========================
+
+D may change up to 0.29 ns (fast) or 0.50 ns (low) after CLK and still be written, because the write
+drivers sample it on the gated write clock. The figures carry no allowance for mismatch or for an input
+slope other than the testbenches' 100 ps.
+
+Power
+-----
+
+Read energy is the charge that the macro's own VDD delivers over a read cycle, times VDD. The cycle
+reads the all-zeros word right after a read of the all-ones word, so every read bitline of the
+selected row discharges. Standby leakage is the VDD current with the clock stopped and EN low, averaged
+over the last 20 ns of a 200 ns idle transient, divided by the 256 bits.
+
+===================  ==========================  ============  ===============  ==========================
+Figure               Condition                   Value         Limit            Source
+===================  ==========================  ============  ===============  ==========================
+Read energy          tt, 1.8 V, 27 C, fast mode  4.96 pJ       at most 3 pJ     extracted, not met
+Read energy          tt, 1.8 V, 27 C, fast mode  3.02 pJ                        schematic
+Standby leakage      ff, 1.45 V, 70 C, low mode  10.02 nA      at most 2 nA     extracted, stretch, not met
+                                                 a bit         a bit
+===================  ==========================  ============  ===============  ==========================
+
+On the schematic the read energy splits into 1.41 pJ for the 16 columns, 1.09 pJ for ctrl, 0.34 pJ
+for the decoder and 0.18 pJ for the replica (the write drivers take none in a read). The drawn wires
+add about 1.9 pJ, mostly on the 16 read bitlines, which the extraction puts at 14 to 17 fF each. The
+read-energy note gives the four attempts and what would reach the limit, and the leakage page splits
+the leakage by block (the wordline drivers' output PMOS lead). Neither figure was run at other corners
+in the sign-off run.
+
+Margins
+-------
+
+The cell's margins come from 40 mismatch samples a condition on the cell alone (schematic). The read
+margins come from 40 mismatch samples a condition on the read path, with every device of the bench
+under mismatch, the replica included (extracted column and replica). The bitline margin is the read
+bitline that must stay high, with its 15 unselected cells pulling, at the moment the latch closes
+(extracted critical path, nominal devices).
+
+==============================  =====================================  ===========  ==========  ==============
+Figure                          Worst condition                        Value        Limit       Source
+==============================  =====================================  ===========  ==========  ==============
+Hold SNM, mean of 40            fnsp, 1.35 V, 0 C                      474.3 mV     120 mV min  schematic
+Hold SNM, sigma of 40           fnsp, 1.35 V, 0 C                      16.8 mV      138 mV max  schematic
+Hold SNM, mean - 4 sigma        lowest mean, highest sigma             407.3 mV     120 mV min  schematic
+Write margin, mean of 40        snfp, 1.35 V, 0 C                      343.8 mV     140 mV min  schematic
+Write margin, sigma of 40       snfp, 1.35 V, 0 C                      26.0 mV      302 mV max  schematic
+Write margin, mean - 4 sigma    snfp, 1.35 V, 0 C                      239.8 mV     140 mV min  schematic
+Read margin, fast, mean         snfp, 1.62 V, -20 C                    1,096 ps     0 min       extracted
+Read margin, fast, - 4 sigma    lowest mean, highest sigma             1,003 ps     0 min       extracted
+Read margin, low, mean          snfp, 1.35 V, 70 C                     1,912 ps     0 min       extracted
+Read margin, low, - 4 sigma     lowest mean, highest sigma             1,697 ps     0 min       extracted
+Stay-high bitline, fast         ff, 1.62 V, 85 C                       663 mV       150 mV min  extracted
+Stay-high bitline, low          ff, 1.35 V, 70 C                       559 mV       150 mV min  extracted
+Unselected wordline glitch      ff, fast mode                          47.2 mV      100 mV max  extracted
+==============================  =====================================  ===========  ==========  ==============
+
+The read margin is the lead of SAE's fall over the critical cell's sense output at the latch input, less
+the latch's setup time, so a positive figure means the word is captured. The hold figures are the
+lowest mean and the highest sigma over 10 groups (every corner at 0 and 70 C).
+
+.. image:: butterfly.png
+
+.. image:: write_margin.png
+
+The butterfly is the nominal cell at tt, 1.35 V and 27 C (schematic, 584.4 mV in each lobe). The
+histogram is the 40 write-margin samples at snfp, 1.35 V and 0 C (schematic, ``make datasheet-data``).
+
+Layout
+------
+
+Only the column and the replica column are drawn. ctrl, the decoder and the macro's floorplan are not.
+
+=================  ================  ===========  ====================================================
+Block              Size              Area         Contents
+=================  ================  ===========  ====================================================
+Bit cell           4.10 x 3.30 um    13.51 um2    8T cell from the sizing template
+Column             4.10 x 93.28 um   382.4 um2    16 cells in mirrored rows, precharge, keeper, sense
+                                                  stage, output latch, write driver
+Replica column     4.58 x 83.75 um   383.9 um2    2 replica cells, 14 dummies, keepers, detector,
+                                                  delay chain, MODE multiplexer, buffer
+=================  ================  ===========  ====================================================
+
+Both pass the kit's DRC (KLayout and Magic) and LVS (Magic and netgen) in ``signoff run
+signoff/column.toml`` and ``signoff run signoff/replica.toml``. Sixteen columns and the replica span
+70.2 um along the wordlines.
+
+.. image:: column.png
+
+.. image:: replica.png
+
+Cell sizing
+-----------
+
+The cell's widths and lengths come from a multi-objective search (read current, leakage and area,
+under hold and write margin constraints), described in the sizing page. The picked cell is point 20 of
+the recorded front: PD 0.60/0.15, PU 0.42/0.15, AX 0.62/0.17, RA 0.90/0.15 and RPD 1.32/0.15 um. At
+ss, 1.35 V and 0 C it reads 114.5 uA, and it leaks 1.20 nA at ff, 1.45 V and 70 C (nominal, schematic,
+``make front``).
+
+.. image:: front.png
+
+Model
+-----
+
+``model/sram16x16.sv`` has the macro's ports, with VDD as a real input, and behaves as the rules above
+say. Its read access is the sum of five terms: the launch (CLK to RD), the replica row's wordline (RD to
+RWL_REP at the far end of the row), the bitline (the replica bitline's capacitance times the swing to
+the detector's trip, over the replica cells' read current), the tap that MODE selects, and SAE to Q.
+Each term is a parameter, measured at each corner by the model testbench (``model/characterise.py``),
+and the setup, hold and cycle checks take the figures of the table above. The model page gives the
+parameters and the error at every condition.
+
+In the sign-off run the model's access is within 3.3 to 5.1% of the extracted critical path at all 20
+conditions of the rows model_fast and model_low (limit 10%), and always 0.06 to 0.18 ns early. The access
+plot above shows the model against the transistors across each mode's supply.
+
+Self-test controller
+--------------------
+
+``rtl/march_bist.sv`` runs March C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0) over the
+16 words and reports ``done`` and ``fail``. Its testbench around the model passes on the good model and
+reports the forced stuck bit and coupled pair, and no output is unknown after reset (rows bist_bench
+and bist_reset). The stock flow routes it with no violation, 0.50 ns of setup slack and 0.20 ns of hold slack at a
+10 ns clock over its slow and fast corners with a 5% derate (212 cells, 1,817 um2 of cells). The controller and
+flow pages give its ports and the run.
+
+.. image:: bist_layout.png
+
+Specification rows
+------------------
+
+Every row of the specification was run in the sign-off run. Only read_energy is not met, and the
+stretch row standby_leakage is printed as missed. ``signoff/pending`` holds read_energy with its
+figure and the four attempts.
+
+=======================================  ============================  ==============================  ==========
+Rows                                     Limit                         Worst figure                    Met
+=======================================  ============================  ==============================  ==========
+march_fast_typ, march_low_typ            0 bit errors                  0                               yes
+checker_fast, checker_low_*              0 bit errors                  0 at every corner               yes
+fast_access                              at most 4.5 ns                2.49 ns (ss, -20 C)             yes
+low_access                               at most 12 ns                 4.58 ns (ss, 0 C)               yes
+low_access_stretch                       at most 8 ns                  4.58 ns                         yes
+rbl_margin_fast, rbl_margin_low          at least 150 mV               663 mV, 559 mV (ff)             yes
+hold_snm_mean, hold_snm_sigma            at least 120 mV, at most      474.3 mV, 16.8 mV (fnsp)        yes
+                                         138 mV
+write_margin_mean, write_margin_sigma    at least 140 mV, at most      343.8 mV, 26.0 mV (snfp)        yes
+                                         302 mV
+read_energy                              at most 3 pJ                  4.96 pJ (tt)                    no
+standby_leakage (stretch)                at most 2 nA a bit            10.02 nA (ff)                   no
+model_fast, model_low                    at most 10%                   5.08%, 4.81% (snfp)             yes
+bist_bench, bist_reset                   0                             0                               yes
+flow_violations                          0                             0                               yes
+flow_setup_slack, flow_hold_slack        at least 0                    0.50 ns, 0.20 ns                yes
+=======================================  ============================  ==============================  ==========
+
+The project adds its own rows: the read margins above with their 4-sigma goals, the wordline glitch,
+power-up from each state, and the drawn blocks' own rows (a write and read of both values in the
+column, and the replica's tap delay in each mode inside its window). All are met.
+
+Sources of the figures
+----------------------
+
+=================================  ===========================================  ==========================
+Figures                            Run                                          Source
+=================================  ===========================================  ==========================
+Rows, access table, margins,       clean-clone CI of commit 624790a             as each row says
+energy, leakage, model error,      (``.ci/run`` with an empty HOME), on this
+controller and flow                machine with 8 cores
+Access against supply              ``make datasheet-access``, commit c38d770    model and extracted
+Pin capacitance                    ``make datasheet-data``, commit ddfc94f      extracted
+Butterfly, write-margin spread     ``make datasheet-data``, commit ddfc94f      schematic, cell alone
+Setup, hold, shortest cycle        ``make timing`` (``doc/input_timing.csv``)   extracted
+Cell sizing and front              ``make front`` (the sizing page)             schematic
+Layout sizes                       ``make layout`` (the layout page)            drawn layout
+=================================  ===========================================  ==========================

@@ -41,12 +41,12 @@ set MODE, and clear MODE before you lower VDD.
 
 ## Results
 
-The figures below were printed by `signoff run` as `.ci/run` runs it on a clean clone. The column and the
-replica are drawn, and every testbench that holds them simulates their extraction (capacitance only,
+The figures below were printed by `signoff run` in the clean-clone `.ci/run` of commit 624790a. The column
+and the replica are drawn, and every testbench that holds them simulates their extraction (capacitance only,
 from Magic), while ctrl and the decoder stay schematic with estimated wire loads. The Source column says
-which. Typical is the row's figure at tt where the row runs there, worst is the worst over every corner
-and condition of the row, and the margin is the distance of the worst figure from the limit. Unmet rows
-and parts not built yet are listed in `signoff/pending`.
+which. Typical is the row's figure at tt where the row runs there, worst is the worst over every corner and
+condition of the row, and the margin is the distance of the worst figure from the limit. Unmet rows are
+listed in `signoff/pending`.
 
 | Row | Limit | Typical | Worst | Margin | Source | Testbench |
 |---|---|---|---|---|---|---|
@@ -54,12 +54,12 @@ and parts not built yet are listed in `signoff/pending`.
 | march_low_typ | 0 bit errors | 0 (1.4 V) | | | extracted | march |
 | checker_fast | 0 bit errors | 0 | 0 (every corner) | | extracted | checker |
 | checker_low_slow, _typ, _fast | 0 bit errors | 0 (1.4 V) | 0 (every corner) | | extracted | checker |
-| wl_glitch (project) | at most 100 mV | 39.0 mV | 47.0 mV (ff) | 53 mV | extracted | checker |
+| wl_glitch (project) | at most 100 mV | 39.0 mV | 47.2 mV (ff) | 52.8 mV | extracted | checker |
 | fast_access | at most 4.5 ns | 2.03 ns (1.62 V, -20 C) | 2.49 ns (ss, 1.62 V, -20 C) | 2.01 ns | extracted | access (critical path) |
 | low_access | at most 12 ns | 3.52 ns (1.35 V, 0 C) | 4.58 ns (ss, 1.35 V, 0 C) | 7.42 ns | extracted | access (critical path) |
 | low_access_stretch | at most 8 ns | as low_access | 4.58 ns | 3.42 ns | extracted | access (critical path) |
-| rbl_margin_fast | at least 150 mV | not run at tt | 654 mV (ff, 1.62 V, 85 C) | 504 mV | extracted | rbl (critical path) |
-| rbl_margin_low | at least 150 mV | not run at tt | 550 mV (ff, 1.35 V, 70 C) | 400 mV | extracted | rbl (critical path) |
+| rbl_margin_fast | at least 150 mV | not run at tt | 663 mV (ff, 1.62 V, 85 C) | 513 mV | extracted | rbl (critical path) |
+| rbl_margin_low | at least 150 mV | not run at tt | 559 mV (ff, 1.35 V, 70 C) | 409 mV | extracted | rbl (critical path) |
 | hold_snm_mean | at least 120 mV | 568.5 mV (0 C) | 474.3 mV (fnsp, 0 C) | 354 mV | schematic, cell alone | hold, 40 samples |
 | hold_snm_sigma | at most 138 mV | | 16.8 mV (fnsp, 0 C) | | schematic, cell alone | hold, 40 samples |
 | hold_snm_4sigma_mv (goal) | at least 120 mV | | 407.3 mV | 287 mV | schematic, cell alone | hold |
@@ -77,8 +77,14 @@ and parts not built yet are listed in `signoff/pending`.
 | column_rw (column) | 0 bit errors | 0 | 0 (tt, ss, ff) | | extracted | column_rw |
 | fast_tap (replica) | 316 to 910 ps | | 427 ps | | extracted | replica_tap |
 | low_tap (replica) | 638 to 2,370 ps | | 817 ps | | extracted | replica_tap |
-| model_fast, model_low | at most 10% | not built | | | | |
-| bist_bench, bist_reset, flow_* | see the limits | not built | | | | |
+| model_fast | at most 10% | 3.88% (1.62 V, -20 C) | 5.08% (snfp, 85 C) | 4.92% | model against extracted | model |
+| model_low | at most 10% | 4.12% (1.35 V, 0 C) | 4.81% (snfp, 70 C) | 5.19% | model against extracted | model |
+| bist_bench, bist_reset | 0 failed checks, 0 unknown outputs | | 0, 0 | | model | bist (Icarus) |
+| flow_violations | 0 | | 0 | | routed layout | flow (stock sky130hd flow) |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | | 0.50 ns, 0.20 ns (slow, fast) | 0.50 ns, 0.20 ns | routed layout, extracted by the flow | flow |
+
+march, checker and access run at the rated cycle, 5 ns in fast mode and 10 ns in low mode. The
+model's error is against the same access testbench at each condition.
 
 read_margin's figure is the lead of SAE's fall over the critical cell's sense output less the latch's
 setup time, taken on each sample. The replica's tap rows report their figure nearest a limit.
@@ -91,7 +97,13 @@ The same access testbench on the schematic (ctrl, decoder, column and replica al
 Read energy rose from 3.02 pJ on the schematic to 4.96 pJ with the drawn column, mostly in the read
 bitlines' wire; the read-energy note under doc/failures records the four attempts and what the row
 still needs. The planted faults are caught: the write access devices drawn with L = 1.5 um by
-write_margin_mean, and a missing bitline contact in the column's layout by the column's lvs.
+write_margin_mean (70.6 mV), a missing bitline contact in the column's layout by the column's lvs, the
+predecoder's line pull-up drawn 1.5 um long by model_fast (12.1% at snfp, -20 C), and the controller's
+address count stopping one short by bist_bench (9 failed checks).
+
+The last clean-clone CI (commit 624790a) took 26,349 CPU seconds and 70.1 minutes here, over the
+budget of 12,000 s and 40 minutes. Testbenches whose decks did not change ran 2.2 to 5 times slower than
+in the earlier record on this slower machine, and the run-time page gives each testbench's cost.
 
 The cell is 4.10 by 3.30 um (13.51 um2), the column 4.10 by 93.28 um (383.0 um2, 155 fF of wire) and the
 replica 4.58 by 83.75 um (383.9 um2, 117 fF of wire). The layout page and the replica note show both.
@@ -114,7 +126,18 @@ Run the tests:
 `make front` runs the bitcell sizing search, `make tables` writes the device and gate-delay tables into
 `build/tables/`, `make layout` draws the column and the replica into `build/gds/`, `make plot` redraws
 their pictures in `doc/`, and `make crossings` runs each block's testbench at the crossings of the
-operating ranges. Items not met yet, and parts not built yet, are listed in `signoff/pending`.
+operating ranges. `make timing` bisects the inputs' setup, hold and shortest cycle into
+`doc/input_timing.csv`, `make flow` takes the self-test controller through the stock OpenROAD flow,
+and `make datasheet-data` and `make datasheet-access` run the datasheet's pin capacitance, margin plots
+and access sweep. Items not met yet are listed in `signoff/pending`.
+
+## Using the macro
+
+The datasheet (`doc/datasheet.rst`) is what you need to integrate the macro: pins, operating
+conditions, timing, power, margins and layout. For system simulation, instantiate the real-number model
+`model/sram16x16.sv` with the parameters of your corner (the model page lists them and how the model
+testbench measures them). `rtl/march_bist.sv` is a March C- self-test controller for the macro (the
+controller and flow pages).
 
 ## Layout of the repository
 
@@ -126,5 +149,8 @@ operating ranges. Items not met yet, and parts not built yet, are listed in `sig
 | tables/ | gm/ID and gate-delay tables |
 | layout/ | the bitcell template of the search, and the gdstk script that draws the column and the replica |
 | signoff/ | the sign-off configurations (the macro, the drawn column, the drawn replica), the locked limits and the pending list |
-| tests/ | pytest cases; own inputs in tests/cases, outside files in tests/fixtures |
-| doc/ | the design review, design notes and the run-time record |
+| model/ | the real-number SystemVerilog model and its testbenches |
+| rtl/ | the March C- self-test controller |
+| flow/ | the controller's configuration and script for the stock OpenROAD flow |
+| tests/ | pytest cases; own inputs in tests/cases, outside files in tests/fixtures, planted faults in tests/faults |
+| doc/ | the datasheet, the design review, design notes and the run-time record |
