@@ -50,8 +50,9 @@ against 4.2 s, powerup 56 s against 20 s, energy 417 s against 187 s, hold 0.9 s
 404 s against 81 s. The machine reports an AMD EPYC at 2.0 GHz. checker at tt, 1.8 V and 27 C took
 650 s alone on the quiet machine (``signoff sim ... checker --corner tt``) against 943 s in the CI with
 six other whole-macro runs beside it, so about a third of each whole-macro run's CPU time in the CI went
-to contention between the runs. Memory bandwidth is the likely cause (2.9 GB a run), but it was not
-measured. The same testbench took 551 s at the 10 ns cycle in a measurement on the earlier machine, and
+to contention between the runs. Four checker runs side by side (tt, ss, ff and snfp, fast mode, 1.8 V, 27 C)
+took 739 to 780 s each, so the loss grows with the number of whole-macro runs at a time. Memory
+bandwidth is the likely cause (2.9 GB a run), but it was not measured. The same testbench took 551 s at the 10 ns cycle in a measurement on the earlier machine, and
 the 5 ns cycle saves about 16%.
 
 If the factor of 2.2 of the unchanged testbenches held for all of them, the CI would take about
