@@ -111,14 +111,18 @@ The macro has no reset pin. Follow these rules:
   back without a bit error (rows powerup and powerup_states, extracted).
 - The words hold unknown data after power-up until they are written, and Q is unknown until the first
   read.
-- Until that idle cycle the macro may draw supply current in a state that a clock edge ends. The pin
-  capacitance testbench started from an operating point that drew 0.94 mA at tt and 1.8 V, and the
-  current was gone after the idle cycle. Which state and block drew it was not traced.
 - Change MODE only after EN has been low for a whole cycle, and keep it static while you access the
   macro.
 - Raise VDD to at least 1.62 V before you set MODE to 1, and clear MODE before VDD falls below 1.62 V.
 
 The model checks each rule and puts X on Q with an error message when one is broken.
+
+The whole-macro testbenches that start from the DC operating point show 0.73 mA on VDD there at tt and
+1.8 V in fast mode (energy testbench of the sign-off run). That operating point leaves 48 cells (rows 6,
+11 and 13 of every column) and a latch in ctrl at their metastable mid-point, with Q and QB both at
+0.81 V. These points are unstable, so a supply ramp does not stop there, and the testbenches write
+every word before they read it. The current is a state of the solver, not a supply current of the
+macro, but a power-up transient from 0 V was not simulated to show it.
 
 Timing
 ------
