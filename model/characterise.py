@@ -62,10 +62,11 @@ def header_params(header):
 def without_params(text, names):
     """The bench without its own defaults of the header's parameters, which would otherwise win."""
     pattern = re.compile(r"^\.param\s+(\w+)\s*=", re.I)
+    dropped = {name.lower() for name in names}
     kept = []
     for line in text.splitlines(True):
         match = pattern.match(line)
-        if match and match.group(1).lower() in {name.lower() for name in names}:
+        if match and match.group(1).lower() in dropped:
             continue
         kept.append(line)
     return "".join(kept)
@@ -74,10 +75,11 @@ def without_params(text, names):
 def compose(header, netlist, kit_cells, body):
     """A runnable deck: the corner's header, the blocks, the bench cells, then the bench without its title."""
     title, _, rest = body.partition("\n")
+    params = header_params(header)
     for name in ("vdd", "mode"):
-        if name not in header_params(header):
+        if name not in params:
             raise BenchError(f"the corner's header sets no {name}")
-    rest = without_params(without_includes(rest), header_params(header))
+    rest = without_params(without_includes(rest), params)
     return f"{title}\n{header}\n{netlist}\n{kit_cells}\n{rest}"
 
 

@@ -3,16 +3,18 @@
 
 import argparse
 import csv
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "model"))
+
+import characterise  # noqa: E402
+
 CONFIG = "signoff/sram16x16.toml"
 CORNERS = ["tt", "ss", "ff", "snfp", "fnsp"]
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = ["model_access_ns", "transistor_access_ns", "access_error_pct"]
 
 # Each mode is swept over its supply range at its cold end, where the access is longest.
@@ -32,14 +34,10 @@ def say(text):
 
 def read_point(text):
     """The model's and the transistors' access from a model bench's log."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
-        if match and match.group(1) in FIGURES:
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise SweepError(f"no {', '.join(missing)} in the log")
+    try:
+        found = characterise.measures(text, FIGURES)
+    except characterise.BenchError as error:
+        raise SweepError(f"model bench log: {error}") from error
     if min(found["model_access_ns"], found["transistor_access_ns"]) <= 0:
         raise SweepError("an access time that is not positive")
     return found
