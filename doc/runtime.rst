@@ -35,7 +35,21 @@ bist         1           under 5                                              ne
 ===========  ==========  ==============  ==============  ===================  =================================
 
 The three planted faults of the macro's configuration took 469 s of wall time at ``-j 2`` (the
-predecoder fault reruns model_fast at its 10 conditions). The whole CI took 26,349 CPU seconds (user
+predecoder fault reruns model_fast at its 10 conditions).
+
+By configuration, in the same run:
+
+======================  ==========================================================================
+Configuration           Cost
+======================  ==========================================================================
+signoff/column.toml     28 s of wall time for all its checks (drc, lvs, pex, its row and its fault)
+signoff/replica.toml    31 s of wall time for all its checks
+signoff/sram16x16.toml  24,890 CPU seconds in the testbenches above, and 469 s of wall time for its
+                        three faults at ``-j 2``
+======================  ==========================================================================
+
+The rest of the CI's 26,349 CPU seconds, about 1,460 s, is the faults' runs, the build, the tests and
+the extraction of the drawn blocks. The whole CI took 26,349 CPU seconds (user
 and system time of ``.ci/run`` and all its children) and 70.1 minutes of wall time.
 
 Against the budget
