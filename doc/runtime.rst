@@ -50,7 +50,9 @@ signoff/sram16x16.toml  24,890 CPU seconds in the testbenches above, and 469 s o
 
 The rest of the CI's 26,349 CPU seconds, about 1,460 s, is the faults' runs, the build, the tests and
 the extraction of the drawn blocks. The whole CI took 26,349 CPU seconds (user
-and system time of ``.ci/run`` and all its children) and 70.1 minutes of wall time.
+and system time of ``.ci/run`` and all its children) and 70.1 minutes of wall time. A second clean-clone CI, of commit
+c09c184 (the same testbenches, with the model testbench's log reading shared), printed the same figures
+and took 25,761 CPU seconds and 68.3 minutes.
 
 Against the budget
 ------------------
