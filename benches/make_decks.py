@@ -239,7 +239,12 @@ def powerup_deck():
     return "\n".join(lines) + "\n"
 
 
-SETUP_STEPS = 16
+# Latch setup sweep. The longest lead, (SETUP_STEPS - 1) steps, is at least twice the latch's setup time
+# (88 ps in fast mode and 158 ps in low mode at ss, from the read margin page), and the latch has at
+# least 250 ps from the previous step's end to the longest lead's bitline fall, so that it is back at 1.
+SETUP_STEPS = 10
+SWEEP_PERIOD = {"fast": 0.8e-9, "low": 1.2e-9}
+LEAD_STEP = {"fast": 25e-12, "low": 40e-12}
 
 
 def setup_sources():
@@ -334,8 +339,8 @@ def read_margin_deck():
              ".param mode=1",
              ".param read_at=1n",
              ".param sweep_start=0.2n",
-             ".param sweep_period={mode > 0.5 ? 1n : 1.6n}",
-             ".param lead_step={mode > 0.5 ? 25p : 40p}",
+             f".param sweep_period={{mode > 0.5 ? {SWEEP_PERIOD['fast']:.3g} : {SWEEP_PERIOD['low']:.3g}}}",
+             f".param lead_step={{mode > 0.5 ? {LEAD_STEP['fast']:.3g} : {LEAD_STEP['low']:.3g}}}",
              ".include ../cells/read_path.spice", "",
              "* supplies",
              "VDD vdd 0 {vdd}",

@@ -28,9 +28,10 @@ ctrl and the decoder, ``signoff`` names only bitcell8t, read_sense, write_driver
 kit inverters as its cells, and the other two blocks come in through the level's own includes.
 
 In the same transient a second read_sense stage measures the latch's setup time. Its bitline and SAE are
-driven by kit inverters through 16 steps (25 ps apart in fast mode and 40 ps in low mode), in which the
-bitline falls a growing lead before SAE falls. A step captures when Q is low 0.3 of a step period after
-SAE's fall. Going down from the longest lead, the setup time is the lead at SO and SAE of the last step
+driven by kit inverters through 10 steps (25 ps apart in fast mode and 40 ps in low mode, so the longest
+lead is 225 ps and 360 ps), in which the bitline falls a growing lead before SAE falls. A step lasts
+0.8 ns in fast mode and 1.2 ns in low mode; SAE falls at half the step and rises again with the bitline
+at 0.85 of it. A step captures when Q is low 0.3 of a step period (240 ps and 360 ps) after SAE's fall. Going down from the longest lead, the setup time is the lead at SO and SAE of the last step
 that captures before the first one that misses. The run fails, and prints no figure, when no step misses,
 when the longest lead does not capture, or when any edge is missing.
 
@@ -91,7 +92,7 @@ whole SAE pulse, which ctrl's clear loop sets. Its sigma is 24 to 32 ps in fast 
 low mode.
 
 With the drawn column and replica
---------------------------------
+---------------------------------
 
 The clean-clone CI run (``signoff run signoff/sram16x16.toml``) simulates the extracted column and
 replica with the picked cell (point 20 of the front), and gives the figures below (margin_ps, 40 samples
@@ -112,14 +113,47 @@ snfp 1.35 V 70 C      1911.8        38.5           1757.8
 ====================  ============  =============  ===============
 
 The goals take the lowest mean less four times the highest sigma: 1,003 ps in fast mode and 1,697 ps in
-low mode, against at least 0.
+low mode, against at least 0. Both tables above come from the first form of the testbench, whose setup
+sweep had 16 steps of 1 ns (fast mode) and 1.6 ns (low mode).
+
+The shorter setup sweep
+-----------------------
+
+The setup sweep set the length of the transient. In the read of the critical cell SAE falls at 5.72 ns
+at ss, 1.35 V and 0 C with nominal devices, the slowest condition of the rows (its lead sigma is under
+90 ps), while 16 steps ran to 16.2 ns and 25.8 ns.
+The testbench now runs 10 steps of 0.8 ns and 1.2 ns, to 8.2 ns and 12.2 ns. The longest lead,
+225 ps and 360 ps, is still more than twice the nominal setup time, and the latch has 295 ps (fast) and
+420 ps (low) between the end of one step and the longest lead's bitline fall, against 275 ps and 440 ps
+before. ``tests/test_read_margin.py`` holds these three rules against the generator's constants.
+
+Both forms ran the same 40 samples (the same seeds, so the same mismatch draws) with
+``signoff sim signoff/sram16x16.toml read_margin --samples 40 -j 2``, extracted column and replica,
+the first form from a checkout of commit 89151ff:
+
+======================  =======================  =======================  ============================
+Condition               Margin mean, 16 steps    Margin mean, 10 steps    Largest change of a sample
+======================  =======================  =======================  ============================
+ss 1.62 V -20 C         1354.5 ps (sigma 23.3)   1353.2 ps (sigma 24.3)   lead 3.1 ps, setup 2.1 ps
+snfp 1.35 V 70 C        1911.8 ps (sigma 38.5)   1909.3 ps (sigma 39.1)   lead 4.6 ps, setup 41.6 ps
+======================  =======================  =======================  ============================
+
+The lead moves by a few picoseconds because the sweep's source edges place the time points of the
+whole transient. In low mode one sample's setup rose by one step (40 ps): with 360 ps in place of
+480 ps from SAE's fall to the sample of Q, a latch that resolves slowly near its setup time counts as a
+miss, which makes the figure larger and the margin smaller, never the reverse. Every other sample's
+setup moved by at most 2.1 ps. A run took 11.0 s in place of 16.9 s in fast mode and 9.1 s in place of
+11.9 s in low mode (mean of the 40 runs, from deck to log, with other runs on the machine).
 
 Run time
 --------
 
-One run takes about 5 s of CPU (4.9 s at snfp, 1.62 V and 85 C, 5.2 s at ss, 1.35 V and 0 C, measured
+With the first form of the testbench, on an earlier machine, one run took about 5 s of CPU (4.9 s at snfp, 1.62 V and 85 C, 5.2 s at ss, 1.35 V and 0 C, measured
 with ``/usr/bin/time`` on the decks that ``signoff sim`` wrote) and peaks at 362 MB. About 4.5 s of it
-is the loading of the models. The 320 runs of the four rows therefore take about 1,600 s of CPU.
+was the loading of the models, and the 320 runs of the four rows took about 1,600 s of CPU. On the
+machine of the later CI runs (an AMD EPYC at 2.0 GHz) a run of that form took 13.7 s in the CI and
+14.2 s alone, of which about 3 s was the loading of the models (ngspice's ``rusage``, ss, 1.62 V,
+-20 C, sample 1); the run time page gives the shorter form's cost.
 
 The transient takes a 20 ps largest step in fast mode and 40 ps in low mode. At ss, 1.62 V and -20 C a
 5 ps step moves the lead by 2 ps and the setup time by 1 ps, and a 50 ps step moves the lead by 13 ps.
