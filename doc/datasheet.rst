@@ -210,10 +210,10 @@ Hold SNM, mean - 4 sigma        lowest mean, highest sigma             407.3 mV 
 Write margin, mean of 40        snfp, 1.35 V, 0 C                      343.8 mV     140 mV min  schematic
 Write margin, sigma of 40       snfp, 1.35 V, 0 C                      26.0 mV      302 mV max  schematic
 Write margin, mean - 4 sigma    snfp, 1.35 V, 0 C                      239.8 mV     140 mV min  schematic
-Read margin, fast, mean         snfp, 1.62 V, -20 C                    1,096 ps     0 min       extracted
-Read margin, fast, - 4 sigma    lowest mean, highest sigma             1,003 ps     0 min       extracted
-Read margin, low, mean          snfp, 1.35 V, 70 C                     1,912 ps     0 min       extracted
-Read margin, low, - 4 sigma     lowest mean, highest sigma             1,697 ps     0 min       extracted
+Read margin, fast, mean         snfp, 1.62 V, -20 C                    1,097 ps     0 min       extracted
+Read margin, fast, - 4 sigma    lowest mean, highest sigma             999.5 ps     0 min       extracted
+Read margin, low, mean          snfp, 1.35 V, 70 C                     1,909 ps     0 min       extracted
+Read margin, low, - 4 sigma     lowest mean, highest sigma             1,690 ps     0 min       extracted
 Stay-high bitline, fast         ff, 1.62 V, 85 C                       663 mV       150 mV min  extracted
 Stay-high bitline, low          ff, 1.35 V, 70 C                       559 mV       150 mV min  extracted
 Unselected wordline glitch      ff, fast mode                          47.2 mV      100 mV max  extracted
@@ -329,9 +329,11 @@ Sources of the figures
 =================================  ===========================================  ==========================
 Figures                            Run                                          Source
 =================================  ===========================================  ==========================
-Rows, access table, margins,       clean-clone CI of commit 624790a             as each row says
+Rows, access table, margins,       clean-clone CI of commit b16371b             as each row says
 energy, leakage, model error,      (``.ci/run`` with an empty HOME), on this
-controller and flow                machine with 8 cores
+controller and flow                machine with 8 cores; every figure but the
+                                   read margins is the same as in the CI of
+                                   commit 624790a
 Access against supply              ``make datasheet-access``, commit c38d770    model and extracted
 Pin capacitance                    ``make datasheet-data``, commit ddfc94f      extracted
 Butterfly, write-margin spread     ``make datasheet-data``, commit ddfc94f      schematic, cell alone

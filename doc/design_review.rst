@@ -115,8 +115,9 @@ whose cover is not built yet says so, and the missing part stands in ``signoff/p
      - serious
      - A CPU budget for all configurations together, read_margin on a short testbench, checker, march and
        access at the rated cycle (5 ns and 10 ns), fewer power-up states at the corners, and ``-j`` from
-       the cores and free memory. The last CI run, on a slower machine, took 26,349 CPU seconds, and the
-       budget is not shown to be met (run-time page).
+       the cores and free memory, and a read_margin setup sweep of 10 steps. The last CI run (commit
+       b16371b), on a slower machine, took 25,691 CPU seconds and 69.3 minutes, so the budget is not met;
+       on 2 cores of this machine the CI is estimated at about 3.2 hours (run-time page).
      - The run-time page, from the CPU time of each testbench in the CI run.
    * - F4
      - At ss, 1.62 V and -20 C the launch from CLK to the replica wordline takes 1.46 ns of a 2.66 ns

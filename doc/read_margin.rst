@@ -145,6 +145,26 @@ miss, which makes the figure larger and the margin smaller, never the reverse. E
 setup moved by at most 2.1 ps. A run took 11.0 s in place of 16.9 s in fast mode and 9.1 s in place of
 11.9 s in low mode (mean of the 40 runs, from deck to log, with other runs on the machine).
 
+The clean-clone CI of commit b16371b ran the shorter form at every condition (margin_ps, 40 samples per
+condition, extracted column and replica):
+
+====================  ============  =============
+Condition             Margin mean   Margin sigma
+                      (ps)          (ps)
+====================  ============  =============
+ss 1.62 V -20 C       1353.2        24.3
+ss 1.62 V 85 C        1308.9        19.6
+snfp 1.62 V -20 C     1096.8        15.7
+snfp 1.62 V 85 C      1117.1        15.4
+ss 1.35 V 0 C         2721.0        54.9
+ss 1.35 V 70 C        2353.5        44.1
+snfp 1.35 V 0 C       2040.1        41.3
+snfp 1.35 V 70 C      1909.3        39.1
+====================  ============  =============
+
+The means moved by 0.5 to 6.6 ps from the first form's, and the goals are 999.5 ps in fast mode and
+1,689.6 ps in low mode. The 320 runs took 3,299 s against 4,384 s in the CI of commit 624790a.
+
 Run time
 --------
 

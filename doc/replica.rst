@@ -206,7 +206,8 @@ against 0.5 ns and 1.1 ns. SAE to Q at 1.62 V and 85 C was not run.
 The macro's testbenches now simulate the extracted replica and column. In the
 clean-clone CI run the access rows read 2.49 ns at ss 1.62 V -20 C in fast mode
 and 4.58 ns at ss 1.35 V 0 C in low mode, and read_margin's goals are 1,003 ps
-(fast) and 1,697 ps (low) against at least 0 (``signoff run
+(fast) and 1,697 ps (low) against at least 0 (999.5 ps and 1,689.6 ps with the shorter setup sweep of
+the read margin page, in the CI of commit b16371b) (``signoff run
 signoff/sram16x16.toml``, extracted column and replica).
 
 Drawn replica

@@ -11,71 +11,89 @@ present and the whole-macro runs that the free memory holds (2.9 GB each, with 2
 Per-testbench cost
 ------------------
 
-The table gives the clean-clone CI run of commit 624790a (``HOME=$(mktemp -d) bash .ci/run`` under
-``/usr/bin/time``, 8 cores, ``-j 7``) beside the earlier record of commit 673fb7a. A run's time is taken
-from its deck to its log, and with at most seven runs on eight cores the CPU time of a run equals its
-wall time within a few percent. The flow's figure is its own CPU count.
+The table gives the clean-clone CI run of commit b16371b (``HOME=$(mktemp -d) bash .ci/run`` under
+``/usr/bin/time``, 8 cores, ``-j 7``) beside the CI run of commit 624790a on the same kind of machine and
+the earlier record of commit 673fb7a. A run's time is taken from its deck to its log (for the model
+testbench, from its command to its log), and with at most seven runs on eight cores the CPU time of a
+run equals its wall time within a few percent. The flow's figure is its own CPU count.
 
-===========  ==========  ==============  ==============  ===================  =================================
-Testbench    Runs        Total (s)       Per run (s)     Per run, 673fb7a     Change of the testbench since
-===========  ==========  ==============  ==============  ===================  =================================
-checker      10          9,242           924             489                  rated cycle (5 ns, 10 ns)
-march        2           4,306           2,153           1,193                rated cycle
-read_margin  320         4,384           13.7            4.2                  none
-model        20          2,663           133                                  new
-access       20          1,503           75              54                   rated cycle, two cycles fewer
-powerup      16          895             56              20                   none
-energy       1           417             417             187                  none
-rbl          8           405             51              73                   data set at power-up
-leak         1           404             404             81                   none
-hold         400         347             0.9             0.4                  none
-flow         1           296             296                                  new
-write        40          28              0.7             0.3                  none
-bist         1           under 5                                              new
-===========  ==========  ==============  ==============  ===================  =================================
+===========  =====  ==========  ===========  ============  ============  ================================
+Testbench    Runs   Total (s)   Per run (s)  Per run (s),  Per run (s),  Change of the testbench since
+                                             624790a       673fb7a       673fb7a
+===========  =====  ==========  ===========  ============  ============  ================================
+checker      10     9,146       915          924           489           rated cycle (5 ns, 10 ns)
+march        2      4,302       2,151        2,153         1,193         rated cycle
+read_margin  320    3,299       10.3         13.7          4.2           setup sweep of 10 steps
+                                                                         (b16371b)
+model        20     2,773       139          133                         new
+access       20     1,505       75           75            54            rated cycle, two cycles fewer
+powerup      16     982         61           56            20            none
+energy       1      393         393          417           187           none
+rbl          8      421         53           51            73            data set at power-up
+leak         1      399         399          404           81            none
+hold         400    333         0.8          0.9           0.4           none
+flow         1      296         296          296                         new
+write        40     22          0.6          0.7           0.3           none
+bist         1      under 5                                              new
+===========  =====  ==========  ===========  ============  ============  ================================
 
-The three planted faults of the macro's configuration took 469 s of wall time at ``-j 2`` (the
-predecoder fault reruns model_fast at its 10 conditions).
+The three planted faults of the macro's configuration took 544 s of wall time at ``-j 2`` (469 s in
+the CI of 624790a; the predecoder fault reruns model_fast at its 10 conditions).
 
 By configuration, in the same run:
 
 ======================  ==========================================================================
 Configuration           Cost
 ======================  ==========================================================================
-signoff/column.toml     28 s of wall time for all its checks (drc, lvs, pex, its row and its fault)
-signoff/replica.toml    31 s of wall time for all its checks
-signoff/sram16x16.toml  24,890 CPU seconds in the testbenches above, and 469 s of wall time for its
+signoff/column.toml     about 35 s of wall time for all its checks (drc, lvs, pex, its row and its
+                        fault)
+signoff/replica.toml    about 37 s of wall time for all its checks
+signoff/sram16x16.toml  23,871 CPU seconds in the testbenches above, and 544 s of wall time for its
                         three faults at ``-j 2``
 ======================  ==========================================================================
 
-The rest of the CI's 26,349 CPU seconds, about 1,460 s, is the faults' runs, the build, the tests and
-the extraction of the drawn blocks. The whole CI took 26,349 CPU seconds (user
-and system time of ``.ci/run`` and all its children) and 70.1 minutes of wall time. A second clean-clone CI, of commit
-c09c184 (the same testbenches, with the model testbench's log reading shared), printed the same figures
-and took 25,761 CPU seconds and 68.3 minutes.
+The rest of the CI's 25,691 CPU seconds, about 1,800 s, is the faults' runs, the build, the tests and
+the extraction of the drawn blocks. The whole CI took 25,691 CPU seconds (user and system time of
+``.ci/run`` and all its children) and 69.3 minutes of wall time. read_margin's shorter sweep saved
+1,085 s, and the other testbenches, whose decks did not change, took from 6% less (energy) to 10%
+more (powerup) than in the CI of 624790a, which took 26,349 CPU seconds and 70.1 minutes. A CI of commit c09c184, with the same
+testbenches as 624790a, took 25,761 CPU seconds and 68.3 minutes.
 
 Against the budget
 ------------------
 
 The budget is 12,000 CPU seconds with the model testbench and the flow, and 40 minutes of wall time
-here. This run misses both, by a factor of about 2.2 in CPU time.
+here. The CI of b16371b misses both: 25,691 CPU seconds, 2.1 times the budget, and 69.3 minutes.
 
-The machine of this run is slower than the one of the earlier record, and its runs slow each other
-down. Every testbench whose deck did not change took 2.2 to 5 times as long a run: read_margin 13.7 s
-against 4.2 s, powerup 56 s against 20 s, energy 417 s against 187 s, hold 0.9 s against 0.4 s and leak
-404 s against 81 s. The machine reports an AMD EPYC at 2.0 GHz. checker at tt, 1.8 V and 27 C took
-650 s alone on the quiet machine (``signoff sim ... checker --corner tt``) against 943 s in the CI with
-six other whole-macro runs beside it, so about a third of each whole-macro run's CPU time in the CI went
-to contention between the runs. Four checker runs side by side (tt, ss, ff and snfp, fast mode, 1.8 V, 27 C)
-took 739 to 780 s each, so the loss grows with the number of whole-macro runs at a time. Memory
-bandwidth is the likely cause (2.9 GB a run), but it was not measured. The same testbench took 551 s at the 10 ns cycle in a measurement on the earlier machine, and
-the 5 ns cycle saves about 16%.
+The machine of these runs is slower than the one of the earlier record, and its runs slow each other
+down. Every testbench whose deck did not change took 2.2 to 5 times as long a run in the CI of 624790a:
+read_margin 13.7 s against 4.2 s, powerup 56 s against 20 s, energy 417 s against 187 s, hold 0.9 s
+against 0.4 s and leak 404 s against 81 s. The machine reports an AMD EPYC at 2.0 GHz. checker at tt,
+1.8 V and 27 C (fast mode, 5 ns cycle, extracted column and replica) took:
+
+=========================================================  ==============
+Runs on the machine at the same time                       checker at tt
+=========================================================  ==============
+alone (``signoff sim ... checker --corner tt``)             650 s
+two whole-macro runs side by side (tt and ss, fast mode)   756 s (ss 765 s)
+four side by side (tt, ss, ff and snfp, fast mode)         739 to 780 s
+the CI, seven runs at a time                               945 s
+=========================================================  ==============
+
+The two-run figures come from the decks of the CI of b16371b, run again with ngspice after that CI
+had ended. Contention therefore costs about 16% of a whole-macro run with two at a time and about 45%
+with seven, which fits the memory traffic of the model copies described after the levers below. The same testbench took 551 s at
+the 10 ns cycle in a measurement on the earlier machine, and the 5 ns cycle saves about 16%.
 
 If the factor of 2.2 of the unchanged testbenches held for all of them, the CI would take about
 12,000 CPU seconds on the earlier machine. That estimate was not measured, and the budget is not shown
-to be met by this run. On a 2-core machine as slow as this one, if two runs at a time lost nothing to
-contention, the simulations would still take about 26,349 / 1.45 / 2 s, or 2.5 hours, beyond CI's hard
-limit of 2 hours.
+to be met by these runs.
+
+On a 2-core machine as fast as this one the CI would not end inside its hard limit of 2 hours. With
+two runs at a time, the whole-macro runs (14,240 s in the CI of b16371b) would take about 756 / 915 of
+their CI time, about 11,800 s, and the rest about what it took in the CI, so the CI would need about
+23,300 CPU seconds, or about 3.2 hours on 2 cores. This is an estimate from the table above and the
+two-run measurement; no CI was run on 2 cores.
 
 The levers of this stage, each measured on this machine:
 
@@ -92,6 +110,11 @@ The levers of this stage, each measured on this machine:
 - The model testbench's block testbenches take about half of its run (replica DC 16 s and read row
   36 s of 111 s at ss, 1.62 V and -20 C), and the rest is the access testbench, which the rows need
   as the transistors' figure.
+- read_margin's latch setup sweep runs 10 steps of 0.8 ns (fast mode) and 1.2 ns (low mode) in place of
+  16 steps of 1 ns and 1.6 ns, which set the length of its transient. On 40 samples at ss, 1.62 V,
+  -20 C a run took 11.0 s against 16.9 s, and at snfp, 1.35 V, 70 C 9.1 s against 11.9 s, with the
+  rows' means 1.3 ps and 2.5 ps lower. The read margin page gives the comparison and the rules that the
+  shorter sweep keeps.
 
 Levers that were tried and not taken:
 
@@ -107,6 +130,35 @@ Levers that were tried and not taken:
   from the default run's by up to 1.01 V at an edge.
 - A 12 ns low-mode cycle alone. checker at ss and snfp, 1.35 V and 0 C (extracted) still read without
   error at 12 ns, but took 521 s against 549 s at 15 ns, 5% less. The rated cycles above replaced it.
+- Device bypass (``.options bypass=1``). checker at tt, 1.8 V (extracted, 5 ns cycle, four
+  whole-macro runs side by side) took 772 s against 913 s, with 5,488 time points and 27,424 iterations against 5,479 and
+  27,373: bypass only skips device evaluations. It read without a bit error and gave the
+  same wl_glitch figure (39.0 mV), but its Q waveforms differ from the default run's by up to 47.9 mV
+  (q1 at 322.1 ns, on an edge), more than the 20 mV that a looser setting of a functional testbench must
+  hold, so it is not taken.
+- A looser truncation-error tolerance (``trtol=20`` against the default 7). The same checker run took
+  635 s (3,366 time points against 5,479), and 542 s together with bypass. It read without a bit error,
+  but wl_glitch fell from 39.0 mV to 26.8 mV, because the wordline glitch is a short pulse that the
+  coarser time points cut, and the Q waveforms differ by up to 1.42 V on an edge (q1 at 331.9 ns).
+  A setting that lowers a row's figure is not taken.
+
+Where a whole-macro run spends its time, from ngspice's ``rusage`` on checker at tt, 1.8 V, cut to 12
+cycles (60 ns), on a machine that ran only a 30 s read_margin run beside it: reading and expanding the netlist with the kit's models takes 27.4 s
+(17.7 s of it the expansion of subcircuits and parameters), and the transient 94.9 s, of which 72.2 s
+(76%) is the evaluation of the devices, 10.6 s the LU factorisation and 2.4 s the solution. The run
+took 846 time points (109 of them rejected) and 3,984 Newton iterations, 4.7 a point, and each
+iteration's evaluation of about 3,600 MOSFETs took 18 ms, about 5 us a device. Its resident memory
+peaked at 2.89 GB. With four such runs side by side the same transient took 115 s, and the evaluation
+21.8 ms an iteration, which fits a run whose cost is memory traffic rather than arithmetic, but this
+was not measured with a profiler.
+
+The memory comes from the kit's model files as the sign-off header includes them: the binned model cards
+of ``sky130_fd_pr__nfet_01v8`` (48 bins) sit inside its subcircuit, so ngspice gives every
+instance its own copy. An operating point of 10 such transistors peaked at 28 MB and took 0.4 s, and
+one of 400 at 330 MB and 2.2 s, about 0.76 MB and 4.5 ms of set-up for each instance (same header and
+``.spiceinit`` as the testbenches). The 3,600 MOSFETs of a whole-macro run therefore hold about 2.7 GB
+of model copies, and each device's evaluation reads its own copy, none shared with another device in
+the cache. The project does not replace the kit's models, so this cost stays.
 
 What is left would change what the testbenches cover: fewer corners of checker and march (their rows
 are locked), fewer mismatch samples (read_margin's 40 are the row's), or an extraction with fewer

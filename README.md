@@ -41,7 +41,8 @@ set MODE, and clear MODE before you lower VDD.
 
 ## Results
 
-The figures below were printed by `signoff run` in the clean-clone `.ci/run` of commit 624790a. The column
+The figures below were printed by `signoff run` in the clean-clone `.ci/run` of commit b16371b, and every
+figure in the table but read_margin's is the same as in the earlier clean-clone CI of commit 624790a. The column
 and the replica are drawn, and every testbench that holds them simulates their extraction (capacitance only,
 from Magic), while ctrl and the decoder stay schematic with estimated wire loads. The Source column says
 which. Typical is the row's figure at tt where the row runs there, worst is the worst over every corner and
@@ -66,10 +67,10 @@ listed in `signoff/pending`.
 | write_margin_mean | at least 140 mV | | 343.8 mV (snfp, 0 C) | 204 mV | schematic, cell alone | write, 40 samples |
 | write_margin_sigma | at most 302 mV | | 26.0 mV (snfp, 0 C) | | schematic, cell alone | write, 40 samples |
 | write_margin_4sigma_mv (goal) | at least 140 mV | | 239.8 mV | 100 mV | schematic, cell alone | write |
-| read_margin_fast (project) | mean at least 0 ps | | 1,096 ps (snfp, -20 C) | | extracted | read_margin, 40 samples |
-| read_margin_low (project) | mean at least 0 ps | | 1,912 ps (snfp, 70 C) | | extracted | read_margin, 40 samples |
-| read_margin_fast_4sigma_ps (goal) | at least 0 ps | | 1,003 ps | 1,003 ps | extracted | read_margin |
-| read_margin_low_4sigma_ps (goal) | at least 0 ps | | 1,697 ps | 1,697 ps | extracted | read_margin |
+| read_margin_fast (project) | mean at least 0 ps | | 1,097 ps (snfp, -20 C) | | extracted | read_margin, 40 samples |
+| read_margin_low (project) | mean at least 0 ps | | 1,909 ps (snfp, 70 C) | | extracted | read_margin, 40 samples |
+| read_margin_fast_4sigma_ps (goal) | at least 0 ps | | 999.5 ps | 999.5 ps | extracted | read_margin |
+| read_margin_low_4sigma_ps (goal) | at least 0 ps | | 1,689.6 ps | 1,689.6 ps | extracted | read_margin |
 | read_energy | at most 3 pJ | 4.96 pJ, not met | | 1.96 pJ over | extracted | energy |
 | standby_leakage (stretch) | at most 2 nA | | 10.02 nA (ff), not met | | extracted | leak |
 | powerup (project) | 0 bit errors | 0 | 0 (every corner) | | extracted | powerup (critical path) |
@@ -87,7 +88,9 @@ march, checker and access run at the rated cycle, 5 ns in fast mode and 10 ns in
 model's error is against the same access testbench at each condition.
 
 read_margin's figure is the lead of SAE's fall over the critical cell's sense output less the latch's
-setup time, taken on each sample. The replica's tap rows report their figure nearest a limit.
+setup time, taken on each sample. Its testbench's setup sweep was shortened to 10 steps between the two CI
+runs, which moved the rows' means by 0.5 to 6.6 ps (the read margin page). The replica's tap rows report their
+figure nearest a limit.
 
 The same access testbench on the schematic (ctrl, decoder, column and replica all schematic, `signoff sim
 ... access --schematic`) gives 2.12 ns at ss, 1.62 V and -20 C and 3.76 ns at ss, 1.35 V and 0 C, against
@@ -101,9 +104,12 @@ write_margin_mean (70.6 mV), a missing bitline contact in the column's layout by
 predecoder's line pull-up drawn 1.5 um long by model_fast (12.1% at snfp, -20 C), and the controller's
 address count stopping one short by bist_bench (9 failed checks).
 
-The last clean-clone CI (commit 624790a) took 26,349 CPU seconds and 70.1 minutes here, over the
+The last clean-clone CI (commit b16371b) took 25,691 CPU seconds and 69.3 minutes here, over the
 budget of 12,000 s and 40 minutes. Testbenches whose decks did not change ran 2.2 to 5 times slower than
-in the earlier record on this slower machine, and the run-time page gives each testbench's cost.
+in the earlier record on this slower machine, and the run-time page gives each testbench's cost and
+where a whole-macro run spends it. On a 2-core machine as fast as this one the CI is estimated at about
+3.2 hours, beyond its hard limit of 2 hours (an estimate from two runs side by side; no CI was run on
+2 cores).
 
 The cell is 4.10 by 3.30 um (13.51 um2), the column 4.10 by 93.28 um (383.0 um2, 155 fF of wire) and the
 replica 4.58 by 83.75 um (383.9 um2, 117 fF of wire). The layout page and the replica note show both.
