@@ -153,12 +153,14 @@ peaked at 2.89 GB. With four such runs side by side the same transient took 115 
 was not measured with a profiler.
 
 The memory comes from the kit's model files as the sign-off header includes them: the binned model cards
-of ``sky130_fd_pr__nfet_01v8`` (48 bins) sit inside its subcircuit, so ngspice gives every
-instance its own copy. An operating point of 10 such transistors peaked at 28 MB and took 0.4 s, and
+of ``sky130_fd_pr__nfet_01v8`` (48 bins) sit inside its subcircuit, and ngspice expands a subcircuit's
+models with each instance. An operating point of 10 such transistors peaked at 28 MB and took 0.4 s, and
 one of 400 at 330 MB and 2.2 s, about 0.76 MB and 4.5 ms of set-up for each instance (same header and
-``.spiceinit`` as the testbenches). The 3,600 MOSFETs of a whole-macro run therefore hold about 2.7 GB
-of model copies, and each device's evaluation reads its own copy, none shared with another device in
-the cache. The project does not replace the kit's models, so this cost stays.
+``.spiceinit`` as the testbenches; 331 MB with ``ngbehavior=hsa`` and 418 MB with neither setting). The
+3,600 MOSFETs of a whole-macro run therefore hold about 2.7 GB, and if each device's evaluation reads
+its own copy of its model, no two devices share it in the cache; that last step is an inference from
+the memory figures, not a measurement. The project does not replace the kit's models, so this cost
+stays.
 
 What is left would change what the testbenches cover: fewer corners of checker and march (their rows
 are locked), fewer mismatch samples (read_margin's 40 are the row's), or an extraction with fewer
