@@ -243,8 +243,12 @@ def powerup_deck():
 # (88 ps in fast mode and 158 ps in low mode at ss, from the read margin page), and the latch has at
 # least 250 ps from the previous step's end to the longest lead's bitline fall, so that it is back at 1.
 SETUP_STEPS = 10
+SWEEP_START_NS = 0.2
 SWEEP_PERIOD = {"fast": 0.8e-9, "low": 1.2e-9}
 LEAD_STEP = {"fast": 25e-12, "low": 40e-12}
+# within a step, as fractions of its period: SAE falls, then SAE and the bitline return
+SAE_FALL_AT = 0.5
+RETURN_AT = 0.85
 
 
 def setup_sources():
@@ -252,9 +256,9 @@ def setup_sources():
     rbl, sae = ["0 0"], ["0 0"]
     for k in range(SETUP_STEPS):
         begin = f"sweep_start+{k}*sweep_period"
-        fall = f"{begin}+0.5*sweep_period"
+        fall = f"{begin}+{SAE_FALL_AT:g}*sweep_period"
         lead = f"lead_step*{k}"
-        back = f"{begin}+0.85*sweep_period"
+        back = f"{begin}+{RETURN_AT:g}*sweep_period"
         rbl += [f"{{{fall}-{lead}}} 0", f"{{{fall}-{lead}+{EDGE:.3g}}} {{vdd}}", f"{{{back}}} {{vdd}}", f"{{{back}+{EDGE:.3g}}} 0"]
         sae += [f"{{{fall}}} 0", f"{{{fall}+{EDGE:.3g}}} {{vdd}}", f"{{{back}}} {{vdd}}", f"{{{back}+{EDGE:.3g}}} 0"]
 
@@ -338,7 +342,7 @@ def read_margin_deck():
     lines = ["* Read margin: SAE fall against the sense output of the critical cell", BANNER,
              ".param mode=1",
              ".param read_at=1n",
-             ".param sweep_start=0.2n",
+             f".param sweep_start={SWEEP_START_NS:g}n",
              f".param sweep_period={{mode > 0.5 ? {SWEEP_PERIOD['fast']:.3g} : {SWEEP_PERIOD['low']:.3g}}}",
              f".param lead_step={{mode > 0.5 ? {LEAD_STEP['fast']:.3g} : {LEAD_STEP['low']:.3g}}}",
              ".include ../cells/read_path.spice", "",

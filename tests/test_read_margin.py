@@ -114,11 +114,12 @@ def test_sweep_brackets_the_setup_and_lets_the_latch_recover(mode, setup):
     period, step = make_decks.SWEEP_PERIOD[mode], make_decks.LEAD_STEP[mode]
     longest = (make_decks.SETUP_STEPS - 1) * step
     assert longest >= 2 * setup
-    # the longest lead's bitline falls at 0.5 period less the lead; the step before ended at -0.15 period
-    assert 0.65 * period - longest >= 250e-12
+    # the longest lead's bitline falls at SAE's fall less the lead; the step before ended at its return
+    recovery = (1 + make_decks.SAE_FALL_AT - make_decks.RETURN_AT) * period - longest
+    assert recovery >= 250e-12
 
 
 def test_sweep_outlasts_the_critical_read():
     print("the sweep's end against SAE's fall at ss, 1.35 V and 0 C (5.72 ns in a run of the testbench)")
-    stop = 0.2e-9 + make_decks.SETUP_STEPS * make_decks.SWEEP_PERIOD["low"]
+    stop = make_decks.SWEEP_START_NS * 1e-9 + make_decks.SETUP_STEPS * make_decks.SWEEP_PERIOD["low"]
     assert stop >= 5.72e-9 + 1e-9
