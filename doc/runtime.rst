@@ -59,11 +59,21 @@ the extraction of the drawn blocks. The whole CI took 25,691 CPU seconds (user a
 more (powerup) than in the CI of 624790a, which took 26,349 CPU seconds and 70.1 minutes. A CI of commit c09c184, with the same
 testbenches as 624790a, took 25,761 CPU seconds and 68.3 minutes.
 
+A later clean-clone CI, of commit a3b0246 (the same testbenches and decks as b16371b), was run from a
+folder beside the project's shared documents, so that ``signoff run`` also compared the locked limits
+(lock passed). It exited 0 with the same figures in every row, took 28,704 CPU seconds (user 28,126 s,
+system 578 s) and 97.9 minutes, and ran with ``-j 6`` because 22 GB were free. Its runs were slower:
+checker 1,239 s a run, march 3,186 s, access 93 s, read_margin 12.1 s and model 138 s, and the
+testbenches' runs, from deck or command to log, with the flow's own count, add up to about 30,000 s, more than the CI's CPU time, so its runs
+spent part of their time waiting for a processor. What else the machine ran then was not measured.
+Its faults took 654 s of wall time.
+
 Against the budget
 ------------------
 
 The budget is 12,000 CPU seconds with the model testbench and the flow, and 40 minutes of wall time
-here. The CI of b16371b misses both: 25,691 CPU seconds, 2.1 times the budget, and 69.3 minutes.
+here. The CI of b16371b misses both: 25,691 CPU seconds, 2.1 times the budget, and 69.3 minutes, and
+the CI of a3b0246 took 28,704 CPU seconds and 97.9 minutes.
 
 The machine of these runs is slower than the one of the earlier record, and its runs slow each other
 down. Every testbench whose deck did not change took 2.2 to 5 times as long a run in the CI of 624790a:

@@ -107,7 +107,9 @@ address count stopping one short by bist_bench (9 failed checks).
 The last clean-clone CI (commit b16371b) took 25,691 CPU seconds and 69.3 minutes here, over the
 budget of 12,000 s and 40 minutes. Testbenches whose decks did not change ran 2.2 to 5 times slower than
 in the earlier record on this slower machine, and the run-time page gives each testbench's cost and
-where a whole-macro run spends it. On a 2-core machine as fast as this one the CI is estimated at about
+where a whole-macro run spends it. A later clean-clone CI of commit a3b0246 (same testbenches, run
+beside the shared documents so that the locked limits were compared) printed the same figures in
+28,704 CPU seconds and 97.9 minutes. On a 2-core machine as fast as this one the CI is estimated at about
 3.2 hours, beyond its hard limit of 2 hours (an estimate from two runs side by side; no CI was run on
 2 cores).
 
