@@ -1,4 +1,4 @@
-"""Model bench: block parameters, the model in Icarus, and the transistor critical path at one corner"""
+"""Access bench: the transistor critical path, block parameters and the model in Icarus at one corner"""
 
 import math
 import os
@@ -239,7 +239,7 @@ def main():
     kit_cells = subckts(KIT_CELLS.read_text(), BENCH_CELLS)
 
     # block testbenches, the replica's trip first because the read row times from it
-    print("model: replica and read row testbenches", flush=True)
+    print("access: replica and read row testbenches", flush=True)
     replica = measures(run_ngspice(compose(header, netlist, kit_cells, (ROOT / "model/replica_dc.sp").read_text()),
                                    folder, "replica_dc"), REPLICA_DC)
     row_deck = with_trip((ROOT / "model/read_row.sp").read_text(), replica["v_trip"])
@@ -254,21 +254,21 @@ def main():
     print(f"bitline_transient_ns = {read_row['t_bitline'] * 1e9:.5g}")
 
     # model
-    print("model: Icarus", flush=True)
+    print("access: model in Icarus", flush=True)
     model_ns = run_model(params, vdd, mode, period_ns, folder)
 
     # transistors
-    print("model: critical path", flush=True)
+    print("access: critical path", flush=True)
     transistor_ns = measures(run_ngspice(compose(header, netlist, kit_cells, access_body()), folder, "access"),
                              ACCESS)["t_access_ns"]
     print(f"model_access_ns = {model_ns:.4f}")
-    print(f"transistor_access_ns = {transistor_ns:.4f}")
-    print(f"access_error_pct = {error_pct(model_ns, transistor_ns):.3f}")
+    print(f"t_access_ns = {transistor_ns:.4f}")
+    print(f"model_error_pct = {error_pct(model_ns, transistor_ns):.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
     except (BenchError, KeyError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"access: {error}", file=sys.stderr)
         sys.exit(1)

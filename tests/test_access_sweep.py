@@ -12,20 +12,26 @@ CASES = ROOT / "tests/cases/access_sweep"
 
 
 def test_point_reads_both_access_times():
-    point = access_sweep.read_point((CASES / "model_ss_low.log").read_text())
+    point = access_sweep.read_point((CASES / "access_ss_low.log").read_text())
     assert point["model_access_ns"] == pytest.approx(4.406)
     assert point["transistor_access_ns"] == pytest.approx(4.5838)
     assert point["access_error_pct"] == pytest.approx(3.879)
 
 
+def test_log_under_the_earlier_names_is_refused():
+    text = (CASES / "access_ss_low.log").read_text().replace("t_access_ns", "transistor_access_ns")
+    with pytest.raises(access_sweep.SweepError, match="t_access_ns"):
+        access_sweep.read_point(text)
+
+
 def test_truncated_log_is_refused():
     with pytest.raises(access_sweep.SweepError):
-        access_sweep.read_point((CASES / "model_truncated.log").read_text())
+        access_sweep.read_point((CASES / "access_truncated.log").read_text())
 
 
 def test_garbled_value_is_refused():
     with pytest.raises(access_sweep.SweepError):
-        access_sweep.read_point((CASES / "model_garbled.log").read_text())
+        access_sweep.read_point((CASES / "access_garbled.log").read_text())
 
 
 def test_grid_covers_every_corner_and_supply():

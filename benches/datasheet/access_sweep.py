@@ -16,6 +16,9 @@ import characterise  # noqa: E402
 CONFIG = "signoff/sram16x16.toml"
 CORNERS = ["tt", "ss", "ff", "snfp", "fnsp"]
 FIGURES = ["model_access_ns", "transistor_access_ns", "access_error_pct"]
+# the access bench's printed names of the table's columns
+PRINTED = {"model_access_ns": "model_access_ns", "t_access_ns": "transistor_access_ns",
+           "model_error_pct": "access_error_pct"}
 
 # Each mode is swept over its supply range at its cold end, where the access is longest.
 MODES = {
@@ -33,11 +36,12 @@ def say(text):
 
 
 def read_point(text):
-    """The model's and the transistors' access from a model bench's log."""
+    """The model's and the transistors' access from an access bench's log, under the table's names."""
     try:
-        found = characterise.measures(text, FIGURES)
+        printed = characterise.measures(text, list(PRINTED))
     except characterise.BenchError as error:
-        raise SweepError(f"model bench log: {error}") from error
+        raise SweepError(f"access bench log: {error}") from error
+    found = {column: printed[name] for name, column in PRINTED.items()}
     if min(found["model_access_ns"], found["transistor_access_ns"]) <= 0:
         raise SweepError("an access time that is not positive")
     return found
@@ -57,13 +61,13 @@ def folder_of(out, point):
 
 def run_point(out, point):
     folder = folder_of(out, point)
-    command = ["signoff", "sim", CONFIG, "model", "--corner", point["corner"], "--at", f"mode={point['mode']}",
+    command = ["signoff", "sim", CONFIG, "access", "--corner", point["corner"], "--at", f"mode={point['mode']}",
                "--at", f"vdd={point['vdd']}", "--at", f"temp={point['temp']}", "-j", "1", "--out", str(folder)]
     say(f"{point['corner']} {point['mode_name']} {point['vdd']:.2f} V")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    logs = sorted(folder.glob("spec/model/*/command.log"))
+    logs = sorted(folder.glob("spec/access/*/command.log"))
     if len(logs) != 1:
-        raise SweepError(f"{folder}: expected one model run, found {len(logs)} (exit {result.returncode})")
+        raise SweepError(f"{folder}: expected one access run, found {len(logs)} (exit {result.returncode})")
     return read_point(logs[0].read_text())
 
 
@@ -132,7 +136,7 @@ def main(argv=None):
         out.mkdir(parents=True, exist_ok=True)
         grid = list(points())
 
-        # run the model bench at each point
+        # run the access bench at each point
         with ThreadPoolExecutor(max_workers=args.j) as pool:
             results = list(pool.map(lambda point: run_point(out, point), grid))
         rows = [{"mode": point["mode_name"], "corner": point["corner"], "vdd": point["vdd"],
