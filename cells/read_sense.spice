@@ -2,27 +2,27 @@
 
 .subckt read_sense RBL PRE_B SAE Q VDD VSS
 * precharge
-XPRE RBL PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ restores about 20 fF from 0 V in under 0.5 ns at ss 1.35 V
+XPRE RBL PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68 $ restores a 15 fF bitline from 0 V in under 0.5 ns at ss 1.35 V
 
 * keeper
-XKEEP RBL SO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 to 13 uA over the corners, under 10% of a 4-sigma-weak cell and far above 15 cells' leakage
+XKEEP RBL SO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half the gate of a 1 um keeper on SO, still a small share of a 4-sigma-weak cell and far above 15 cells' leakage
 
 * skewed sense inverter
-XSP SO RBL VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wide so SO rises fast once RBL passes the trip
+XSP SO RBL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, SO's load is a few fF and the bitline's input must stay small
 XSN1 SO RBL SN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum stack of two raises the trip point
 XSN2 SN RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum stack of two raises the trip point
 
 * latch enable inverter
-XEP SAEB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives two gates of the latch, matched to the NMOS
+XEP SAEB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, SAEB drives two gates of the latch and SAE crosses 16 columns
 XEN SAEB SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
 * latch input gate, open while SAE is high
 XTN SO SAE LAT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, LAT is one small gate
-XTP SO SAEB LAT VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ passes the rising SO at full strength
+XTP SO SAEB LAT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ passes the rising SO at full strength into two small gates
 
 * output inverter, Q = NOT SO
-XQP Q LAT VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 8 fF of pin load in 0.1 ns at tt
-XQN Q LAT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the PMOS for an even trip
+XQP Q LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ about 8 fF of pin load in about 0.1 ns at tt
+XQN Q LAT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half the PMOS for an even trip
 
 * hold feedback, on while SAE is low
 XFP1 FP Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, only holds LAT

@@ -14,7 +14,6 @@ from cell_template import (CONTACT, CONTACT_TO_GATE, DIFF_OVER_CONTACT, DIFF_SPA
 
 ROOT = Path(__file__).resolve().parent.parent
 ROWS = 16
-TAP_EVERY = 4
 
 # gate matrix pitch
 # A contact sits this far from the next gate's centre, so a gate pad clears the neighbouring stub in li1.
@@ -22,9 +21,8 @@ GATE_TO_CONTACT = CONTACT + LI1_SPACE
 TRACK_PITCH = 2 * template.VIA_HALF + template.MET1_SPACE
 MARGIN = NWELL_OVER_PDIFF
 
-# tap strips, bottom to top: edge margin, tap, edge margin
+# tap strips of the slices
 TAP_HEIGHT = CONTACT + 2 * DIFF_OVER_CONTACT
-TAP_ROW = TAP_HEIGHT + 2 * 55
 PAD_HALF_WIDTH = CONTACT // 2 + template.POLY_OVER_CONTACT
 PAD_HALF_HEIGHT = CONTACT // 2 + template.POLY_OVER_CONTACT_END
 LI1_PAD_HALF_HEIGHT = 175
@@ -263,74 +261,76 @@ def check_channel(name, elements, track_y, ntop, pbottom):
         raise LayoutError("%s: %d crossings in the channel: %s" % (name, len(problems), "; ".join(problems[:6])))
 
 
-def tap_row(sizes):
-    """Substrate tap between two mirrored rows of cells, carrying the bitlines and straps through."""
-    width, _, x, _ = template.frame(sizes)
-    right = x["width"]
-    drawn = gdstk.Cell("tap_row")
-    bottom = (TAP_ROW - TAP_HEIGHT) // 2
-    xs = template.tap(drawn, DIFF_SPACE // 2, bottom, right - DIFF_SPACE // 2, bottom + TAP_HEIGHT, False)
-    rect(drawn, PSDM, 0, bottom - IMPLANT_OVER_DIFF, right, bottom + TAP_HEIGHT + IMPLANT_OVER_DIFF)
-    y = bottom + TAP_HEIGHT // 2
-    for licon in xs[::2]:
-        square(drawn, MCON, licon, y, CONTACT)
-    rect(drawn, MET1, 0, 0, right, TAP_ROW)
-    half = template.VIA_HALF
-    for place in ("wbl", "wblb", "rbl", "vss_strap", "vdd_strap"):
-        rect(drawn, MET2, x[place] - half, 0, x[place] + half, TAP_ROW)
-    square(drawn, VIA, x["vss_strap"], y, VIA_SIZE)
-    rect(drawn, template.BOUNDARY, 0, 0, right, TAP_ROW)
-    return drawn
+def place_array(top, bitcell, cell_height, level, count=ROWS):
+    """Cells in mirrored pairs from the given y up, each pair sharing its VSS edge and RBL junctions.
 
-
-def place_array(top, bitcell, taps, cell_height, level, count=ROWS):
-    """Cells in mirrored rows from the given y up, with a tap row every few rows and at both ends.
-
-    Returns each row's bottom y and whether it is flipped, and the y of the array's top."""
+    Row 0 is flipped, so both ends of the array are VDD edges. Returns each row's bottom y and whether it is
+    flipped, the y of every shared VSS edge, and the y of the array's top."""
     rows = []
+    edges = []
     for row in range(count):
-        if row % TAP_EVERY == 0:
-            top.add(gdstk.Reference(taps, (0, level / 1000)))
-            level += TAP_ROW
         if row % 2 == 0:
-            top.add(gdstk.Reference(bitcell, (0, level / 1000)))
-            rows.append((level, False))
-        else:
             top.add(gdstk.Reference(bitcell, (0, (level + cell_height) / 1000), x_reflection=True))
             rows.append((level, True))
+            edges.append(level + cell_height)
+        else:
+            top.add(gdstk.Reference(bitcell, (0, level / 1000)))
+            rows.append((level, False))
         level += cell_height
-    top.add(gdstk.Reference(taps, (0, level / 1000)))
-    return rows, level + TAP_ROW
+    return rows, edges, level
 
 
-def lanes(x):
-    """Free met2 lanes between the bitlines and straps of the cell, left to right."""
-    pitch = 2 * template.VIA_HALF + template.MET2_SPACE
-    taken = sorted(x[place] for place in ("wbl", "vss_strap", "vdd_strap", "wblb", "rbl"))
+def lanes(x, width):
+    """Free met2 lanes between the bitlines, straps and RBL contacts of the cell, left to right."""
+    line = template.VIA_HALF
+    halves = {"wbl": line, "vss_strap": line, "vdd_strap": line, "wblb": line, "rbl": template.rbl_landing()[0]}
+    taken = sorted((x[place], halves[place]) for place in halves)
+    taken.append((width + x["wbl"], line))
     free = []
-    for low, high in zip(taken, taken[1:]):
-        lane = low + pitch
-        while lane + pitch <= high:
+    for (low, low_half), (high, high_half) in zip(taken, taken[1:]):
+        lane = low + low_half + template.MET2_SPACE + line
+        while lane + line + template.MET2_SPACE + high_half <= high:
             free.append(lane)
-            lane += pitch
+            lane += 2 * line + template.MET2_SPACE
     return free
 
 
 def array_parts(sizes, hvt=False):
-    """Cell frame, the bitcell and tap row cells, and the x places of the lanes, shared by column and replica."""
+    """Cell frame, the bitcell, and the x places of the lanes, shared by column and replica."""
     _, _, x, y = template.frame(sizes)
     places = dict(x)
-    places.update({"lane%d" % k: lane for k, lane in enumerate(lanes(x))})
-    return x, y, template.cell(sizes, hvt=hvt), tap_row(sizes), places
+    places.update({"lane%d" % k: lane for k, lane in enumerate(lanes(x, x["width"]))})
+    return x, y, template.cell(sizes, hvt=hvt), places
+
+
+def join_wells(top, width, low, high):
+    """Fill the n-well and its tap implant between a slice's well tap and the array's VDD edge above it."""
+    rect(top, NWELL, 0, low, width, high)
+    rect(top, NSDM, 0, low - NWELL_OVER_TAP + IMPLANT_OVER_DIFF, width, high)
+
+
+def close_well(top, width, level):
+    """Carry the n-well past the array's top VDD edge, over its last row's well taps."""
+    rect(top, NWELL, 0, level, width, level + NWELL_OVER_TAP)
+
+
+def bitline_drops(top, x_rbl, levels, spans, upper):
+    """Run the met3 read bitline from the array's topmost RBL contact down to each of its met1 tracks."""
+    half, reach = template.VIA_HALF, template.VIA_REACH
+    for track, (low, high) in zip(levels, spans):
+        rect(top, MET1, min(x_rbl - reach, low), track - half, max(x_rbl + reach, high), track + half)
+        template.rbl_stack(top, x_rbl, track)
+    line = template.rbl_line_half()
+    rect(top, template.MET3, x_rbl - line, min(levels) - template.rbl_landing()[1], x_rbl + line, upper + line)
 
 
 def column(sizes, hvt=False):
     """The column: sixteen cells in mirrored rows over read_sense and write_driver, with ports labelled on metal."""
-    x, y, bitcell, taps, places = array_parts(sizes, hvt)
+    x, y, bitcell, places = array_parts(sizes, hvt)
     cell_width, cell_height = x["width"], y["height"]
     half, reach = template.VIA_HALF, template.VIA_REACH
     top = gdstk.Cell("column")
-    cells = [top, bitcell, taps]
+    cells = [top, bitcell]
     gap = 200
 
     # draw the slices, write_driver lowest
@@ -353,11 +353,17 @@ def column(sizes, hvt=False):
         level += item["height"] + gap
     array_y = level
 
-    # place the cells
-    rows, array_top = place_array(top, bitcell, taps, cell_height, level)
+    # place the cells, their lowest row's n-well joined to the top slice's
+    rows, edges, array_top = place_array(top, bitcell, cell_height, level)
+    join_wells(top, cell_width, array_y - gap, array_y)
+    close_well(top, cell_width, array_top)
 
-    # join every net's tracks on met2: bitlines from the array, the rest on their risers
-    risers = {"RBL": ("rbl", array_y), "WBL": ("wbl", array_y), "WBLB": ("wblb", array_y)}
+    # bring the read bitline down on met3 to its tracks
+    rbl = [(item["y"] + item["tracks"]["RBL"], item["spans"]["RBL"]) for _, item in slices if "RBL" in item["tracks"]]
+    bitline_drops(top, x["rbl"], [level for level, _ in rbl], [span for _, span in rbl], max(edges))
+
+    # join every other net's tracks on met2: write bitlines from the array, the rest on their risers
+    risers = {"WBL": ("wbl", array_y), "WBLB": ("wblb", array_y)}
     for net, place in RISERS.items():
         if place not in places:
             raise LayoutError("no met2 lane %s for %s in a cell this narrow" % (place, net))
@@ -393,4 +399,4 @@ def column(sizes, hvt=False):
                 low, _ = item["spans"][net]
                 template.label(top, MET1_LABEL, low, item["y"] + item["tracks"][net], port)
                 labelled.add(port)
-    return cells, {"width": cell_width, "height": array_top, "cell": (cell_width, cell_height)}
+    return cells, {"width": cell_width, "height": array_top + NWELL_OVER_TAP, "cell": (cell_width, cell_height)}

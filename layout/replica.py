@@ -6,7 +6,8 @@ import gdstk
 
 import cell_template as template
 from cell_template import MET1, MET1_LABEL, MET2, MET2_LABEL, VIA, VIA_SIZE, rect, square
-from column import LayoutError, array_parts, device_sizes, gate_matrix, place_array
+from column import (LayoutError, array_parts, bitline_drops, close_well, device_sizes, gate_matrix, join_wells,
+                    place_array)
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "cells" / "replica.spice"
@@ -49,11 +50,11 @@ TIE_ROW = 800
 
 def replica(sizes, hvt=False):
     """The replica column: the column's array over the replica's periphery slices, as wide as a cell."""
-    x, y, bitcell, taps, places = array_parts(sizes, hvt)
+    x, y, bitcell, places = array_parts(sizes, hvt)
     cell_width, cell_height = x["width"], y["height"]
     half, reach = template.VIA_HALF, template.VIA_REACH
     top = gdstk.Cell("replica")
-    cells = [top, bitcell, taps]
+    cells = [top, bitcell]
 
     # draw the slices, the buffer lowest
     devices = device_sizes(NETLIST)
@@ -72,14 +73,20 @@ def replica(sizes, hvt=False):
     array_y = level
 
     # place the cells as in the column
-    rows, array_top = place_array(top, bitcell, taps, cell_height, array_y)
+    rows, edges, array_top = place_array(top, bitcell, cell_height, array_y)
+    join_wells(top, cell_width, array_y - GAP, array_y)
+    close_well(top, cell_width, array_top)
 
     def row_y(row, track):
         bottom, flipped = rows[row]
         return bottom + (cell_height - y[track] if flipped else y[track])
 
-    # join every net's tracks on met2: the replica bitline from the array, the rest on their risers
-    risers = {"rblr": ("rbl", array_y)}
+    # bring the replica bitline down on met3 as in the column
+    rblr = [(item["y"] + item["tracks"]["rblr"], item["spans"]["rblr"]) for item in slices if "rblr" in item["tracks"]]
+    bitline_drops(top, x["rbl"], [level for level, _ in rblr], [span for _, span in rblr], max(edges))
+
+    # join every other net's tracks on met2 on their risers
+    risers = {}
     for net, place in RISERS.items():
         if place not in places:
             raise LayoutError("no met2 lane %s for %s in a cell this narrow" % (place, net))

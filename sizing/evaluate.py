@@ -97,15 +97,23 @@ def model_header(kit, process, res="typ", cap="typ", mismatch=False):
 
 
 def junction(width):
-    """Drain or source area and perimeter of a single-finger device."""
+    """Drain or source area and perimeter of a lone single-finger device."""
     return 0.29 * width, 2 * (width + 0.29)
 
 
-def device_line(name, kind, drain, gate, source, width, length):
+def device_line(name, kind, drain, gate, source, width, length, junctions=None):
+    """One MOSFET; junctions gives the drawn (area, perimeter) of its drain and source."""
     body = "VSS" if kind == "n" else "VDD"
-    area, perimeter = junction(width)
+    (drain_area, drain_perimeter), (source_area, source_perimeter) = junctions or (junction(width), junction(width))
     return "X%s %s %s %s %s %s w=%.2f l=%.2f ad=%.4f as=%.4f pd=%.3f ps=%.3f" % (
-        name, drain, gate, source, body, MODELS[kind], width, length, area, area, perimeter, perimeter)
+        name, drain, gate, source, body, MODELS[kind], width, length, drain_area, source_area,
+        drain_perimeter, source_perimeter)
+
+
+def drawn_junctions(sizes, instance, drain, source):
+    """The drain and source junctions of a cell device as the template draws them."""
+    shares = cell_template.junctions(sizes)
+    return shares[(instance, drain)], shares[(instance, source)]
 
 
 def cell_subckt(name, sizes, offsets=None):
@@ -120,7 +128,8 @@ def cell_subckt(name, sizes, offsets=None):
             sign = -1.0 if kind == "n" else 1.0
             lines.append("V%s %s %s %.6f" % (node, node, gate, sign * shift))
             gate = node
-        lines.append(device_line(instance, kind, drain, gate, source, width, length))
+        lines.append(device_line(instance, kind, drain, gate, source, width, length,
+                                 drawn_junctions(sizes, instance, drain, source)))
     lines.append(".ends")
     return "\n".join(lines)
 

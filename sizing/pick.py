@@ -112,7 +112,8 @@ def cell_text(row, rejected, run_folder, hold, write):
             _, pair, kind, drain, gate, source = by_name[name]
             width, length = sizes[pair]
             reason = "%s, from the front, point %d" % (REASONS[pair], row["point"])
-            lines.append("%s $ %s" % (evaluate.device_line(name, kind, drain, gate, source, width, length), reason))
+            drawn = evaluate.drawn_junctions(sizes, name, drain, source)
+            lines.append("%s $ %s" % (evaluate.device_line(name, kind, drain, gate, source, width, length, drawn), reason))
         lines.append("")
     lines[-1] = ".ends"
     return "\n".join(lines) + "\n"

@@ -29,10 +29,11 @@ HOLD_LIMIT = 0.120 + 0.020
 WRITE_LIMIT = 0.140 + 0.020
 SIGMAS = 5.0
 
-# read bitlines of a word: 16 columns of 16 cells, the sense stage and the met1 wire, full swing at tt 1.8 V
-BITLINE_BUDGET_PJ = 1.1
+# read bitlines of a word: 16 columns of 16 cells, the sense stage and the met3 track, full swing at tt 1.8 V
+# The track's capacitance per um of column is the extracted array's (met3 over 16 cells with their 8 RBL contacts).
+BITLINE_BUDGET_PJ = 0.75
 ROWS = COLUMNS = 16
-MET1_FF_PER_UM = 0.12
+TRACK_FF_PER_UM = 0.143
 STEP = 0.010
 STORAGE_DEVICES = ("PD0", "PD1", "PU0", "PU1", "AX0", "AX1")
 
@@ -137,7 +138,7 @@ def constraint_margins(sizes, figures, k, model):
 def bitline_energy_pj(sizes, cell_charge_fc, sense_charge_fc):
     """Energy of recharging every read bitline of a word from 0 V, from the measured charges."""
     height = evaluate.cell_template.frame(sizes)[1]
-    wire_fc = ROWS * height * MET1_FF_PER_UM * evaluate.ENERGY_SUPPLY
+    wire_fc = ROWS * height * TRACK_FF_PER_UM * evaluate.ENERGY_SUPPLY
     return COLUMNS * evaluate.ENERGY_SUPPLY * (ROWS * cell_charge_fc + sense_charge_fc + wire_fc) / 1000
 
 

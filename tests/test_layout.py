@@ -68,13 +68,13 @@ def test_frame_is_on_the_grid_and_rejects_a_short_device():
 
 
 # junction areas and perimeters that Magic extracted from the column drawn at these sizes
-EXTRACTED_SIZES = {"pd": (0.60, 0.15), "pu": (0.42, 0.17), "ax": (0.60, 0.15), "ra": (1.43, 0.15), "rpd": (1.47, 0.15)}
+EXTRACTED_SIZES = {"pd": (0.60, 0.15), "pu": (0.42, 0.15), "ax": (0.62, 0.17), "ra": (0.90, 0.15), "rpd": (1.32, 0.15)}
 EXTRACTED = {
-    ("PD1", "QB"): (0.1005, 0.935), ("PD1", "VSS"): (0.1515, 1.105),
-    ("AX1", "WBLB"): (0.171, 1.77), ("AX1", "QB"): (0.1005, 0.935),
-    ("RPD", "RN"): (0.23738, 1.795), ("RPD", "VSS"): (0.41895, 3.51),
-    ("RA", "RBL"): (0.40755, 3.43), ("RA", "RN"): (0.23738, 1.795),
-    ("PU1", "QB"): (0.1197, 1.41), ("PU1", "VDD"): (0.10185, 0.905),
+    ("PD1", "QB"): (0.1, 0.945), ("PD1", "VSS"): (0.1515, 1.105),
+    ("AX1", "WBLB"): (0.1767, 1.81), ("AX1", "QB"): (0.1, 0.945),
+    ("RPD", "RN"): (0.19875, 1.645), ("RPD", "VSS"): (0.3762, 3.21),
+    ("RA", "RBL"): (0.126, 1.18), ("RA", "RN"): (0.19875, 1.645),
+    ("PU1", "QB"): (0.1197, 1.41), ("PU1", "VDD"): (0.10605, 0.925),
 }
 
 
@@ -85,6 +85,15 @@ def test_junctions_match_the_extraction():
         assert shares[key][0] == pytest.approx(area, abs=1e-5)
         assert shares[key][1] == pytest.approx(perimeter, abs=1e-3)
     assert len(shares) == 16
+
+
+def test_read_bitline_junction_is_shared_across_the_vss_edge():
+    shares = cell_template.junctions(LOWER)
+    _, y, width, _ = cell_template.plan(LOWER)
+    # two RA devices share one junction of twice the contact-to-gate span, so each has half of it
+    span = 2 * y["read_ra"] / 1000
+    assert shares[("RA", "RBL")][0] == pytest.approx(0.42 * span / 2)
+    assert shares[("RA", "RBL")][0] < shares[("RA", "RN")][0]
 
 
 def test_junctions_follow_the_width():

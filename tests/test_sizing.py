@@ -279,11 +279,11 @@ def test_energy_corner_rejects_a_reversed_current(tmp_path):
 
 
 def test_bitline_energy_of_a_word(monkeypatch):
-    # 16 columns at 1.8 V of 16 cells at 1 fC, 4 fC of sense stage and 16 um of met1 at 0.12 fF/um
+    # 16 columns at 1.8 V of 16 cells at 1 fC, 4 fC of sense stage and 16 um of track at 0.143 fF/um
     monkeypatch.setattr(evaluate.cell_template, "frame", lambda sizes: (2.0, 1.0, None, None))
     energy = search.bitline_energy_pj(search.START, 1.0, 4.0)
     print("bitline energy %.4f pJ" % energy)
-    assert energy == pytest.approx(16 * 1.8 * (16 + 4 + 16 * 0.12 * 1.8) / 1000)
+    assert energy == pytest.approx(16 * 1.8 * (16 + 4 + 16 * 0.143 * 1.8) / 1000)
     assert search.bitline_energy_pj(search.START, 2.0, 4.0) > energy + 0.4
 
 
