@@ -250,6 +250,11 @@ LEAD_STEP = {"fast": 25e-12, "low": 40e-12}
 SAE_FALL_AT = 0.5
 RETURN_AT = 0.85
 
+# Read the latch's held value this long after SAE's fall, once the precharge has pulled SO back below 10%
+# (1.15 ns in fast mode and 1.92 ns in low mode at ss, from the read margin page), so that a latch that
+# failed to close reads as an error. CLKD rises once, so nothing opens the latch again before the read.
+HOLD_READ = {"fast": 1.6e-9, "low": 2.4e-9}
+
 
 def setup_sources():
     """Sources of the setup latch: in step k its bitline falls a growing lead before its SAE falls."""
@@ -271,6 +276,7 @@ def setup_sources():
 
 READ_MARGIN_CONTROL = """.control
 save v(vdd) v(SO) v(SAE) v(SETUP_SO) v(SETUP_SAE) v(SETUP_Q)
+save v(LAT) v(Q)
 tran $&step $&stop
 let half = v(vdd)[0]/2
 
@@ -316,17 +322,34 @@ if setup < 0 | misses = 0
   quit 1
 end
 
+* held value: the critical cell stores 0, so the closed latch must hold LAT high and Q low
+let lat_held = -10
+let q_held = -10
+let held_at = t_sae + hold_read
+meas tran lat_held find v(LAT) at=$&held_at
+meas tran q_held find v(Q) at=$&held_at
+if lat_held < -5 | q_held < -5
+  echo "read_margin: the held value of the critical cell was not read"
+  quit 1
+end
+let bit_errors = 0
+if lat_held < half | q_held > half
+  let bit_errors = 1
+end
+
 let lead_ps = lead*1e12
 let setup_ps = setup*1e12
 let margin_ps = (lead - setup)*1e12
 echo "lead_ps = $&lead_ps"
 echo "setup_ps = $&setup_ps"
 echo "margin_ps = $&margin_ps"
+echo "bit_errors = $&bit_errors"
 .endc
 .end
 """
 
-BENCH_NODES = {"SETUP_SO": "xls.so", "SETUP_SAE": "ls_sae", "SETUP_Q": "ls_q", "SO": "xpath.xcol.xsense_so", "SAE": "xpath.sae"}
+BENCH_NODES = {"SETUP_SO": "xls.so", "SETUP_SAE": "ls_sae", "SETUP_Q": "ls_q", "SO": "xpath.xcol.xsense_so", "SAE": "xpath.sae",
+               "LAT": "xpath.xcol.xsense_lat", "Q": "q"}
 
 
 def read_margin_control(nodes=BENCH_NODES, steps=SETUP_STEPS):
@@ -378,6 +401,7 @@ def read_margin_deck():
               ".csparam step={mode > 0.5 ? 20p : 40p}",
               ".csparam sweep_start={sweep_start}",
               ".csparam sweep_period={sweep_period}",
+              f".csparam hold_read={{mode > 0.5 ? {HOLD_READ['fast']:.3g} : {HOLD_READ['low']:.3g}}}",
               f".csparam stop={{sweep_start+{SETUP_STEPS}*sweep_period}}", ""]
     lines += read_margin_control().splitlines()
     return "\n".join(lines) + "\n"
