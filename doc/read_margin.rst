@@ -5,7 +5,8 @@ The output latch of a sense stage closes when SAE falls, so the sense output (SO
 read must have reached the latch input a setup time before that edge. The replica times SAE, and the
 second timing rule of the replica ("Timing rules" in the replica note) asks that the mean less 4 sigma
 of the lead of SO over SAE's fall is at least the latch's simulated setup time at the same corner. The
-read_margin testbench measures that lead under mismatch of every device, replica included.
+read_margin testbench measures that lead under mismatch of every device, replica included, and counts in
+each sample whether the latch holds the cell's value after SAE falls.
 
 Testbench
 ---------
@@ -35,6 +36,20 @@ at 0.85 of it. A step captures when Q is low 0.3 of a step period (240 ps and 36
 that captures before the first one that misses. The run fails, and prints no figure, when no step misses,
 when the longest lead does not capture, or when any edge is missing.
 
+The lead times only the first rise of SO, so it can't see a sense output that falls back below the
+latch's threshold before SAE falls. The testbench therefore also reads the value that the output latch of
+the critical column holds. The cell stores 0, so the latch must hold LAT (``xpath.xcol.xsense_lat``) high
+and drive Q of the read path low. Both are read 1.6 ns (fast mode) or 2.4 ns (low mode) after SAE's 50%
+fall, and the sample counts one bit error when LAT is below half the supply or Q is above it. The
+precharge starts only after SAE has fallen, and the read comes after it has pulled SO back below 10% of
+the supply, so a latch that failed to close is counted as well. With nominal devices SO was below 10% at
+most 1.15 ns (fast) and 1.92 ns (low) after SAE's fall, both at ss, over the eight conditions of the rows
+(``signoff sim signoff/sram16x16.toml read_margin --samples 0`` at each condition, extracted column and
+replica, with a copy of each deck that also wrote out SO, LAT, Q and PRE_B). CLKD rises once in the run,
+so nothing opens the latch again, and the read comes about 3 ns (fast) and 4 ns (low) before the end of
+the transient at the slowest condition. The run fails, and prints no figure, when LAT or Q can't be read
+at that time.
+
 The testbench prints, for each sample:
 
 ===========  ==============================================================================
@@ -43,6 +58,8 @@ Figure       Meaning
 lead_ps      SAE at 50% falling, less SO of the critical column at 50% rising
 setup_ps     setup time of the second latch, as above
 margin_ps    lead_ps less setup_ps
+bit_errors   1 when the critical column's latch does not hold LAT high and Q low after SAE
+             falls, as above, and 0 when it does
 ===========  ==============================================================================
 
 Each sample's setup is taken on a latch with its own mismatch draw, so the spread of margin_ps holds
@@ -50,7 +67,9 @@ the spread of the setup time as well as that of the lead. The rows therefore jud
 a little stricter than comparing the lead with a nominal setup time.
 
 The measurement in the control section is tested by ``tests/test_read_margin.py`` on ideal waveforms
-with known edges.
+with known edges. For the held value these are a right read, an SO that falls back before SAE falls, a
+latch that resolves just after SAE's fall, a latch that stays open and follows SO down, a change after
+the read, LAT and Q that disagree, and a missing node, SAE fall or read time, which must fail the run.
 
 Rows
 ----
@@ -60,6 +79,9 @@ read_margin_fast_sigma and read_margin_low_sigma its sigma, at ss and snfp and b
 each mode. The goals read_margin_fast_4sigma_ps and read_margin_low_4sigma_ps take the lowest mean less
 four times the highest sigma, and must be at least 0. The sigma rows carry the bound that the goal and
 a lead inside the access limit imply (4.5 ns and 12 ns over four).
+
+The rows read_margin_bit_errors_fast and read_margin_bit_errors_low take bit_errors at the same corners
+and conditions, with a limit of 0 and no statistic, so each of the 40 samples must hold the right value.
 
 Results
 -------
@@ -164,6 +186,30 @@ snfp 1.35 V 70 C      1909.3        39.1
 
 The means moved by 0.5 to 6.6 ps from the first form's, and the goals are 999.5 ps in fast mode and
 1,689.6 ps in low mode. The 320 runs took 3,299 s against 4,384 s in the CI of commit 624790a.
+
+Held value of the critical cell
+-------------------------------
+
+The count of the held value was run at one condition of each mode with ``signoff sim
+signoff/sram16x16.toml read_margin --corner ss --at mode=1 --at vdd=1.62 --at temp=-20 --samples 40 -j 2``
+and ``signoff sim signoff/sram16x16.toml read_margin --corner snfp --at mode=0 --at vdd=1.35 --at temp=70
+--samples 40 -j 2``. Both simulate the extracted column and replica, and take only the setup stage's
+read_sense and the kit inverters from their schematics.
+
+====================  ============  ==========  ==========  ============  =============
+Condition             bit_errors    Lowest LAT  Highest Q   Margin mean   Margin sigma
+                      (samples)     held (V)    held (mV)   (ps)          (ps)
+====================  ============  ==========  ==========  ============  =============
+ss 1.62 V -20 C       0 in 40       1.618       0.04        1353.2        24.3
+snfp 1.35 V 70 C      0 in 40       1.349       0.04        1909.3        39.1
+====================  ============  ==========  ==========  ============  =============
+
+Every sample held the right value. At ss, 1.62 V and -20 C the lead_ps, setup_ps and margin_ps of each
+sample are the same, to the printed digit, as in a run of the deck of commit 6f48afd, which had no count,
+with the same 40 seeds (``signoff sim signoff/sram16x16.toml read_margin --corner ss --at mode=1 --at
+vdd=1.62 --at temp=-20 -j 1``, which runs the rows' 40 samples). The margin at snfp, 1.35 V and 70 C is
+that of the CI of commit b16371b. The other six conditions of the rows have not been run with the count.
+The two runs of 40 samples took 69 s and 64 s with two samples at a time.
 
 Run time
 --------
