@@ -17,7 +17,7 @@ PNG = ROOT / "doc" / "column.png"
 # layer, colour, opacity, from the bottom up
 LAYERS = [((64, 20), "#f2e6b3", 0.6, "nwell"), ((65, 20), "#3c9d3c", 0.7, "diff"), ((65, 44), "#8ccf8c", 0.7, "tap"),
           ((66, 20), "#d23c3c", 0.7, "poly"), ((67, 20), "#7a5bc4", 0.45, "li1"), ((68, 20), "#3b7dd8", 0.35, "met1"),
-          ((69, 20), "#e08a1e", 0.35, "met2")]
+          ((69, 20), "#e08a1e", 0.35, "met2"), ((70, 20), "#2ab0a0", 0.35, "met3")]
 
 
 def panel(axis, cell, window, title):

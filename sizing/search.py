@@ -142,6 +142,18 @@ def bitline_energy_pj(sizes, cell_charge_fc, sense_charge_fc):
     return COLUMNS * evaluate.ENERGY_SUPPLY * (ROWS * cell_charge_fc + sense_charge_fc + wire_fc) / 1000
 
 
+def objective_scale(objectives):
+    """Span and low end of each objective over a front, or None while any objective has no span yet.
+
+    The stop rule's metrics are taken in these units for the whole search, so a front of one point, or one
+    whose points share a value, must not set them."""
+    objectives = np.asarray(objectives, dtype=float)
+    span = objectives.max(axis=0) - objectives.min(axis=0)
+    if len(objectives) < 2 or np.any(span <= 1e-9 * np.maximum(np.abs(objectives).max(axis=0), 1e-12)):
+        return None, None
+    return span, objectives.min(axis=0)
+
+
 def evaluate_population(genes, folder, model, jobs):
     sizes = [sizes_of(g) for g in genes]
     figures = evaluate.evaluate_cells([(s, {}) for s in sizes], folder, jobs=jobs)
@@ -275,11 +287,9 @@ def main(argv=None):
     while True:
         front = feasible_front(population)
         if front and scale is None:
-            objectives = objectives_of(front)
-            scale = np.maximum(objectives.max(axis=0) - objectives.min(axis=0), 1e-9 * np.abs(objectives).max(axis=0) + 1e-12)
-            offset = objectives.min(axis=0)
+            scale, offset = objective_scale(objectives_of(front))
         stopped = False
-        if front:
+        if front and scale is not None:
             stopped = rule.update((objectives_of(front) - offset) / scale)
         record = rule.history[-1] if rule.history else {}
         print("generation %d: %d feasible, front %d, %s, %.0f s" % (

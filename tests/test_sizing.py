@@ -468,3 +468,14 @@ def test_recorded_cells_needs_its_header(tmp_path):
     path.write_text("point,read_ua\n0,1\n")
     with pytest.raises(evaluate.EvaluationError):
         search.recorded_cells(str(path))
+
+
+def test_stop_units_wait_for_a_front_with_a_span():
+    print("search: objective scale of degenerate and spread fronts")
+    assert search.objective_scale([[-100.0, 1.2, 12.0]]) == (None, None)
+    assert search.objective_scale([[-100.0, 1.2, 12.0], [-90.0, 1.2, 11.0]]) == (None, None)
+    for order in (1, -1):
+        front = [[-100.0, 1.2, 12.0], [-90.0, 1.0, 11.0]][::order]
+        span, low = search.objective_scale(front)
+        assert span == pytest.approx([10.0, 0.2, 1.0])
+        assert low == pytest.approx([-100.0, 1.0, 11.0])
