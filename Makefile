@@ -6,7 +6,7 @@ CORES := $(shell nproc)
 BY_MEMORY := $(shell awk '/MemAvailable/ {print int(($$2 / 1048576 - 2) / 3)}' /proc/meminfo)
 JOBS ?= $(shell echo $$(( $(CORES) < $(BY_MEMORY) ? $(CORES) : $(BY_MEMORY) )))
 
-.PHONY: all build levels decks layout plot flow cases tables front crossings timing datasheet-data datasheet-access check signoff clean
+.PHONY: all build levels decks layout plot flow cases tables front crossings timing datasheet-data datasheet-access energy-split check signoff clean
 
 all: build signoff
 
@@ -66,6 +66,15 @@ datasheet-data: build
 
 datasheet-access: build
 	$(PYTHON) benches/datasheet/access_sweep.py --out $(DATASHEET)/access -j $(JOBS)
+
+ENERGY_SPLIT = build/energy_split
+
+# signoff sim exits 1 while the read_energy row is unmet, so go on to the script, which fails on a
+# run without its deck, its log or a read_charge figure
+energy-split: build
+	signoff sim signoff/sram16x16.toml energy --corner tt --at mode=1 --at vdd=1.8 --at temp=27 -j $(JOBS) \
+		--out $(ENERGY_SPLIT) || echo "energy-split: signoff sim exited $$?, reading its run"
+	$(PYTHON) benches/net_energy.py $(ENERGY_SPLIT) $(ENERGY_SPLIT)/net
 
 check:
 	$(PYTHON) -m pytest tests -q

@@ -137,7 +137,8 @@ their pictures in `doc/`, and `make crossings` runs each block's testbench at th
 operating ranges. `make timing` bisects the inputs' setup, hold and shortest cycle into
 `doc/input_timing.csv`, `make flow` takes the self-test controller through the stock OpenROAD flow,
 and `make datasheet-data` and `make datasheet-access` run the datasheet's pin capacitance, margin plots
-and access sweep. Items not met yet are listed in `signoff/pending`.
+and access sweep. `make energy-split` runs the energy testbench and splits its read energy by net (the
+read-energy note). Items not met yet are listed in `signoff/pending`.
 
 ## Using the macro
 
