@@ -172,6 +172,85 @@ the latch, SAEB and Q) and the column's share of PRE_B and SAE. The supply split
 the extraction, because the extracted column is flat and its write-driver devices carry no names, so
 the split above stays on the schematic.
 
+Split by net, with the column and replica drawn
+-----------------------------------------------
+
+``make energy-split`` runs the energy testbench with ``signoff sim signoff/sram16x16.toml energy --corner
+tt --at mode=1 --at vdd=1.8 --at temp=27`` into ``build/energy_split`` and then ``python3
+benches/net_energy.py build/energy_split build/energy_split/net``. The figures below come from that run of
+the extracted column and replica with the schematic ctrl and decoder. The script reruns the deck with the
+voltage of every net of one column (XCOL0), the replica, ctrl, the decoder and the macro's own wires saved,
+and books each net's energy as its capacitance times the sum of its rises in the measured cycle (200 to
+210 ns) times VDD. The column's nets are counted 16 times, because every column reads the same word.
+
+A net's capacitance is the sum of three parts.
+
+- Wire: every capacitor that touches the net in the extracted column and replica and in the schematic
+  blocks. A coupling capacitor between two nets counts in full on each of them, as if the other plate
+  were quiet, and a capacitor to VDD counts as one to ground.
+- Junctions and overlaps: each drain and source on the net. The charge per um2 of ad or as, per um of pd
+  or ps beyond the gate edge, and of the gate-edge sidewall and overlap of each transistor size was
+  measured in a small ngspice run of the kit's models at the run's corner and temperature. Each probe
+  ramps the terminal from 0 V to VDD with the other terminals at the device's own rail (VSS for NMOS,
+  VDD for PMOS, so the device is off) and divides the charge by VDD.
+- Gates: each gate on the net, ramped from 0 V to VDD in the same run with drain, source and body at the
+  rail. This holds the channel, both overlaps and the fringe.
+
+Each waveform is clamped to the rails, the point-to-point ringing that trapezoidal integration leaves after
+an edge is averaged out, and reversals under 5% of VDD are ignored, so a net that pulses up and back counts
+its rise once and a net that only falls draws nothing. A net is booked to the block that drives it. In the
+table, a column's net has the capacitance of one column and the energy of all 16. The lines "in each
+column" give one column's part of a shared net's capacitance and the energy of all 16 parts.
+
+==============================  ========  =====  ========  ========  =====  ======  ======  ===========
+Net (fF)                        Block     Wire   Junction  Overlap   Gate   Total   Rise V  Energy (pJ)
+==============================  ========  =====  ========  ========  =====  ======  ======  ===========
+Read bitline RBL                column    13.02  7.72      3.63      2.68   27.05   1.80    1.402
+SO                              column    5.26   1.79      0.36      2.07   9.49    1.92    0.525
+SAEB                            column    4.44   0.74      0.16      1.45   6.79    1.80    0.352
+LAT                             column    1.67   0.94      0.29      1.73   4.63    1.80    0.240
+Q, wire with the 5 fF load      column    6.43   0.86      0.19      2.80   10.28   0       0.000
+other column nets               column                                                      0.046
+SAE                             ctrl      86.93  2.62      0.76      42.93  133.25  1.80    0.432
+SAE in each column              ctrl      4.91   0         0         2.43   7.34    1.80    0.380
+PRE_B                           ctrl      13.84  2.67      0.76      15.68  32.95   1.80    0.107
+PRE_B in each column            ctrl      0.32   0         0         0.92   1.24    1.80    0.064
+RD                              ctrl      3.10   2.62      0.76      34.87  41.36   1.80    0.134
+CKN and CKP                     ctrl      6.00   5.24      1.52      47.85  60.63   1.80    0.196
+other ctrl nets                 ctrl                                                        0.456
+read wordline RWL0 (selected)   decoder   25.95  1.60      0.46      18.12  46.13   1.80    0.149
+RWL_REP                         decoder   22.72  1.60      0.46      2.26   27.04   1.80    0.088
+other decoder nets              decoder                                                     0.171
+replica bitline RBLR            replica   15.60  7.75      3.66      2.68   29.69   1.80    0.096
+other replica nets              replica                                                     0.153
+==============================  ========  =====  ========  ========  =====  ======  ======  ===========
+
+=====================================  ==============
+Block                                  Energy (pJ)
+=====================================  ==============
+columns                                2.565
+ctrl                                   1.325
+decoder                                0.408
+replica                                0.250
+assigned                               4.548
+measured (read_energy_pj)              4.957
+unassigned                             0.410 (8.3%)
+=====================================  ==============
+
+The split accounts for 91.7% of the measured figure. The unassigned part is what no net's capacitance
+holds: the short-circuit current of the gates while their inputs pass the middle (the sense inverter while
+RBL falls through its trip, the keeper against the selected cell, the drivers' edges), leakage, and the
+error of the coupling rule. None of these was measured on its own. Of the assigned figure, 0.47 pJ is in
+capacitors between two nets that both move in the cycle, the largest SAE to SO in each column (1.43 fF),
+and the rule counts each of those in full on both sides. With a reversal band of 1% or 10% of VDD in place
+of 5%, the assigned figure is 4.61 pJ or 4.50 pJ. The nets that the testbench drives (CLK, EN, WE, the
+addresses and D) are left out, because their charge comes from the input drivers' supply.
+
+The read bitline takes 1.40 pJ, and under half of its 27.1 fF is wire. The sense stage's own nodes (SO,
+SAEB and LAT) take 1.12 pJ more, and SAE, whose 133 fF sits mostly in the columns (7.3 fF each, of it
+4.9 fF of wire), takes 0.43 pJ. SAE, RD and PRE_B together hold 207 fF and take 0.67 pJ, against the
+estimate of 160 fF and 0.6 pJ below. Q falls in this cycle and draws nothing.
+
 What the row needs
 ------------------
 
