@@ -13,9 +13,9 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 p
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice the nfet for equal edges
 .ends
 
-* inverter, write clock driver
+* inverter, write clock and SAE driver
 .subckt ctrl_inv3 A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ WCLK into 16 register clock inputs and 10 fF of wire, about 43 fF
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ WCLK into 16 register clock inputs and 10 fF of wire (about 43 fF), and SAE into 16 latches (about 75 fF) at the fanout of the 133 fF that inv5 drove
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ twice the nfet for equal edges
 .ends
 
@@ -41,10 +41,10 @@ XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 
 * NAND2, precharge driver
 .subckt ctrl_nand2x A B Y VDD VSS
-XNA X A VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-stack, PRE_B falls as an inverter of 1 um, well inside the cycle
-XNB Y B X VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XNA
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PRE_B into 17 precharge gates and 10 fF of wire (about 33 fF), high two stages before RWL
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XPA
+XNA X A VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ two-stack, PRE_B falls as an inverter of 0.8 um, well inside the cycle
+XNB Y B X VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ as XNA
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ PRE_B into 17 precharge gates of 0.55 um and their wire (about 28 fF, the split by net), high two stages before RWL
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ as XPA
 .ends
 
 * NAND3, input C next to the output
@@ -138,7 +138,7 @@ XRB2 RDN RD VDD VSS ctrl_inv5
 
 * SAE, RD and SAE_REQ
 XSA1 SAE_REQ RD SAEN VDD VSS ctrl_nand2
-XSA2 SAEN SAE VDD VSS ctrl_inv5
+XSA2 SAEN SAE VDD VSS ctrl_inv3
 
 * PRE_B, high while RD or SAE is high
 * Precharge must not restart before the output latches have closed, so PRE_B falls only after SAE has.

@@ -8,7 +8,7 @@ XPRE RBL PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 p
 XKEEP RBL SO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half the gate of a 1 um keeper on SO, still a small share of a 4-sigma-weak cell and far above 15 cells' leakage
 
 * skewed sense inverter
-XSP SO RBL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, SO's load is a few fF and the bitline's input must stay small
+XSP SO RBL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ charges SO and the open latch for a setup near 0.1 ns at ss, with a small input on the bitline
 XSN1 SO RBL SN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum stack of two raises the trip point
 XSN2 SN RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum stack of two raises the trip point
 
@@ -18,7 +18,7 @@ XEN SAEB SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 
 * latch input gate, open while SAE is high
 XTN SO SAE LAT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, LAT is one small gate
-XTP SO SAEB LAT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ passes the rising SO at full strength into two small gates
+XTP SO SAEB LAT VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ passes the rising SO at full strength
 
 * output inverter, Q = NOT SO
 XQP Q LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ about 8 fF of pin load in about 0.1 ns at tt

@@ -29,7 +29,7 @@ XKEEP0 rblr det VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 p
 XKEEP1 rblr det VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same keeper as the sense stage, one for each replica cell
 
 * detector, the same skewed inverter as the sense stage
-XDETP det rblr VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the sense inverter so the threshold tracks the sense trip
+XDETP det rblr VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as the sense inverter so the threshold tracks the sense trip
 XDETN1 det rblr DN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the sense inverter
 XDETN2 DN rblr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the sense inverter
 

@@ -204,7 +204,7 @@ def write_front(front, command, generations, reason, start_folder):
         handle.write("# objectives: read_ua at ss 1.35 V 0 C (max), leak_na per bit at ff 1.45 V 70 C (min), "
                      "area_um2 from layout/cell_template.py (min); nominal schematic figures\n")
         handle.write("# constraints: hold and write nominal - 5 scaled sigma above their limits plus 20 mV, "
-                     "bitline_pj (a word's read bitlines at tt 1.8 V) at most %.1f pJ\n" % BITLINE_BUDGET_PJ)
+                     "bitline_pj (a word's read bitlines at tt 1.8 V) at most %.2f pJ\n" % BITLINE_BUDGET_PJ)
         names = ["point"] + ["%s_%s_um" % (pair, part) for pair in PAIRS for part in ("w", "l")]
         names += ["read_ua", "leak_na", "area_um2", "hold_nominal_mv", "hold_slack_mv", "write_nominal_mv", "write_slack_mv",
                   "bitline_pj"]
