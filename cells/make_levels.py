@@ -35,6 +35,9 @@ CELL_WIDTH_UM, CELL_HEIGHT_UM, _, _ = cell_template.frame(SIZES)
 
 # wire of a line that spans every column and the replica
 SPAN_FF = (COLUMNS + 1) * CELL_WIDTH_UM * MET1_FF_PER_UM
+# A column's extraction holds its own segment of every wordline, drawn across its full width, so only the
+# columns cut to their critical row need the wordline's wire as an estimate.
+CUT_WORDLINE_FF = (COLUMNS - 1) * CELL_WIDTH_UM * MET1_FF_PER_UM
 
 
 def gate_cap_ff(width, length):
@@ -122,21 +125,23 @@ def column():
     return "\n".join(lines) + "\n"
 
 
-def shared_blocks(lines):
+def shared_blocks(lines, wordline_ff):
     """Control, decoder, replica and the wires that span every column."""
     lines += ["* control, decoder and replica",
               "XCTRL CLK EN WE A0 A1 A2 A3 SAE_REQ A0Q A1Q A2Q A3Q RD WR WDEN WCLK PRE_B SAE VDD VSS ctrl",
               f"XDEC A0Q A1Q A2Q A3Q RD WR {names('RWL')} {names('WWL')} RWL_REP VDD VSS decoder",
-              "XREP RWL_REP PRE_B MODE SAE_REQ VDD VSS replica", "",
-              "* wordline wires across the array and replica"]
-    lines += [f"C{net}{i} {net}{i} VSS {fmt(SPAN_FF)}f" for net in ("RWL", "WWL") for i in range(ROWS)]
-    lines += [f"CRWL_REP RWL_REP VSS {fmt(SPAN_FF)}f", "", "* control wires along the array"]
+              "XREP RWL_REP PRE_B MODE SAE_REQ VDD VSS replica", ""]
+    if wordline_ff:
+        lines += ["* wordline wires of the cut columns"]
+        lines += [f"C{net}{i} {net}{i} VSS {fmt(wordline_ff)}f" for net in ("RWL", "WWL") for i in range(ROWS)]
+    lines += ["* replica wordline across the array", f"CRWL_REP RWL_REP VSS {fmt(SPAN_FF)}f", "",
+              "* control wires along the array"]
     lines += [f"C{net} {net} VSS {fmt(SPAN_FF)}f" for net in ("PRE_B", "SAE", "WDEN", "WCLK")]
 
 
 def top():
     lines = [BANNER, *(f".include {block}.spice" for block in ("column", "ctrl", "decoder", "replica")), "", f".subckt sram16x16 CLK EN WE MODE A0 A1 A2 A3 {names('D')} {names('Q')} VDD VSS"]
-    shared_blocks(lines)
+    shared_blocks(lines, 0)
     lines += ["", "* columns, 15 at the far end from the decoder"]
     lines += [f"XCOL{j} {names('WWL')} {names('RWL')} WCLK D{j} WDEN PRE_B SAE Q{j} VDD VSS column" for j in range(COLUMNS)]
     return "\n".join(lines + [".ends"]) + "\n"
@@ -153,7 +158,7 @@ def critical_path():
     lines += [f"C{net} {net} VSS {fmt(bitline_ff)}f" for net in ("RBL", "WBL", "WBLB")]
     lines += ["XSENSE RBL PRE_B SAE Q VDD VSS read_sense", "XWRITE WCLK D WDEN WBL WBLB VDD VSS write_driver", ".ends", "",
               f".subckt critical_path CLK EN WE MODE A0 A1 A2 A3 {names('D')} {names('Q')} VDD VSS"]
-    shared_blocks(lines)
+    shared_blocks(lines, CUT_WORDLINE_FF)
     lines += ["", "* gates of the 15 cut cells on each other row"]
     lines += [f"CRWL{i}_CELLS RWL{i} VSS {fmt(rwl_missing)}f" for i in range(ROWS) if i != CRITICAL_ROW]
     lines += [f"CWWL{i}_CELLS WWL{i} VSS {fmt(wwl_missing)}f" for i in range(ROWS) if i != CRITICAL_ROW]
@@ -168,7 +173,7 @@ def read_path():
     others = COLUMNS - 1
     loads = {
         "RD": (ROWS - 1) * gate_load_ff("decoder", "dec_wl", "EN") + wire_ff("decoder", "CRD"),
-        "RWL": SPAN_FF + others * gate_ff("ra"),
+        "RWL": CUT_WORDLINE_FF + others * gate_ff("ra"),
         "RWL_REP": SPAN_FF,
         "PRE_B": SPAN_FF + others * gate_load_ff("read_sense", "read_sense", "PRE_B"),
         "SAE": SPAN_FF + others * gate_load_ff("read_sense", "read_sense", "SAE"),
