@@ -19,19 +19,19 @@ draws a clean cell.
 From the bottom of the cell up you find the VSS rail, the NMOS row, two met1 wordline tracks (RWL, then WWL),
 the PMOS row in its n-well and the VDD rail. The NMOS row holds two strips with vertical gates: the write strip
 (WBL, AX0, Q, PD0, VSS, PD1, QB, AX1, WBLB) and the read stack (VSS, RPD, RA, RBL). The storage nodes are
-cross-coupled in li1, and the gate pads of the pair sit in the gap between the rows. WBL, WBLB and RBL run
-vertically on met2, with a VSS and a VDD strap on met2 between WBL and WBLB. Rows are mirrored, so every
-rail and every n-well is shared by two rows, and each cell taps its n-well under the VDD rail.
+cross-coupled in li1, and the gate pads of the pair sit in the gap between the rows. WBL and WBLB run
+vertically on met2 and RBL on met3, with a VSS and a VDD strap on met2 between WBL and WBLB. Rows are mirrored,
+so every rail and every n-well is shared by two rows, and each cell taps its n-well under the VDD rail.
 
 The pitch follows the widest NMOS device (height) and the gate lengths (width). Junctions between devices of
 different pairs are always drawn wide enough for unequal widths, so the frame never shrinks when a width grows.
 
 ========================================  ===============================
-Figure (drawn, current sizes)             Value
+Figure (``make layout``, current sizes)   Value
 ========================================  ===============================
-Cell width, along the wordlines           4.100 um
-Cell height, along the bitlines           3.295 um
-Cell area                                 13.509 um2
+Cell width, along the wordlines           4.660 um
+Cell height, along the bitlines           2.955 um
+Cell area                                 13.770 um2
 ========================================  ===============================
 
 The sizes are PD 0.60/0.15, PU 0.42/0.15, AX 0.62/0.17, RA 0.90/0.15 and RPD 1.32/0.15 um (point 20 of the
@@ -40,39 +40,97 @@ front). The read stack sets the height, because RPD is the widest device.
 Column floorplan
 ----------------
 
-The column is exactly one cell wide (4.100 um) and 93.28 um tall, 382.4 um2 in all, so sixteen columns tile
-at the cell pitch. From the bottom up it holds write_driver, read_sense and the array. Each periphery block is
-folded into slices of the cell's width.
+The column is exactly one cell wide (4.66 um) and 80.97 um tall, so sixteen columns tile at the cell pitch. From
+the bottom up it holds write_driver, read_sense and the array. Each periphery block is folded into slices of the
+cell's width.
 
-==============  ===================================================================
-Slice           Devices
-==============  ===================================================================
-write_driver 3  clock phase inverters (CLKB, CLKP) and the data input inverter
-write_driver 2  master latch: two transmission gates and two inverters
-write_driver 1  slave latch: two transmission gates and two inverters
-write_driver 0  WBL and WBLB drivers
-read_sense 2    latch input gate, hold feedback and output inverter
-read_sense 1    skewed sense inverter and the latch enable inverter's PMOS
-read_sense 0    precharge, keeper and the latch enable inverter's NMOS
-array           16 cells in mirrored rows, a substrate tap row every 4 rows
-==============  ===================================================================
+==============  ==================================================================  ==============================
+Slice           Devices                                                             Tracks, from the NMOS row
+==============  ==================================================================  ==============================
+write_driver 3  clock phase inverters (CLKB, CLKP) and the data input inverter      CLKB CLK CLKP D DI
+write_driver 2  master latch: two transmission gates and two inverters              MF M DI MB CLKP CLKB
+write_driver 1  slave latch: two transmission gates and two inverters               SF S MB SB CLKB CLKP
+write_driver 0  WBL and WBLB drivers                                                WDEN WBL SB SF WBLB
+read_sense 2    latch enable inverter (XEP, XEN)                                    SAE SAEB
+read_sense 1    latch input gate, hold feedback and output inverter, upside down    SO LAT Q, SAE and SAEB
+read_sense 0    precharge, keeper and skewed sense inverter                         SO PRE_B RBL
+array           16 cells in mirrored rows                                           RWL and WWL of each row
+==============  ==================================================================  ==============================
 
-Row 0 of the array is next to read_sense 0. A tap row holds a substrate tap under a met1 VSS strip and joins
-the rails of the two rows beside it, so no NMOS device is more than two cell rows from a substrate tap (Magic's
-LU.2 latch-up rule allows 15 um). Every slice has its own substrate tap under its VSS rail and its own n-well
-tap under its VDD rail.
+Row 0 of the array is next to read_sense 0. Every cell taps the substrate under its VSS rail and its n-well under
+its VDD rail, and every slice has a substrate tap under its VSS rail and an n-well tap under its VDD rail. Two
+slices that face each other with the same kind of tap overlap until their taps and rails coincide, and share them:
+read_sense 0 and 1 share a substrate tap, and read_sense 1 and 2 share an n-well tap.
 
-Each slice has one NMOS and one PMOS diffusion row with vertical gates. Every net of the slice has its own met1
-track in the channel between the rows, listed in ``layout/column.py``. Gates reach their track through a poly
-pad and li1, and junctions through an li1 stub. Sources on a supply run into the tap strip beside their row.
-The script checks that no stub or pad of one net crosses one of another net before it draws the channel. Two
-transmission gates driven by complementary clocks can't both reach their tracks when their NMOS and PMOS gates
-share an x, so the PMOS half of each latch is placed one gate to the right of the NMOS half.
+Each slice has one NMOS and one PMOS diffusion row with vertical gates. Every net of the slice has a met1 track in
+the channel between the rows, listed in ``layout/column.py``, and two nets whose runs along the channel stay
+apart may share a track (SAE and SAEB in read_sense 1). Gates reach their track through a poly pad and li1, and
+junctions through an li1 stub. A gate longer than the minimum (the keeper's 0.5 um) narrows to the minimum poly
+width past its endcap. Sources on a supply run into the tap strip beside their row. Before it draws the channel,
+the script checks that no stub or pad of one net comes within the li1 or poly spacing of one of another net or of
+a supply contact, and that no two nets on one track meet. Two transmission gates driven by complementary clocks
+can't both reach their tracks when their NMOS and PMOS gates share an x, so the PMOS half of each latch is placed
+one gate to the side of the NMOS half. A slice can be placed upside down, with its NMOS row on top.
 
-Nets that span slices (SO, SAE and SAEB in read_sense, SB, SF, MB, CLKB, CLKP and DI in write_driver) rise on
-met2, in the lanes between the bitlines and straps or on a bitline's own x below the slice where that bitline
-ends. The bitlines drop on met2 to their tracks (RBL to read_sense 0 and 1, WBL and WBLB to write_driver 0),
-and the supply straps meet every slice's rails.
+The sense stage's bitline devices (XPRE, XKEEP, XSP, XSN1, XSN2) all sit in read_sense 0, right under the array,
+so RBL comes down on met3 once, to the top track of that slice. SO leaves read_sense 0 on its bottom track, and
+read_sense 1 is upside down, so SO lands on the top track of that slice after the shortest rise. SAE and SAEB
+share the bottom track of read_sense 1, and the latch enable inverter has a slice of its own below. No SAE track,
+riser or pad lies beside SO.
+
+Nets that span slices rise on met2, in the lanes between the bitlines and straps or on a bitline's own x where
+that bitline is absent:
+
+=====================  ===============================================================
+Net                    Riser
+=====================  ===============================================================
+SO                     RBL's x, from read_sense 0 to read_sense 1, below the met3 drop
+SAEB                   RBL's x, from read_sense 1 to read_sense 2, 0.88 um below SO's
+SAE                    free lane 1, between the VDD strap and WBLB
+SB, SF, MB             free lanes 0, 1 and 2 in write_driver
+CLKB, CLKP, DI         the WBL, RBL and WBLB columns below write_driver 0
+=====================  ===============================================================
+
+WBL and WBLB run on met2 from the array to their tracks in write_driver 0, and the supply straps meet every
+slice's rails.
+
+Sense stage capacitance
+-----------------------
+
+The table gives the wire capacitance of the sense stage's nets before and after read_sense was folded into the
+slices above. Each figure is the sum of every C element that touches the net in the Magic extraction
+(capacitance only) of the drawn column or replica, written by ``signoff extract signoff/column.toml column`` and
+``signoff extract signoff/replica.toml replica``. Before is the drawing of commit 7b38a5c, after is this one.
+
+=======================================  ===========  ==========
+Net                                      Before (fF)  After (fF)
+=======================================  ===========  ==========
+RBL, whole                               10.37        8.39
+RBL, outside the array                   3.64         1.66
+SO (xsense_so)                           4.65         2.22
+SO to SAE                                1.27         0.02
+SAE                                      4.64         1.76
+SAEB (xsense_saeb)                       4.26         1.43
+LAT (xsense_lat)                         1.66         1.44
+Q                                        1.40         1.70
+replica rblr, whole                      10.40        8.71
+replica rblr, outside the array          3.51         1.81
+replica det                              7.10         3.96
+=======================================  ===========  ==========
+
+The parts outside the array were measured on copies of the column and the replica whose met3 bitline is cut
+0.3 um below the lowest cell contact and whose sense stage (or detector) takes the bitline under another name,
+so the extraction reports the array's part and the periphery's part apart. Those copies are not kept in the
+project. With its four gates (XEP, XEN, XTN, XFP2) at 0.68 fF each, the gate estimate of
+``cells/make_levels.py``, SAE carries 4.48 fF per column.
+
+SO is still 2.22 fF, above the 1.5 fF that was aimed for. Its net spans four device rows in two slices: the
+sense inverter and keeper in read_sense 0 and the latch input gate in both rows of read_sense 1. On another such
+copy, with the riser taken out and the latch input gate's SO renamed, the part in read_sense 0 extracts to
+0.96 fF and the part in read_sense 1 to 0.82 fF, so the riser and the track runs to it, about 3 um of metal, add
+0.44 fF. The kit's Magic rules count side coupling up to 8 um away (sidehalo 8), so no choice of lane takes much
+of that off. Q grew from 1.40 to 1.70 fF because the PMOS row of read_sense 1 now runs the other way from its
+NMOS row, which keeps LAT's track short and puts XFP1's Q gate at the far end of the row.
 
 Ports
 -----
@@ -92,8 +150,10 @@ Every label is placed in the top cell.
 Verification
 ------------
 
-``signoff run signoff/column.toml`` was run on the column drawn from the current sizes and ended with SIGNOFF
-PASS. It checks the following.
+``signoff run signoff/column.toml`` checks the following. Its last whole run, on an earlier drawing, ended with
+SIGNOFF PASS, and the pex figure and the column_rw result below come from that run. On the present drawing only
+``signoff run signoff/column.toml --only drc`` (passed) and ``signoff extract signoff/column.toml column`` (its
+LVS match passed) were run.
 
 =====================  ======================================================================
 Check                  Result
@@ -105,17 +165,20 @@ column_rw              0 bit errors at tt 1.8 V 27 C, ss 1.62 V -20 C and ff 1.9
 fault                  the planted missing bitline mcon fails lvs
 =====================  ======================================================================
 
+The fault's patch (tests/faults/bitline_mcon.patch) no longer applies to ``layout/cell_template.py``, because
+the bitcell's RBL contact has moved to the shared VSS edge, so that row fails until the patch is redone.
+
 The column_rw testbench drives every port through sky130_fd_sc_hd__inv_2 gates, writes 0 into row 5 and reads
-it, then writes 1 and reads it, on the extracted netlist. The extracted wire capacitance of the bitlines,
-summed from ``build/extracted/column.spice``, is 14.3 fF on RBL, 17.9 fF on WBL and 15.6 fF on WBLB. The
-critical-path level still estimates 6.61 fF for each bitline of its cut columns (met1 at 0.12 fF/um over 16
-cell heights), about half of what the extraction finds. SAE carries 4.9 fF of wire inside the column because
-it rises through all three read_sense slices.
+it, then writes 1 and reads it, on the extracted netlist. The extracted wire capacitance of the bitlines of the
+present drawing, summed from ``build/extracted/column.spice``, is 8.39 fF on RBL, 15.23 fF on WBL and 13.71 fF on
+WBLB. The critical-path level still estimates 6.61 fF for each bitline of its cut columns (met1 at 0.12 fF/um
+over 16 cell heights), less than the extraction finds.
 
 The clean result for other sizes was checked with ``signoff run signoff/column.toml --only drc`` on columns drawn
 at the lower and upper corners of the search's bounds and at six random points inside them, and on three columns
-abutted side by side at the current sizes, both corners and one mixed point. The slices are
-sized for the narrowest cell the bounds allow (4.06 um), and the script stops with an error if one does not fit.
+abutted side by side at the current sizes, both corners and one mixed point, all on earlier drawings. The
+read_sense slices now need the whole 4.66 um of the current cell and write_driver 0 needs 4.05 um, while the
+lower corner of the bounds draws a 3.72 um cell, so the script stops there with an error.
 LVS was also run, with ``signoff run signoff/column.toml --only drc,lvs`` in a scratch copy whose bitcell netlist
 held the new sizes, at both corners of the bounds and at PD 1.02/0.15, PU 0.42/0.30, AX 0.55/0.22, RA 1.50/0.15
 and RPD 0.60/0.27 um, and matched each time. A pull-up drawn as the high-threshold PMOS (the hvtp layer) was checked

@@ -215,78 +215,83 @@ Drawn replica
 
 ``python3 layout/draw.py`` (``make layout``) writes build/gds/replica.gds with
 layout/replica.py, and ``python3 layout/plot_replica.py`` draws the figure
-below. With the picked cell the replica is 4.58 um wide and 83.75 um tall (383.6 um2). It is as
+below. With the picked cell the replica is 5.14 um wide and 67.84 um tall (348.7 um2). It is as
 wide as a cell, plus the neighbour line described below.
 
 .. image:: replica.png
 
 The array is placed by the column's own function, so it is stacked exactly as
-in the column: 16 bitcell8t rows, mirrored in pairs so that they share rails,
-with the column's tap row below rows 0, 4, 8 and 12 and above row 15. The
-replica cells are rows 7 and 8, so each has a dummy on either side. Every WWL
+in the column: 16 bitcell8t rows, mirrored in pairs so that they share rails.
+The replica cells are rows 7 and 8, so each has a dummy on either side. Every WWL
 is tied to the VDD strap and every dummy RWL to the VSS strap by a via on the
 strap. RWL_REP comes down from rows 7 and 8 in met2 on a free lane between
 the VDD strap and WBLB, so WBLB shields it from the replica bitline, and it
 reaches the bottom edge of the block. A tie row of 0.8 um above the array
 joins WBL to the VSS strap and WBLB to the VDD strap in met2.
 
-The periphery is folded into five slices of the cell's width in the column's
+The periphery is folded into four slices of the cell's width in the column's
 gate-matrix style. Each slice has one NMOS and one PMOS row, vertical poly and
-one met1 track for each net in the channel. From the array down:
+a met1 track for each net in the channel. From the array down:
 
-======  =============================================  ==========================
-Slice   Devices                                        Tracks, from the NMOS row
-======  =============================================  ==========================
-0       precharge, two keepers; MODE inverter NMOS     MODEB MODE rblr PRE_B det
-1       detector stack and PMOS; MODE inverter PMOS    rblr det MODE MODEB
-2       low-tap chain (two inverters)                  det d1 TAPLOW
-3       multiplexer, PMOS one gate to the right        det SEL TAPLOW MODE MODEB
-4       output buffer                                  SEL SELB SAE_REQ
-======  =============================================  ==========================
+======  ==============================================  ==========================
+Slice   Devices                                         Tracks, from the NMOS row
+======  ==============================================  ==========================
+0       precharge, two keepers, detector                det PRE_B rblr
+1       low-tap chain (two inverters), upside down      det d1 TAPLOW
+2       multiplexer and MODE inverter                   MODE MODEB det SEL TAPLOW
+3       output buffer, upside down                      SEL SELB SAE_REQ
+======  ==============================================  ==========================
 
-The detector slice is drawn as the sense stage's inverter slice. The NMOS
-stack runs VSS, XDETN2, XDETN1, ``det`` from left to right, and the PMOS row
-holds the MODE inverter's PMOS and then XDETP, so XDETP sits over XDETN1 in
-the place of the sense inverter's PMOS, with the same orientation. Slice 0
-keeps read_sense's precharge and keeper strip with the second keeper added.
+Slice 0 is read_sense 0 of the column with the detector in the place of the
+sense inverter: XPRE, XKEEP0, XDETP, XDETN1 and XDETN2 sit exactly where
+XPRE, XKEEP, XSP, XSN1 and XSN2 sit, on the same tracks. The second keeper,
+XKEEP1, has a strip of its own at the left end of the PMOS row. det leaves
+slice 0 on its bottom track and lands on the top track of the upside-down
+slice 1, exactly as SO lands in read_sense 1. In the multiplexer the PMOS
+strip sits one gate to the left of the NMOS strip, so the two gates of a pass
+gate never share an x, and the MODE inverter sits beside it, so MODEB stays in
+that slice. Facing slices share their taps as in the column.
 Nets that join slices run on met2 risers:
 
-========  ====================================
+========  ==========================================
 Net       Riser
-========  ====================================
-rblr      the bitline itself, down to slice 1
-det       free lane 0
-MODE      the WBL column, below the array
-MODEB     the WBLB column, below the array
-TAPLOW    free lane 2
+========  ==========================================
+rblr      the met3 bitline, down to slice 0
+det       RBL's x, from slice 0 to slice 2
+TAPLOW    free lane 4
 SEL       free lane 3
+MODE      free lane 0, a landing for its label only
 RWL_REP   free lane 1, array to bottom edge
-========  ====================================
+========  ==========================================
 
-The replica bitline is the cell's RBL line in met2 from the top tap row down
-to its track in slice 1, 66.2 um in all, the same length as a data bitline
-from the top tap row to its sense inverter. The drawn data bitline has
-14.32 fF of extracted wire capacitance in the column alone (``signoff extract
-signoff/column.toml column``), and the replica bitline without its right-hand
-neighbour gave 14.19 fF. In the macro a data bitline also has the next
-column's WBL beside it, 0.3 um away, so the replica draws that line too (tied
-to VSS across the tie row), which brings ``rblr`` to 17.04 fF. The drawn rows
-of the results table take 17 fF for a data bitline in the array.
+The replica bitline runs on met3 like a data bitline and drops the same
+distance below the array, to the same track of the same slice. The Magic
+extraction (capacitance only) of this drawing (``signoff extract
+signoff/replica.toml replica``) gives 8.71 fF on ``rblr``, 1.81 fF of it
+outside the array, against 8.39 fF and 1.66 fF on RBL in the column (Column
+layout, Sense stage capacitance). The difference outside the array is the
+second keeper's junction and its run of track. In the macro a data bitline
+also has the next column's WBL beside it, 0.3 um away, so the replica draws
+that line too (tied to VSS across the tie row).
 
-Substrate taps run along the bottom of every slice and in every tap row of
-the array, at most four cell rows (14.2 um) apart, inside the kit's 15 um
-latch-up distance. The n-wells are tapped in every bitcell and along the top
-of every slice. Every port is labelled on metal in the top cell: RWL_REP,
-MODE, VDD and VSS on met2, PRE_B and SAE_REQ on met1.
+Every cell taps the substrate and its n-well, and every slice has a substrate
+tap along its VSS rail and an n-well tap along its VDD rail. Every port is
+labelled on metal in the top cell: RWL_REP, MODE, VDD and VSS on met2, PRE_B
+and SAE_REQ on met1.
 
 Checks
 ------
 
-``signoff run signoff/replica.toml -j 2`` signs the replica off
-(SIGNOFF PASS): zero DRC errors in KLayout and Magic, an LVS match in netgen,
-and both rows met on the extracted netlist (C only) at every corner. Note that
-the configuration includes no locked limits file, so its rows are the
-project's own. The whole run takes about 32 s of wall time and 64 s of
+On the drawing before slices 0 and 1 were redrawn, ``signoff run
+signoff/replica.toml -j 2`` signed the replica off (SIGNOFF PASS): zero DRC
+errors in KLayout and Magic, an LVS match in netgen, and both rows met on the
+extracted netlist (C only) at every corner. The figures in this section come
+from that drawing. On the present one only ``signoff run signoff/replica.toml
+--only drc`` (passed) and ``signoff extract signoff/replica.toml replica``
+(its LVS match passed) were run. The redraw took det's wire from 7.10 to
+3.96 fF and rblr's from 10.40 to 8.71 fF, so the taps below will move, and
+they have not been simulated again. Note that the configuration includes no
+locked limits file, so its rows are the project's own. The whole run takes about 32 s of wall time and 64 s of
 CPU time here, with one thread a run. The extracted tap delays (ps) are:
 
 ==================  =====  =====  =====  =====

@@ -9,7 +9,7 @@ import cell_template as template
 from cell_template import (CONTACT, CONTACT_TO_GATE, DIFF_OVER_CONTACT, DIFF_SPACE, IMPLANT_OVER_DIFF, LI1,
                            LI1_SPACE, LICON, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL,
                            NPC, NPC_OVER_CONTACT, NSDM, NWELL, NWELL_OVER_PDIFF, NWELL_OVER_TAP, POLY,
-                           POLY_CONTACT_TO_DIFF, POLY_CONTACT_TO_PDIFF, POLY_SPACE, PSDM, VIA, VIA_SIZE,
+                           POLY_CONTACT_TO_DIFF, POLY_CONTACT_TO_PDIFF, POLY_SPACE, POLY_WIDTH, PSDM, VIA, VIA_SIZE,
                            nm, rect, square)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,17 +29,21 @@ LI1_PAD_HALF_HEIGHT = 175
 
 # Each periphery block is folded into slices of the cell's width, listed from the array down. A slice has one
 # NMOS and one PMOS row of strips, whose junctions are named by net ("~" is an uncontacted joint) and may start
-# with an offset in nm, and a track for every net in its channel, counted from the NMOS row up.
+# with an offset in nm, and a track for every net in its channel, counted from the NMOS row up. Two nets may share
+# a track where their runs stay apart. A slice marked flip is placed upside down, with its NMOS row on top.
+# The sense stage's bitline devices fill the slice under the array, so the read bitline drops once. SO rises to
+# the latch slice, which is flipped so that SO's track there is its top one, and the latch enable inverter has a
+# slice of its own below it, so no SAE track, riser or pad runs beside SO.
 READ_SENSE = [
-    {"n": [["SAEB", ("XEN", "SAE"), "VSS"]],
-     "p": [["RBL", ("XPRE", "PRE_B"), "VDD", ("XKEEP", "SO"), "RBL"]],
-     "tracks": {"SAEB": 0, "SAE": 1, "RBL": 2, "SO": 3, "PRE_B": 4}},
-    {"n": [["VSS", ("XSN2", "RBL"), "~", ("XSN1", "RBL"), "SO"]],
-     "p": [["SAEB", ("XEP", "SAE"), "VDD", ("XSP", "RBL"), "SO"]],
-     "tracks": {"RBL": 0, "SO": 1, "SAE": 2, "SAEB": 3}},
-    {"n": [["SO", ("XTN", "SAE"), "LAT", ("XFN2", "SAEB"), "~", ("XFN1", "Q"), "VSS", ("XQN", "LAT"), "Q"]],
-     "p": [[680, "SO", ("XTP", "SAEB"), "LAT", ("XFP2", "SAE"), "~", ("XFP1", "Q"), "VDD", ("XQP", "LAT"), "Q"]],
-     "tracks": {"LAT": 0, "SO": 1, "Q": 2, "SAEB": 3, "SAE": 4}},
+    {"n": [[1190, "VSS", ("XSN2", "RBL"), "~", ("XSN1", "RBL"), "SO"]],
+     "p": [[1870, "SO", ("XSP", "RBL"), "VDD", ("XKEEP", "SO"), "RBL", ("XPRE", "PRE_B"), "VDD"]],
+     "tracks": {"SO": 0, "PRE_B": 1, "RBL": 2}},
+    {"n": [[1275, "SO", ("XTN", "SAE"), "LAT", ("XFN2", "SAEB"), "~", ("XFN1", "Q"), "VSS", ("XQN", "LAT"), "Q"]],
+     "p": [[595, "VDD", ("XFP1", "Q"), "~", ("XFP2", "SAE"), "LAT", ("XTP", "SAEB"), "SO"], ["Q", ("XQP", "LAT"), "VDD"]],
+     "tracks": {"SO": 0, "LAT": 1, "Q": 2, "SAE": 3, "SAEB": 3}, "flip": True},
+    {"n": [[2325, "VSS", ("XEN", "SAE"), "SAEB"]],
+     "p": [[2325, "VDD", ("XEP", "SAE"), "SAEB"]],
+     "tracks": {"SAE": 0, "SAEB": 1}},
 ]
 
 # The PMOS halves of the registers sit one gate to the right of the NMOS halves, so no transmission gate's two
@@ -61,7 +65,7 @@ WRITE_DRIVER = [
 ]
 
 # nets that join slices on met2: a free lane between the bitlines, or a bitline's own x below the bitline's end
-RISERS = {"SO": "lane0", "SAE": "lane1", "SAEB": "lane2",
+RISERS = {"SO": "rbl", "SAE": "lane1", "SAEB": "rbl",
           "SB": "lane0", "SF": "lane1", "MB": "lane2", "CLKB": "wbl", "CLKP": "rbl", "DI": "wblb"}
 
 
@@ -171,8 +175,9 @@ def gate_matrix(name, devices, rows, tracks, width):
                 raise LayoutError("%s: net %s has no track" % (name, net))
             y = track_y[net]
             end = licons[-1] if kind == "n" else licons[0]
-            rect(drawn, LI1, x - half, min(end, y - half), x + half, max(end, y + half))
-            land(drawn, landings, net, x, y)
+            low, high = min(end, y - half), max(end, y + half)
+            rect(drawn, LI1, x - half, low, x + half, high)
+            land(drawn, landings, net, x, y, low, high)
         else:
             length = extra
             centre = x + length // 2
@@ -180,12 +185,13 @@ def gate_matrix(name, devices, rows, tracks, width):
                 raise LayoutError("%s: net %s has no track" % (name, net))
             y = track_y[net]
             edge = ntop if kind == "n" else pbottom
-            rect(drawn, POLY, x, edge, x + length, y)
+            # A long gate narrows to the minimum poly width past its endcap, to keep its leg's capacitance small.
+            rect(drawn, POLY, centre - POLY_WIDTH // 2, edge, centre - POLY_WIDTH // 2 + POLY_WIDTH, y)
             rect(drawn, POLY, centre - PAD_HALF_WIDTH, y - PAD_HALF_HEIGHT, centre + PAD_HALF_WIDTH, y + PAD_HALF_HEIGHT)
             square(drawn, LICON, centre, y, CONTACT)
             square(drawn, NPC, centre, y, CONTACT + 2 * NPC_OVER_CONTACT)
             rect(drawn, LI1, centre - half, y - LI1_PAD_HALF_HEIGHT, centre + half, y + LI1_PAD_HALF_HEIGHT)
-            land(drawn, landings, net, centre, y)
+            land(drawn, landings, net, centre, y, y - LI1_PAD_HALF_HEIGHT, y + LI1_PAD_HALF_HEIGHT)
             x = centre
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
@@ -193,9 +199,10 @@ def gate_matrix(name, devices, rows, tracks, width):
     # draw the tracks
     track_half = template.VIA_HALF
     track_end = template.VIA_REACH
-    for net, (low, high) in spans.items():
-        if net in track_y:
-            rect(drawn, MET1, low - track_end, track_y[net] - track_half, high + track_end, track_y[net] + track_half)
+    runs = {net: (low - track_end, high + track_end) for net, (low, high) in spans.items()}
+    check_runs(name, runs, track_y)
+    for net, (left, right) in runs.items():
+        rect(drawn, MET1, left, track_y[net] - track_half, right, track_y[net] + track_half)
     npc_low = min(track_y.values()) - half - NPC_OVER_CONTACT
     npc_high = max(track_y.values()) + half + NPC_OVER_CONTACT
     rect(drawn, NPC, 0, npc_low, width, npc_high)
@@ -215,24 +222,60 @@ def gate_matrix(name, devices, rows, tracks, width):
     rect(drawn, PSDM, 0, pbottom - IMPLANT_OVER_DIFF, width, ptop + IMPLANT_OVER_DIFF)
     rect(drawn, template.BOUNDARY, 0, 0, width, height)
     rails = {"VSS": tap_low + TAP_HEIGHT // 2, "VDD": well_tap + TAP_HEIGHT // 2}
-    return {"cell": drawn, "width": width, "height": height, "tracks": track_y, "spans": spans, "rails": rails}
+    return {"name": name, "cell": drawn, "width": width, "height": height, "tracks": track_y, "spans": spans,
+            "runs": runs, "rails": rails, "flip": rows.get("flip", False)}
 
 
-def land(cell, landings, net, x, y):
-    """Put a terminal on its track, sharing the mcon of a same-net terminal too close for a second one."""
-    for other in landings.get(net, []):
+def check_runs(name, runs, track_y):
+    """Raise on two nets that share a track and whose runs along it come closer than the met1 spacing."""
+    for net, (left, right) in runs.items():
+        for other, (other_left, other_right) in runs.items():
+            if other <= net or track_y[other] != track_y[net]:
+                continue
+            if other_left < right + template.MET1_SPACE and left < other_right + template.MET1_SPACE:
+                raise LayoutError("%s: %s and %s share a track and meet along it" % (name, net, other))
+
+
+def run_to(top, item, net, x):
+    """Carry a net's track in a placed slice out to x, for a via there; returns the track's y in the block."""
+    reach, half = template.VIA_REACH, template.VIA_HALF
+    left, right = item["runs"][net]
+    item["runs"][net] = (min(left, x - reach), max(right, x + reach))
+    check_runs(item["name"], item["runs"], item["tracks"])
+    y = item["track_y"][net]
+    rect(top, MET1, item["runs"][net][0], y - half, item["runs"][net][1], y + half)
+    return y
+
+
+def land(cell, landings, net, x, y, low, high):
+    """Put a terminal on its track, sharing the mcon of a same-net terminal too close for a second one.
+
+    low and high bound the terminal's li1 in y. Two terminals that share an mcon are joined in li1 over the whole
+    height they have in common, so a pad beside a stub leaves no notch narrower than the li1 spacing."""
+    for other, other_low, other_high in landings.get(net, []):
         if abs(other - x) < CONTACT + template.MCON_SPACE:
-            rect(cell, LI1, min(x, other) - CONTACT // 2, y - CONTACT // 2, max(x, other) + CONTACT // 2, y + CONTACT // 2)
+            rect(cell, LI1, min(x, other) - CONTACT // 2, max(low, other_low), max(x, other) + CONTACT // 2,
+                 min(high, other_high))
             return
     square(cell, MCON, x, y, CONTACT)
-    landings.setdefault(net, []).append(x)
+    landings.setdefault(net, []).append((x, low, high))
 
 
 def check_channel(name, elements, track_y, ntop, pbottom):
-    """Raise on an NMOS-side and a PMOS-side terminal of two nets that meet in the channel."""
+    """Raise on an NMOS-side and a PMOS-side terminal of two nets that meet in the channel.
+
+    A supply contact stays in its row, but its li1 still reaches past the last licon, near a pad on the nearest
+    track of the other side."""
     shapes = []
+    overhang = CONTACT // 2 + template.LI1_OVER_CONTACT_END
     for what, kind, x, net, extra in elements:
-        if net in ("VSS", "VDD") or net not in track_y:
+        if net in ("VSS", "VDD") and what == "contact":
+            if kind == "n":
+                shapes.append((kind, "li1", x - CONTACT // 2, x + CONTACT // 2, ntop, extra[-1] + overhang, net))
+            else:
+                shapes.append((kind, "li1", x - CONTACT // 2, x + CONTACT // 2, extra[0] - overhang, pbottom, net))
+            continue
+        if net not in track_y:
             continue
         y = track_y[net]
         if what == "contact":
@@ -253,9 +296,9 @@ def check_channel(name, elements, track_y, ntop, pbottom):
             if low[1] != high[1] or low[6] == high[6]:
                 continue
             gap = space[low[1]]
-            apart_x = high[2] - low[3] >= gap or low[2] - high[3] >= gap
-            apart_y = high[4] - low[5] >= gap
-            if not apart_x and not apart_y:
+            apart_x = max(0, high[2] - low[3], low[2] - high[3])
+            apart_y = max(0, high[4] - low[5])
+            if apart_x ** 2 + apart_y ** 2 < gap ** 2:
                 problems.append("%s %s at x=%d (NMOS side) meets %s at x=%d (PMOS side)" % (low[1], low[6], low[2], high[6], high[2]))
     if problems:
         raise LayoutError("%s: %d crossings in the channel: %s" % (name, len(problems), "; ".join(problems[:6])))
@@ -303,10 +346,51 @@ def array_parts(sizes, hvt=False):
     return x, y, template.cell(sizes, hvt=hvt), places
 
 
-def join_wells(top, width, low, high):
+def join_wells(top, item, low, high):
     """Fill the n-well and its tap implant between a slice's well tap and the array's VDD edge above it."""
+    if item["flip"]:
+        raise LayoutError("%s sits under the array upside down, with no well tap to join" % item["name"])
+    width = item["width"]
     rect(top, NWELL, 0, low, width, high)
     rect(top, NSDM, 0, low - NWELL_OVER_TAP + IMPLANT_OVER_DIFF, width, high)
+
+
+def stack(top, slices, level, gap):
+    """Place slices from the given y up and give each its tracks' and rails' y in the block.
+
+    A slice marked flip is placed upside down, with its PMOS row at the bottom. Two slices that face each other with
+    the same kind of tap overlap until their taps and rails coincide, and share them; other neighbours are a gap
+    apart. Returns the y of the last slice's top edge."""
+    below = None
+    for item in slices:
+        flip = item["flip"]
+        height = item["height"]
+        if below is not None:
+            if below["flip"] != flip:
+                level -= inset(below, top_edge=True) + inset(item, top_edge=False)
+            else:
+                level += gap
+        if flip:
+            top.add(gdstk.Reference(item["cell"], (0, (level + height) / 1000), x_reflection=True))
+        else:
+            top.add(gdstk.Reference(item["cell"], (0, level / 1000)))
+        item["y"] = level
+
+        def placed(y, level=level, height=height, flip=flip):
+            return level + (height - y if flip else y)
+
+        item["track_y"] = {net: placed(y) for net, y in item["tracks"].items()}
+        item["rail_y"] = {net: placed(y) for net, y in item["rails"].items()}
+        below = item
+        level += height
+    return level
+
+
+def inset(item, top_edge):
+    """Distance of a placed slice's rail from its top or bottom edge; a flipped slice has VSS on top."""
+    rail = "VSS" if item["flip"] == top_edge else "VDD"
+    y = item["rails"][rail]
+    return y if rail == "VSS" else item["height"] - y
 
 
 def close_well(top, width, level):
@@ -314,12 +398,11 @@ def close_well(top, width, level):
     rect(top, NWELL, 0, level, width, level + NWELL_OVER_TAP)
 
 
-def bitline_drops(top, x_rbl, levels, spans, upper):
-    """Run the met3 read bitline from the array's topmost RBL contact down to each of its met1 tracks."""
-    half, reach = template.VIA_HALF, template.VIA_REACH
-    for track, (low, high) in zip(levels, spans):
-        rect(top, MET1, min(x_rbl - reach, low), track - half, max(x_rbl + reach, high), track + half)
-        template.rbl_stack(top, x_rbl, track)
+def bitline_drops(top, x_rbl, slices, net, upper):
+    """Run the met3 read bitline from the array's topmost RBL contact down to the net's met1 track in each slice."""
+    levels = [run_to(top, item, net, x_rbl) for item in slices if net in item["tracks"]]
+    for level in levels:
+        template.rbl_stack(top, x_rbl, level)
     line = template.rbl_line_half()
     rect(top, template.MET3, x_rbl - line, min(levels) - template.rbl_landing()[1], x_rbl + line, upper + line)
 
@@ -345,22 +428,16 @@ def column(sizes, hvt=False):
         if sorted(used) != sorted(devices):
             raise LayoutError("%s: devices drawn %s, netlist %s" % (block, sorted(used), sorted(devices)))
         slices += [(block, item) for item in reversed(drawn)]
-    level = 0
-    for block, item in slices:
-        item["y"] = level
-        top.add(gdstk.Reference(item["cell"], (0, level / 1000)))
-        cells.append(item["cell"])
-        level += item["height"] + gap
-    array_y = level
+    array_y = stack(top, [item for _, item in slices], 0, gap) + gap
+    cells += [item["cell"] for _, item in slices]
 
     # place the cells, their lowest row's n-well joined to the top slice's
-    rows, edges, array_top = place_array(top, bitcell, cell_height, level)
-    join_wells(top, cell_width, array_y - gap, array_y)
+    rows, edges, array_top = place_array(top, bitcell, cell_height, array_y)
+    join_wells(top, slices[-1][1], array_y - gap, array_y)
     close_well(top, cell_width, array_top)
 
     # bring the read bitline down on met3 to its tracks
-    rbl = [(item["y"] + item["tracks"]["RBL"], item["spans"]["RBL"]) for _, item in slices if "RBL" in item["tracks"]]
-    bitline_drops(top, x["rbl"], [level for level, _ in rbl], [span for _, span in rbl], max(edges))
+    bitline_drops(top, x["rbl"], [item for _, item in slices], "RBL", max(edges))
 
     # join every other net's tracks on met2: write bitlines from the array, the rest on their risers
     risers = {"WBL": ("wbl", array_y), "WBLB": ("wblb", array_y)}
@@ -370,19 +447,17 @@ def column(sizes, hvt=False):
         risers.setdefault(net, (place, None))
     for net, (place, upper) in risers.items():
         lane = places[place]
-        levels = [item["y"] + item["tracks"][net] for _, item in slices if net in item["tracks"]]
-        for (_, item), track in ((pair, pair[1]["y"] + pair[1]["tracks"][net]) for pair in slices if net in pair[1]["tracks"]):
-            low, high = item["spans"][net]
-            rect(top, MET1, min(lane - reach, low), track - half, max(lane + reach, high), track + half)
-            square(top, VIA, lane, track, VIA_SIZE)
+        levels = [run_to(top, item, net, lane) for _, item in slices if net in item["tracks"]]
+        for level in levels:
+            square(top, VIA, lane, level, VIA_SIZE)
         rect(top, MET2, lane - half, min(levels) - reach, lane + half, upper if upper else max(levels) + reach)
 
     # run the supply straps down every slice
     for place, net in (("vss_strap", "VSS"), ("vdd_strap", "VDD")):
-        bottom = slices[0][1]["y"] + slices[0][1]["rails"][net] - reach
+        bottom = slices[0][1]["rail_y"][net] - reach
         rect(top, MET2, x[place] - half, bottom, x[place] + half, array_y)
         for _, item in slices:
-            square(top, VIA, x[place], item["y"] + item["rails"][net], VIA_SIZE)
+            square(top, VIA, x[place], item["rail_y"][net], VIA_SIZE)
         template.label(top, MET2_LABEL, x[place], array_top - half, net)
 
     # label the wordlines and the periphery's ports
@@ -397,6 +472,6 @@ def column(sizes, hvt=False):
         for net, port in ports[block].items():
             if net in item["tracks"] and port not in labelled:
                 low, _ = item["spans"][net]
-                template.label(top, MET1_LABEL, low, item["y"] + item["tracks"][net], port)
+                template.label(top, MET1_LABEL, low, item["track_y"][net], port)
                 labelled.add(port)
     return cells, {"width": cell_width, "height": array_top + NWELL_OVER_TAP, "cell": (cell_width, cell_height)}

@@ -27,7 +27,8 @@ def main():
     placed = [r.origin for r in top.references if r.cell.name == "bitcell8t"]
     rows = sorted(y for _, y in placed)
     array_right = placed[0][0] + cell_width
-    periphery_top = min(r.origin[1] for r in top.references if r.cell.name == "tap_row")
+    # row 0 is mirrored, so its origin is its top edge
+    periphery_top = rows[0] - cell_height
 
     # draw the whole replica, the two replica rows and the periphery
     figure, axes = plt.subplots(1, 3, figsize=(9, 7), gridspec_kw={"width_ratios": [1, 1.6, 1.6]})

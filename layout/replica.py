@@ -7,37 +7,36 @@ import gdstk
 import cell_template as template
 from cell_template import MET1, MET1_LABEL, MET2, MET2_LABEL, VIA, VIA_SIZE, rect, square
 from column import (LayoutError, array_parts, bitline_drops, close_well, device_sizes, gate_matrix, join_wells,
-                    place_array)
+                    place_array, run_to, stack)
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "cells" / "replica.spice"
 REPLICA_ROWS = (7, 8)
 
 # periphery slices of the cell's width, from the array down, in the column's notation
-# The detector slice is drawn as the sense stage's inverter slice, with the MODE inverter's PMOS in the place of
-# the latch-enable PMOS. The multiplexer's PMOS strip sits one gate to the right of its NMOS strip, so the two
-# gates of a pass gate never share an x.
+# The first slice is the sense stage's bitline slice, with the detector in the place of the sense inverter and the
+# second keeper in a strip of its own on the left, and det rises to the flipped delay chain exactly as SO rises to
+# the latch slice. The multiplexer's PMOS strip sits one gate to the left of its NMOS strip, so the two gates of a
+# pass gate never share an x, and the MODE inverter sits beside it.
 SLICES = [
-    {"n": [["MODEB", ("XMIN", "MODE"), "VSS"]],
-     "p": [["rblr", ("XPRE", "PRE_B"), "VDD", ("XKEEP0", "det"), "rblr", ("XKEEP1", "det"), "VDD"]],
-     "tracks": {"MODEB": 0, "MODE": 1, "rblr": 2, "PRE_B": 3, "det": 4}},
-    {"n": [["VSS", ("XDETN2", "rblr"), "~", ("XDETN1", "rblr"), "det"]],
-     "p": [["MODEB", ("XMIP", "MODE"), "VDD", ("XDETP", "rblr"), "det"]],
-     "tracks": {"rblr": 0, "det": 1, "MODE": 2, "MODEB": 3}},
-    {"n": [["d1", ("XDN1", "det"), "VSS", ("XDN2", "d1"), "TAPLOW"]],
-     "p": [["d1", ("XDP1", "det"), "VDD", ("XDP2", "d1"), "TAPLOW"]],
-     "tracks": {"det": 0, "d1": 1, "TAPLOW": 2}},
-    {"n": [["TAPLOW", ("XLTN", "MODEB"), "SEL", ("XFTN", "MODE"), "det"]],
-     "p": [[680, "TAPLOW", ("XLTP", "MODE"), "SEL", ("XFTP", "MODEB"), "det"]],
-     "tracks": {"det": 0, "SEL": 1, "TAPLOW": 2, "MODE": 3, "MODEB": 4}},
-    {"n": [["SELB", ("XB1N", "SEL"), "VSS", ("XB2N", "SELB"), "SAE_REQ"]],
-     "p": [["SELB", ("XB1P", "SEL"), "VDD", ("XB2P", "SELB"), "SAE_REQ"]],
-     "tracks": {"SEL": 0, "SELB": 1, "SAE_REQ": 2}},
+    {"n": [[1190, "VSS", ("XDETN2", "rblr"), "~", ("XDETN1", "rblr"), "det"]],
+     "p": [[530, "VDD", ("XKEEP1", "det"), "rblr"],
+           ["det", ("XDETP", "rblr"), "VDD", ("XKEEP0", "det"), "rblr", ("XPRE", "PRE_B"), "VDD"]],
+     "tracks": {"det": 0, "PRE_B": 1, "rblr": 2}},
+    {"n": [[2650, "d1", ("XDN1", "det"), "VSS", ("XDN2", "d1"), "TAPLOW"]],
+     "p": [[2650, "d1", ("XDP1", "det"), "VDD", ("XDP2", "d1"), "TAPLOW"]],
+     "tracks": {"det": 0, "d1": 1, "TAPLOW": 2}, "flip": True},
+    {"n": [[1360, "MODEB", ("XMIN", "MODE"), "VSS"], ["det", ("XFTN", "MODE"), "SEL", ("XLTN", "MODEB"), "TAPLOW"]],
+     "p": [[680, "VDD", ("XMIP", "MODE"), "MODEB"], ["det", ("XFTP", "MODEB"), "SEL", ("XLTP", "MODE"), "TAPLOW"]],
+     "tracks": {"MODE": 0, "MODEB": 1, "det": 2, "SEL": 3, "TAPLOW": 4}},
+    {"n": [[2650, "SAE_REQ", ("XB2N", "SELB"), "VSS", ("XB1N", "SEL"), "SELB"]],
+     "p": [[2650, "SAE_REQ", ("XB2P", "SELB"), "VDD", ("XB1P", "SEL"), "SELB"]],
+     "tracks": {"SEL": 0, "SELB": 1, "SAE_REQ": 2}, "flip": True},
 ]
 
-# met2 lanes of nets that join slices: a free lane between the bitlines, or a write bitline's x below the array
-# RWL_REP comes down from the replica rows in a lane that WBLB shields from the replica bitline.
-RISERS = {"det": "lane0", "MODE": "wbl", "MODEB": "wblb", "TAPLOW": "lane2", "SEL": "lane3"}
+# met2 lanes of nets that join slices: a free lane between the bitlines, or a bitline's own x below the array
+# RWL_REP comes down from the replica rows in a lane of its own, away from det.
+RISERS = {"det": "rbl", "TAPLOW": "lane4", "SEL": "lane3", "MODE": "lane0"}
 WORDLINE_LANE = "lane1"
 
 # block ports, in the schematic's order
@@ -64,17 +63,12 @@ def replica(sizes, hvt=False):
         raise LayoutError("replica: devices drawn %s, netlist %s" % (sorted(used), sorted(devices)))
     slices = [gate_matrix("replica_%d" % number, devices, part, part["tracks"], cell_width)
               for number, part in enumerate(SLICES)]
-    level = 0
-    for item in reversed(slices):
-        item["y"] = level
-        top.add(gdstk.Reference(item["cell"], (0, level / 1000)))
-        cells.append(item["cell"])
-        level += item["height"] + GAP
-    array_y = level
+    array_y = stack(top, list(reversed(slices)), 0, GAP) + GAP
+    cells += [item["cell"] for item in reversed(slices)]
 
     # place the cells as in the column
     rows, edges, array_top = place_array(top, bitcell, cell_height, array_y)
-    join_wells(top, cell_width, array_y - GAP, array_y)
+    join_wells(top, slices[0], array_y - GAP, array_y)
     close_well(top, cell_width, array_top)
 
     def row_y(row, track):
@@ -82,8 +76,7 @@ def replica(sizes, hvt=False):
         return bottom + (cell_height - y[track] if flipped else y[track])
 
     # bring the replica bitline down on met3 as in the column
-    rblr = [(item["y"] + item["tracks"]["rblr"], item["spans"]["rblr"]) for item in slices if "rblr" in item["tracks"]]
-    bitline_drops(top, x["rbl"], [level for level, _ in rblr], [span for _, span in rblr], max(edges))
+    bitline_drops(top, x["rbl"], slices, "rblr", max(edges))
 
     # join every other net's tracks on met2 on their risers
     risers = {}
@@ -94,24 +87,18 @@ def replica(sizes, hvt=False):
     spans = {}
     for net, (place, upper) in risers.items():
         lane = places[place]
-        levels = []
-        for item in slices:
-            if net not in item["tracks"]:
-                continue
-            track = item["y"] + item["tracks"][net]
-            low, high = item["spans"][net]
-            rect(top, MET1, min(lane - reach, low), track - half, max(lane + reach, high), track + half)
-            square(top, VIA, lane, track, VIA_SIZE)
-            levels.append(track)
+        levels = [run_to(top, item, net, lane) for item in slices if net in item["tracks"]]
+        for level in levels:
+            square(top, VIA, lane, level, VIA_SIZE)
         rect(top, MET2, lane - half, min(levels) - reach, lane + half, upper if upper else max(levels) + reach)
         spans[net] = (min(levels), max(levels))
 
     # run the supply straps down every slice
     bottom_slice = slices[-1]
     for place, net in (("vss_strap", "VSS"), ("vdd_strap", "VDD")):
-        rect(top, MET2, x[place] - half, bottom_slice["y"] + bottom_slice["rails"][net] - reach, x[place] + half, array_y)
+        rect(top, MET2, x[place] - half, bottom_slice["rail_y"][net] - reach, x[place] + half, array_y)
         for item in slices:
-            square(top, VIA, x[place], item["y"] + item["rails"][net], VIA_SIZE)
+            square(top, VIA, x[place], item["rail_y"][net], VIA_SIZE)
 
     # tie every write wordline to VDD and every dummy read wordline to VSS on the straps
     for row in range(len(rows)):
@@ -145,9 +132,9 @@ def replica(sizes, hvt=False):
               "MODE": (MET2_LABEL, places[RISERS["MODE"]], spans["MODE"][0])}
     for net in ("PRE_B", "SAE_REQ"):
         item = next(item for item in slices if net in item["tracks"])
-        labels[net] = (MET1_LABEL, item["spans"][net][0], item["y"] + item["tracks"][net])
+        labels[net] = (MET1_LABEL, item["spans"][net][0], item["track_y"][net])
     for place, net in (("vss_strap", "VSS"), ("vdd_strap", "VDD")):
-        labels[net] = (MET2_LABEL, x[place], bottom_slice["y"] + bottom_slice["rails"][net])
+        labels[net] = (MET2_LABEL, x[place], bottom_slice["rail_y"][net])
     for port in PORTS:
         layer, label_x, label_y = labels[port]
         template.label(top, layer, label_x, label_y, port)
