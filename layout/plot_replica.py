@@ -27,6 +27,7 @@ def main():
     placed = [r.origin for r in top.references if r.cell.name == "bitcell8t"]
     rows = sorted(y for _, y in placed)
     array_right = placed[0][0] + cell_width
+    # row 0 is mirrored, so its origin is its top edge
     periphery_top = rows[0] - cell_height
 
     # draw the whole replica, the two replica rows and the periphery
