@@ -6,7 +6,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 from layout import cell_template  # noqa: E402
-from sizing import pick  # noqa: E402
+from sizing import pick, search  # noqa: E402
 
 ROWS = 16
 COLUMNS = 16
@@ -31,7 +31,7 @@ SIZES = pick.cell_sizes(CELL.read_text(), CELL)
 
 
 # cell outline: width along the wordlines, height along the bitlines
-CELL_WIDTH_UM, CELL_HEIGHT_UM, _, _ = cell_template.frame(SIZES)
+CELL_WIDTH_UM, CELL_HEIGHT_UM, _, _ = cell_template.frame(SIZES, cell_template.PERIPHERY_PITCH)
 
 # wire of a line that spans every column and the replica
 SPAN_FF = (COLUMNS + 1) * CELL_WIDTH_UM * MET1_FF_PER_UM
@@ -152,10 +152,12 @@ def critical_path():
     rwl_missing = (COLUMNS - 1) * gate_ff("ra")
     wwl_missing = (COLUMNS - 1) * 2 * gate_ff("ax")
     bitline_ff = ROWS * CELL_HEIGHT_UM * MET1_FF_PER_UM
+    # The read bitline's met3 track carries the capacitance that the sizing search takes from its extraction.
+    read_bitline_ff = ROWS * CELL_HEIGHT_UM * search.TRACK_FF_PER_UM + search.SENSE_TRACK_FF
     lines = [BANNER, *(f".include {block}.spice" for block in ("column", "bitcell8t", "read_sense", "write_driver", "ctrl", "decoder", "replica")), "",
              ".subckt column_cut WWL RWL WCLK D WDEN PRE_B SAE Q VDD VSS",
-             "XC WWL RWL WBL WBLB RBL VDD VSS bitcell8t"]
-    lines += [f"C{net} {net} VSS {fmt(bitline_ff)}f" for net in ("RBL", "WBL", "WBLB")]
+             "XC WWL RWL WBL WBLB RBL VDD VSS bitcell8t", f"CRBL RBL VSS {fmt(read_bitline_ff)}f"]
+    lines += [f"C{net} {net} VSS {fmt(bitline_ff)}f" for net in ("WBL", "WBLB")]
     lines += ["XSENSE RBL PRE_B SAE Q VDD VSS read_sense", "XWRITE WCLK D WDEN WBL WBLB VDD VSS write_driver", ".ends", "",
               f".subckt critical_path CLK EN WE MODE A0 A1 A2 A3 {names('D')} {names('Q')} VDD VSS"]
     shared_blocks(lines, CUT_WORDLINE_FF)

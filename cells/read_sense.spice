@@ -5,7 +5,7 @@
 XPRE RBL PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68 $ restores a 15 fF bitline from 0 V in under 0.5 ns at ss 1.35 V
 
 * keeper
-XKEEP RBL SO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half the gate of a 1 um keeper on SO, still a small share of a 4-sigma-weak cell and far above 15 cells' leakage
+XKEEP RBL SO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 to 13 uA over the corners, under 10% of a 4-sigma-weak cell and far above 15 cells' leakage; a shorter keeper fights the cell for longer than its smaller gate saves
 
 * skewed sense inverter
 XSP SO RBL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ charges SO and the open latch for a setup near 0.1 ns at ss, with a small input on the bitline

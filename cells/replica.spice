@@ -24,9 +24,8 @@ XDUMMY15 VDD VSS VSS VDD rblr VDD VSS bitcell8t
 * precharge
 XPRE rblr PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68 $ same precharge as the sense stage
 
-* keepers
-XKEEP0 rblr det VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same keeper as the sense stage, one for each replica cell
-XKEEP1 rblr det VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same keeper as the sense stage, one for each replica cell
+* keeper
+XKEEP rblr det VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.0 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ the sense stage's keeper at twice its width for the two replica cells, so the cell-to-keeper ratio is a data bitline's
 
 * detector, the same skewed inverter as the sense stage
 XDETP det rblr VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as the sense inverter so the threshold tracks the sense trip

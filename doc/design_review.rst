@@ -175,3 +175,52 @@ whose cover is not built yet says so, and the missing part stands in ``signoff/p
      - The testbench counts unknown bits with its own function. The note on the unknown-value test
        records it.
      - Rows bist_bench and bist_reset, and ``tests/test_run_bist.py``.
+   * - G1
+     - Read energy is 4.96 pJ with the drawn column against the 3 pJ limit. Each read bitline carries about
+       28 fF (13.0 fF of wire, 6.0 fF of it to VSS and 2.2 fF to WBLB, and 16 unshared RA drains), and the sense
+       stage's own nets carry SO 5.3 fF, SAE 4.9 fF and SAEB 4.4 fF of wire.
+     - serious
+     - The energy is split by net (``benches/net_energy.py``, ``make energy-split``). The read stack stands on
+       end beside WBLB so that the two rows of each mirrored pair share one RA drain across the VSS edge, the
+       read bitline runs alone on met3, the sense stage is drawn in three compact slices under the array, and
+       the cell is picked by read-bitline energy. The read-energy note records each attempt with its split.
+     - Row read_energy on the extracted column; the split by net of each attempt in the read-energy note.
+   * - G2
+     - At tt the data bitline crosses the sense trip 0.21 ns after RWL rises and is at 0.09 V after 0.30 ns,
+       while SAE rises after 0.53 ns, so an earlier wordline end saves nothing at tt and a footer turned off
+       by SO saves about 0.04 pJ.
+     - serious
+     - Neither lever is used. The energy comes from capacitance (G1).
+     - Row read_energy; the split by net gives each bitline's full 1.8 V rise.
+   * - G3
+     - SO dips by 180 mV at tt when SAE rises, from 1.4 fF of SAE drawn beside SO and the charge of LAT, and
+       read_margin timed only SO's first rise.
+     - serious
+     - SO and SAE are drawn in different slices (0.02 fF between them in the extraction), and read_margin counts
+       in every sample whether the latch holds the critical cell's value after SAE falls.
+     - Project rows read_margin_bit_errors_fast and read_margin_bit_errors_low at every read_margin condition.
+   * - G4
+     - A clean-clone CI took 25,691 CPU s and 69 minutes, and about 3.2 hours on 2 cores, against CI's hard
+       limit of 2 hours.
+     - serious
+     - The transistor access runs once, in the access testbench that also prints the model's error, so the
+       critical path is no longer simulated twice at each condition. Device bypass and the powerup conditions
+       are left to the run-time work that follows this stage.
+     - The run-time page, and the CI's CPU total and wall time.
+   * - G5
+     - With reltol=3e-3 the first macro read words 6 and 12 as all ones, and the cause was never traced.
+     - serious
+     - Not yet run on the present macro; the trace belongs to the run-time work that follows this stage.
+     - Not covered yet.
+   * - G6
+     - A rule that a looser simulator setting must keep read waveforms within 20 mV cannot hold at any edge.
+     - minor
+     - The rule is the same bits, every Q and SAE crossing within 10 ps and every printed figure within 1%.
+       The equivalence runs belong to the run-time work that follows this stage.
+     - Not covered yet.
+   * - G7
+     - The search's bitline wire term (0.12 fF/um) was below the extracted 0.22 fF/um of the first track.
+     - minor
+     - The term is taken from the extraction of the met3 track: 0.146 fF/um over the array and 1.78 fF below
+       it, and the cells' and sense stage's share of the bitline is bounded at 9.5 fF.
+     - The sizing page, and the split by net of the picked cell's bitline.

@@ -38,11 +38,12 @@ T_WORDLINE_NS       ns    RD to the replica row's wordline at 50%, at the far en
 C_RBL_FF            fF    capacitance of the replica bitline, from its impedance at 1 GHz (replica DC)
 V_TRIP              V     input level of the replica's detector where its output crosses VDD/2
                           (replica DC)
-I_READ_UA           uA    read current of the two replica cells into the bitline held at V_TRIP
-                          (replica DC)
+I_READ_UA           uA    net current of the two replica cells against their keeper, averaged over
+                          the bitline's swing from VDD down to V_TRIP (replica DC)
 T_TAP_FAST_NS       ns    detector trip to SAE_REQ in fast mode (read row, fast-mode runs)
 T_TAP_LOW_NS        ns    the same in low mode (read row, low-mode runs)
-T_SAE_Q_NS          ns    SAE_REQ at 50% to the slowest Q bit at 50%, rising or falling (read row)
+T_SAE_Q_NS          ns    SAE_REQ at 50% to the slowest Q bit at 50%, rising or falling in a cut
+                          column and in the drawn column at the far end (read row)
 T_SETUP_*_NS        ns    setup of the inputs in each mode (input timing page)
 T_HOLD_*_NS         ns    hold of the inputs in each mode (input timing page)
 T_CYCLE_*_NS        ns    shortest cycle in each mode (input timing page)
@@ -51,25 +52,27 @@ T_CYCLE_*_NS        ns    shortest cycle in each mode (input timing page)
 The parameters hold at one corner and temperature. VDD enters the bitline term alone, so an instance
 follows the supply near the condition its parameters were taken at.
 
-Model testbench
----------------
+Access testbench
+----------------
 
-The sign-off bench ``model`` (``python3 model/characterise.py``) runs at each condition of the rows
-model_fast and model_low, from the corner header and netlist that sign-off gives it (the drawn column
-and replica extracted, ctrl and the decoder schematic):
+The sign-off bench ``access`` (``python3 model/characterise.py``) gives both the transistors' read access
+and the model's error against it, so the critical path is simulated once at each condition of the rows
+fast_access, low_access, model_fast and model_low. It runs from the corner header and netlist that
+sign-off gives it (the drawn column and replica extracted, ctrl and the decoder schematic):
 
-1. ``model/replica_dc.sp`` finds V_TRIP by a DC sweep of the detector, I_READ with the replica bitline
-   held at V_TRIP, and C_RBL from the bitline's impedance.
-2. ``model/read_row.sp`` runs one read of row 15 on ctrl, the decoder, the replica and the columns, with
-   the detector trip set to the measured V_TRIP, and measures the launch, the wordline, the tap and SAE
-   to Q.
+1. ``model/replica_dc.sp`` finds V_TRIP by a DC sweep of the detector, I_READ by sweeping the bitline of
+   the two selected replica cells with the same sweep and averaging its current from VDD down to
+   V_TRIP, and C_RBL from the bitline's impedance.
+2. ``model/read_row.sp`` runs reads of rows 14 and 15 on ctrl, the decoder, the replica and the columns,
+   with the detector trip set to the measured V_TRIP, and measures the launch, the wordline, the tap and
+   SAE to Q.
 3. The model reads a written word in Icarus with these parameters, and the testbench takes the time
    from CLK to Q.
-4. The access testbench (``benches/access.sp``) runs on the same critical-path level, and its access
-   time is the transistors' figure.
+4. The access deck (``benches/access.sp``) runs on the critical-path level, and its access time, the
+   slowest Q bit of a falling and a rising read, is the transistors' figure.
 
-The testbench prints every parameter, ``model_access_ns``, ``transistor_access_ns`` and
-``access_error_pct``, the absolute difference over the transistors' figure. A missing, failed or
+The testbench prints every parameter, ``model_access_ns``, ``t_access_ns`` (the transistors' access)
+and ``model_error_pct``, the absolute difference over the transistors' figure. A missing, failed or
 garbled measure stops it with an error.
 
 Accuracy

@@ -87,15 +87,23 @@ the objectives, and fronts that keep advancing, keep spreading or keep reshuffli
 Read-bitline energy
 -------------------
 
-The read bitlines take the largest share of the read energy, so the search bounds it. The tt deck
-ramps one unselected cell storing 0 and one read_sense input from 0 to 1.8 V and integrates the charge,
-which gives each candidate's bitline charge Q_cell and the sense stage's Q_sense. The bitline energy
-of a read of all 16 bits is
+The read bitlines take the largest share of the read energy, so the search bounds the part of it that the
+cell sets. The tt deck ramps one unselected cell storing 0 and one read_sense input from 0 to 1.8 V and
+integrates the charge, which gives each candidate's bitline charge Q_cell and the sense stage's Q_sense. Each
+cell of the search carries the junctions that ``cell_template.junctions()`` draws, so a candidate's RA drain is
+its half of the RBL junction that it shares with the mirrored row. The bound is
 
-    E_bitline = 16 x 1.8 V x (16 Q_cell + Q_sense + 16 x h x 0.12 fF/um x 1.8 V)
+    16 x 1.8 V x (16 Q_cell + Q_sense) <= 16 x (1.8 V)^2 x 9.5 fF = 0.492 pJ
 
-where h is the cell's height (met1 at 0.12 fF/um along the column). It must stay at or under 1.1 pJ, the
-share of the 16 read bitlines in the read-energy budget of the architecture.
+that is, the cells and the sense stage may load each bitline with 9.5 fF, the read-energy budget's 14.5 fF
+less the 5 fF of wire that it allowed. The wire is the layout's and the cell can't change it, so it stays out
+of the bound. The energy of a read of all 16 bits, written for every point as bitline_pj, adds the track:
+
+    E_bitline = 16 x 1.8 V x (16 Q_cell + Q_sense + (16 x h x 0.146 fF/um + 1.78 fF) x 1.8 V)
+
+where h is the cell's height. The 0.146 fF/um is the extracted met3 track over the array (6.61 fF over the
+16 cells of the drawn column, with their eight RBL contacts, extracted alone by Magic), and 1.78 fF is its run
+below the array to the sense stage (the rest of the 8.39 fF that the column's extraction gives RBL).
 
 Recorded run
 ------------
@@ -126,12 +134,17 @@ Pick
 ----
 
 ``python3 -m sizing.pick`` takes the points whose leakage is at most 1.6 nA per bit (2 nA with 20%
-margin). Among them it picks the knee of read current against area, which is the point farthest
-from the line joining the two ends of that set with both axes scaled to 0..1. If no point meets
-the leakage budget, the lowest-leakage point is picked. The pick then runs the 40-sample hold
-benches at every corner at 0 and 70 C and the 40-sample write bench at snfp 0 C. If the lowest hold
-mean less four times the highest hold sigma is below 120 mV, or the write mean less four sigma is
-below 140 mV, the next larger point is tried, then the smaller ones.
+margin) and tries them in the order of their read-bitline energy, lowest first. Points within 2% of each
+other's energy are tried in the order of their read current, highest first. If no point meets the leakage
+budget, the points are tried by leakage. The read energy is the macro's binding limit, and access has
+time to spare in both modes (the read margin page), so a cell's read current is worth less than its
+bitline's charge. The pick runs the 40-sample hold benches at every corner at 0 and 70 C and the 40-sample
+write bench at snfp 0 C on each point in turn, and takes the first whose lowest hold mean less four times
+the highest hold sigma is at least 120 mV and whose write mean less four sigma is at least 140 mV.
+
+An earlier rule took the knee of read current against area. On the front searched with the drawn track it
+picked point 20 (RA 0.80/0.15 um, RPD 1.04/0.15 um, 94.5 uA at ss 1.35 V 0 C), whose bitlines take about
+0.16 pJ more than the narrowest read stack's for a read current that access does not need.
 
 Point 20 of the recorded front passed on the first try:
 

@@ -74,6 +74,10 @@ NWELL_WIDTH = 840
 IMPLANT_OVER_DIFF = 125
 IMPLANT_WIDTH = 380
 
+# The periphery slices of the column and the replica are drawn for this pitch (nm), so a narrower cell is widened
+# to it in the column.
+PERIPHERY_PITCH = 4500
+
 DEVICES = ("pd", "pu", "ax", "ra", "rpd")
 MINIMUM = (0.42, 0.15)
 
@@ -273,8 +277,10 @@ def read_stack(length):
     return u
 
 
-def plan(sizes):
-    """Positions of the bitcell in nm: x of every contact and gate, y of rows and tracks."""
+def plan(sizes, pitch=0):
+    """Positions of the bitcell in nm: x of every contact and gate, y of rows and tracks.
+
+    pitch widens the cell to a column pitch that its periphery sets, with the extra width at the right edge."""
     check_sizes(sizes)
     width = {name: nm(sizes[name][0]) for name in DEVICES}
     length = {name: nm(sizes[name][1]) for name in DEVICES}
@@ -320,7 +326,7 @@ def plan(sizes):
     x["ra_pad"] = x["read"] + widest_read + POLY_CONTACT_TO_DIFF + CONTACT // 2
     x["rpd_pad"] = x["rpd_poly"]
     # The RA pad's NPC sets the edge; the next column's WBL junction then clears the pad's licon.
-    x["width"] = x["ra_pad"] + CONTACT // 2 + NPC_OVER_CONTACT
+    x["width"] = max(x["ra_pad"] + CONTACT // 2 + NPC_OVER_CONTACT, snap(pitch))
     if x["width"] + DIFF_SPACE // 2 < x["ra_pad"] + CONTACT // 2 + POLY_CONTACT_TO_DIFF:
         raise ValueError("the RA pad is too close to the next column's WBL junction")
     x["tap"] = x["width"] - NWELL_OVER_TAP - TAP_OVER_CONTACT - CONTACT // 2
@@ -410,9 +416,9 @@ def junctions(sizes):
     return shares
 
 
-def frame(sizes):
+def frame(sizes, pitch=0):
     """Drawn pitch of the cell in um (width along the wordlines, height along the bitlines) and its plan."""
-    x, y, _, _ = plan(sizes)
+    x, y, _, _ = plan(sizes, pitch)
     return x["width"] / 1000, y["height"] / 1000, x, y
 
 
@@ -434,10 +440,10 @@ def read_strip(drawn, x, gates, contacts):
     return [[x + centre for centre in junction] for junction in centres]
 
 
-def cell(sizes, name="bitcell8t", hvt=False):
+def cell(sizes, name="bitcell8t", hvt=False, pitch=0):
     """The bitcell, drawn in its own frame; rails, taps, wells and the RBL junction meet the mirrored neighbours
     at the edges."""
-    x, y, width, length = plan(sizes)
+    x, y, width, length = plan(sizes, pitch)
     right, top = x["width"], y["height"]
     drawn = gdstk.Cell(name)
     rect(drawn, BOUNDARY, 0, 0, right, top)

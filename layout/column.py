@@ -35,11 +35,11 @@ LI1_PAD_HALF_HEIGHT = 175
 # the latch slice, which is flipped so that SO's track there is its top one, and the latch enable inverter has a
 # slice of its own below it, so no SAE track, riser or pad runs beside SO.
 READ_SENSE = [
-    {"n": [[1190, "VSS", ("XSN2", "RBL"), "~", ("XSN1", "RBL"), "SO"]],
-     "p": [[1870, "SO", ("XSP", "RBL"), "VDD", ("XKEEP", "SO"), "RBL", ("XPRE", "PRE_B"), "VDD"]],
+    {"n": [[530, "VSS", ("XSN2", "RBL"), "~", ("XSN1", "RBL"), "SO"]],
+     "p": [[1210, "SO", ("XSP", "RBL"), "VDD", ("XKEEP", "SO"), "RBL", ("XPRE", "PRE_B"), "VDD"]],
      "tracks": {"SO": 0, "PRE_B": 1, "RBL": 2}},
-    {"n": [[1275, "SO", ("XTN", "SAE"), "LAT", ("XFN2", "SAEB"), "~", ("XFN1", "Q"), "VSS", ("XQN", "LAT"), "Q"]],
-     "p": [[595, "VDD", ("XFP1", "Q"), "~", ("XFP2", "SAE"), "LAT", ("XTP", "SAEB"), "SO"], ["Q", ("XQP", "LAT"), "VDD"]],
+    {"n": [[1130, "SO", ("XTN", "SAE"), "LAT", ("XFN2", "SAEB"), "~", ("XFN1", "Q"), "VSS", ("XQN", "LAT"), "Q"]],
+     "p": [[450, "VDD", ("XFP1", "Q"), "~", ("XFP2", "SAE"), "LAT", ("XTP", "SAEB"), "SO"], ["Q", ("XQP", "LAT"), "VDD"]],
      "tracks": {"SO": 0, "LAT": 1, "Q": 2, "SAE": 3, "SAEB": 3}, "flip": True},
     {"n": [[2325, "VSS", ("XEN", "SAE"), "SAEB"]],
      "p": [[2325, "VDD", ("XEP", "SAE"), "SAEB"]],
@@ -339,11 +339,14 @@ def lanes(x, width):
 
 
 def array_parts(sizes, hvt=False):
-    """Cell frame, the bitcell, and the x places of the lanes, shared by column and replica."""
-    _, _, x, y = template.frame(sizes)
+    """Cell frame, the bitcell, and the x places of the lanes, shared by column and replica.
+
+    The column is as wide as the wider of its cell and its periphery, so a narrow cell is widened to
+    template.PERIPHERY_PITCH."""
+    _, _, x, y = template.frame(sizes, template.PERIPHERY_PITCH)
     places = dict(x)
     places.update({"lane%d" % k: lane for k, lane in enumerate(lanes(x, x["width"]))})
-    return x, y, template.cell(sizes, hvt=hvt), places
+    return x, y, template.cell(sizes, hvt=hvt, pitch=template.PERIPHERY_PITCH), places
 
 
 def join_wells(top, item, low, high):

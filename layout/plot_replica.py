@@ -9,6 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+import replica  # noqa: E402
 from plot import panel, save  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,12 +30,15 @@ def main():
     array_right = placed[0][0] + cell_width
     # row 0 is mirrored, so its origin is its top edge
     periphery_top = rows[0] - cell_height
+    array_bottom = periphery_top
 
     # draw the whole replica, the two replica rows and the periphery
     figure, axes = plt.subplots(1, 3, figsize=(9, 7), gridspec_kw={"width_ratios": [1, 1.6, 1.6]})
     panel(axes[0], top, (left - 1, bottom - 1, right + 1, top_y + 1), "replica")
-    panel(axes[1], top, (left - 0.3, rows[7] - cell_height - 0.4, array_right + 1.0, rows[8] + cell_height + 0.4),
-          "replica rows 7 and 8")
+    first, last = replica.REPLICA_ROWS
+    panel(axes[1], top, (left - 0.3, array_bottom + (first - 1) * cell_height - 0.4, array_right + 1.0,
+                         array_bottom + (last + 2) * cell_height + 0.4),
+          "replica rows %d and %d" % (first, last))
     panel(axes[2], top, (left - 0.3, bottom - 0.3, right + 0.3, periphery_top + 0.3), "periphery slices")
     save(figure, axes, PNG, 80)
 

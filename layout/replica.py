@@ -11,32 +11,32 @@ from column import (LayoutError, array_parts, bitline_drops, close_well, device_
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "cells" / "replica.spice"
-REPLICA_ROWS = (7, 8)
+# Rows 1 and 2 sit next to the periphery, so the replica wordline's lane is short, and have dummy rows on both sides.
+REPLICA_ROWS = (1, 2)
 
 # periphery slices of the cell's width, from the array down, in the column's notation
 # The first slice is the sense stage's bitline slice, with the detector in the place of the sense inverter and the
-# second keeper in a strip of its own on the left, and det rises to the flipped delay chain exactly as SO rises to
+# keeper of both replica cells in the place of the sense stage's, and det rises to the flipped delay chain exactly as SO rises to
 # the latch slice. The multiplexer's PMOS strip sits one gate to the left of its NMOS strip, so the two gates of a
 # pass gate never share an x, and the MODE inverter sits beside it.
 SLICES = [
-    {"n": [[1190, "VSS", ("XDETN2", "rblr"), "~", ("XDETN1", "rblr"), "det"]],
-     "p": [[530, "VDD", ("XKEEP1", "det"), "rblr"],
-           ["det", ("XDETP", "rblr"), "VDD", ("XKEEP0", "det"), "rblr", ("XPRE", "PRE_B"), "VDD"]],
+    {"n": [[530, "VSS", ("XDETN2", "rblr"), "~", ("XDETN1", "rblr"), "det"]],
+     "p": [[1210, "det", ("XDETP", "rblr"), "VDD", ("XKEEP", "det"), "rblr", ("XPRE", "PRE_B"), "VDD"]],
      "tracks": {"det": 0, "PRE_B": 1, "rblr": 2}},
-    {"n": [[2650, "d1", ("XDN1", "det"), "VSS", ("XDN2", "d1"), "TAPLOW"]],
-     "p": [[2650, "d1", ("XDP1", "det"), "VDD", ("XDP2", "d1"), "TAPLOW"]],
+    {"n": [[2490, "d1", ("XDN1", "det"), "VSS", ("XDN2", "d1"), "TAPLOW"]],
+     "p": [[2490, "d1", ("XDP1", "det"), "VDD", ("XDP2", "d1"), "TAPLOW"]],
      "tracks": {"det": 0, "d1": 1, "TAPLOW": 2}, "flip": True},
-    {"n": [[1360, "MODEB", ("XMIN", "MODE"), "VSS"], ["det", ("XFTN", "MODE"), "SEL", ("XLTN", "MODEB"), "TAPLOW"]],
-     "p": [[680, "VDD", ("XMIP", "MODE"), "MODEB"], ["det", ("XFTP", "MODEB"), "SEL", ("XLTP", "MODE"), "TAPLOW"]],
+    {"n": [[1250, "MODEB", ("XMIN", "MODE"), "VSS"], ["det", ("XFTN", "MODE"), "SEL", ("XLTN", "MODEB"), "TAPLOW"]],
+     "p": [[570, "VDD", ("XMIP", "MODE"), "MODEB"], ["det", ("XFTP", "MODEB"), "SEL", ("XLTP", "MODE"), "TAPLOW"]],
      "tracks": {"MODE": 0, "MODEB": 1, "det": 2, "SEL": 3, "TAPLOW": 4}},
-    {"n": [[2650, "SAE_REQ", ("XB2N", "SELB"), "VSS", ("XB1N", "SEL"), "SELB"]],
-     "p": [[2650, "SAE_REQ", ("XB2P", "SELB"), "VDD", ("XB1P", "SEL"), "SELB"]],
+    {"n": [[2490, "SAE_REQ", ("XB2N", "SELB"), "VSS", ("XB1N", "SEL"), "SELB"]],
+     "p": [[2490, "SAE_REQ", ("XB2P", "SELB"), "VDD", ("XB1P", "SEL"), "SELB"]],
      "tracks": {"SEL": 0, "SELB": 1, "SAE_REQ": 2}, "flip": True},
 ]
 
 # met2 lanes of nets that join slices: a free lane between the bitlines, or a bitline's own x below the array
 # RWL_REP comes down from the replica rows in a lane of its own, away from det.
-RISERS = {"det": "rbl", "TAPLOW": "lane4", "SEL": "lane3", "MODE": "lane0"}
+RISERS = {"det": "rbl", "TAPLOW": "lane3", "SEL": "lane2", "MODE": "lane0"}
 WORDLINE_LANE = "lane1"
 
 # block ports, in the schematic's order

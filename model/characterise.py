@@ -14,7 +14,8 @@ SPICEINIT = "set ngbehavior=hs\nset num_threads=1\n"
 AC_HZ = 1e9
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-READ_ROW = ["t_launch", "t_wordline", "t_bitline", "t_tap", "t_sae_q_fall", "t_sae_q_rise", "t_sae_q_far"]
+READ_ROW = ["t_launch", "t_wordline", "t_bitline", "t_tap", "t_sae_q_fall", "t_sae_q_rise", "t_sae_q_far",
+            "t_sae_q_far_fall"]
 REPLICA_DC = ["i_hold", "v_trip", "z_real", "z_imag"]
 ACCESS = ["t_access_ns"]
 CONSTRAINTS = ["setup", "hold", "cycle"]
@@ -134,7 +135,7 @@ def parameters(read_row, replica, vdd, mode):
         "I_READ_UA": current_ua,
         "T_TAP_FAST_NS": tap if mode else 0.0,
         "T_TAP_LOW_NS": 0.0 if mode else tap,
-        "T_SAE_Q_NS": max(read_row["t_sae_q_fall"], read_row["t_sae_q_rise"], read_row["t_sae_q_far"]) * 1e9,
+        "T_SAE_Q_NS": max(read_row[name] for name in READ_ROW if name.startswith("t_sae_q")) * 1e9,
     }
 
 

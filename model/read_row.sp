@@ -136,6 +136,8 @@ Xload15 q15 0 0 vdrv vdrv qload15 sky130_fd_sc_hd__inv_1
 Cload15 q15 0 5f
 
 * row 15 holds 0 in even columns and 1 in odd ones, row 14 the inverse, the other rows of the drawn column 1
+* The far column's latch starts holding a 1, so that the read of row 14 drives its Q low.
+.ic v(xcol15.xsense_lat)=0 v(q15)={vdd}
 .ic v(xcol15.xc0_q)={1*vdd} v(xcol15.xc0_qb)={0*vdd} v(xcol15.xc1_q)={1*vdd} v(xcol15.xc1_qb)={0*vdd} v(xcol15.xc2_q)={1*vdd} v(xcol15.xc2_qb)={0*vdd} v(xcol15.xc3_q)={1*vdd} v(xcol15.xc3_qb)={0*vdd}
 .ic v(xcol15.xc4_q)={1*vdd} v(xcol15.xc4_qb)={0*vdd} v(xcol15.xc5_q)={1*vdd} v(xcol15.xc5_qb)={0*vdd} v(xcol15.xc6_q)={1*vdd} v(xcol15.xc6_qb)={0*vdd} v(xcol15.xc7_q)={1*vdd} v(xcol15.xc7_qb)={0*vdd}
 .ic v(xcol15.xc8_q)={1*vdd} v(xcol15.xc8_qb)={0*vdd} v(xcol15.xc9_q)={1*vdd} v(xcol15.xc9_qb)={0*vdd} v(xcol15.xc10_q)={1*vdd} v(xcol15.xc10_qb)={0*vdd} v(xcol15.xc11_q)={1*vdd} v(xcol15.xc11_qb)={0*vdd}
@@ -156,4 +158,7 @@ Cload15 q15 0 5f
 .meas tran t_sae_q_fall trig v(sae_req) val={vdd/2} rise=1 td={3.75*tper} targ v(q0) val={vdd/2} fall=1 td={3.75*tper}
 .meas tran t_sae_q_rise trig v(sae_req) val={vdd/2} rise=1 td={3.75*tper} targ v(q1) val={vdd/2} rise=1 td={3.75*tper}
 .meas tran t_sae_q_far trig v(sae_req) val={vdd/2} rise=1 td={3.75*tper} targ v(q15) val={vdd/2} rise=1 td={3.75*tper}
+
+* the far column's falling Q, in the read of row 14 at the third edge
+.meas tran t_sae_q_far_fall trig v(sae_req) val={vdd/2} rise=1 td={2.75*tper} targ v(q15) val={vdd/2} fall=1 td={2.75*tper}
 .end

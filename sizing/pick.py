@@ -5,7 +5,6 @@ import os
 import re
 import sys
 
-import numpy as np
 
 from sizing import evaluate, search
 
@@ -14,6 +13,7 @@ CELL_FILE = os.path.join(ROOT, "cells", "bitcell8t.spice")
 LEAK_BUDGET_NA = 2.0 / 1.2
 HOLD_GOAL_MV = 120.0
 WRITE_GOAL_MV = 140.0
+ENERGY_TIE = 0.02
 
 REASONS = {
     "pd": "pull-down",
@@ -52,37 +52,26 @@ def sizes_of(row):
     return {pair: (row["%s_w_um" % pair], row["%s_l_um" % pair]) for pair in search.PAIRS}
 
 
-def knee(rows):
-    """Point farthest from the line between the extremes of read current against area."""
-    if len(rows) <= 2:
-        return max(rows, key=lambda r: r["read_ua"] / r["area_um2"])
-    area = np.array([r["area_um2"] for r in rows])
-    current = np.array([r["read_ua"] for r in rows])
-    x = (area - area.min()) / max(area.max() - area.min(), 1e-12)
-    y = (current - current.min()) / max(current.max() - current.min(), 1e-12)
-    first, last = int(np.argmin(x)), int(np.argmax(x))
-    direction = np.array([x[last] - x[first], y[last] - y[first]])
-    length = np.hypot(*direction)
-    if length == 0:
-        return rows[first]
-    distance = (direction[0] * (y - y[first]) - direction[1] * (x - x[first])) / length
-    return rows[int(np.argmax(distance))]
-
-
 def candidates(rows):
-    """Points in the order they are tried: the knee, then larger cells, then smaller ones.
+    """Points in the order they are tried: by read-bitline energy, lowest first.
 
-    Only points within the leakage budget (2 nA per bit less 20%) take part; if none is, the
+    Points within ENERGY_TIE of each other's energy are taken in the order of their read current, highest
+    first. Only points within the leakage budget (2 nA per bit less 20%) take part; if none is, the
     lowest-leakage point comes first and the rest follow by leakage."""
     eligible = [r for r in rows if r["leak_na"] <= LEAK_BUDGET_NA]
     if not eligible:
         return sorted(rows, key=lambda r: r["leak_na"])
-    chosen = knee(eligible)
-    larger = sorted([r for r in eligible if r["area_um2"] > chosen["area_um2"] and r is not chosen],
-                    key=lambda r: r["area_um2"])
-    smaller = sorted([r for r in eligible if r["area_um2"] <= chosen["area_um2"] and r is not chosen],
-                     key=lambda r: -r["area_um2"])
-    return [chosen] + larger + smaller
+    if any("bitline_pj" not in r for r in eligible):
+        raise FrontError("the front gives no read-bitline energy")
+    order = []
+    remaining = sorted(eligible, key=lambda r: r["bitline_pj"])
+    while remaining:
+        floor = remaining[0]["bitline_pj"]
+        tied = [r for r in remaining if r["bitline_pj"] <= floor * (1 + ENERGY_TIE)]
+        tied.sort(key=lambda r: -r["read_ua"])
+        order += tied
+        remaining = [r for r in remaining if all(r is not other for other in tied)]
+    return order
 
 
 def goals(figures):

@@ -30,10 +30,14 @@ WRITE_LIMIT = 0.140 + 0.020
 SIGMAS = 5.0
 
 # read bitlines of a word: 16 columns of 16 cells, the sense stage and the met3 track, full swing at tt 1.8 V
-# The track's capacitance per um of column is the extracted array's (met3 over 16 cells with their 8 RBL contacts).
-BITLINE_BUDGET_PJ = 0.75
+# The track's capacitance per um of column is the extracted array's (met3 over 16 cells with their 8 RBL contacts),
+# and its run below the array to the sense stage is the extracted column's remainder.
 ROWS = COLUMNS = 16
-TRACK_FF_PER_UM = 0.143
+TRACK_FF_PER_UM = 0.146
+SENSE_TRACK_FF = 1.78
+# The cells and the sense stage may load a bitline with 9.5 fF, the read-energy budget's 14.5 fF less its 5 fF of
+# wire. The wire is the layout's, so it enters the recorded energy but not the bound.
+CELLS_AND_SENSE_BUDGET_FF = 9.5
 STEP = 0.010
 STORAGE_DEVICES = ("PD0", "PD1", "PU0", "PU1", "AX0", "AX1")
 
@@ -135,11 +139,20 @@ def constraint_margins(sizes, figures, k, model):
     return margins_out
 
 
+def load_energy_pj(cell_charge_fc, sense_charge_fc):
+    """Energy of recharging the cells and sense stages on every read bitline of a word, without the wire."""
+    return COLUMNS * evaluate.ENERGY_SUPPLY * (ROWS * cell_charge_fc + sense_charge_fc) / 1000
+
+
+def load_budget_pj():
+    return COLUMNS * evaluate.ENERGY_SUPPLY ** 2 * CELLS_AND_SENSE_BUDGET_FF / 1000
+
+
 def bitline_energy_pj(sizes, cell_charge_fc, sense_charge_fc):
     """Energy of recharging every read bitline of a word from 0 V, from the measured charges."""
     height = evaluate.cell_template.frame(sizes)[1]
-    wire_fc = ROWS * height * TRACK_FF_PER_UM * evaluate.ENERGY_SUPPLY
-    return COLUMNS * evaluate.ENERGY_SUPPLY * (ROWS * cell_charge_fc + sense_charge_fc + wire_fc) / 1000
+    wire_fc = (ROWS * height * TRACK_FF_PER_UM + SENSE_TRACK_FF) * evaluate.ENERGY_SUPPLY
+    return load_energy_pj(cell_charge_fc, sense_charge_fc) + COLUMNS * evaluate.ENERGY_SUPPLY * wire_fc / 1000
 
 
 def objective_scale(objectives):
@@ -161,7 +174,7 @@ def evaluate_population(genes, folder, model, jobs):
     for k, s in enumerate(sizes):
         slack = constraint_margins(s, figures, k, model)
         energy = bitline_energy_pj(s, figures["bitline_charge_fc"][k], figures["sense_charge_fc"])
-        slack["energy"] = BITLINE_BUDGET_PJ - energy
+        slack["energy"] = load_budget_pj() - load_energy_pj(figures["bitline_charge_fc"][k], figures["sense_charge_fc"])
         hold_slack = min(value for key, value in slack.items() if key not in ("write", "energy"))
         violation = sum(max(0.0, -value) for value in slack.values())
         records.append({
@@ -204,7 +217,8 @@ def write_front(front, command, generations, reason, start_folder):
         handle.write("# objectives: read_ua at ss 1.35 V 0 C (max), leak_na per bit at ff 1.45 V 70 C (min), "
                      "area_um2 from layout/cell_template.py (min); nominal schematic figures\n")
         handle.write("# constraints: hold and write nominal - 5 scaled sigma above their limits plus 20 mV, "
-                     "bitline_pj (a word's read bitlines at tt 1.8 V) at most %.2f pJ\n" % BITLINE_BUDGET_PJ)
+                     "the cells and sense stages on a word's read bitlines at most %.3f pJ at tt 1.8 V (%.1f fF a bitline); "
+                     "bitline_pj adds the extracted track\n" % (load_budget_pj(), CELLS_AND_SENSE_BUDGET_FF))
         names = ["point"] + ["%s_%s_um" % (pair, part) for pair in PAIRS for part in ("w", "l")]
         names += ["read_ua", "leak_na", "area_um2", "hold_nominal_mv", "hold_slack_mv", "write_nominal_mv", "write_slack_mv",
                   "bitline_pj"]

@@ -80,7 +80,7 @@ def sense_devices():
 
 
 def drawn_slice(part, name="slice"):
-    width = cell_template.frame(SIZES)[2]["width"]
+    width = cell_template.frame(SIZES, cell_template.PERIPHERY_PITCH)[2]["width"]
     return column.gate_matrix(name, sense_devices(), part, part["tracks"], width)
 
 

@@ -104,3 +104,15 @@ def test_junctions_follow_the_width():
     assert wide[("RA", "RBL")] == narrow[("RA", "RBL")]
     with pytest.raises(KeyError):
         cell_template.junctions({name: LOWER[name] for name in ("pd", "pu", "ax", "ra")})
+
+
+def test_cell_widens_to_the_column_pitch():
+    narrow = cell_template.frame(LOWER)[0]
+    pitch = cell_template.frame(LOWER, cell_template.PERIPHERY_PITCH)[0]
+    print("cell %.3f um, column pitch %.3f um" % (narrow, pitch))
+    assert narrow < cell_template.PERIPHERY_PITCH / 1000
+    assert pitch == pytest.approx(cell_template.PERIPHERY_PITCH / 1000)
+    (left, _), (right, _) = cell_template.cell(LOWER, pitch=cell_template.PERIPHERY_PITCH).bounding_box()
+    assert right - left == pytest.approx(pitch)
+    # a cell wider than the pitch keeps its own width
+    assert cell_template.frame(UPPER, cell_template.PERIPHERY_PITCH)[0] == cell_template.frame(UPPER)[0]

@@ -11,15 +11,16 @@ sys.path.insert(0, str(ROOT / "model"))
 import characterise  # noqa: E402
 
 READ_ROW = {"t_launch": 0.9e-9, "t_wordline": 0.2e-9, "t_bitline": 0.1e-9, "t_tap": 0.3e-9,
-            "t_sae_q_fall": 0.40e-9, "t_sae_q_rise": 0.45e-9, "t_sae_q_far": 0.50e-9}
+            "t_sae_q_fall": 0.40e-9, "t_sae_q_rise": 0.45e-9, "t_sae_q_far": 0.50e-9, "t_sae_q_far_fall": 0.48e-9}
 REPLICA = {"i_hold": -400e-6, "v_trip": 0.8, "z_real": 280.6578, "z_imag": -5290.28}
 
 
 def test_measures_read_a_log():
     print("model: read row log")
     values = characterise.measures((CASES / "read_row.log").read_text(), characterise.READ_ROW)
-    assert values["t_launch"] == pytest.approx(9.0096e-10)
-    assert values["t_sae_q_far"] == pytest.approx(4.545256e-10)
+    assert values["t_launch"] == pytest.approx(1.065307e-09)
+    assert values["t_sae_q_far"] == pytest.approx(5.952837e-10)
+    assert values["t_sae_q_far_fall"] == pytest.approx(7.728553e-10)
 
 
 def test_measures_refuse_a_failed_measure():
@@ -64,9 +65,10 @@ def test_trip_outside_the_supply_is_refused():
 
 
 def test_sae_to_q_takes_the_slowest_bit_in_any_order():
-    for order in [(0.40, 0.45, 0.50), (0.50, 0.45, 0.40), (0.45, 0.50, 0.40)]:
+    for order in [(0.40, 0.45, 0.50, 0.42), (0.50, 0.45, 0.40, 0.42), (0.45, 0.50, 0.40, 0.42),
+                  (0.42, 0.45, 0.40, 0.50)]:
         row = dict(READ_ROW, t_sae_q_fall=order[0] * 1e-9, t_sae_q_rise=order[1] * 1e-9,
-                   t_sae_q_far=order[2] * 1e-9)
+                   t_sae_q_far=order[2] * 1e-9, t_sae_q_far_fall=order[3] * 1e-9)
         assert characterise.parameters(row, REPLICA, 1.62, 1)["T_SAE_Q_NS"] == pytest.approx(0.50)
 
 

@@ -53,7 +53,7 @@ def test_replica_rows_are_inside_the_array():
 
 
 # devices and nets of the replica's first slices in the place of the sense stage's
-SAME_DEVICE = {"XPRE": "XPRE", "XKEEP": "XKEEP0", "XSP": "XDETP", "XSN1": "XDETN1", "XSN2": "XDETN2"}
+SAME_DEVICE = {"XPRE": "XPRE", "XKEEP": "XKEEP", "XSP": "XDETP", "XSN1": "XDETN1", "XSN2": "XDETN2"}
 SAME_NET = {"RBL": "rblr", "SO": "det", "PRE_B": "PRE_B"}
 
 
@@ -72,7 +72,12 @@ def test_replica_bitline_slice_follows_the_sense_stage():
     sense, ours = gate_places(column.READ_SENSE[0], "read_sense.spice"), gate_places(replica.SLICES[0], "replica.spice")
     for theirs, mine in SAME_DEVICE.items():
         print("%s at %s, %s at %s" % (theirs, sense[theirs], mine, ours[mine]))
-        assert ours[mine] == sense[theirs]
+        if mine == "XKEEP":
+            # one keeper serves both replica cells, so it is twice as wide in the same place
+            row, x, width, length = sense[theirs]
+            assert ours[mine] == (row, x, 2 * width, length)
+        else:
+            assert ours[mine] == sense[theirs]
     for theirs, mine in SAME_NET.items():
         assert replica.SLICES[0]["tracks"][mine] == column.READ_SENSE[0]["tracks"][theirs]
     assert replica.SLICES[0].get("flip", False) == column.READ_SENSE[0].get("flip", False)

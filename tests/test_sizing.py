@@ -279,11 +279,11 @@ def test_energy_corner_rejects_a_reversed_current(tmp_path):
 
 
 def test_bitline_energy_of_a_word(monkeypatch):
-    # 16 columns at 1.8 V of 16 cells at 1 fC, 4 fC of sense stage and 16 um of track at 0.143 fF/um
+    # 16 columns at 1.8 V of 16 cells at 1 fC, 4 fC of sense stage, 16 um of track at 0.146 fF/um and 1.78 fF below
     monkeypatch.setattr(evaluate.cell_template, "frame", lambda sizes: (2.0, 1.0, None, None))
     energy = search.bitline_energy_pj(search.START, 1.0, 4.0)
     print("bitline energy %.4f pJ" % energy)
-    assert energy == pytest.approx(16 * 1.8 * (16 + 4 + 16 * 0.143 * 1.8) / 1000)
+    assert energy == pytest.approx(16 * 1.8 * (16 + 4 + (16 * 0.146 + 1.78) * 1.8) / 1000)
     assert search.bitline_energy_pj(search.START, 2.0, 4.0) > energy + 0.4
 
 
@@ -377,13 +377,23 @@ def test_corner_mapping_of_the_kit():
 # the committed cell against the committed front
 
 def test_pick_rule_on_hand_made_front():
-    rows = pick.read_front(os.path.join(CASES, "front_small.csv"))
+    rows = pick.read_front(os.path.join(CASES, "front_energy.csv"))
     order = [r["point"] for r in pick.candidates(rows)]
     print("pick order:", order)
-    assert order == [1, 2, 3, 0]
-    assert [r["point"] for r in pick.candidates(rows[::-1])] == [1, 2, 3, 0]
+    assert order == [2, 0, 1, 3]
+    assert [r["point"] for r in pick.candidates(rows[::-1])] == [2, 0, 1, 3]
     leaky = [dict(r, leak_na=r["leak_na"] + 5) for r in rows]
     assert pick.candidates(leaky)[0]["point"] == 0
+    # half the energy gap moves point 2 out of the tie, so the lower energy leads
+    apart = [dict(r, bitline_pj=0.62) if r["point"] == 2 else r for r in rows]
+    assert [r["point"] for r in pick.candidates(apart)][:2] == [0, 2]
+
+
+def test_pick_rule_needs_the_energy():
+    rows = [{k: v for k, v in r.items() if k != "bitline_pj"}
+            for r in pick.read_front(os.path.join(CASES, "front_energy.csv"))]
+    with pytest.raises(pick.FrontError):
+        pick.candidates(rows)
 
 
 def test_committed_cell_is_the_picked_point():
