@@ -12,30 +12,40 @@ Bitcell
 -------
 
 The bitcell is drawn by ``layout/cell_template.py``, the same template whose ``frame()`` gives the sizing
-search its cell area, so the searched area is exactly the drawn pitch. Every coordinate follows from the five
-device pairs, and every size in the search's bounds (W 0.42 to 1.50 um, L 0.15 to 0.30 um for each pair)
-draws a clean cell.
+search its cell area. Every coordinate follows from the five device pairs, and every size in the search's
+bounds (W 0.42 to 1.50 um, L 0.15 to 0.30 um for each pair) draws a clean cell.
 
-From the bottom of the cell up you find the VSS rail, the NMOS row, two met1 wordline tracks (RWL, then WWL),
-the PMOS row in its n-well and the VDD rail. The NMOS row holds two strips with vertical gates: the write strip
-(WBL, AX0, Q, PD0, VSS, PD1, QB, AX1, WBLB) and the read stack (VSS, RPD, RA, RBL). The storage nodes are
-cross-coupled in li1, and the gate pads of the pair sit in the gap between the rows. WBL and WBLB run
-vertically on met2 and RBL on met3, with a VSS and a VDD strap on met2 between WBL and WBLB. Rows are mirrored,
-so every rail and every n-well is shared by two rows, and each cell taps its n-well under the VDD rail.
+From the bottom of the cell up you find the VSS rail with the cell's substrate tap under it, the NMOS row, two
+met1 wordline tracks (RWL, then WWL), the PMOS row in its n-well and the VDD rail with the cell's n-well tap.
+The write strip runs along the row with vertical gates (WBL, AX0, Q, PD0, VSS, PD1, QB, AX1, WBLB). The read
+stack stands on end beside WBLB, with its gates across it: from the VSS edge up come the RBL junction, RA, RN,
+RPD and the stack's VSS contact. The RPD gate rises on the stack's left side to a pad on the RWL track, where
+QB reaches it in li1, and the RA gate leaves on its right side to a pad near the VSS edge, from which an li1
+riser takes it up to the RWL track. The stack's VSS contact drops to the rail in met1, clear of the WBLB via's
+landing, and the rail stops short of the RBL contact.
 
-The pitch follows the widest NMOS device (height) and the gate lengths (width). Junctions between devices of
+Rows are mirrored in pairs about their VSS edge, and row 0 is flipped, so every VSS edge of the array lies
+between two rows and both ends of the array are VDD edges. The RBL junction is centred on the VSS edge, so the
+two RA devices of a pair share one drain, and each cell draws half of its contact stack (licon, li1, mcon, a
+met1 landing, via1, a met2 landing and via2) up to the met3 read bitline, which the column draws over the
+eight stacks. WBL and WBLB run on met2 with a VSS and a VDD strap between them, and nothing else runs on met3.
+
+The height follows the write strip's widest device, which must clear the substrate tap, and the read stack's
+length. The width follows the gate lengths and the read stack's widest device. Junctions between devices of
 different pairs are always drawn wide enough for unequal widths, so the frame never shrinks when a width grows.
+The column is as wide as the wider of the cell and its periphery, whose slices are drawn for a 4.50 um pitch, so
+a narrower cell is widened at its right edge to that pitch. The search's area is the cell's own frame.
 
 ========================================  ===============================
 Figure (``make layout``, current sizes)   Value
 ========================================  ===============================
-Cell width, along the wordlines           4.660 um
-Cell height, along the bitlines           2.955 um
-Cell area                                 13.770 um2
+Cell, own frame                           4.030 x 2.815 um (11.345 um2)
+Column pitch                              4.500 um
+Cell height, along the bitlines           2.815 um
 ========================================  ===============================
 
-The sizes are PD 0.60/0.15, PU 0.42/0.15, AX 0.62/0.17, RA 0.90/0.15 and RPD 1.32/0.15 um (point 20 of the
-front). The read stack sets the height, because RPD is the widest device.
+The sizes are PD 0.48/0.16, PU 0.42/0.27, AX 0.47/0.18, RA 0.45/0.16 and RPD 0.55/0.15 um (point 5 of the
+front, picked by read-bitline energy).
 
 Column floorplan
 ----------------
@@ -165,8 +175,8 @@ column_rw              0 bit errors at tt 1.8 V 27 C, ss 1.62 V -20 C and ff 1.9
 fault                  the planted missing bitline mcon fails lvs
 =====================  ======================================================================
 
-The fault's patch (tests/faults/bitline_mcon.patch) no longer applies to ``layout/cell_template.py``, because
-the bitcell's RBL contact has moved to the shared VSS edge, so that row fails until the patch is redone.
+The fault's patch (tests/faults/bitline_mcon.patch) removes the mcon of the write bitlines' contacts and of
+the RBL contact stack, and ``signoff extract signoff/column.toml column`` on a patched copy reports unmatched nets.
 
 The column_rw testbench drives every port through sky130_fd_sc_hd__inv_2 gates, writes 0 into row 5 and reads
 it, then writes 1 and reads it, on the extracted netlist. The extracted wire capacitance of the bitlines of the

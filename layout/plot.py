@@ -51,7 +51,8 @@ def main():
     cell = next(c for c in library.cells if c.name == "bitcell8t")
     (_, _), (cell_width, cell_height) = cell.bounding_box()
     rows = [y for y in (r.origin[1] for r in top.references if r.cell.name == "bitcell8t")]
-    first = min(rows)
+    # row 0 is mirrored, so its origin is its top edge
+    first = min(rows) - cell_height
 
     # draw the whole column and a zoom on the two lowest rows
     figure, axes = plt.subplots(1, 3, figsize=(9, 7), gridspec_kw={"width_ratios": [1, 2.2, 1]})

@@ -251,19 +251,83 @@ SAEB and LAT) take 1.12 pJ more, and SAE, whose 133 fF sits mostly in the column
 4.9 fF of wire), takes 0.43 pJ. SAE, RD and PRE_B together hold 207 fF and take 0.67 pJ, against the
 estimate of 160 fF and 0.6 pJ below. Q falls in this cycle and draws nothing.
 
-What the row needs
-------------------
+Attempts 5 to 7, split by net
+-----------------------------
 
-The row stands in ``signoff/pending`` with 4.96 pJ after four attempts. Reaching 3 pJ with the drawn
-column needs about 2 pJ less, and no single change gives that.
+Each of the three attempts below was run with ``signoff sim signoff/sram16x16.toml energy --corner tt --at
+mode=1 --at vdd=1.8 --at temp=27`` (extracted column and replica, schematic ctrl and decoder) and split with
+``python3 benches/net_energy.py RUN RUN/net``, as in the split above.
 
-- The read bitline swings fully at tt, because RWL stays on until SAE falls. A read wordline that falls
-  when SAE rises (the sense output is then held by the latch and by the keeper being off) would stop the
-  bitline near the sense trip at tt and save about a third of the bitlines' 1.2 to 1.3 pJ (16 bitlines
-  of about 25 fF each, drains and wire, over a full swing).
-- Moving the read bitline from met2 to met3, away from the wordlines and rails on met1, would take
-  about half of its wire capacitance off, about 0.35 pJ.
-- The search's wire term must use the extracted capacitance per um (about 0.22 fF/um of column) in place
-  of 0.12 fF/um, so that the picked cell carries the real bitline.
-- ctrl's read timing drives SAE, RD and PRE_B across 16 columns (about 160 fF with their drawn wires),
-  about 0.6 pJ, which a narrower SAE pulse and a split PRE_B driver would reduce only a little.
+- Attempt 5 (the bitline's track and shared drains). The read stack stands on end beside WBLB, so the two rows
+  of each mirrored pair share one RA drain across their VSS edge, every cell taps the substrate under its VSS
+  rail and the tap rows are gone, and the read bitline runs alone on met3. The cell is 2.955 um high in place
+  of 3.295 um. The search was run again with the drawn junctions and the track's extracted capacitance, and
+  picked point 20 (RA 0.80/0.15 um, RPD 1.04/0.15 um). The sense stage's devices were shrunk in the old slices
+  (sense PMOS and latch pass PMOS 0.42 um, keeper 0.42/0.5 um, precharge 0.55 um, SAE driver 1.2/2.4 um).
+- Attempt 6 (the sense stage drawn compact). read_sense is folded into three slices under the array, with SO
+  and SAE apart and the bitline's devices in the slice next to the array. The sense PMOS and the latch pass PMOS
+  went back to 0.84 um for the latch's setup (the note on the latch's setup) and the keeper back to 1.0 um (the
+  note on the keeper's length). The estimated wordline wire of the whole macro, which counted the extracted
+  columns' own wordlines a second time, was dropped, which takes about 9 fF off the selected RWL.
+- Attempt 7 (the read stack picked by its bitline energy, commit 672691d). The search bounds the cells' and the
+  sense stage's share of each bitline at 9.5 fF and the pick takes the lowest read-bitline energy: point 5 (RA
+  0.45/0.16 um, RPD 0.55/0.15 um). The cell's own frame is 4.03 um wide and is widened to the 4.50 um pitch of
+  its periphery. The replica cells moved to rows 1 and 2, next to the periphery, which shortens RWL_REP.
+
+Capacitance in fF of one net (of one column for a column's net), energy in pJ of the macro:
+
+=========================  ============  ============  ============  ============
+Net                        Start         Attempt 5     Attempt 6     Attempt 7
+=========================  ============  ============  ============  ============
+RBL, each column           27.05, 1.402  19.36, 1.004  17.77, 0.921  14.72, 0.763
+  of it wire               13.02         10.27         8.39          8.33
+SO, each column            9.49, 0.525   7.10, 0.418   6.48, 0.381   6.46, 0.380
+SAEB, each column          6.79, 0.352   5.98, 0.310   3.65, 0.189   3.65, 0.188
+LAT, each column           4.63, 0.240   4.10, 0.213   4.17, 0.216   4.16, 0.216
+SAE                        133.3, 0.432  118.7, 0.376  74.0, 0.240   73.9, 0.239
+RD                         41.4, 0.134   41.4, 0.134   41.4, 0.134   41.4, 0.134
+CKN and CKP                60.6, 0.196   60.6, 0.196   60.6, 0.196   60.6, 0.196
+PRE_B                      33.0, 0.107   27.5, 0.089   27.0, 0.087   27.0, 0.087
+selected RWL               46.1, 0.149   48.6, 0.158   39.5, 0.128   32.3, 0.105
+RWL_REP                    27.0, 0.088   26.4, 0.086   24.0, 0.078   19.4, 0.063
+replica bitline            29.7, 0.096   19.5, 0.063   18.2, 0.059   15.1, 0.049
+=========================  ============  ============  ============  ============
+
+=========================  ============  ============  ============  ============
+Block (pJ)                 Start         Attempt 5     Attempt 6     Attempt 7
+=========================  ============  ============  ============  ============
+columns                    2.565         1.989         1.756         1.591
+ctrl                       1.325         1.252         1.097         1.097
+decoder                    0.408         0.415         0.376         0.339
+replica                    0.250         0.212         0.190         0.180
+assigned                   4.548         3.868         3.419         3.206
+measured                   4.957         4.270         3.707         3.571
+unassigned                 0.410 (8.3%)  0.402 (9.4%)  0.288 (7.8%)  0.364 (10.2%)
+=========================  ============  ============  ============  ============
+
+The unassigned part of attempt 7 is 10.2% of the measured figure, just past the 10% that the split is meant to
+account for. It holds the short-circuit current of the sense inverters while their bitlines fall through the
+trip, the keeper's current against the selected cell until SO turns it off, and the drivers' edges; it shrank
+less than the rest, because the keeper went back to its 1 um length. Splitting the run by supply source per
+block (the supply split above, with the write drivers left in the columns) gave 2.264 pJ for the columns of
+attempt 5 against 1.989 pJ booked to their nets, so most of the unassigned energy is in the columns.
+
+What keeps the row over
+-----------------------
+
+The row stands in ``signoff/pending`` with 3.57 pJ (attempt 7) after seven recorded attempts, 0.57 pJ over the
+specification's 3 pJ and 0.77 pJ over the 2.80 pJ budget. The read bitline is still the largest single net at
+0.76 pJ, and it is now at the budget's 14.5 fF (14.72 fF), but its wire is 8.33 fF against the 5 fF that the
+budget allowed. The met3 track alone over the array extracts at 0.146 fF/um with its eight contact stacks
+(1.6 fF of them), against about 0.087 fF/um for the same line over bare substrate, so a track under 5 fF would
+need a column of about 2.5 um cells. The other nets that keep the row over are the latch's clocked load
+(SO 0.38, SAE 0.24, LAT 0.22 and SAEB 0.19 pJ, 1.03 pJ in all) and ctrl's clock and read timing (1.10 pJ, of it
+0.20 pJ on the two clock phases and 0.13 pJ on RD).
+
+The levers left are larger changes than the seven attempts:
+
+- A latch that loads SAE with one pass gate, without the local SAE inverter and the PMOS pass gate, would
+  remove SAEB and about half of SAE (about 0.3 pJ), at the cost of a ratioed latch at 1.35 V.
+- ctrl's clock phases and the input registers' clock gates, and the wordline drivers' enable inputs on RD, are
+  sized for timing and could be trimmed by a few tenths of a fF each (about 0.05 pJ together).
+- The RBL contact stacks are at the rules' minimum areas; a shorter cell is the remaining lever on the wire.
