@@ -239,13 +239,16 @@ def powerup_deck():
     return "\n".join(lines) + "\n"
 
 
-# Latch setup sweep. The longest lead, (SETUP_STEPS - 1) steps, is at least twice the latch's setup time
-# (88 ps in fast mode and 158 ps in low mode at ss, from the read margin page), and the latch has at
-# least 250 ps from the previous step's end to the longest lead's bitline fall, so that it is back at 1.
+# Latch setup sweep. The longest lead, (SETUP_STEPS - 1) steps, is at least twice the latch's worst setup time
+# plus the delay of the second stage's SO after its bitline (SETUP_WORST and SO_DELAY, from the read margin
+# page), and the latch has at least 250 ps from the previous step's end to the longest lead's bitline fall, so
+# that it is back at 1.
 SETUP_STEPS = 10
 SWEEP_START_NS = 0.2
-SWEEP_PERIOD = {"fast": 0.8e-9, "low": 1.2e-9}
-LEAD_STEP = {"fast": 25e-12, "low": 40e-12}
+SWEEP_PERIOD = {"fast": 1.1e-9, "low": 1.5e-9}
+LEAD_STEP = {"fast": 50e-12, "low": 80e-12}
+SETUP_WORST = {"fast": 166e-12, "low": 289e-12}
+SO_DELAY = {"fast": 100e-12, "low": 135e-12}
 # within a step, as fractions of its period: SAE falls, then SAE and the bitline return
 SAE_FALL_AT = 0.5
 RETURN_AT = 0.85

@@ -29,10 +29,12 @@ ctrl and the decoder, ``signoff`` names only bitcell8t, read_sense, write_driver
 kit inverters as its cells, and the other two blocks come in through the level's own includes.
 
 In the same transient a second read_sense stage measures the latch's setup time. Its bitline and SAE are
-driven by kit inverters through 10 steps (25 ps apart in fast mode and 40 ps in low mode, so the longest
-lead is 225 ps and 360 ps), in which the bitline falls a growing lead before SAE falls. A step lasts
-0.8 ns in fast mode and 1.2 ns in low mode; SAE falls at half the step and rises again with the bitline
-at 0.85 of it. A step captures when Q is low 0.3 of a step period (240 ps and 360 ps) after SAE's fall. Going down from the longest lead, the setup time is the lead at SO and SAE of the last step
+driven by kit inverters through 10 steps (50 ps apart in fast mode and 80 ps in low mode, so the longest
+lead is 450 ps and 720 ps), in which the bitline falls a growing lead before SAE falls. A step lasts
+1.1 ns in fast mode and 1.5 ns in low mode; SAE falls at half the step and rises again with the bitline
+at 0.85 of it. A step captures when Q is low 0.3 of a step period (330 ps and 450 ps) after SAE's fall.
+The steps were widened after one sample's latch did not capture at the old longest lead (see the note on
+the setup sweep's reach under doc/failures). Going down from the longest lead, the setup time is the lead at SO and SAE of the last step
 that captures before the first one that misses. The run fails, and prints no figure, when no step misses,
 when the longest lead does not capture, or when any edge is missing.
 

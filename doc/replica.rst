@@ -2,17 +2,17 @@ Replica read bitline
 ====================
 
 The replica column times the sense-amplifier enable. It holds a bitline named
-``rblr`` that matches a data read bitline: 16 bitcell8t instances on a met2
-line of the same length, width and neighbours. The schematic holds no wire
+``rblr`` that matches a data read bitline: 16 bitcell8t instances on a met3
+line of the same length and width, with the same shared RBL contacts. The schematic holds no wire
 capacitor, because the replica is drawn and extraction supplies its loads. Two
 of the cells (k = 2) are replica cells. Their RWL is RWL_REP, and their write
 port is tied (WWL to VDD, WBL to VSS, WBLB to VDD) so they store 0 and
 discharge ``rblr`` on every read. The other 14 cells are dummies with RWL at
-VSS and the same tied write port. Each replica cell has its own keeper,
-identical to the keeper of the sense stage (PMOS 0.42/1.0 um gated by the
-detector output), so the replica bitline sees the same cell-to-keeper ratio as
-a data bitline. ``rblr`` is precharged by the same PMOS (0.84/0.15 um) on
-PRE_B.
+VSS and the same tied write port. The two replica cells share one keeper of
+twice the sense stage's width (PMOS 0.84/1.0 um gated by the detector output,
+against the sense stage's 0.42/1.0 um), so the replica bitline sees the same
+cell-to-keeper ratio as a data bitline. ``rblr`` is precharged by the same PMOS
+(0.55/0.15 um) on PRE_B.
 
 A detector inverter on ``rblr``, drawn and sized like the sense stage's skewed
 inverter, raises ``det`` when the bitline passes the sense trip. The fast tap
@@ -77,8 +77,8 @@ bitline load is then exactly that of an array cell.
 Derivation of k, threshold and taps
 -----------------------------------
 
-The detector is the sense stage's own skewed inverter (PMOS 1.5/0.15 um over
-two 0.42/0.15 um NMOS in series). Its threshold is the sense trip, about
+The detector is the sense stage's own skewed inverter (PMOS 0.84/0.15 um over
+two 0.42/0.15 um NMOS in series; 1.5/0.15 um before the sense stage was redrawn). Its threshold is the sense trip, about
 0.51 VDD at ss and 0.58 to 0.6 VDD at snfp, so it moves with the sense trip
 over process, supply and temperature. With k = 2 the replica bitline reaches
 that threshold in less time than a weak cell takes to cross it. One replica
@@ -222,11 +222,12 @@ wide as a cell, plus the neighbour line described below.
 
 The array is placed by the column's own function, so it is stacked exactly as
 in the column: 16 bitcell8t rows, mirrored in pairs so that they share rails.
-The replica cells are rows 7 and 8, so each has a dummy on either side. Every WWL
-is tied to the VDD strap and every dummy RWL to the VSS strap by a via on the
-strap. RWL_REP comes down from rows 7 and 8 in met2 on a free lane between
-the VDD strap and WBLB, so WBLB shields it from the replica bitline, and it
-reaches the bottom edge of the block. A tie row of 0.8 um above the array
+The replica cells are rows 1 and 2, next to the periphery, so each has a dummy
+on either side and RWL_REP comes down a short way. Every WWL is tied to the VDD
+strap and every dummy RWL to the VSS strap by a via on the strap. RWL_REP comes
+down from rows 1 and 2 in met2 on a free lane between the VDD strap and WBLB,
+so WBLB shields it from the replica bitline, and it reaches the bottom edge of
+the block. A tie row of 0.8 um above the array
 joins WBL to the VSS strap and WBLB to the VDD strap in met2.
 
 The periphery is folded into four slices of the cell's width in the column's
@@ -236,16 +237,16 @@ a met1 track for each net in the channel. From the array down:
 ======  ==============================================  ==========================
 Slice   Devices                                         Tracks, from the NMOS row
 ======  ==============================================  ==========================
-0       precharge, two keepers, detector                det PRE_B rblr
+0       precharge, keeper, detector                     det PRE_B rblr
 1       low-tap chain (two inverters), upside down      det d1 TAPLOW
 2       multiplexer and MODE inverter                   MODE MODEB det SEL TAPLOW
 3       output buffer, upside down                      SEL SELB SAE_REQ
 ======  ==============================================  ==========================
 
 Slice 0 is read_sense 0 of the column with the detector in the place of the
-sense inverter: XPRE, XKEEP0, XDETP, XDETN1 and XDETN2 sit exactly where
-XPRE, XKEEP, XSP, XSN1 and XSN2 sit, on the same tracks. The second keeper,
-XKEEP1, has a strip of its own at the left end of the PMOS row. det leaves
+sense inverter: XPRE, XKEEP, XDETP, XDETN1 and XDETN2 sit exactly where
+XPRE, XKEEP, XSP, XSN1 and XSN2 sit, on the same tracks, and the keeper is
+twice as wide in the same place. det leaves
 slice 0 on its bottom track and lands on the top track of the upside-down
 slice 1, exactly as SO lands in read_sense 1. In the multiplexer the PMOS
 strip sits one gate to the left of the NMOS strip, so the two gates of a pass
@@ -258,8 +259,8 @@ Net       Riser
 ========  ==========================================
 rblr      the met3 bitline, down to slice 0
 det       RBL's x, from slice 0 to slice 2
-TAPLOW    free lane 4
-SEL       free lane 3
+TAPLOW    free lane 3
+SEL       free lane 2
 MODE      free lane 0, a landing for its label only
 RWL_REP   free lane 1, array to bottom edge
 ========  ==========================================
@@ -267,12 +268,11 @@ RWL_REP   free lane 1, array to bottom edge
 The replica bitline runs on met3 like a data bitline and drops the same
 distance below the array, to the same track of the same slice. The Magic
 extraction (capacitance only) of this drawing (``signoff extract
-signoff/replica.toml replica``) gives 8.71 fF on ``rblr``, 1.81 fF of it
-outside the array, against 8.39 fF and 1.66 fF on RBL in the column (Column
-layout, Sense stage capacitance). The difference outside the array is the
-second keeper's junction and its run of track. In the macro a data bitline
-also has the next column's WBL beside it, 0.3 um away, so the replica draws
-that line too (tied to VSS across the tie row).
+signoff/replica.toml replica``) of the drawing with the picked cell (point 5)
+gives 8.50 fF on ``rblr``, against 8.33 fF on RBL in the column. The difference
+is the double-width keeper's junction. The replica also draws the next column's
+WBL beside its bitline (tied to VSS across the tie row), as a data bitline has
+in the macro; it lies about 1.5 um from the met3 bitline, in another layer.
 
 Every cell taps the substrate and its n-well, and every slice has a substrate
 tap along its VSS rail and an n-well tap along its VDD rail. Every port is

@@ -108,27 +108,28 @@ below the array to the sense stage (the rest of the 8.39 fF that the column's ex
 Recorded run
 ------------
 
-The front in doc/front.csv and doc/front.png comes from the whole search:
+The front in doc/front.csv and doc/front.png comes from the whole search, run with the drawn cell's junctions,
+the met3 track's capacitance and the bound on the cells' and sense stage's share of the bitline:
 
 .. code-block:: sh
 
-   python3 -m sizing.search --jobs 3
+   python3 -m sizing.search --jobs 3 --reuse-start
 
-It ran 24 of at most 40 generations (seed 20240611, 768 cells simulated) and stopped because the front
-had settled over generations 19 to 23. Over that window spacing lay between 0.110 and 0.129, the extent
-ratio between 0.996 and 1.033, and DGD between 0.00002 and 0.0078. The search took 1,267 s with three
-parallel runs, including the start point's 40-sample runs. All figures are schematic.
+``--reuse-start`` read the start point's 40-sample hold and write runs from ``build/sizing/start``, where the
+same command without it had written them a few runs before. The search ran all 40 generations (seed 20240611,
+1,280 cells simulated) in 866 s with three parallel runs, and the stop rule did not fire. In the windows that
+end at generations 35 to 39 the spread of spacing was between 0.04 and 0.12, inside its 0.19, but the extent
+ratio stayed 0.096 to 0.098 from 1 (its limit is 0.05) and DGD reached 0.027 to 0.13 (its limit is 0.01), so the
+front was still moving at its edges when the generation limit ended the search. An earlier run with the bound
+on the whole bitline's energy at 0.75 pJ found no feasible point, because the drawn track alone takes about
+8.3 fF of the 14.5 fF that the bound allowed. All figures are schematic.
 
-The search's front is worth its cost. ``python3 -m sizing.hypervolume --jobs 3`` simulated a seeded
-random sample of as many cells (768, seed 20240612, uniform on the search's grid and bounds) and took
-its feasible front (28 points of 299 feasible cells, in doc/front_random.csv). With the objectives of
-both fronts scaled to the range of their union and the reference point at 1.1 on each axis, the
-search's front has a hypervolume of 1.104 and the random sample's 0.626 ("SIDe-O toolbox for surrogate-based design and optimization of integrated
-inductors", Section 3.3, compares fronts the same way).
-
-Each cell of the search is simulated with junction areas from a 0.29 um diffusion rule. The drawn cell's
-junctions are smaller (0.10 and 0.15 um^2 against 0.17 um^2 for the pull-down), and the extracted column
-and replica carry the drawn values.
+The search's front is worth its cost. ``python3 -m sizing.hypervolume --jobs 3`` simulated a seeded random
+sample of as many cells (1,280, seed 20240612, uniform on the search's grid and bounds) and took its feasible
+front (39 points, in doc/front_random.csv). With the objectives of both fronts scaled to the range of their union
+and the reference point at 1.1 on each axis, the search's front has a hypervolume of 1.130 and the random
+sample's 0.815 ("SIDe-O toolbox for surrogate-based design and optimization of integrated inductors",
+Section 3.3, compares fronts the same way).
 
 Pick
 ----
@@ -146,29 +147,30 @@ An earlier rule took the knee of read current against area. On the front searche
 picked point 20 (RA 0.80/0.15 um, RPD 1.04/0.15 um, 94.5 uA at ss 1.35 V 0 C), whose bitlines take about
 0.16 pJ more than the narrowest read stack's for a read current that access does not need.
 
-Point 20 of the recorded front passed on the first try:
+Point 5 of the recorded front came first in the order (its energy lies within 2% of the lowest, and it has the
+highest read current of those points) and passed on the first try:
 
 =======  =========
 Pair     W/L (um)
 =======  =========
-PD       0.60/0.15
-PU       0.42/0.15
-AX       0.62/0.17
-RA       0.90/0.15
-RPD      1.32/0.15
+PD       0.48/0.16
+PU       0.42/0.27
+AX       0.47/0.18
+RA       0.45/0.16
+RPD      0.55/0.15
 =======  =========
 
 ==============================================  ==========
-Figure (schematic, build/sizing/pick/point20)   Value
+Figure (schematic, build/sizing/pick/point5)    Value
 ==============================================  ==========
-Read current, ss 1.35 V 0 C (nominal)           114.5 uA
-Leakage per bit, ff 1.45 V 70 C (nominal)       1.20 nA
-Drawn cell area                                 13.51 um^2
-Read-bitline energy of a word (estimate)        1.08 pJ
-Hold SNM, lowest mean of 10 groups              474.3 mV
-Hold SNM, highest sigma                         16.8 mV
-Hold, lowest mean - 4 x highest sigma           407.3 mV
-Write, mean - 4 sigma (snfp 1.35 V 0 C)         239.8 mV
+Read current, ss 1.35 V 0 C (nominal)           41.8 uA
+Leakage per bit, ff 1.45 V 70 C (nominal)       0.024 nA
+Cell area, own frame                            11.34 um^2
+Read-bitline energy of a word (estimate)        0.787 pJ
+Hold SNM, lowest mean of 10 groups              433.5 mV
+Hold SNM, highest sigma                         19.9 mV
+Hold, lowest mean - 4 x highest sigma           354.1 mV
+Write, mean - 4 sigma (snfp 1.35 V 0 C)         224.8 mV
 ==============================================  ==========
 
 The leakage covers the cell alone. Periphery leakage is added in the macro's own leakage bench.

@@ -187,12 +187,12 @@ def test_unread_held_value_fails(tmp_path, case, changes):
     assert "bit_errors" not in figures
 
 
-@pytest.mark.parametrize("mode, setup", [("fast", 88e-12), ("low", 158e-12)])
-def test_sweep_brackets_the_setup_and_lets_the_latch_recover(mode, setup):
-    print(f"{mode} mode: longest lead against twice the setup time, recovery before the longest lead")
+@pytest.mark.parametrize("mode", ["fast", "low"])
+def test_sweep_brackets_the_setup_and_lets_the_latch_recover(mode):
+    print(f"{mode} mode: longest lead against twice the setup time and SO's delay, recovery before the longest lead")
     period, step = make_decks.SWEEP_PERIOD[mode], make_decks.LEAD_STEP[mode]
     longest = (make_decks.SETUP_STEPS - 1) * step
-    assert longest >= 2 * setup
+    assert longest >= 2 * make_decks.SETUP_WORST[mode] + make_decks.SO_DELAY[mode]
     # the longest lead's bitline falls at SAE's fall less the lead; the step before ended at its return
     recovery = (1 + make_decks.SAE_FALL_AT - make_decks.RETURN_AT) * period - longest
     assert recovery >= 250e-12
