@@ -6,19 +6,28 @@ CORES := $(shell nproc)
 BY_MEMORY := $(shell awk '/MemAvailable/ {print int(($$2 / 1048576 - 2) / 3)}' /proc/meminfo)
 JOBS ?= $(shell echo $$(( $(CORES) < $(BY_MEMORY) ? $(CORES) : $(BY_MEMORY) )))
 
-.PHONY: all build levels decks layout plot flow cases tables front crossings timing datasheet-data datasheet-access energy-split check signoff clean
+.PHONY: all deps build levels decks layout plot flow cases tables front crossings timing datasheet-data datasheet-access energy-split check signoff clean
 
-all: build signoff
+all: build tables signoff
+
+# the pinned Python packages (requirements.txt), installed only when one is missing or at another version
+PINS = requirements.txt
+PIP_INSTALL = $(PYTHON) -m pip install --quiet --disable-pip-version-check --no-warn-script-location \
+	--root-user-action=ignore
+
+deps:
+	@$(PYTHON) tools/pins.py $(PINS) || $(PIP_INSTALL) -r $(PINS)
+	@$(PYTHON) tools/pins.py $(PINS)
 
 build: levels decks layout
 
-levels:
+levels: deps
 	$(PYTHON) cells/make_levels.py
 
-decks:
+decks: deps
 	$(PYTHON) benches/make_decks.py
 
-layout:
+layout: deps
 	$(PYTHON) layout/draw.py
 
 plot: layout
@@ -27,17 +36,17 @@ plot: layout
 
 FLOW_GDS = build/flow/results/sky130hd/march_bist/base/6_final.gds
 
-flow:
+flow: deps
 	$(PYTHON) flow/run_flow.py --out build/flow
 	klayout -zz -r flow/plot_layout.py -rd gds=$(FLOW_GDS) -rd png=doc/bist_layout.png
 
-cases:
+cases: deps
 	$(PYTHON) tests/cases/reads/make_cases.py
 
-tables:
+tables: deps
 	$(PYTHON) -m tables
 
-front:
+front: deps
 	$(PYTHON) -m sizing.search
 	$(PYTHON) -m sizing.hypervolume
 	$(PYTHON) -m sizing.pick
@@ -76,11 +85,14 @@ energy-split: build
 		--out $(ENERGY_SPLIT) || echo "energy-split: signoff sim exited $$?, reading its run"
 	$(PYTHON) benches/net_energy.py $(ENERGY_SPLIT) $(ENERGY_SPLIT)/net
 
-check:
+check: deps
 	$(PYTHON) -m pytest tests -q
 
-signoff:
-	signoff run signoff/sram16x16.toml -j $(JOBS)
+# every configuration, as CI runs them; each prints SIGNOFF PASS, OPEN or FAIL on its last line
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: deps
+	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -119,11 +119,15 @@ replica 4.58 by 83.75 um (383.9 um2, 117 fF of wire). The layout page and the re
 ## Setting up
 
 The project needs these tools on PATH: ngspice 45 with the sky130A PDK under `$PDK_ROOT`, Python 3.11 with
-the packages that `.ci/run` installs, and `signoff`, the sign-off command of this machine. Only a run whose
-last line reads SIGNOFF PASS is signed off.
+pip, and `signoff`, the sign-off command of this machine. Only a run whose last line reads SIGNOFF PASS is
+signed off. The Python packages that the project imports are pinned in `requirements.txt`; every make
+target that runs Python first runs `make deps`, which installs them with pip into the Python that runs
+make (`python3`, or `PYTHON=...`) when one is missing or at another version, and does nothing otherwise.
+`.ci/run` installs them through the same step.
 
-Run the main job, which regenerates the level netlists and testbenches and runs `signoff run
-signoff/sram16x16.toml`:
+Run the main job, which installs the pinned packages where they are missing, regenerates the level
+netlists, testbenches, layout and tables, and runs `signoff run` on each configuration in `signoff/` (the
+drawn column, the drawn replica and the macro):
 
     make
 
