@@ -72,22 +72,26 @@ def check_span(waves, ops, period):
         raise WaveformError(f"waveform ends at {time[-1]:.4g} s, before the last cycle ends at {needed:.4g} s")
 
 
-def bit_errors(waves, ops):
-    """Bits read wrong or left undecided at the end of each read cycle."""
+def read_bits(waves, ops):
+    """Each read cycle's bits as sampled at the end of the cycle: (cycle, bit, 1, 0 or None if undecided)."""
     period, supply = settings(waves)
     check_span(waves, ops, period)
     time = column(waves, "time")
-    errors = 0
+    bits = []
     for k, op in enumerate(ops):
         if op.kind != "read":
             continue
         sample = edge_time(k + SAMPLE_AT, period)
         for bit in range(patterns.BITS):
             level = float(np.interp(sample, time, column(waves, f"v(q{bit})")))
-            expected = (op.data >> bit) & 1
-            if abs(level - supply / 2) < UNDECIDED * supply / 2 or int(level > supply / 2) != expected:
-                errors += 1
-    return errors
+            value = None if abs(level - supply / 2) < UNDECIDED * supply / 2 else int(level > supply / 2)
+            bits.append((k, bit, value))
+    return bits
+
+
+def bit_errors(waves, ops):
+    """Bits read wrong or left undecided at the end of each read cycle."""
+    return sum(value != (ops[k].data >> bit) & 1 for k, bit, value in read_bits(waves, ops))
 
 
 def wordline_glitch(waves, ops, level="xsram"):

@@ -142,6 +142,9 @@ def read_deck(title, ops, level, step, with_wordlines, period=BENCH_PERIOD):
     vectors = ["v(tper_ns)", "v(vdd)"] + [f"v(q{bit})" for bit in range(patterns.BITS)]
     if with_wordlines:
         vectors += [f"v({inst}.{port}{row})" for port in ("rwl", "wwl") for row in range(patterns.WORDS)]
+    if level == "whole":
+        # SAE, whose crossings a comparison of two runs of the bench holds to 10 ps with Q's
+        vectors.append(f"v({inst}.sae)")
     lines += ["* saved nodes", ".save " + " ".join(vectors), "",
               "* Cells start from the operating point and every word is written before it is read, because",
               "* .ic on the whole array makes the operating point take minutes.",
