@@ -1,9 +1,9 @@
 """CPU time and peak memory of each ngspice run while another command (a CI run, say) works.
 
-The monitor reads /proc once a second: for each ngspice process, its user and system time (stat) and its
-resident high-water mark (VmHWM in status), keyed by the testbench and condition folder of its deck
-(.../spec/BENCH/CONDITION/...). A run's CPU is the last reading before it ends, so it is short by at most
-one second; its peak memory is the kernel's own high-water mark. At the end it writes one CSV row per run
+The monitor reads /proc four times a second: for each ngspice process, its user and system time (stat) and
+its resident high-water mark (VmHWM in status), keyed by the testbench and condition folder of its deck
+(.../spec/BENCH/CONDITION/...). A run's CPU is the last reading before it is reaped, so it is short by at
+most a quarter of a second; its peak memory is the kernel's own high-water mark, read while it still runs. At the end it writes one CSV row per run
 and prints each testbench's runs, CPU total, CPU a run and largest peak.
 
     python3 benches/run_cost.py --csv build/run_cost.csv -- bash .ci/run
@@ -58,6 +58,14 @@ def peak_mb(status):
     raise CostError("no VmHWM line")
 
 
+def zombie(status):
+    """Whether a /proc/PID/status text belongs to a process that has exited and waits to be reaped."""
+    for line in status.splitlines():
+        if line.startswith("State:"):
+            return line.split()[1:2] == ["Z"]
+    raise CostError("no State line")
+
+
 def run_key(arguments):
     """(testbench, condition) of an ngspice command line whose deck lies under .../spec/BENCH/CONDITION/."""
     for word in arguments:
@@ -99,7 +107,7 @@ def summarise(rows):
             for bench, (runs, total, highest) in table.items()}
 
 
-def monitor(process, interval=1.0):
+def monitor(process, interval=0.25):
     """Readings of every ngspice run under process until it ends: {(pid, start): (bench, condition, cpu,
     peak)}. Runs that other commands start on the machine are not counted."""
     seen = {}
@@ -113,6 +121,11 @@ def monitor(process, interval=1.0):
             if status is None:
                 continue
             key = run_key(words) or ("other", " ".join(words)[-80:])
+            # An exited run not yet reaped keeps its CPU count but no longer its memory figures.
+            if zombie(status):
+                if (pid, start) in seen:
+                    seen[(pid, start)] = (*key, cpu, seen[(pid, start)][3])
+                continue
             seen[(pid, start)] = (*key, cpu, peak_mb(status))
         time.sleep(interval)
     return seen

@@ -56,6 +56,14 @@ def test_garbled_status_fails(text):
         run_cost.peak_mb(text)
 
 
+def test_zombie_state():
+    print("run_cost: an exited run waiting to be reaped")
+    assert run_cost.zombie("Name:\tngspice\nState:\tZ (zombie)\n")
+    assert not run_cost.zombie("Name:\tngspice\nState:\tR (running)\nVmHWM:\t 12 kB\n")
+    with pytest.raises(run_cost.CostError):
+        run_cost.zombie("Name:\tngspice\n")
+
+
 def test_run_key():
     deck = "/w/build/signoff/sram16x16/spec/checker/tt_mode_1/run.sp"
     assert run_cost.run_key(["ngspice", "-b", deck]) == ("checker", "tt_mode_1")
