@@ -210,14 +210,20 @@ whose cover is not built yet says so, and the missing part stands in ``signoff/p
    * - G5
      - With reltol=3e-3 the first macro read words 6 and 12 as all ones, and the cause was never traced.
      - serious
-     - Not yet run on the present macro; the trace belongs to the run-time work that follows this stage.
-     - Not covered yet.
+     - checker at tt, 1.8 V in fast mode ran on the present macro at the default reltol, at 3e-3 and at
+       1e-4, with RD, SAE_REQ, the replica bitline, SAE, every bitline, SO and LAT saved. No run read a bit
+       wrong, SAE_REQ was low at least 2.47 ns before every read began, and the edges moved with the tolerance
+       by up to 340 ps on the read path and 83 ps on the write path, which no read feeds, so the shifts are
+       numerical and no circuit changed. Every testbench keeps its default tolerances.
+     - The three runs and their trace in the failure note on read timing that moves with the solver's
+       tolerance.
    * - G6
      - A rule that a looser simulator setting must keep read waveforms within 20 mV cannot hold at any edge.
      - minor
-     - The rule is the same bits, every Q and SAE crossing within 10 ps and every printed figure within 1%.
-       The equivalence runs belong to the run-time work that follows this stage.
-     - Not covered yet.
+     - The rule is the same bits, every Q and SAE crossing within 10 ps and every printed figure within 1%
+       (``benches/compare_waves.py``). Device bypass missed it on checker in fast mode and on march in both
+       modes at tt, so it is not taken.
+     - The bypass pairs on the run-time page (``make equivalence``), and ``tests/test_compare_waves.py``.
    * - G7
      - The search's bitline wire term (0.12 fF/um) was below the extracted 0.22 fF/um of the first track.
      - minor
