@@ -39,7 +39,7 @@ a narrower cell is widened at its right edge to that pitch. The search's area is
 ========================================  ===============================
 Figure (``make layout``, current sizes)   Value
 ========================================  ===============================
-Cell, own frame                           4.030 x 2.815 um (11.345 um2)
+Cell, own frame                           4.030 x 2.815 um (11.344 um2)
 Column pitch                              4.500 um
 Cell height, along the bitlines           2.815 um
 ========================================  ===============================
@@ -50,7 +50,7 @@ front, picked by read-bitline energy).
 Column floorplan
 ----------------
 
-The column is exactly one cell wide (4.66 um) and 80.97 um tall, so sixteen columns tile at the cell pitch. From
+The column is 4.500 by 79.085 um over every layer (the layout record, ``doc/layout_figures.csv``), one pitch wide, so sixteen columns tile at the pitch. From
 the bottom up it holds write_driver, read_sense and the array. Each periphery block is folded into slices of the
 cell's width.
 
@@ -160,17 +160,16 @@ Every label is placed in the top cell.
 Verification
 ------------
 
-``signoff run signoff/column.toml`` checks the following. Its last whole run, on an earlier drawing, ended with
-SIGNOFF PASS, and the pex figure and the column_rw result below come from that run. On the present drawing only
-``signoff run signoff/column.toml --only drc`` (passed) and ``signoff extract signoff/column.toml column`` (its
-LVS match passed) were run.
+``signoff run signoff/column.toml`` checks the following. In the clean-clone CI of commit 7e9cf91 it ended with
+SIGNOFF PASS on the present drawing, and the figures below come from that run.
 
 =====================  ======================================================================
 Check                  Result
 =====================  ======================================================================
 drc                    no error in the kit's KLayout deck and in Magic's full rules
-lvs                    Magic and netgen match the layout to cells/column.spice and its leaves
-pex                    Magic extracts capacitance only; column.wiring_fF is 157.5 fF
+lvs                    Magic and netgen match the layout to cells/column.spice and its leaves (173
+                       devices and 40 ports)
+pex                    Magic extracts capacitance only; column.wiring_fF is 146.0 fF
 column_rw              0 bit errors at tt 1.8 V 27 C, ss 1.62 V -20 C and ff 1.98 V 85 C
 fault                  the planted missing bitline mcon fails lvs
 =====================  ======================================================================
@@ -179,15 +178,14 @@ The fault's patch (tests/faults/bitline_mcon.patch) removes the mcon of the writ
 the RBL contact stack, and ``signoff extract signoff/column.toml column`` on a patched copy reports unmatched nets.
 
 The column_rw testbench drives every port through sky130_fd_sc_hd__inv_2 gates, writes 0 into row 5 and reads
-it, then writes 1 and reads it, on the extracted netlist. The extracted wire capacitance of the bitlines of the
-present drawing, summed from ``build/extracted/column.spice``, is 8.39 fF on RBL, 15.23 fF on WBL and 13.71 fF on
-WBLB. The critical-path level still estimates 6.61 fF for each bitline of its cut columns (met1 at 0.12 fF/um
-over 16 cell heights), less than the extraction finds.
+it, then writes 1 and reads it, on the extracted netlist. The read bitline of the present drawing carries 14.72 fF,
+8.33 fF of it wire, in the split by net of the energy testbench (the read-energy note, attempt 7). The write
+bitlines' wire was last summed on an earlier drawing (15.23 fF on WBL and 13.71 fF on WBLB) and not again.
 
 The clean result for other sizes was checked with ``signoff run signoff/column.toml --only drc`` on columns drawn
 at the lower and upper corners of the search's bounds and at six random points inside them, and on three columns
 abutted side by side at the current sizes, both corners and one mixed point, all on earlier drawings. The
-read_sense slices now need the whole 4.66 um of the current cell and write_driver 0 needs 4.05 um, while the
+read_sense slices needed the whole 4.66 um of the cell of that time and write_driver 0 needs 4.05 um, while the
 lower corner of the bounds draws a 3.72 um cell, so the script stops there with an error.
 LVS was also run, with ``signoff run signoff/column.toml --only drc,lvs`` in a scratch copy whose bitcell netlist
 held the new sizes, at both corners of the bounds and at PD 1.02/0.15, PU 0.42/0.30, AX 0.55/0.22, RA 1.50/0.15

@@ -204,10 +204,9 @@ latch is 225 ps at ss 1.62 V -20 C and 278 ps at tt 1.35 V (tb_read_sense),
 against 0.5 ns and 1.1 ns. SAE to Q at 1.62 V and 85 C was not run.
 
 The macro's testbenches now simulate the extracted replica and column. In the
-clean-clone CI run the access rows read 2.49 ns at ss 1.62 V -20 C in fast mode
-and 4.58 ns at ss 1.35 V 0 C in low mode, and read_margin's goals are 1,003 ps
-(fast) and 1,697 ps (low) against at least 0 (999.5 ps and 1,689.6 ps with the shorter setup sweep of
-the read margin page, in the CI of commit b16371b) (``signoff run
+clean-clone CI of commit 7e9cf91 the access rows read 2.66 ns at ss 1.62 V -20 C in
+fast mode and 4.68 ns at ss 1.35 V 0 C in low mode, and read_margin's goals are
+981.1 ps (fast) and 1,464.9 ps (low) against at least 0 (``signoff run
 signoff/sram16x16.toml``, extracted column and replica).
 
 Drawn replica
@@ -215,8 +214,8 @@ Drawn replica
 
 ``python3 layout/draw.py`` (``make layout``) writes build/gds/replica.gds with
 layout/replica.py, and ``python3 layout/plot_replica.py`` draws the figure
-below. With the picked cell the replica is 5.14 um wide and 67.84 um tall (348.7 um2). It is as
-wide as a cell, plus the neighbour line described below.
+below. With the picked cell the replica is 4.980 by 65.890 um (328.132 um2, from the layout record
+``doc/layout_figures.csv``). It is as wide as the column's pitch, plus the neighbour line described below.
 
 .. image:: replica.png
 
