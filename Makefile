@@ -6,7 +6,7 @@ CORES := $(shell nproc)
 BY_MEMORY := $(shell awk '/MemAvailable/ {print int(($$2 / 1048576 - 2) / 3)}' /proc/meminfo)
 JOBS ?= $(shell echo $$(( $(CORES) < $(BY_MEMORY) ? $(CORES) : $(BY_MEMORY) )))
 
-.PHONY: all deps build levels decks layout plot flow cases tables front crossings timing datasheet-data datasheet-access energy-split equivalence check signoff clean
+.PHONY: all deps build levels decks layout plot flow cases tables front crossings timing datasheet-data datasheet-access energy-split equivalence model-params check signoff clean
 
 all: build tables signoff
 
@@ -84,6 +84,10 @@ energy-split: build
 	signoff sim signoff/sram16x16.toml energy --corner tt --at mode=1 --at vdd=1.8 --at temp=27 -j $(JOBS) \
 		--out $(ENERGY_SPLIT) || echo "energy-split: signoff sim exited $$?, reading its run"
 	$(PYTHON) benches/net_energy.py $(ENERGY_SPLIT) $(ENERGY_SPLIT)/net
+
+# the model's parameter sets from the access runs of the last signoff run of the macro
+model-params: deps
+	$(PYTHON) model/write_params.py build/signoff/sram16x16/spec/access
 
 # checker and march at tt in both modes with a simulator option beside the default run, compared by the
 # rule of the run-time page (the same bits, Q and SAE crossings within 10 ps, figures within 1%)
