@@ -18,10 +18,11 @@ Features
 - 16 words of 16 bits, 256 bits, one read or write of a whole word each cycle
 - 8T cell with a separate read port: no read disturbance, no column multiplexer, no half-selected cell
 - Read self-timed by a replica column of two cells, whose tap follows MODE
-- Fast mode: 1.62 to 1.98 V, -20 to 85 C, read access 2.49 ns at the slow corner (extracted)
-- Low-voltage mode: 1.35 to 1.45 V, 0 to 70 C, read access 4.58 ns at the slow corner (extracted)
+- Fast mode: 1.62 to 1.98 V, -20 to 85 C, read access 2.66 ns at the slow corner (extracted)
+- Low-voltage mode: 1.35 to 1.45 V, 0 to 70 C, read access 4.68 ns at the slow corner (extracted)
 - Q holds the last word read through write and idle cycles
-- A real-number SystemVerilog model (``model/sram16x16.sv``) within 5.1% of the transistors' access
+- A real-number SystemVerilog model (``model/sram16x16.sv``) within 3.3% of the transistors' access, with
+  its parameter sets for every corner of the sign-off run (``model/sram16x16_params.svh``)
 - A March C- self-test controller (``rtl/march_bist.sv``) routed by the stock sky130_fd_sc_hd flow
 
 Block diagram
@@ -144,11 +145,11 @@ at each mode's lowest supply) is below. The limits are 4.5 ns in fast mode and 1
 Corner      Fast, 1.62 V,    Fast, 1.62 V,    Low, 1.35 V,     Low, 1.35 V,
             -20 C            85 C             0 C              70 C
 ==========  ===============  ===============  ===============  ===============
-tt          2.03 ns          1.99 ns          3.52 ns          3.19 ns
-ss          2.49 ns          2.41 ns          4.58 ns          4.04 ns
-ff          1.70 ns          1.68 ns          2.77 ns          2.57 ns
-snfp        2.05 ns          2.06 ns          3.58 ns          3.37 ns
-fnsp        2.12 ns          1.97 ns          3.82 ns          3.22 ns
+tt          2.14 ns          2.07 ns          3.56 ns          3.21 ns
+ss          2.66 ns          2.54 ns          4.68 ns          4.13 ns
+ff          1.79 ns          1.74 ns          2.79 ns          2.58 ns
+snfp        2.14 ns          2.15 ns          3.64 ns          3.44 ns
+fnsp        2.25 ns          2.08 ns          3.87 ns          3.25 ns
 ==========  ===============  ===============  ===============  ===============
 
 Setup, hold and the shortest cycle come from the input timing page (extracted critical path, nominal
@@ -204,23 +205,25 @@ bitline that must stay high, with its 15 unselected cells pulling, at the moment
 ==============================  =====================================  ===========  ==========  ==============
 Figure                          Worst condition                        Value        Limit       Source
 ==============================  =====================================  ===========  ==========  ==============
-Hold SNM, mean of 40            fnsp, 1.35 V, 0 C                      474.3 mV     120 mV min  schematic
-Hold SNM, sigma of 40           fnsp, 1.35 V, 0 C                      16.8 mV      138 mV max  schematic
-Hold SNM, mean - 4 sigma        lowest mean, highest sigma             407.3 mV     120 mV min  schematic
-Write margin, mean of 40        snfp, 1.35 V, 0 C                      343.8 mV     140 mV min  schematic
-Write margin, sigma of 40       snfp, 1.35 V, 0 C                      26.0 mV      302 mV max  schematic
-Write margin, mean - 4 sigma    snfp, 1.35 V, 0 C                      239.8 mV     140 mV min  schematic
-Read margin, fast, mean         snfp, 1.62 V, -20 C                    1,097 ps     0 min       extracted
-Read margin, fast, - 4 sigma    lowest mean, highest sigma             999.5 ps     0 min       extracted
-Read margin, low, mean          snfp, 1.35 V, 70 C                     1,909 ps     0 min       extracted
-Read margin, low, - 4 sigma     lowest mean, highest sigma             1,690 ps     0 min       extracted
-Stay-high bitline, fast         ff, 1.62 V, 85 C                       663 mV       150 mV min  extracted
-Stay-high bitline, low          ff, 1.35 V, 70 C                       559 mV       150 mV min  extracted
-Unselected wordline glitch      ff, fast mode                          47.2 mV      100 mV max  extracted
+Hold SNM, mean of 40            fnsp, 1.35 V, 0 C                      433.5 mV     120 mV min  schematic
+Hold SNM, sigma of 40           fnsp, 1.35 V, 0 C                      19.9 mV      138 mV max  schematic
+Hold SNM, mean - 4 sigma        lowest mean, highest sigma             354.1 mV     120 mV min  schematic
+Write margin, mean of 40        snfp, 1.35 V, 0 C                      357.8 mV     140 mV min  schematic
+Write margin, sigma of 40       snfp, 1.35 V, 0 C                      33.2 mV      302 mV max  schematic
+Write margin, mean - 4 sigma    snfp, 1.35 V, 0 C                      224.8 mV     140 mV min  schematic
+Read margin, fast, mean         snfp, 1.62 V, -20 C                    1,138 ps     0 min       extracted
+Read margin, fast, - 4 sigma    lowest mean, highest sigma             981.1 ps     0 min       extracted
+Read margin, low, mean          snfp, 1.35 V, 70 C                     1,849 ps     0 min       extracted
+Read margin, low, - 4 sigma     lowest mean, highest sigma             1,465 ps     0 min       extracted
+Latched value, both modes       every sample of every condition        0 errors     0 max       extracted
+Stay-high bitline, fast         ff, 1.62 V, 85 C                       723 mV       150 mV min  extracted
+Stay-high bitline, low          ff, 1.35 V, 70 C                       595 mV       150 mV min  extracted
+Unselected wordline glitch      ff, fast mode                          66.0 mV      100 mV max  extracted
 ==============================  =====================================  ===========  ==========  ==============
 
 The read margin is the lead of SAE's fall over the critical cell's sense output at the latch input, less
-the latch's setup time, so a positive figure means the word is captured. The hold figures are the
+the latch's setup time, so a positive figure means the word is captured. Each sample also reads the value
+that the latch holds after SAE falls, and no sample held the wrong one. The hold figures are the
 lowest mean and the highest sigma over 10 groups (every corner at 0 and 70 C).
 
 .. image:: butterfly.png
@@ -238,16 +241,19 @@ Only the column and the replica column are drawn. ctrl, the decoder and the macr
 =================  ================  ===========  ====================================================
 Block              Size              Area         Contents
 =================  ================  ===========  ====================================================
-Bit cell           4.10 x 3.30 um    13.51 um2    8T cell from the sizing template
-Column             4.10 x 93.28 um   382.4 um2    16 cells in mirrored rows, precharge, keeper, sense
+Bit cell           4.030 x 2.815 um  11.344 um2   8T cell from the sizing template, own frame
+Cell pitch         4.500 x 2.815 um  12.668 um2   the cell widened to the periphery's pitch
+Column             4.500 x 79.085 um 355.882 um2  16 cells in mirrored rows, precharge, keeper, sense
                                                   stage, output latch, write driver
-Replica column     4.58 x 83.75 um   383.9 um2    2 replica cells, 14 dummies, keepers, detector,
+Replica column     4.980 x 65.890 um 328.132 um2  2 replica cells, 14 dummies, keepers, detector,
                                                   delay chain, MODE multiplexer, buffer
 =================  ================  ===========  ====================================================
 
-Both pass the kit's DRC (KLayout and Magic) and LVS (Magic and netgen) in ``signoff run
-signoff/column.toml`` and ``signoff run signoff/replica.toml``. Sixteen columns and the replica span
-70.2 um along the wordlines.
+The sizes are the column's and the replica's extent over every layer, from the layout record
+(``doc/layout_figures.csv``, written by ``make layout``). Both pass the kit's DRC (KLayout and Magic) and
+LVS (Magic and netgen) in ``signoff run signoff/column.toml`` and ``signoff run signoff/replica.toml``, which
+extract 146.0 fF of wire in the column and 94.0 fF in the replica. Sixteen columns and the replica span
+76.980 um along the wordlines.
 
 .. image:: column.png
 
@@ -257,10 +263,11 @@ Cell sizing
 -----------
 
 The cell's widths and lengths come from a multi-objective search (read current, leakage and area,
-under hold and write margin constraints), described in the sizing page. The picked cell is point 20 of
-the recorded front: PD 0.60/0.15, PU 0.42/0.15, AX 0.62/0.17, RA 0.90/0.15 and RPD 1.32/0.15 um. At
-ss, 1.35 V and 0 C it reads 114.5 uA, and it leaks 1.20 nA at ff, 1.45 V and 70 C (nominal, schematic,
-``make front``).
+under hold and write margin constraints, with the read bitline's energy bounded), described in the sizing
+page. The picked cell is point 5 of the recorded front, the one with the lowest read-bitline energy: PD
+0.48/0.16, PU 0.42/0.27, AX 0.47/0.18, RA 0.45/0.16 and RPD 0.55/0.15 um. Its figures in the front are a
+read current of 41.8 uA, a leakage of 0.024 nA and a read-bitline energy of 0.787 pJ (nominal, schematic,
+``make front``, ``doc/front.csv``). The sizing page gives the condition of each.
 
 .. image:: front.png
 
@@ -271,13 +278,15 @@ Model
 say. Its read access is the sum of five terms: the launch (CLK to RD), the replica row's wordline (RD to
 RWL_REP at the far end of the row), the bitline (the replica bitline's capacitance times the swing to
 the detector's trip, over the replica cells' read current), the tap that MODE selects, and SAE to Q.
-Each term is a parameter, measured at each corner by the model testbench (``model/characterise.py``),
-and the setup, hold and cycle checks take the figures of the table above. The model page gives the
-parameters and the error at every condition.
+Each term is a parameter, measured at each condition of the access rows by the access testbench
+(``model/characterise.py``), and the setup, hold and cycle checks take the figures of the table above.
+``model/sram16x16_params.svh`` holds one parameter set for each of those 20 conditions (the README shows
+how to instantiate the model with one), and the model stops with an error when a parameter is missing.
+The model page gives the parameters and the error at every condition.
 
-In the sign-off run the model's access is within 3.3 to 5.1% of the extracted critical path at all 20
-conditions of the rows model_fast and model_low (limit 10%), and always 0.06 to 0.18 ns early. The access
-plot above shows the model against the transistors across each mode's supply.
+In the sign-off run the model's access is within 1.3 to 3.3% of the extracted critical path at all 20
+conditions of the rows model_fast and model_low (limit 10%). The access plot above shows the model
+against the transistors across each mode's supply.
 
 Self-test controller
 --------------------
@@ -296,32 +305,51 @@ Specification rows
 
 Every row of the specification was run in the sign-off run. Only read_energy is not met, and the
 stretch row standby_leakage is printed as missed. ``signoff/pending`` holds read_energy with its
-figure and the four attempts.
+figure and the seven attempts.
 
 =======================================  ============================  ==============================  ==========
 Rows                                     Limit                         Worst figure                    Met
 =======================================  ============================  ==============================  ==========
 march_fast_typ, march_low_typ            0 bit errors                  0                               yes
 checker_fast, checker_low_*              0 bit errors                  0 at every corner               yes
-fast_access                              at most 4.5 ns                2.49 ns (ss, -20 C)             yes
-low_access                               at most 12 ns                 4.58 ns (ss, 0 C)               yes
-low_access_stretch                       at most 8 ns                  4.58 ns                         yes
-rbl_margin_fast, rbl_margin_low          at least 150 mV               663 mV, 559 mV (ff)             yes
-hold_snm_mean, hold_snm_sigma            at least 120 mV, at most      474.3 mV, 16.8 mV (fnsp)        yes
+fast_access                              at most 4.5 ns                2.66 ns (ss, -20 C)             yes
+low_access                               at most 12 ns                 4.68 ns (ss, 0 C)               yes
+low_access_stretch                       at most 8 ns                  4.68 ns                         yes
+rbl_margin_fast, rbl_margin_low          at least 150 mV               723 mV, 595 mV (ff)             yes
+hold_snm_mean, hold_snm_sigma            at least 120 mV, at most      433.5 mV, 19.9 mV (fnsp)        yes
                                          138 mV
-write_margin_mean, write_margin_sigma    at least 140 mV, at most      343.8 mV, 26.0 mV (snfp)        yes
+write_margin_mean, write_margin_sigma    at least 140 mV, at most      357.8 mV, 33.2 mV (snfp)        yes
                                          302 mV
-read_energy                              at most 3 pJ                  4.96 pJ (tt)                    no
-standby_leakage (stretch)                at most 2 nA a bit            10.02 nA (ff)                   no
-model_fast, model_low                    at most 10%                   5.08%, 4.81% (snfp)             yes
+read_energy                              at most 3 pJ                  3.57 pJ (tt)                    no
+standby_leakage (stretch)                at most 2 nA a bit            8.31 nA (ff, 9018119)           no
+model_fast, model_low                    at most 10%                   3.33%, 2.74% (fnsp)             yes
 bist_bench, bist_reset                   0                             0                               yes
 flow_violations                          0                             0                               yes
 flow_setup_slack, flow_hold_slack        at least 0                    0.50 ns, 0.20 ns                yes
 =======================================  ============================  ==============================  ==========
 
-The project adds its own rows: the read margins above with their 4-sigma goals, the wordline glitch,
-power-up from each state, and the drawn blocks' own rows (a write and read of both values in the
+The project adds its own rows: the read margins above with their 4-sigma goals and the latched value,
+the wordline glitch, the power-up cases, and the drawn blocks' own rows (a write and read of both values in the
 column, and the replica's tap delay in each mode inside its window). All are met.
+
+Views
+-----
+
+=====================================  ==========  ==========================================================
+View                                   Delivered   Where
+=====================================  ==========  ==========================================================
+SPICE netlist of the macro             yes         ``cells/sram16x16.spice`` and the blocks in ``cells/``
+Layout of the column and the replica   yes         drawn by ``make layout`` into ``build/gds/`` (GDS is not
+                                                   committed)
+Extracted column and replica           yes         ``signoff extract``, capacitance only, as the sign-off
+                                                   testbenches use them
+Real-number SystemVerilog model        yes         ``model/sram16x16.sv`` with ``model/sram16x16_params.svh``
+March C- self-test controller          yes         ``rtl/march_bist.sv``, routed by the stock flow
+Layout of ctrl, the decoder and the    no          ctrl and the decoder are schematics with estimated wire
+whole macro                                        loads, and no floorplan of the macro is drawn
+LEF abstract                           no
+Liberty timing model                   no          use the setup, hold and access figures of this datasheet
+=====================================  ==========  ==========================================================
 
 Sources of the figures
 ----------------------
@@ -329,15 +357,14 @@ Sources of the figures
 =================================  ===========================================  ==========================
 Figures                            Run                                          Source
 =================================  ===========================================  ==========================
-Rows, access table, margins,       clean-clone CI of commit b16371b             as each row says
+Rows, access table, margins,       clean-clone CI of commit 7e9cf91                as each row says
 energy, leakage, model error,      (``.ci/run`` with an empty HOME), on this
-controller and flow                machine with 8 cores; every figure but the
-                                   read margins is the same as in the CI of
-                                   commit 624790a
+controller, flow, wire of the      machine with 8 cores; standby leakage from
+drawn blocks                       the CI of commit 9018119
 Access against supply              ``make datasheet-access``, commit c38d770    model and extracted
 Pin capacitance                    ``make datasheet-data``, commit ddfc94f      extracted
 Butterfly, write-margin spread     ``make datasheet-data``, commit ddfc94f      schematic, cell alone
 Setup, hold, shortest cycle        ``make timing`` (``doc/input_timing.csv``)   extracted
 Cell sizing and front              ``make front`` (the sizing page)             schematic
-Layout sizes                       ``make layout`` (the layout page)            drawn layout
+Layout sizes                       ``make layout`` (``doc/layout_figures.csv``) drawn layout
 =================================  ===========================================  ==========================

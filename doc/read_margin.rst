@@ -169,25 +169,26 @@ miss, which makes the figure larger and the margin smaller, never the reverse. E
 setup moved by at most 2.1 ps. A run took 11.0 s in place of 16.9 s in fast mode and 9.1 s in place of
 11.9 s in low mode (mean of the 40 runs, from deck to log, with other runs on the machine).
 
-The clean-clone CI of commit b16371b ran the shorter form at every condition (margin_ps, 40 samples per
-condition, extracted column and replica):
+The clean-clone CI of commit 7e9cf91 ran the present form at every condition (margin_ps and bit_errors,
+40 samples per condition, extracted column and replica, with the setup sweep's 50 ps and 80 ps steps):
 
-====================  ============  =============
-Condition             Margin mean   Margin sigma
-                      (ps)          (ps)
-====================  ============  =============
-ss 1.62 V -20 C       1353.2        24.3
-ss 1.62 V 85 C        1308.9        19.6
-snfp 1.62 V -20 C     1096.8        15.7
-snfp 1.62 V 85 C      1117.1        15.4
-ss 1.35 V 0 C         2721.0        54.9
-ss 1.35 V 70 C        2353.5        44.1
-snfp 1.35 V 0 C       2040.1        41.3
-snfp 1.35 V 70 C      1909.3        39.1
-====================  ============  =============
+====================  ============  =============  ===========  ============
+Condition             Margin mean   Margin sigma   Worst setup  bit_errors
+                      (ps)          (ps)           (ps)         (samples)
+====================  ============  =============  ===========  ============
+ss 1.62 V -20 C       1428.3        39.2           163.6        0 in 40
+ss 1.62 V 85 C        1360.9        35.6           165.1        0 in 40
+snfp 1.62 V -20 C     1138.1        35.0           141.4        0 in 40
+snfp 1.62 V 85 C      1156.5        35.2           141.7        0 in 40
+ss 1.35 V 0 C         2672.9        96.0           288.3        0 in 40
+ss 1.35 V 70 C        2312.8        94.4           287.1        0 in 40
+snfp 1.35 V 0 C       1978.7        83.2           243.6        0 in 40
+snfp 1.35 V 70 C      1848.7        73.5           249.6        0 in 40
+====================  ============  =============  ===========  ============
 
-The means moved by 0.5 to 6.6 ps from the first form's, and the goals are 999.5 ps in fast mode and
-1,689.6 ps in low mode. The 320 runs took 3,299 s against 4,384 s in the CI of commit 624790a.
+The goals are 981.1 ps in fast mode and 1,464.9 ps in low mode (lowest mean less four times the highest
+sigma). The figures are those of the compact sense stage and the cell picked by read-bitline energy, so
+they are not comparable with the earlier forms above.
 
 Held value of the critical cell
 -------------------------------
@@ -209,8 +210,8 @@ snfp 1.35 V 70 C      0 in 40       1.349       0.04        1909.3        39.1
 Every sample held the right value. At ss, 1.62 V and -20 C the lead_ps, setup_ps and margin_ps of each
 sample are the same, to the printed digit, as in a run of the deck of commit 6f48afd, which had no count,
 with the same 40 seeds (``signoff sim signoff/sram16x16.toml read_margin --corner ss --at mode=1 --at
-vdd=1.62 --at temp=-20 -j 1``, which runs the rows' 40 samples). The margin at snfp, 1.35 V and 70 C is
-that of the CI of commit b16371b. The other six conditions of the rows have not been run with the count.
+vdd=1.62 --at temp=-20 -j 1``, which runs the rows' 40 samples). That run was made on an earlier sense stage, and the CI above
+counts the held value at all eight conditions.
 The two runs of 40 samples took 69 s and 64 s with two samples at a time.
 
 Run time

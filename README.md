@@ -41,80 +41,74 @@ set MODE, and clear MODE before you lower VDD.
 
 ## Results
 
-The figures below were printed by `signoff run` in the clean-clone `.ci/run` of commit b16371b, and every
-figure in the table but read_margin's is the same as in the earlier clean-clone CI of commit 624790a. The column
-and the replica are drawn, and every testbench that holds them simulates their extraction (capacitance only,
-from Magic), while ctrl and the decoder stay schematic with estimated wire loads. The Source column says
-which. Typical is the row's figure at tt where the row runs there, worst is the worst over every corner and
-condition of the row, and the margin is the distance of the worst figure from the limit. Unmet rows are
-listed in `signoff/pending`.
+The figures below were printed by `signoff run` in the clean-clone `.ci/run` of commit 7e9cf91, with an empty
+HOME. Its leak run was stopped by the machine's out-of-memory killer while other runs shared the machine,
+so standby_leakage was not measured in it and its figure is that of the CI of commit 9018119, whose
+leak testbench and blocks were the same. The column and the replica are drawn, and every testbench
+that holds them simulates their extraction (capacitance only, from Magic), while ctrl and the decoder stay
+schematic with estimated wire loads. The Source column says which. Worst is the worst figure over every
+corner and condition of the row, and the margin is its distance from the limit. Unmet rows are listed in
+`signoff/pending`.
 
-| Row | Limit | Typical | Worst | Margin | Source | Testbench |
+| Row | Limit | Worst | Condition of the worst | Margin | Source | Testbench |
 |---|---|---|---|---|---|---|
-| march_fast_typ | 0 bit errors | 0 (1.8 V) | | | extracted | march |
-| march_low_typ | 0 bit errors | 0 (1.4 V) | | | extracted | march |
-| checker_fast | 0 bit errors | 0 | 0 (every corner) | | extracted | checker |
-| checker_low_slow, _typ, _fast | 0 bit errors | 0 (1.4 V) | 0 (every corner) | | extracted | checker |
-| wl_glitch (project) | at most 100 mV | 39.0 mV | 47.2 mV (ff) | 52.8 mV | extracted | checker |
-| fast_access | at most 4.5 ns | 2.03 ns (1.62 V, -20 C) | 2.49 ns (ss, 1.62 V, -20 C) | 2.01 ns | extracted | access (critical path) |
-| low_access | at most 12 ns | 3.52 ns (1.35 V, 0 C) | 4.58 ns (ss, 1.35 V, 0 C) | 7.42 ns | extracted | access (critical path) |
-| low_access_stretch | at most 8 ns | as low_access | 4.58 ns | 3.42 ns | extracted | access (critical path) |
-| rbl_margin_fast | at least 150 mV | not run at tt | 663 mV (ff, 1.62 V, 85 C) | 513 mV | extracted | rbl (critical path) |
-| rbl_margin_low | at least 150 mV | not run at tt | 559 mV (ff, 1.35 V, 70 C) | 409 mV | extracted | rbl (critical path) |
-| hold_snm_mean | at least 120 mV | 568.5 mV (0 C) | 474.3 mV (fnsp, 0 C) | 354 mV | schematic, cell alone | hold, 40 samples |
-| hold_snm_sigma | at most 138 mV | | 16.8 mV (fnsp, 0 C) | | schematic, cell alone | hold, 40 samples |
-| hold_snm_4sigma_mv (goal) | at least 120 mV | | 407.3 mV | 287 mV | schematic, cell alone | hold |
-| write_margin_mean | at least 140 mV | | 343.8 mV (snfp, 0 C) | 204 mV | schematic, cell alone | write, 40 samples |
-| write_margin_sigma | at most 302 mV | | 26.0 mV (snfp, 0 C) | | schematic, cell alone | write, 40 samples |
-| write_margin_4sigma_mv (goal) | at least 140 mV | | 239.8 mV | 100 mV | schematic, cell alone | write |
-| read_margin_fast (project) | mean at least 0 ps | | 1,097 ps (snfp, -20 C) | | extracted | read_margin, 40 samples |
-| read_margin_low (project) | mean at least 0 ps | | 1,909 ps (snfp, 70 C) | | extracted | read_margin, 40 samples |
-| read_margin_fast_4sigma_ps (goal) | at least 0 ps | | 999.5 ps | 999.5 ps | extracted | read_margin |
-| read_margin_low_4sigma_ps (goal) | at least 0 ps | | 1,689.6 ps | 1,689.6 ps | extracted | read_margin |
-| read_energy | at most 3 pJ | 4.96 pJ, not met | | 1.96 pJ over | extracted | energy |
-| standby_leakage (stretch) | at most 2 nA | | 10.02 nA (ff), not met | | extracted | leak |
-| powerup (project) | 0 bit errors | 0 | 0 (every corner) | | extracted | powerup (critical path) |
-| powerup_states (project) | 0 bit errors | 0 (8 states) | | | extracted | powerup (critical path) |
-| column_rw (column) | 0 bit errors | 0 | 0 (tt, ss, ff) | | extracted | column_rw |
-| fast_tap (replica) | 316 to 910 ps | | 427 ps | | extracted | replica_tap |
-| low_tap (replica) | 638 to 2,370 ps | | 817 ps | | extracted | replica_tap |
-| model_fast | at most 10% | 3.88% (1.62 V, -20 C) | 5.08% (snfp, 85 C) | 4.92% | model against extracted | model |
-| model_low | at most 10% | 4.12% (1.35 V, 0 C) | 4.81% (snfp, 70 C) | 5.19% | model against extracted | model |
-| bist_bench, bist_reset | 0 failed checks, 0 unknown outputs | | 0, 0 | | model | bist (Icarus) |
-| flow_violations | 0 | | 0 | | routed layout | flow (stock sky130hd flow) |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | | 0.50 ns, 0.20 ns (slow, fast) | 0.50 ns, 0.20 ns | routed layout, extracted by the flow | flow |
+| march_fast_typ, march_low_typ | 0 bit errors | 0, 0 | tt, 1.8 V and 1.4 V | | extracted | march |
+| checker_fast | 0 bit errors | 0 | every corner | | extracted | checker |
+| checker_low_slow, _typ, _fast | 0 bit errors | 0 | every corner of each row | | extracted | checker |
+| wl_glitch (project) | at most 100 mV | 66.0 mV | ff, fast mode | 34.0 mV | extracted | checker |
+| fast_access | at most 4.5 ns | 2.66 ns | ss, 1.62 V, -20 C | 1.84 ns | extracted | access (critical path) |
+| low_access | at most 12 ns | 4.68 ns | ss, 1.35 V, 0 C | 7.32 ns | extracted | access (critical path) |
+| low_access_stretch | at most 8 ns | 4.68 ns | ss, 1.35 V, 0 C | 3.32 ns | extracted | access (critical path) |
+| rbl_margin_fast | at least 150 mV | 723 mV | ff, 1.62 V, 85 C | 573 mV | extracted | rbl (critical path) |
+| rbl_margin_low | at least 150 mV | 595 mV | ff, 1.35 V, 70 C | 445 mV | extracted | rbl (critical path) |
+| hold_snm_mean | at least 120 mV | 433.5 mV | fnsp, 1.35 V, 0 C | 313.5 mV | schematic, cell alone | hold, 40 samples |
+| hold_snm_sigma | at most 138 mV | 19.9 mV | fnsp, 1.35 V, 0 C | 118.1 mV | schematic, cell alone | hold, 40 samples |
+| hold_snm_4sigma_mv (goal) | at least 120 mV | 354.1 mV | lowest mean, highest sigma | 234.1 mV | schematic, cell alone | hold |
+| write_margin_mean | at least 140 mV | 357.8 mV | snfp, 1.35 V, 0 C | 217.8 mV | schematic, cell alone | write, 40 samples |
+| write_margin_sigma | at most 302 mV | 33.2 mV | snfp, 1.35 V, 0 C | 268.8 mV | schematic, cell alone | write, 40 samples |
+| write_margin_4sigma_mv (goal) | at least 140 mV | 224.8 mV | snfp, 1.35 V, 0 C | 84.8 mV | schematic, cell alone | write |
+| read_margin_fast (project) | mean at least 0 ps | 1,138 ps | snfp, 1.62 V, -20 C | 1,138 ps | extracted | read_margin, 40 samples |
+| read_margin_low (project) | mean at least 0 ps | 1,849 ps | snfp, 1.35 V, 70 C | 1,849 ps | extracted | read_margin, 40 samples |
+| read_margin_fast_4sigma_ps (goal) | at least 0 ps | 981.1 ps | lowest mean, highest sigma | 981.1 ps | extracted | read_margin |
+| read_margin_low_4sigma_ps (goal) | at least 0 ps | 1,464.9 ps | lowest mean, highest sigma | 1,464.9 ps | extracted | read_margin |
+| read_margin_bit_errors_fast, _low (project) | 0 bit errors | 0, 0 | every sample of every condition | | extracted | read_margin |
+| read_energy | at most 3 pJ | 3.57 pJ, not met | tt, 1.8 V, 27 C | 0.57 pJ over | extracted | energy |
+| read_energy_corners (printed) | | 2.76 pJ (ss), 4.75 pJ (ff) | ss and ff, fast mode | | extracted | energy |
+| standby_leakage (stretch) | at most 2 nA a bit | not measured in this run, 8.31 nA in the CI of 9018119 | ff, 1.45 V, 70 C | | extracted | leak |
+| powerup (project) | 0 bit errors | 0 | every corner | | extracted | powerup (critical path) |
+| powerup_states (project) | 0 bit errors | 0 | 8 states at tt | | extracted | powerup (critical path) |
+| column_rw (column) | 0 bit errors | 0 | tt, ss, ff | | extracted | column_rw |
+| fast_tap (replica) | 316 to 910 ps | 796 ps | ss, 1.62 V, -20 C | 114 ps | extracted | replica_tap |
+| low_tap (replica) | 638 to 2,370 ps | 809 ps | ff, 1.35 V, 70 C | 171 ps | extracted | replica_tap |
+| model_fast | at most 10% | 3.33% | fnsp, 1.62 V, -20 C | 6.67% | model against extracted | access |
+| model_low | at most 10% | 2.74% | fnsp, 1.35 V, 0 C | 7.26% | model against extracted | access |
+| bist_bench, bist_reset | 0 failed checks, 0 unknown outputs | 0, 0 | | | model | bist (Icarus) |
+| flow_violations | 0 | 0 | | | routed layout | flow (stock sky130hd flow) |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.50 ns, 0.20 ns | slow, fast | 0.50 ns, 0.20 ns | routed layout, extracted by the flow | flow |
 
-march, checker and access run at the rated cycle, 5 ns in fast mode and 10 ns in low mode. The
-model's error is against the same access testbench at each condition.
+march, checker and access run at the rated cycle, 5 ns in fast mode and 10 ns in low mode. The access
+testbench runs the transistors' critical path once at each condition and prints both the access time and
+the model's error against it.
 
 read_margin's figure is the lead of SAE's fall over the critical cell's sense output less the latch's
-setup time, taken on each sample. Its testbench's setup sweep was shortened to 10 steps between the two CI
-runs, which moved the rows' means by 0.5 to 6.6 ps (the read margin page). The replica's tap rows report their
-figure nearest a limit.
+setup time, taken on each sample, and read_margin_bit_errors counts whether the latch holds the critical
+cell's value after SAE falls. The replica's tap rows report their figure nearest a limit.
 
-The same access testbench on the schematic (ctrl, decoder, column and replica all schematic, `signoff sim
-... access --schematic`) gives 2.12 ns at ss, 1.62 V and -20 C and 3.76 ns at ss, 1.35 V and 0 C, against
-2.49 ns and 4.58 ns extracted: the schematics of the drawn blocks carry no wire, and the extraction adds
-14 to 17 fF on each read bitline and 2 to 4.5 fF on each node of the replica's delay chain.
+Read energy fell from 4.96 pJ with the first drawn column to 3.57 pJ, mostly in the read bitlines (27.1 fF
+to 14.7 fF each, 8.3 fF of it wire) and the sense stage's own nets. The read-energy note under
+doc/failures records the seven attempts with their split by net and what still keeps the row over the
+limit. The planted faults are caught: the write access devices' length slipped by a decimal point by
+write_margin_mean, a missing bitline contact in the column's layout by the column's lvs, and the
+predecoder's line pull-up drawn 1.5 um long by model_fast.
 
-Read energy rose from 3.02 pJ on the schematic to 4.96 pJ with the drawn column, mostly in the read
-bitlines' wire; the read-energy note under doc/failures records the four attempts and what the row
-still needs. The planted faults are caught: the write access devices drawn with L = 1.5 um by
-write_margin_mean (70.6 mV), a missing bitline contact in the column's layout by the column's lvs, the
-predecoder's line pull-up drawn 1.5 um long by model_fast (12.1% at snfp, -20 C), and the controller's
-address count stopping one short by bist_bench (9 failed checks).
+The same CI took 13,004 CPU seconds (user and system) and 50.1 minutes of wall time here, against the
+budget of 22,000 CPU seconds and 60 minutes, with other simulations on the machine for its last 25 minutes. The run-time page gives each testbench's runs, CPU and peak memory, and the
+projection for a 2-core machine.
 
-The last clean-clone CI (commit b16371b) took 25,691 CPU seconds and 69.3 minutes here, over the
-budget of 12,000 s and 40 minutes. Testbenches whose decks did not change ran 2.2 to 5 times slower than
-in the earlier record on this slower machine, and the run-time page gives each testbench's cost and
-where a whole-macro run spends it. A later clean-clone CI of commit a3b0246 (same testbenches, run
-beside the shared documents so that the locked limits were compared) printed the same figures in
-28,704 CPU seconds and 97.9 minutes. On a 2-core machine as fast as this one the CI is estimated at about
-3.2 hours, beyond its hard limit of 2 hours (an estimate from two runs side by side; no CI was run on
-2 cores).
-
-The cell is 4.10 by 3.30 um (13.51 um2), the column 4.10 by 93.28 um (383.0 um2, 155 fF of wire) and the
-replica 4.58 by 83.75 um (383.9 um2, 117 fF of wire). The layout page and the replica note show both.
+The layout record (`doc/layout_figures.csv`, written by `make layout`) gives the drawn sizes: the cell's own
+frame is 4.030 by 2.815 um (11.344 um2), widened to a 4.500 um pitch in the column, the column is 4.500 by 79.085 um (355.882 um2) and the replica
+4.980 by 65.890 um (328.132 um2). The sign-off run extracts 146.0 fF of wire in the column and 94.0 fF in the replica. The layout
+page and the replica note show both.
 
 ## Setting up
 
@@ -147,10 +141,24 @@ read-energy note). Items not met yet are listed in `signoff/pending`.
 ## Using the macro
 
 The datasheet (`doc/datasheet.rst`) is what you need to integrate the macro: pins, operating
-conditions, timing, power, margins and layout. For system simulation, instantiate the real-number model
-`model/sram16x16.sv` with the parameters of your corner (the model page lists them and how the model
-testbench measures them). `rtl/march_bist.sv` is a March C- self-test controller for the macro (the
-controller and flow pages).
+conditions, timing, power, margins and layout. For system simulation, use the real-number model
+`model/sram16x16.sv` with one of the parameter sets in `model/sram16x16_params.svh`. That file is
+generated by `model/write_params.py` (`make model-params`) from the access runs of the sign-off run,
+and holds one set for each corner, mode and temperature end at which the access rows run, named
+`SRAM16X16_<corner>_<FAST|LOW>_<temperature>`. Use a set of the mode you simulate, for example the
+slow corner in fast mode:
+
+```systemverilog
+`include "sram16x16_params.svh"
+
+sram16x16 #(`SRAM16X16_SS_FAST_M20C) u_sram (
+    .CLK(clk), .EN(en), .WE(we), .MODE(1'b1), .A(address), .D(data), .Q(q), .VDD(1.62)
+);
+```
+
+Compile it with the include path, as in `iverilog -g2012 -I model model/sram16x16.sv your_bench.sv`.
+The model stops with an error when a parameter is missing. `rtl/march_bist.sv` is a March C- self-test
+controller for the macro (the controller and flow pages).
 
 ## Layout of the repository
 
