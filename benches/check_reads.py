@@ -14,6 +14,10 @@ import patterns  # noqa: E402
 SAMPLE_AT = 0.97
 # a bit must sit outside this share of the swing around vdd/2 to count as read
 UNDECIDED = 0.4
+# in a timeline bench, MODE and CLK must lie within this share of VDD from their rail at a read
+RAIL = 0.1
+# and VDD must not move by more than this share of itself between a read's edge and its sample
+SETTLED = 0.01
 
 
 class WaveformError(Exception):
@@ -72,26 +76,82 @@ def check_span(waves, ops, period):
         raise WaveformError(f"waveform ends at {time[-1]:.4g} s, before the last cycle ends at {needed:.4g} s")
 
 
-def read_bits(waves, ops):
-    """Each read cycle's bits as sampled at the end of the cycle: (cycle, bit, 1, 0 or None if undecided)."""
-    period, supply = settings(waves)
-    check_span(waves, ops, period)
-    time = column(waves, "time")
+def level_at(waves, name, at):
+    return float(np.interp(at, column(waves, "time"), column(waves, name)))
+
+
+def sample_reads(waves, cycles):
+    """Each read cycle's bits as sampled at the end of the cycle against VDD there: (cycle, bit, 1, 0 or None)."""
     bits = []
-    for k, op in enumerate(ops):
-        if op.kind != "read":
+    for k, cycle in enumerate(cycles):
+        if cycle.op.kind != "read":
             continue
-        sample = edge_time(k + SAMPLE_AT, period)
+        sample = (cycle.edge_ns + SAMPLE_AT * cycle.period_ns) * 1e-9
+        supply = level_at(waves, "v(vdd)", sample)
+        if not supply > 0:
+            raise WaveformError(f"VDD is {supply:.3g} V at the read sampled at {sample:.4g} s")
         for bit in range(patterns.BITS):
-            level = float(np.interp(sample, time, column(waves, f"v(q{bit})")))
+            level = level_at(waves, f"v(q{bit})", sample)
             value = None if abs(level - supply / 2) < UNDECIDED * supply / 2 else int(level > supply / 2)
             bits.append((k, bit, value))
     return bits
 
 
+def read_bits(waves, ops):
+    """Each read cycle's bits as sampled at the end of the cycle: (cycle, bit, 1, 0 or None if undecided)."""
+    period, _ = settings(waves)
+    check_span(waves, ops, period)
+    cycles = [patterns.Cycle(op, edge_time(k, period) * 1e9, period * 1e9, None, True, 0) for k, op in enumerate(ops)]
+    return sample_reads(waves, cycles)
+
+
+def errors(bits, ops):
+    return sum(value != (ops[k].data >> bit) & 1 for k, bit, value in bits)
+
+
 def bit_errors(waves, ops):
     """Bits read wrong or left undecided at the end of each read cycle."""
-    return sum(value != (ops[k].data >> bit) & 1 for k, bit, value in read_bits(waves, ops))
+    return errors(read_bits(waves, ops), ops)
+
+
+def check_timeline_run(waves, cycles):
+    """Hold a run to its timeline: in each access, VDD settled from half a cycle before its edge, MODE at the
+    timeline's and a rising clock edge at its edge. Returns the (mode, VDD) of each read."""
+    time = column(waves, "time")
+    end = (cycles[-1].edge_ns + cycles[-1].period_ns) * 1e-9
+    if time[-1] < end * 0.999:
+        raise WaveformError(f"waveform ends at {time[-1]:.4g} s, before the last cycle ends at {end:.4g} s")
+    conditions = []
+    for cycle in cycles:
+        if cycle.op.kind == "idle":
+            continue
+        edge, period = cycle.edge_ns * 1e-9, cycle.period_ns * 1e-9
+        sample = edge + SAMPLE_AT * period
+        supply = level_at(waves, "v(vdd)", sample)
+        if abs(level_at(waves, "v(vdd)", edge - period / 2) - supply) > SETTLED * supply:
+            raise WaveformError(f"VDD moves during the {cycle.op.kind} at {edge:.4g} s")
+        mode = level_at(waves, "v(mode)", sample)
+        if abs(mode - cycle.mode * supply) > RAIL * supply:
+            raise WaveformError(f"MODE is at {mode:.3g} V in the {cycle.op.kind} at {edge:.4g} s, "
+                                f"where the timeline has {cycle.mode}")
+        before, after = level_at(waves, "v(clk)", edge - period / 4), level_at(waves, "v(clk)", edge + period / 4)
+        if before > RAIL * supply or after < (1 - RAIL) * supply:
+            raise WaveformError(f"no rising clock edge at the {cycle.op.kind} at {edge:.4g} s")
+        if cycle.op.kind == "read":
+            conditions.append((cycle.mode, supply))
+    return conditions
+
+
+def timeline_bits(waves, timeline):
+    cycles = patterns.cycles(patterns.check_timeline(timeline))
+    conditions = check_timeline_run(waves, cycles)
+    return sample_reads(waves, cycles), conditions
+
+
+def timeline_bit_errors(waves, timeline):
+    """Bits read wrong or left undecided in a timeline bench, once the run has been held to its timeline."""
+    bits, _ = timeline_bits(waves, timeline)
+    return errors(bits, [cycle.op for cycle in patterns.cycles(timeline)])
 
 
 def wordline_glitch(waves, ops, level="xsram"):
@@ -114,19 +174,34 @@ def wordline_glitch(waves, ops, level="xsram"):
     return highest
 
 
+def report_timeline(name, waves, timeline):
+    bits, conditions = timeline_bits(waves, timeline)
+    ops = [cycle.op for cycle in patterns.cycles(timeline)]
+    groups = {}
+    for mode, supply in conditions:
+        groups[mode, round(supply, 3)] = groups.get((mode, round(supply, 3)), 0) + 1
+    for (mode, supply), count in groups.items():
+        print(f"check_reads: {name}, {count} reads with MODE {mode} at {supply:.3f} V")
+    print(f"bit_errors = {errors(bits, ops)}")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in patterns.PATTERNS:
-        raise SystemExit(f"usage: check_reads.py {{{','.join(patterns.PATTERNS)}}}")
+    names = list(patterns.PATTERNS) + list(patterns.TIMELINES)
+    if len(argv) != 2 or argv[1] not in names:
+        raise SystemExit(f"usage: check_reads.py {{{','.join(names)}}}")
     name = argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    ops = patterns.PATTERNS[name]()
     try:
         waves = load_waves(folder / "waves.txt")
+        if name in patterns.TIMELINES:
+            report_timeline(name, waves, patterns.TIMELINES[name]())
+            return
+        ops = patterns.PATTERNS[name]()
         print(f"check_reads: {name}, {sum(op.kind == 'read' for op in ops)} reads")
         print(f"bit_errors = {bit_errors(waves, ops)}")
         if name == "checker":
             print(f"wl_glitch_mv = {wordline_glitch(waves, ops) * 1e3:.1f}")
-    except WaveformError as error:
+    except (WaveformError, patterns.TimelineError) as error:
         raise SystemExit(f"check_reads: {error}") from None
 
 

@@ -106,7 +106,7 @@ def initial_data(level, words):
 # Clock period by mode (low, fast). checker, march and access run at the datasheet's rated cycle, and
 # the other testbenches keep the longer period that their figures were first taken at.
 BENCH_PERIOD = ("15n", "10n")
-RATED_CYCLE = ("10n", "5n")
+RATED_CYCLE = tuple(f"{patterns.RATED_CYCLE_NS[mode]:g}n" for mode in (0, 1))
 
 
 def header(title, level, extra_params=(), period=BENCH_PERIOD):
@@ -240,6 +240,125 @@ def powerup_deck():
     lines += ["* saved nodes", ".save " + " ".join(vectors), "",
               f".tran 0.1n {stop_time(ops)} uic", ""] + waveform_block(vectors) + [".end"]
     return "\n".join(lines) + "\n"
+
+
+def ns(value):
+    return f"{round(value, 4):.10g}n"
+
+
+def supply_level(points, time):
+    """VDD at a time as a deck expression, from the corners of its waveform."""
+    def expression(name, weight):
+        return "" if name == "0" or weight == 0 else (name if weight == 1 else f"{name}*{weight:.6g}")
+
+    level = points[-1][1]
+    for (begin, start), (finish, end) in zip(points, points[1:]):
+        if begin <= time <= finish:
+            share = (time - begin) / (finish - begin) if finish > begin else 1.0
+            share = 0.0 if share < 1e-9 else 1.0 if share > 1 - 1e-9 else share
+            if start == end or share == 0.0:
+                level = start
+            elif share == 1.0:
+                level = end
+            else:
+                terms = [term for term in (expression(start, 1 - share), expression(end, share)) if term]
+                return "{" + "+".join(terms) + "}" if terms else "0"
+            break
+    return "0" if level == "0" else "{" + level + "}"
+
+
+def pwl_points(name, points):
+    body = "\n+ ".join(" ".join(points[i:i + 4]) for i in range(0, len(points), 4))
+    return f"V{name} {name}_src 0 PWL(\n+ {body})"
+
+
+def following_source(name, logic, supply):
+    """Inverted source for a kit inverter driver whose high level follows VDD.
+
+    logic holds (time in ns, bit) corners of the input; VDD's own corners are added wherever the input is 0."""
+    corners = dict(logic)
+    changes = sorted(corners)
+    for time, _ in supply:
+        if time not in corners and all(abs(time - change) > EDGE * 1e9 / 2 for change in changes):
+            bit = next(corners[change] for change in reversed(changes) if change <= time)
+            if not bit:
+                corners[time] = bit
+    points = [f"{ns(time)} {'0' if bit else supply_level(supply, time)}" for time, bit in sorted(corners.items())]
+    return pwl_points(name, points)
+
+
+def cycle_logic(cycles, values):
+    """Corners of an input set to values[k] half a cycle before edge k, with 100 ps edges."""
+    half = EDGE * 1e9 / 2
+    logic = [(0.0, values[0])]
+    for k in range(1, len(cycles)):
+        if values[k] != values[k - 1]:
+            change = cycles[k].edge_ns - cycles[k - 1].period_ns / 2
+            logic += [(change - half, values[k - 1]), (change + half, values[k])]
+    return logic
+
+
+def clock_logic(cycles):
+    """CLK rises at each clocked edge and falls half its cycle later, as the PULSE source of the other benches."""
+    rise = EDGE * 1e9
+    logic = [(0.0, 0)]
+    for cycle in cycles:
+        if cycle.clocked:
+            high = cycle.edge_ns + cycle.period_ns / 2
+            logic += [(cycle.edge_ns, 0), (cycle.edge_ns + rise, 1), (high, 1), (high + rise, 0)]
+    return logic
+
+
+def timeline_drivers(timeline):
+    cycles = patterns.cycles(timeline)
+    supply = patterns.supply_points(timeline)
+    levels = input_levels([cycle.op for cycle in cycles])
+    levels["mode"] = [cycle.mode for cycle in cycles]
+    supply_pwl = " ".join(f"{ns(time)} {supply_level(supply, time)}" for time, _ in supply)
+    lines = ["* input drivers, kit inverters on a supply that follows VDD, each source following it too",
+             f"VDRV vdrv 0 PWL({supply_pwl})",
+             following_source("clk", clock_logic(cycles), supply)]
+    for name in ["mode"] + [name for name in levels if name != "mode"]:
+        lines.append(following_source(name, cycle_logic(cycles, levels[name]), supply))
+    for name in ["clk", "mode", "en", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(patterns.BITS)]:
+        lines.append(f"Xdrv_{name} {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__inv_2")
+    lines += ["", "* output loads, a register input and its wire"]
+    for bit in range(patterns.BITS):
+        lines.append(f"Xload{bit} q{bit} 0 0 vdrv vdrv qload{bit} sky130_fd_sc_hd__inv_1")
+        lines.append(f"Cload{bit} q{bit} 0 5f")
+    return lines, supply_pwl
+
+
+def timeline_deck(title, timeline, level, step, comments, uic):
+    patterns.check_timeline(timeline)
+    subckt, inst, include = LEVELS[level]
+    drivers_lines, supply_pwl = timeline_drivers(timeline)
+    params = [f".param {name}={volts:g}" for name, volts in timeline.levels if name != "vdd"]
+    lines = [f"* {title}", BANNER, *params, f".include {include}", "",
+             "* macro and supply",
+             f"VDD vdd 0 PWL({supply_pwl})",
+             f"X{inst[1:]} {' '.join(pin_names())} vdd 0 {subckt}", ""]
+    lines += drivers_lines + [""]
+    vectors = ["v(vdd)", "v(clk)", "v(mode)"] + [f"v(q{bit})" for bit in range(patterns.BITS)]
+    lines += ["* saved nodes", ".save " + " ".join(vectors), ""]
+    lines += [f"* {line}" for line in comments]
+    lines += [f".tran {step} {ns(patterns.end_ns(timeline))}{' uic' if uic else ''}", ""]
+    lines += waveform_block(vectors) + [".end"]
+    return "\n".join(lines) + "\n"
+
+
+def powerup_ramp_deck():
+    comments = ["Every node starts at 0 V, with no .ic, and VDD ramps up from there.",
+                "The largest step is the 0.5 ns of the other functional benches, because 0.1 ns would hold",
+                "the 1 us ramp to 10,000 time points."]
+    return timeline_deck("First accesses after a supply ramp from 0 V", patterns.powerup_ramp(), "critical", "0.5n",
+                         comments, uic=True)
+
+
+def mode_change_deck():
+    comments = ["Cells start from the operating point, and every word read is written first."]
+    return timeline_deck("MODE changes with the supply between the two modes on the whole macro", patterns.mode_change(),
+                         "whole", "0.5n", comments, uic=False)
 
 
 # Latch setup sweep. The longest lead, (SETUP_STEPS - 1) steps, is at least twice the latch's worst setup time
@@ -413,8 +532,8 @@ def read_margin_deck():
     return "\n".join(lines) + "\n"
 
 
-def main():
-    decks = {
+def decks():
+    return {
         "march": read_deck("March C- on the whole macro", patterns.march_c_minus(), "whole", "0.5n", False,
                             RATED_CYCLE),
         "checker": read_deck("Checkerboard and its inverse on the whole macro", patterns.checkerboard(),
@@ -424,9 +543,14 @@ def main():
         "access": access_deck(),
         "rbl": rbl_deck(),
         "powerup": powerup_deck(),
+        "powerup_ramp": powerup_ramp_deck(),
+        "mode_change": mode_change_deck(),
         "read_margin": read_margin_deck(),
     }
-    for name, text in decks.items():
+
+
+def main():
+    for name, text in decks().items():
         (HERE / f"{name}.sp").write_text(text)
         print(f"make_decks: wrote benches/{name}.sp")
 

@@ -3,8 +3,11 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[2] / "benches"))
+import patterns  # noqa: E402
 from patterns import BITS, FIRST_EDGE, WORDS, Op  # noqa: E402
 
 PERIOD_NS = 10.0
@@ -69,7 +72,64 @@ def write(name, names, rows):
     print(f"make_cases: wrote tests/cases/reads/{name}")
 
 
+def timeline_corners(timeline, ramp_shift_ns=0.0):
+    """Corners (time in ns, volts) of VDD, with its ramps moved later by ramp_shift_ns."""
+    levels = {"0": 0.0, **dict(timeline.levels)}
+    corners = [(0.0, levels[timeline.start])]
+    for time, name in patterns.supply_points(timeline)[1:]:
+        corners.append((time + ramp_shift_ns, levels[name]))
+    return corners
+
+
+def timeline_table(timeline, flip=None, mode_stuck=False, clock=True, ramp_shift_ns=0.0):
+    """Rows of a timeline waveform file for a correct macro; flip = (read number, bit)."""
+    cycles = patterns.cycles(timeline)
+    supply = timeline_corners(timeline, ramp_shift_ns)
+    reads = [cycle for cycle in cycles if cycle.op.kind == "read"]
+    clock_corners = [(0.0, 0.0)]
+    mode_corners = [(0.0, float(cycles[0].mode))]
+    for k, cycle in enumerate(cycles):
+        if clock and cycle.clocked:
+            high = cycle.edge_ns + cycle.period_ns / 2
+            clock_corners += [(cycle.edge_ns, 0.0), (cycle.edge_ns + 0.1, 1.0), (high, 1.0), (high + 0.1, 0.0)]
+        if k and cycle.mode != cycles[k - 1].mode and not mode_stuck:
+            change = cycle.edge_ns - cycles[k - 1].period_ns / 2
+            mode_corners += [(change - 0.05, float(cycles[k - 1].mode)), (change + 0.05, float(cycle.mode))]
+    q_corners = [[(0.0, 0.0)] for _ in range(BITS)]
+    for number, cycle in enumerate(reads):
+        for bit in range(BITS):
+            value = float((cycle.op.data >> bit) & 1)
+            if flip is not None and flip == (number, bit):
+                value = 1.0 - value
+            q_corners[bit] += [(cycle.edge_ns + 3.0, q_corners[bit][-1][1]), (cycle.edge_ns + 3.1, value)]
+    stop = patterns.end_ns(timeline)
+    times = sorted({0.0, stop} | {time for corners in [supply, clock_corners, mode_corners] + q_corners
+                                   for time, _ in corners if time <= stop})
+
+    def wave(corners):
+        return np.interp(times, [time for time, _ in corners], [value for _, value in corners])
+
+    vdd = wave(supply)
+    columns = [vdd, vdd * wave(clock_corners), vdd * wave(mode_corners)] + [vdd * wave(corners) for corners in q_corners]
+    names = ["time", "v(vdd)", "v(clk)", "v(mode)"] + [f"v(q{bit})" for bit in range(BITS)]
+    rows = [[time * 1e-9] + [float(values[i]) for values in columns] for i, time in enumerate(times)]
+    return names, rows
+
+
 def main():
+    timeline = patterns.mode_change()
+    names, rows = timeline_table(timeline)
+    write("mode_change_good.txt", names, rows)
+    write("mode_change_low_flip.txt", *timeline_table(timeline, flip=(2, 9)))
+    write("mode_change_fast_flip.txt", *timeline_table(timeline, flip=(7, 0)))
+    write("mode_change_mode_stuck.txt", *timeline_table(timeline, mode_stuck=True))
+    write("mode_change_no_clock.txt", *timeline_table(timeline, clock=False))
+    write("mode_change_late_ramp.txt", *timeline_table(timeline, ramp_shift_ns=15.0))
+    write("mode_change_truncated.txt", names, rows[: len(rows) // 2])
+    write("mode_change_missing_mode.txt", [n for n in names if n != "v(mode)"], [row[:3] + row[4:] for row in rows])
+    write("powerup_ramp_good.txt", *timeline_table(patterns.powerup_ramp()))
+    write("powerup_ramp_late_ramp.txt", *timeline_table(patterns.powerup_ramp(), ramp_shift_ns=20.0))
+
     names, rows = table()
     write("good.txt", names, rows)
     write("one_flip.txt", *table(flip=(1, 6)))
