@@ -106,9 +106,7 @@ Power-up and MODE changes
 The macro has no reset pin. Follow these rules:
 
 - After VDD is up, give the macro one clocked idle cycle (EN low at a rising edge of CLK) before the
-  first access. That cycle clears the read launch register, which can power up set. The first accesses
-  after power-up from every state of that register, the sense enable and the replica bitline were read
-  back without a bit error (rows powerup and powerup_states, extracted).
+  first access. That cycle clears the read launch register, which can power up set.
 - The words hold unknown data after power-up until they are written, and Q is unknown until the first
   read.
 - Change MODE only after EN has been low for a whole cycle, and keep it static while you access the
@@ -117,12 +115,57 @@ The macro has no reset pin. Follow these rules:
 
 The model checks each rule and puts X on Q with an error message when one is broken.
 
+The testbenches below follow these rules. Every row counts the bits read wrong, and each read back
+without a bit error at every condition of the row (extracted column and replica, ``signoff sim`` of
+each row's conditions on commit da332b7).
+
+==============================  ===============  ===================================  ======================================  ==========
+Rows                            Testbench        Start                                Mode, corners and conditions            Bit errors
+==============================  ===============  ===================================  ======================================  ==========
+powerup                         powerup          RD set, SAE and the replica bitline  fast, every corner at its own supply    0
+                                (critical path)  low                                  and temperature
+powerup_states                  powerup          each of the 8 states of RD, SAE and  fast, tt, 1.8 V, 27 C                   0
+                                                 the replica bitline
+powerup_low_slow                powerup          as powerup                           low-voltage, ss and snfp, 1.35 V, 0 C   0
+powerup_low_fast                powerup          as powerup                           low-voltage, ff and fnsp, 1.45 V, 70 C  0
+powerup_ramp_typ, _slow, _fast  powerup_ramp     every node at 0 V, VDD ramped from   low-voltage, 1.35 V, tt at 27 C, ss at  0
+                                (critical path)  0 V                                  0 C and ff at 70 C
+mode_change_typ, _slow, _fast   mode_change      DC operating point in fast mode at   both modes, 1.62 V and 1.35 V, tt at    0
+                                (whole macro)    1.62 V                               27 C, ss at 0 C and ff at 70 C
+==============================  ===============  ===================================  ======================================  ==========
+
+In the powerup testbench the state of the critical word (row 15), the read launch register (RD), SAE
+and the replica bitline is set with ``.ic``, and every other node starts at 0 V. One clocked idle cycle
+follows, then a read of the critical word, a write of its inverse and a read back, at 10 ns in fast
+mode and 15 ns in low-voltage mode. The state that no SAE edge clears is RD set with SAE and the replica
+bitline low, and it is the start of powerup, powerup_low_slow and powerup_low_fast.
+
+In powerup_ramp no node has an initial state. VDD rises from 0 V to 1.35 V in 1 us with MODE at 0 and
+CLK held low, and the drivers' supply and input levels follow it. One clocked idle cycle follows, then
+the critical word is written, read, written with its inverse and read again at the rated 10 ns cycle.
+At tt the ramp left RD clear, SAE low, precharge on and the replica bitline at VDD before the first
+clock edge (the same testbench with those nodes saved, on the same commit), so the ramp does not reach
+the state that no SAE edge clears, and only the rows that set that state with ``.ic`` cover it. Those
+nodes were not saved at ss and ff.
+
+In mode_change, four words (0x5555 at address 0, 0xAAAA at 5, 0xFFFF at 10 and 0x0000 at 15) are
+written in fast mode at 1.62 V and the rated 5 ns cycle, and an idle cycle follows. Every input of the
+testbench, MODE too, changes half a cycle before the edge that samples it, so MODE is cleared in the
+middle of that idle cycle, once EN has been low for a whole cycle. VDD then falls to 1.35 V in 100 ns
+over ten idle cycles, and after one more idle cycle the four words are read in low-voltage mode at the
+rated 10 ns cycle. VDD rises back to 1.62 V in 100 ns over ten idle cycles, MODE is set in the middle
+of the next idle cycle, 5 ns after VDD has reached 1.62 V, and after one idle cycle in fast mode the
+four words are read at 5 ns. CLK runs through the supply ramps, and the drivers' supply and input
+levels follow VDD. The MODE change runs only between 1.62 V and 1.35 V, at tt, ss and ff, so snfp,
+fnsp, the upper ends of both supply ranges and the temperatures outside 0 to 70 C are not run.
+
 The whole-macro testbenches that start from the DC operating point show 0.73 mA on VDD there at tt and
 1.8 V in fast mode (energy testbench of the sign-off run). That operating point leaves 48 cells (rows 6,
 11 and 13 of every column) and a latch in ctrl at their metastable mid-point, with Q and QB both at
 0.81 V. These points are unstable, so a supply ramp does not stop there, and the testbenches write
 every word before they read it. The current is a state of the solver, not a supply current of the
-macro, but a power-up transient from 0 V was not simulated to show it.
+macro. The supply-ramp testbench holds the critical path, not the whole macro, so a power-up transient
+of the whole macro from 0 V was not simulated to show it.
 
 Timing
 ------

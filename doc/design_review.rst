@@ -49,7 +49,12 @@ whose cover is not built yet says so, and the missing part stands in ``signoff/p
      - serious
      - RD is a register on CLKD with an asynchronous clear from SAE's end. One clocked idle cycle after
        power-up clears it through its D input, and the datasheet requires it.
-     - Project row powerup (each of the eight states of RD, SAE and the replica bitline, every corner).
+     - Project rows powerup (RD set with SAE and the replica bitline low, the state that no SAE edge clears,
+       fast mode, every corner), powerup_states (each of the eight states of RD, SAE and the replica
+       bitline, fast mode, tt only), powerup_low_slow and powerup_low_fast (the state that no SAE edge
+       clears in low-voltage mode, ss and snfp at 1.35 V and 0 C, ff and fnsp at 1.45 V and 70 C), and
+       powerup_ramp_typ, _slow and _fast (a supply ramp from 0 V to 1.35 V with no initial state, tt, ss
+       and ff, which at tt ends with RD clear and so does not reach that state).
    * - R6
      - The search's constraints used the start point's sigma for every candidate although threshold sigma
        grows as 1/sqrt(W L).
