@@ -29,20 +29,44 @@ def test_a_run_reads_its_condition_and_terms():
     assert (run["corner"], run["mode"], run["temp"], run["vdd"]) == ("ss", 1, -20.0, 1.62)
     assert run["params"]["T_LAUNCH_NS"] == pytest.approx(1.1)
     assert run["params"]["I_READ_UA"] == pytest.approx(150)
-    assert run["params"]["T_HOLD_LOW_NS"] == pytest.approx(0.5)
+    assert "T_HOLD_LOW_NS" not in run["params"]
+
+
+TIMING = """# input timing
+figure,mode,pin,edge,value_ns,corner,vdd,temp,source
+setup,fast,all,all,0.046,ss_cold_fast,1.62,-20,extracted
+setup,low,all,all,0.140,ss_cold_low,1.35,0,extracted
+hold,fast,all,all,0.285,ss_cold_fast,1.62,-20,extracted
+hold,low,all,all,0.495,ss_cold_low,1.35,0,extracted
+cycle,fast,clk,rise,2.780,ss_cold_fast,1.62,-20,extracted
+cycle,low,clk,rise,5.200,ss_cold_low,1.35,0,extracted
+"""
+CONSTRAINTS = write_params.input_constraints(TIMING.replace("cycle,fast,clk,rise", "cycle,fast,all,all")
+                                             .replace("cycle,low,clk,rise", "cycle,low,all,all"))
+
+
+def test_constraints_come_from_the_input_timing_table():
+    assert CONSTRAINTS["T_HOLD_FAST_NS"] == pytest.approx(0.285)
+    assert CONSTRAINTS["T_HOLD_LOW_NS"] == pytest.approx(0.495)
+    assert CONSTRAINTS["T_SETUP_LOW_NS"] == pytest.approx(0.140)
+    assert CONSTRAINTS["T_CYCLE_FAST_NS"] == pytest.approx(2.78)
+    with pytest.raises(write_params.ParamsError):
+        write_params.input_constraints(TIMING)
 
 
 def test_the_other_tap_comes_from_the_same_temperature_end():
     print("model params: taps paired cold with cold and hot with hot, in both orders")
     runs = [write_params.read_run(folder) for folder in sorted(CASES.iterdir()) if folder.is_dir()]
     for order in (runs, runs[::-1]):
-        sets = {write_params.macro_name(run): params for run, _, params in write_params.parameter_sets(order)}
+        sets = {write_params.macro_name(run): params
+                for run, _, params in write_params.parameter_sets(order, CONSTRAINTS)}
         assert sets["SRAM16X16_SS_FAST_M20C"]["T_TAP_LOW_NS"] == pytest.approx(1.2)
         assert sets["SRAM16X16_SS_FAST_85C"]["T_TAP_LOW_NS"] == pytest.approx(1.1)
         assert sets["SRAM16X16_SS_LOW_0C"]["T_TAP_FAST_NS"] == pytest.approx(0.5)
         assert sets["SRAM16X16_SS_LOW_70C"]["T_TAP_FAST_NS"] == pytest.approx(0.45)
         assert sets["SRAM16X16_SS_FAST_M20C"]["T_TAP_FAST_NS"] == pytest.approx(0.5)
         assert sets["SRAM16X16_SS_LOW_0C"]["T_LAUNCH_NS"] == pytest.approx(1.8)
+        assert sets["SRAM16X16_SS_LOW_0C"]["T_HOLD_FAST_NS"] == pytest.approx(0.285)
 
 
 def test_a_corner_without_its_other_mode_is_refused(tmp_path):
@@ -56,6 +80,7 @@ def test_a_log_without_a_term_is_refused(tmp_path):
     runs = copy_cases(tmp_path)
     log = runs / "ss_mode_0.0_temp_70.0_vdd_1.35/command.log"
     log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("v_trip")))
+    print("model params: a run without V_TRIP")
     with pytest.raises(write_params.ParamsError, match="V_TRIP"):
         write_params.main([str(runs), "--out", str(tmp_path / "params.svh"), "--source", "cases"])
 
