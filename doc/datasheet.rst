@@ -64,9 +64,9 @@ Pin      Direction  C_in      Function
 CLK      input      7.6 fF    rising edge starts the cycle
 EN       input      8.0 fF    1 accesses the macro in this cycle, 0 is an idle cycle
 WE       input      8.2 fF    1 writes, 0 reads (sampled with EN)
-MODE     input      8.1 fF    1 is fast mode, 0 is low-voltage mode (static, see below)
+MODE     input      5.4 fF    1 is fast mode, 0 is low-voltage mode (static, see below)
 A[3:0]   input      5.5 fF    word address
-D[15:0]  input      2.3 fF    write data
+D[15:0]  input      2.4 fF    write data
 Q[15:0]  output               read data, held until the next read
 VDD      supply               1.35 to 1.98 V, by mode
 VSS      supply               ground
@@ -273,7 +273,7 @@ lowest mean and the highest sigma over 10 groups (every corner at 0 and 70 C).
 
 .. image:: write_margin.png
 
-The butterfly is the nominal cell at tt, 1.35 V and 27 C (schematic, 584.4 mV in each lobe). The
+The butterfly is the nominal cell at tt, 1.35 V and 27 C (schematic, 557.3 mV in the smaller lobe). The
 histogram is the 40 write-margin samples at snfp, 1.35 V and 0 C (schematic, ``make datasheet-data``).
 
 Layout
@@ -404,9 +404,9 @@ Rows, access table, margins,       clean-clone CI of commit 7e9cf91             
 energy, leakage, model error,      (``.ci/run`` with an empty HOME), on this
 controller, flow, wire of the      machine with 8 cores; standby leakage from
 drawn blocks                       the CI of commit 9018119
-Access against supply              ``make datasheet-access``, commit c38d770    model and extracted
-Pin capacitance                    ``make datasheet-data``, commit ddfc94f      extracted
-Butterfly, write-margin spread     ``make datasheet-data``, commit ddfc94f      schematic, cell alone
+Access against supply              ``make datasheet-access``, commit 7ca8d97    model and extracted
+Pin capacitance                    ``make datasheet-data``, commit 0867780      extracted
+Butterfly, write-margin spread     ``make datasheet-data``, commit 0867780      schematic, cell alone
 Setup, hold, shortest cycle        ``make timing`` (``doc/input_timing.csv``)   extracted
 Cell sizing and front              ``make front`` (the sizing page)             schematic
 Layout sizes                       ``make layout`` (``doc/layout_figures.csv``) drawn layout
