@@ -6,7 +6,7 @@ CORES := $(shell nproc)
 BY_MEMORY := $(shell awk '/MemAvailable/ {print int(($$2 / 1048576 - 2) / 3)}' /proc/meminfo)
 JOBS ?= $(shell echo $$(( $(CORES) < $(BY_MEMORY) ? $(CORES) : $(BY_MEMORY) )))
 
-.PHONY: all deps build levels decks layout plot flow cases tables front crossings timing datasheet-data datasheet-access energy-split equivalence check signoff clean
+.PHONY: all deps build levels decks layout plot flow cases tables front crossings timing datasheet-data datasheet-access datasheet-energy datasheet-load energy-split equivalence check signoff clean
 
 all: build tables signoff
 
@@ -75,6 +75,16 @@ datasheet-data: build
 
 datasheet-access: build
 	$(PYTHON) benches/datasheet/access_sweep.py --out $(DATASHEET)/access -j $(JOBS)
+
+# energy per cycle in both modes and leakage per bit (whole macro, 2.9 GB a run), and the idle cycle's split
+datasheet-energy: build
+	$(PYTHON) benches/datasheet/energy_decks.py
+	$(PYTHON) benches/datasheet/energy_modes.py --out $(DATASHEET)/energy -j $(JOBS)
+
+# access and first change of Q against the load on Q (critical path)
+datasheet-load: build
+	$(PYTHON) benches/datasheet/energy_decks.py
+	$(PYTHON) benches/datasheet/output_load.py --out $(DATASHEET)/load -j $(JOBS)
 
 ENERGY_SPLIT = build/energy_split
 
