@@ -74,9 +74,11 @@ def test_supply_split_of_the_idle_cycles():
     split = energy_modes.split_energies(case("split_good.log"), 1.8, 2)
     assert split["vdd_clock"] == pytest.approx(0.18, rel=1e-6)
     assert split["vdd_dummy"] == pytest.approx(0.108, rel=1e-6)
-    assert split["vdd"] == pytest.approx(0.009, rel=1e-6)
+    assert split["vdd"] == pytest.approx(0.0108, rel=1e-6)
+    assert "vdd_write" not in split
     rows = energy_modes.supply_rows(split, sum(split.values()), "fast", "tt_fast")
     assert [row["part"] for row in rows[:2]] == ["clock buffer and register clocks", "dummy register and predecode, CLKD"]
+    assert {row["block"] for row in rows[:-1]} == {"ctrl", "column", "decoder", "replica"}
     assert rows[-1]["part"] == "total" and float(rows[-1]["energy_pj"]) == pytest.approx(0.36, abs=1e-4)
 
 

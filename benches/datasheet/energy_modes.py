@@ -31,11 +31,14 @@ BITS = 256
 IDLE = "idle_charge"
 RATED_CYCLE_NS = {1: 5.0, 0: 10.0}
 
-# the idle cycle's supply split: the macro's blocks, and ctrl's parts inside ctrl
-PARTS = energy_split.BLOCKS | energy_split.CTRL_PARTS
-PART_NAMES = ({"vdd": "columns without write drivers"}
+# The idle cycle's supply split takes the macro's blocks and ctrl's parts inside ctrl. The write drivers
+# stay with their columns, because the extracted column's devices carry no block names.
+PARTS = {net: part for net, part in energy_split.BLOCKS.items() if net != "vdd_write"} | energy_split.CTRL_PARTS
+PART_NAMES = ({"vdd": "16 columns"}
               | {net: name for net, (_, _, name) in PARTS.items()}
               | {"vdd_ctrl": "rest of ctrl"})
+BLOCK_OF = {"vdd": "column", "vdd_ctrl": "ctrl", "vdd_decoder": "decoder", "vdd_replica": "replica"} | {
+    net: "ctrl" for net in energy_split.CTRL_PARTS}
 
 # the printed figure and the one that this script takes from the charge must agree this closely
 AGREE = 1e-3
@@ -237,8 +240,8 @@ def supply_rows(split, tested, mode, corner):
     if abs(total - tested) > SPLIT_AGREE * tested:
         raise EnergyError(f"the supply split at {corner} totals {total:.4f} pJ against {tested:.4f} pJ "
                           "from the energy testbench")
-    rows = [{"split": "supply", "mode": mode, "corner": corner, "block": PARTS[net][0] if net in PARTS else MACRO,
-             "part": PART_NAMES[net], "nets": "", "energy_pj": f"{value:.4f}", "share": f"{value / total:.3f}"}
+    rows = [{"split": "supply", "mode": mode, "corner": corner, "block": BLOCK_OF[net], "part": PART_NAMES[net],
+             "nets": "", "energy_pj": f"{value:.4f}", "share": f"{value / total:.3f}"}
             for net, value in sorted(split.items(), key=lambda item: -item[1])]
     rows.append({"split": "supply", "mode": mode, "corner": corner, "block": "", "part": "total",
                  "nets": "", "energy_pj": f"{total:.4f}", "share": "1.000"})

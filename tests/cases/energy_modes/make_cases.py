@@ -15,7 +15,7 @@ PERIOD = 5e-9
 CHARGES = {"write": (-1.5e-12, 19, 1), "read": (-2.5e-12, 21, 1), "idle": (-0.4e-12, 23, 2)}
 
 # idle charge of each part of the split run (C), the rest of the macro under idle_charge itself
-PART_CHARGES = {"vdd": -0.01e-12, "vdd_write": -0.002e-12, "vdd_ctrl": -0.02e-12, "vdd_decoder": -0.004e-12,
+PART_CHARGES = {"vdd": -0.012e-12, "vdd_ctrl": -0.02e-12, "vdd_decoder": -0.004e-12,
                 "vdd_replica": -0.003e-12, "vdd_clock": -0.2e-12, "vdd_read": -0.011e-12,
                 "vdd_dummy": -0.12e-12, "vdd_registers": -0.025e-12, "vdd_gate": -0.005e-12}
 
@@ -49,7 +49,7 @@ def split_log(charges=PART_CHARGES):
 
 
 def main():
-    assert set(PART_CHARGES) == {"vdd", *energy_split.BLOCKS, *energy_split.CTRL_PARTS}
+    assert set(PART_CHARGES) == {"vdd", *energy_split.BLOCKS, *energy_split.CTRL_PARTS} - {"vdd_write"}
     good = energy_log()
     cases = {
         "energy_good.log": good,
