@@ -168,13 +168,115 @@ D may change up to 0.29 ns (fast) or 0.50 ns (low) after CLK and still be writte
 drivers sample it on the gated write clock. The figures carry no allowance for mismatch or for an input
 slope other than the testbenches' 100 ps.
 
+Output load and clock to Q
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The read access grows with the load on Q. The table gives it at the worst corner of each mode with a
+sky130_fd_sc_hd__inv_1 on every Q, as in the testbenches, plus a capacitor of 5 fF (the testbenches'
+load), 20 fF or 50 fF from Q to ground (extracted critical path, ``make datasheet-load``,
+``doc/output_load.csv``).
+
+==================  ===========================  ===========================
+Load on each Q      Fast mode, ss, 1.62 V,       Low-voltage mode, ss,
+                    -20 C                        1.35 V, 0 C
+==================  ===========================  ===========================
+inv_1 + 5 fF        2.66 ns                      4.68 ns
+inv_1 + 20 fF       2.82 ns                      4.94 ns
+inv_1 + 50 fF       3.13 ns                      5.43 ns
+==================  ===========================  ===========================
+
+Each added femtofarad costs about 10.4 ps in fast mode and 16.6 ps in low-voltage mode, and the
+access stays inside the specification's 4.5 ns and 12 ns (stretch 8 ns) at 50 fF. The slowest bit is
+Q15, the drawn column's, as it rises. With inv_1 + 5 fF the testbench gives the sign-off access
+testbench's own figure on this design (2.6587 ns at ss, 1.62 V and -20 C in both). The access table
+above comes from the earlier sign-off run listed under `Sources of the figures`_.
+
+For the hold check of the register that takes Q, the clock to Q is the time from CLK at 50% to the
+first Q bit that leaves its old level by 10% of VDD, which is to say a falling Q crossing 90% of VDD or
+a rising Q crossing 10%. It is taken over both reads of the access testbench, in which every bit falls
+and then rises, at the fast corner and the mode's top supply at both ends of its temperature range.
+
+==================  =============================  =============================
+Load on each Q      Fast mode, ff, 1.98 V,         Low-voltage mode, ff, 1.45 V,
+                    -20 C and 85 C                 0 C and 70 C
+==================  =============================  =============================
+inv_1 + 5 fF        1.151 ns and 1.205 ns          2.186 ns and 2.071 ns
+inv_1 + 20 fF       1.169 ns and 1.234 ns          2.215 ns and 2.104 ns
+inv_1 + 50 fF       1.202 ns and 1.265 ns          2.254 ns and 2.142 ns
+==================  =============================  =============================
+
+The shortest clock to Q is 1.15 ns in fast mode, where the cold end is shorter, and 2.07 ns in
+low-voltage mode, where the hot end is shorter, both with inv_1 + 5 fF. A lighter load gives a
+shorter time. The first bit to move is a falling Q of the 15 columns that the critical path cuts to the
+critical row, which all move together on estimated bitline loads. The drawn column's Q15 starts 0.03 ns
+later in fast mode and 0.05 ns later in low-voltage mode. The figures come from nominal devices and
+carry no allowance for mismatch.
+
 Power
 -----
 
-Read energy is the charge that the macro's own VDD delivers over a read cycle, times VDD. The cycle
-reads the all-zeros word right after a read of the all-ones word, so every read bitline of the
-selected row discharges. Standby leakage is the VDD current with the clock stopped and EN low, averaged
-over the last 20 ns of a 200 ns idle transient, divided by the 256 bits.
+Energy per cycle is the charge that the macro's own VDD delivers from one rising edge of CLK to the
+next, times VDD. The testbenches drive every input through a sky130_fd_sc_hd__inv_2 on a supply of its
+own, so the input pins' charge is not counted, and load each Q with a sky130_fd_sc_hd__inv_1 and 5 fF.
+The cycles are these:
+
+- Read: the all-zeros word right after a read of the all-ones word, so every read bitline of the
+  selected row discharges.
+- Write: the all-zeros word into a word that holds all ones, right after a write of the all-ones word
+  at another address, so every D register, write bitline pair and cell of the row flips and every
+  address bit changes.
+- Idle: EN low with CLK running and A, D and WE held, averaged over the second and third idle cycles
+  after a read, which hold one rise and one fall of ctrl's dummy address register.
+
+Standby leakage is the VDD current with the clock stopped and EN low, averaged over the last 20 ns of a
+200 ns idle transient, divided by the 256 bits.
+
+The table gives each figure at typical in both modes, at the mode's rated cycle (whole macro,
+extracted, ``make datasheet-energy``, ``doc/energy.csv``).
+
+===================  ===========================  ===========================
+Figure               Fast mode, tt, 1.8 V, 27 C,  Low-voltage mode, tt,
+                     5 ns cycle                   1.4 V, 27 C, 10 ns cycle
+===================  ===========================  ===========================
+Read energy          3.46 pJ                      2.01 pJ
+Write energy         4.55 pJ                      2.68 pJ
+Idle energy          0.42 pJ                      0.24 pJ
+Leakage per bit      0.235 nA                     0.108 nA
+===================  ===========================  ===========================
+
+In fast mode at the 5 ns cycle, the read energy is 2.75 pJ at ss, 1.62 V and -20 C, and 4.57 pJ at ff,
+1.98 V and 85 C (extracted, same run). The write takes 3.67 pJ and 5.91 pJ at those corners, and the
+idle cycle 0.32 pJ and 0.66 pJ.
+
+In an idle cycle no wordline opens, and no bitline, write driver or Q moves. ctrl takes all but 0.2% of
+the charge, because its clock buffer and the dummy path that times CLKD run in every cycle, whether EN
+is high or low. The split below gives each part of ctrl its own supply (``doc/energy_idle.csv``, same
+run).
+
+=====================================================  ===========  ================
+Part of ctrl (its nets that switch)                    Fast mode    Low-voltage mode
+=====================================================  ===========  ================
+Dummy address register (T, TB), edge detector (LT,     0.234 pJ     0.131 pJ
+LTB, LTT, EDGE, EDGEB), half-scale dummy predecode
+(DLINE), CLKD stages (DM1, CLKDB, CLKD)
+Clock buffer (CKN, CKP, and the clock inputs of the    0.181 pJ     0.108 pJ
+six input registers, the dummy register and both
+latches that they drive)
+Write clock gate (CKPB and its latch)                  0.007 pJ     0.004 pJ
+Input registers, RD register, rest of ctrl, decoder,   within       within
+replica and columns                                    0.001 pJ of  0.001 pJ of
+                                                       zero each    zero each
+=====================================================  ===========  ================
+
+Split by net in fast mode, CKN and CKP take 0.196 pJ (47%), the CLKD stages 0.064 pJ, the dummy
+register's T, TB and its own nodes 0.051 pJ, the dummy predecode with DLINE 0.051 pJ, the edge detector
+0.043 pJ and CKPB 0.006 pJ, and 2.4% of the charge is left unassigned. CLKD also clocks the RD register
+and reaches the write wordline NAND, but with EN low RD, WR, WCLK, SAE and PRE_B keep their levels, and
+the input registers and the decoder see no input change. Leakage adds 0.5 fJ to an idle cycle in fast
+mode and 0.4 fJ in low-voltage mode (the leakage per bit times 256 bits, VDD and the cycle).
+
+The specification's rows are judged in the sign-off run, on the energy testbench (whole macro, 10 ns
+cycle in fast mode) and the leak testbench.
 
 ===================  ==========================  ============  ===============  ==========================
 Figure               Condition                   Value         Limit            Source
@@ -188,9 +290,19 @@ Standby leakage      ff, 1.45 V, 70 C, low mode  10.02 nA      at most 2 nA     
 On the schematic the read energy splits into 1.41 pJ for the 16 columns, 1.09 pJ for ctrl, 0.34 pJ
 for the decoder and 0.18 pJ for the replica (the write drivers take none in a read). The drawn wires
 add about 1.9 pJ, mostly on the 16 read bitlines, which the extraction puts at 14 to 17 fF each. The
-read-energy note gives the four attempts and what would reach the limit, and the leakage page splits
-the leakage by block (the wordline drivers' output PMOS lead). Neither figure was run at other corners
-in the sign-off run.
+read-energy note gives the attempts and what would reach the limit, and the leakage page splits the
+leakage by block (the wordline drivers' output PMOS lead). The read energy at ss and ff above comes
+from ``make datasheet-energy``. The macro's configuration prints it at ss and ff too, at a 10 ns cycle
+(row read_energy_corners, which gates nothing).
+
+On the design of ``make datasheet-energy`` (commit 6e02019), the sign-off's energy testbench gives
+3.57 pJ at tt, 1.8 V and 27 C (``signoff sim signoff/sram16x16.toml energy --corner tt --at mode=1
+--at vdd=1.8 --at temp=27``), and the testbench of the table above gives 3.45 pJ at the same 10 ns
+cycle (``signoff sim benches/unit/energy.toml energy_modes --corner tt_fast --at tper=1e-8``) against
+3.46 pJ at 5 ns, so the cycle does not move the read energy. Both read the all-zeros word at address 0
+right after the all-ones word at address 1. They differ in the other words' data (word 15 holds all
+ones here), in the write before the two reads, and in the direction in which the dummy register
+toggles in the measured cycle. The 0.12 pJ between them was not traced to its cause.
 
 Margins
 -------
@@ -340,4 +452,14 @@ Butterfly, write-margin spread     ``make datasheet-data``, commit ddfc94f      
 Setup, hold, shortest cycle        ``make timing`` (``doc/input_timing.csv``)   extracted
 Cell sizing and front              ``make front`` (the sizing page)             schematic
 Layout sizes                       ``make layout`` (the layout page)            drawn layout
+Energy per cycle, leakage per bit  ``make datasheet-energy JOBS=2``, commit     extracted column and
+at tt, read energy at ss and ff,   6e02019, 1,716 CPU s and 17.6 minutes        replica, ctrl and decoder
+idle split                         (``doc/energy.csv`` and                      schematics
+                                   ``doc/energy_idle.csv``)
+Read energy of both testbenches    ``signoff sim`` as the Power section says,   extracted column and
+at a 10 ns cycle                   commit 6e02019, 264 and 305 CPU s            replica, ctrl and decoder
+                                                                                schematics
+Access against Q load, shortest    ``make datasheet-load JOBS=2``, commit       extracted column 15 and
+clock to Q                         6e02019, 1,752 CPU s and 15.8 minutes        replica, ctrl, decoder and
+                                   (``doc/output_load.csv``)                    the cut columns schematic
 =================================  ===========================================  ==========================

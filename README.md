@@ -142,7 +142,10 @@ operating ranges. `make timing` bisects the inputs' setup, hold and shortest cyc
 `doc/input_timing.csv`, `make flow` takes the self-test controller through the stock OpenROAD flow,
 and `make datasheet-data` and `make datasheet-access` run the datasheet's pin capacitance, margin plots
 and access sweep. `make energy-split` runs the energy testbench and splits its read energy by net (the
-read-energy note). Items not met yet are listed in `signoff/pending`.
+read-energy note). `make datasheet-energy` writes the write, read and idle energy per cycle in both modes
+and the leakage per bit into `doc/energy.csv`, and `make datasheet-load` writes the access and the
+shortest clock to Q against the load on Q into `doc/output_load.csv`. Items not met yet are listed in
+`signoff/pending`.
 
 ## Using the macro
 
