@@ -4,6 +4,7 @@
 import argparse
 import csv
 import glob
+import math
 import os
 import re
 import resource
@@ -31,11 +32,20 @@ SEARCH = {
 }
 PASSING = {"setup": "low", "hold": "high", "cycle": "high"}
 
+# Setup and hold are taken at both ends of each mode, slow (ss, lowest supply, cold) and fast (ff, top
+# supply, hot). D is sampled on WCLK, whose lag behind CLK moves D's setup and hold the other way from
+# those of A, EN and WE, so either end can set a figure.
+ENDS = {"fast": ["ss_cold_fast", "ff_hot_fast"], "low": ["ss_cold_low", "ff_hot_low"]}
 CORNERS = {
-    "setup": ["ss_cold_fast", "ss_cold_low"],
-    "hold": ["ff_hot_fast", "ff_hot_low"],
-    "cycle": ["ss_cold_fast", "ss_cold_low"],
+    "setup": ENDS,
+    "hold": ENDS,
+    "cycle": {"fast": ["ss_cold_fast"], "low": ["ss_cold_low"]},
 }
+FIGURES = ["setup", "hold", "cycle"]
+MODES = ["fast", "low"]
+
+# summary rows of each figure and mode, each the worst over its pins, edges and conditions
+GROUPS = {"a": ["a"], "en/we": ["en", "we"], "d": ["d"], "all": ["a", "en", "we", "d", "clk"]}
 
 # Setup and hold run at the fast mode's 10 ns cycle in both modes. The low mode's access is under 5 ns
 # at its slow corner, and every read of the deck is checked, so a cycle too short for it would show.
@@ -143,11 +153,53 @@ def worst(rows):
     """Row with the largest value; ties keep the first."""
     best = None
     for row in rows:
-        if best is None or row["value_ns"] > best["value_ns"]:
+        value = row["value_ns"]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError("%s %s %s_%s at %s has no figure (%r)" % (
+                row.get("figure"), row.get("mode"), row.get("pin"), row.get("edge"), row.get("corner"), value))
+        if best is None or value > best["value_ns"]:
             best = row
     if best is None:
         raise ValueError("no rows to pick a worst from")
     return best
+
+
+def expected_cases(figure):
+    return [("clk", "rise")] if figure == "cycle" else [tuple(case.split("_")) for case in decks.CASES]
+
+
+def summarise(rows, ends=CORNERS):
+    """Summary rows of each figure and mode, worst over every corner present, and the problems that leave
+    one without a figure. Every pin and edge must have a row at each of the mode's ends in ends."""
+    quoted, problems = [], []
+    for figure in FIGURES:
+        for mode in MODES:
+            rows_here = [row for row in rows if row["figure"] == figure and row["mode"] == mode]
+            if not rows_here:
+                continue
+            found = {(row["pin"], row["edge"], row["corner"]) for row in rows_here}
+            absent = ["%s_%s at %s" % (pin, edge, corner) for corner in ends[figure][mode]
+                      for pin, edge in expected_cases(figure) if (pin, edge, corner) not in found]
+            for text in absent:
+                problems.append("%s %s %s has no row" % (figure, mode, text))
+            for row in rows_here:
+                if row["value_ns"] is None:
+                    problems.append("%s %s %s_%s at %s has no passing and failing point in its bracket"
+                                    % (figure, mode, row["pin"], row["edge"], row["corner"]))
+
+            labels = ["all"] if figure == "cycle" else list(GROUPS)
+            for label in labels:
+                members = [row for row in rows_here if row["pin"] in GROUPS[label]]
+                if not members:
+                    continue
+                summary = {"pin": label, "edge": "all"}
+                if absent:
+                    quoted.append(dict(members[0], value_ns=None, corner="incomplete", vdd="", temp="", **summary))
+                elif any(row["value_ns"] is None for row in members):
+                    quoted.append(dict(members[0], value_ns=None, corner="unbracketed", vdd="", temp="", **summary))
+                else:
+                    quoted.append(dict(worst(members), **summary))
+    return quoted, problems
 
 
 def corner_table(path=CONFIG):
@@ -226,7 +278,7 @@ def kept_rows(path, jobs):
         lines = [line for line in handle if not line.startswith("#")]
     rows = []
     for row in csv.DictReader(lines):
-        if row["pin"] == "all" or (row["figure"], row["corner"]) in jobs:
+        if row["edge"] == "all" or (row["figure"], row["corner"]) in jobs:
             continue
         row["value_ns"] = None if row["value_ns"] == "unbracketed" else float(row["value_ns"])
         row["vdd"], row["temp"] = float(row["vdd"]), float(row["temp"])
@@ -234,30 +286,24 @@ def kept_rows(path, jobs):
     return rows
 
 
-def write_table(rows, path, command):
-    missing = [row for row in rows if row["value_ns"] is None]
-    quoted = []
-    rows = sorted(rows, key=lambda row: (["setup", "hold", "cycle"].index(row["figure"]), row["mode"], row["corner"]))
-    for figure in ("setup", "hold", "cycle"):
-        for mode in ("fast", "low"):
-            group = [row for row in rows if row["figure"] == figure and row["mode"] == mode]
-            if not group:
-                continue
-            if any(row["value_ns"] is None for row in group):
-                pick = dict(group[0], pin="all", edge="all", value_ns=None, corner="unbracketed")
-            else:
-                pick = dict(worst(group), pin="all", edge="all")
-            quoted.append(pick)
+def write_table(rows, path, command, ends=CORNERS):
+    """Write each row and the summary rows; returns the problems, each of which leaves a summary without a figure."""
+    rows = sorted(rows, key=lambda row: (FIGURES.index(row["figure"]), row["mode"], row["corner"]))
+    quoted, problems = summarise(rows, ends)
     with open(path, "w", newline="") as handle:
         handle.write("# Generated by benches/input_timing.py (%s); extracted column and replica, "
                      "ctrl and decoder schematic\n" % command)
         writer = csv.DictWriter(handle, fieldnames=COLUMNS)
         writer.writeheader()
-        for row in rows + quoted:
+        for row in rows:
             text = dict(row)
             text["value_ns"] = "unbracketed" if row["value_ns"] is None else "%.3f" % row["value_ns"]
             writer.writerow(text)
-    return missing
+        for row in quoted:
+            text = dict(row)
+            text["value_ns"] = row["corner"] if row["value_ns"] is None else "%.3f" % row["value_ns"]
+            writer.writerow(text)
+    return problems
 
 
 def main(argv=None):
@@ -273,7 +319,7 @@ def main(argv=None):
     corners = corner_table()
     jobs = []
     for figure in args.figure or list(BENCHES):
-        for corner in args.corner or CORNERS[figure]:
+        for corner in args.corner or [name for mode in MODES for name in CORNERS[figure][mode]]:
             if corner not in corners:
                 parser.error("no corner %s in %s" % (corner, CONFIG))
             jobs.append((figure, corner))
@@ -298,14 +344,13 @@ def main(argv=None):
             searches = {case: Search(low, high, PASSING[figure], steps) for case in cases}
         rows += rows_of(figure, corner, corners, searches)
     command = "python3 benches/input_timing.py " + " ".join(argv if argv is not None else sys.argv[1:])
-    missing = write_table(rows, os.path.join(ROOT, args.table), command.strip())
+    problems = write_table(rows, os.path.join(ROOT, args.table), command.strip())
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     runs = sum(SEARCH[figure][mode_of(corners[corner])][2] for figure, corner in jobs)
     say("input_timing: %d runs, %.0f CPU s, wrote %s" % (runs, usage.ru_utime + usage.ru_stime, args.table))
-    for row in missing:
-        say("input_timing: %s %s %s_%s at %s has no passing and failing point in its bracket"
-            % (row["figure"], row["mode"], row["pin"], row["edge"], row["corner"]))
-    return 1 if missing else 0
+    for text in problems:
+        say("input_timing: %s" % text)
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":

@@ -7,7 +7,9 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 
+import characterise  # noqa: E402
 import input_timing  # noqa: E402
 import input_timing_decks as decks  # noqa: E402
 
@@ -174,31 +176,175 @@ def test_edge_in_the_wrong_direction_is_refused():
 
 
 # table
+CONDITIONS = {"ss_cold_fast": (1.62, -20), "ff_hot_fast": (1.98, 85), "ss_cold_low": (1.35, 0),
+              "ff_hot_low": (1.45, 70), "ss_hot_fast": (1.62, 85)}
+
+
 def row(figure, mode, pin, edge, value, corner):
+    vdd, temp = CONDITIONS[corner]
     return {"figure": figure, "mode": mode, "pin": pin, "edge": edge, "value_ns": value, "corner": corner,
-            "vdd": 1.62, "temp": -20, "source": "extracted"}
+            "vdd": vdd, "temp": temp, "source": "extracted"}
+
+
+def end_rows(figure, mode, corner, values):
+    """Rows of every case at one end, values by case name."""
+    return [row(figure, mode, *case.split("_"), values[case], corner) for case in decks.CASES]
+
+
+# setup in fast mode: A and EN/WE worst at the slow end, D (latest allowed change) worst at the fast end
+SETUP_SS = {"a_rise": 0.006, "a_fall": 0.046, "d_rise": -0.285, "d_fall": -0.332, "en_rise": -0.194,
+            "en_fall": 0.015, "we_rise": 0.032, "we_fall": 0.015}
+SETUP_FF = {"a_rise": 0.030, "a_fall": 0.020, "d_rise": -0.150, "d_fall": -0.180, "en_rise": 0.050,
+            "en_fall": 0.010, "we_rise": 0.020, "we_fall": 0.012}
+
+# hold in low mode: D worst at the slow end, the others at the fast end
+HOLD_SS = {"a_rise": 0.020, "a_fall": 0.010, "d_rise": 0.610, "d_fall": 0.640, "en_rise": 0.015,
+           "en_fall": 0.005, "we_rise": 0.015, "we_fall": 0.012}
+HOLD_FF = {"a_rise": 0.038, "a_fall": 0.016, "d_rise": 0.334, "d_fall": 0.355, "en_rise": 0.030,
+           "en_fall": 0.023, "we_rise": 0.030, "we_fall": 0.023}
+
+
+def both_ends():
+    return (end_rows("setup", "fast", "ss_cold_fast", SETUP_SS) + end_rows("setup", "fast", "ff_hot_fast", SETUP_FF)
+            + end_rows("hold", "low", "ss_cold_low", HOLD_SS) + end_rows("hold", "low", "ff_hot_low", HOLD_FF)
+            + [row("cycle", "fast", "clk", "rise", 2.78, "ss_cold_fast")])
+
+
+def summary_lines(rows):
+    quoted, problems = input_timing.summarise(rows)
+    assert problems == []
+    return {(item["figure"], item["mode"], item["pin"]): (round(item["value_ns"], 3), item["corner"])
+            for item in quoted}
+
+
+KNOWN_SUMMARY = {
+    ("setup", "fast", "a"): (0.046, "ss_cold_fast"),
+    ("setup", "fast", "en/we"): (0.050, "ff_hot_fast"),
+    ("setup", "fast", "d"): (-0.150, "ff_hot_fast"),
+    ("setup", "fast", "all"): (0.050, "ff_hot_fast"),
+    ("hold", "low", "a"): (0.038, "ff_hot_low"),
+    ("hold", "low", "en/we"): (0.030, "ff_hot_low"),
+    ("hold", "low", "d"): (0.640, "ss_cold_low"),
+    ("hold", "low", "all"): (0.640, "ss_cold_low"),
+    ("cycle", "fast", "all"): (2.78, "ss_cold_fast"),
+}
+
+
+def test_summary_takes_the_worst_over_both_ends():
+    print("input_timing: summary of a table with known worst conditions")
+    assert summary_lines(both_ends()) == KNOWN_SUMMARY
+
+
+def test_summary_is_the_same_in_both_orders():
+    rows = both_ends()
+    assert summary_lines(rows[::-1]) == KNOWN_SUMMARY
+    slow_last = [item for item in rows if item["corner"].startswith("ff")] + \
+        [item for item in rows if item["corner"].startswith("ss")]
+    assert summary_lines(slow_last) == KNOWN_SUMMARY
+
+
+def test_summary_follows_a_swapped_end():
+    # the same figures with the ends swapped must move every condition to the other end
+    rows = (end_rows("hold", "low", "ss_cold_low", HOLD_FF) + end_rows("hold", "low", "ff_hot_low", HOLD_SS))
+    lines = summary_lines(rows)
+    assert lines[("hold", "low", "d")] == (0.640, "ff_hot_low")
+    assert lines[("hold", "low", "a")] == (0.038, "ss_cold_low")
+
+
+def test_kept_corner_joins_the_worst():
+    rows = both_ends() + end_rows("setup", "fast", "ss_hot_fast", dict(SETUP_SS, we_rise=0.090))
+    lines = summary_lines(rows)
+    assert lines[("setup", "fast", "en/we")] == (0.090, "ss_hot_fast")
+    assert lines[("setup", "fast", "all")] == (0.090, "ss_hot_fast")
+    assert lines[("setup", "fast", "a")] == (0.046, "ss_cold_fast")
+
+
+def test_missing_end_leaves_the_mode_without_a_figure():
+    rows = [item for item in both_ends() if item["corner"] != "ff_hot_low"]
+    quoted, problems = input_timing.summarise(rows)
+    assert any("ff_hot_low" in text for text in problems)
+    held = [item for item in quoted if item["figure"] == "hold"]
+    assert held and all(item["value_ns"] is None and item["corner"] == "incomplete" for item in held)
+    assert all(item["value_ns"] is not None for item in quoted if item["figure"] == "setup")
+
+
+def test_missing_case_at_one_end_fails():
+    rows = [item for item in both_ends() if not (item["corner"] == "ff_hot_fast" and item["pin"] == "d"
+                                                  and item["edge"] == "fall")]
+    _, problems = input_timing.summarise(rows)
+    assert problems == ["setup fast d_fall at ff_hot_fast has no row"]
+
+
+def test_worst_in_both_orders():
+    small = {"value_ns": 0.21, "corner": "a"}
+    large = {"value_ns": 0.34, "corner": "b"}
+    assert input_timing.worst([small, large])["corner"] == "b"
+    assert input_timing.worst([large, small])["corner"] == "b"
+    negative = {"value_ns": -0.40, "corner": "c"}
+    assert input_timing.worst([negative, small])["corner"] == "a"
+    assert input_timing.worst([small, negative])["corner"] == "a"
+    with pytest.raises(ValueError):
+        input_timing.worst([])
+
+
+@pytest.mark.parametrize("value", [None, "0.34", "0.3x4", float("nan"), True])
+def test_worst_refuses_a_value_that_is_no_figure(value):
+    with pytest.raises(ValueError):
+        input_timing.worst([{"value_ns": 0.21, "corner": "a"}, {"value_ns": value, "corner": "b"}])
 
 
 def test_table_quotes_the_worst_and_keeps_other_corners(tmp_path):
     path = str(tmp_path / "table.csv")
-    rows = [row("setup", "fast", "a", "rise", 0.12, "hot"), row("setup", "fast", "we", "fall", 0.31, "cold"),
-            row("setup", "fast", "d", "rise", -0.40, "cold"), row("hold", "fast", "en", "rise", 0.05, "ff")]
-    assert input_timing.write_table(rows, path, "test") == []
+    assert input_timing.write_table(both_ends(), path, "test") == []
     with open(path) as handle:
         lines = handle.read().splitlines()
-    assert lines[0].startswith("# Generated by benches/input_timing.py")
-    assert "setup,fast,all,all,0.310,cold,1.62,-20,extracted" in lines
-    assert "hold,fast,all,all,0.050,ff,1.62,-20,extracted" in lines
-    kept = input_timing.kept_rows(path, {("setup", "cold")})
-    assert [(item["figure"], item["corner"], item["value_ns"]) for item in kept] == [
-        ("setup", "hot", 0.12), ("hold", "ff", 0.05)]
+    assert lines[0].startswith("# Generated by benches/input_timing.py (test)")
+    assert "setup,fast,a,all,0.046,ss_cold_fast,1.62,-20,extracted" in lines
+    assert "setup,fast,en/we,all,0.050,ff_hot_fast,1.98,85,extracted" in lines
+    assert "setup,fast,d,all,-0.150,ff_hot_fast,1.98,85,extracted" in lines
+    assert "setup,fast,all,all,0.050,ff_hot_fast,1.98,85,extracted" in lines
+    assert "hold,low,d,all,0.640,ss_cold_low,1.35,0,extracted" in lines
+    assert "hold,low,all,all,0.640,ss_cold_low,1.35,0,extracted" in lines
+    kept = input_timing.kept_rows(path, {("setup", "ss_cold_fast"), ("hold", "ss_cold_low"), ("hold", "ff_hot_low")})
+    assert {(item["figure"], item["corner"]) for item in kept} == {("setup", "ff_hot_fast"), ("cycle", "ss_cold_fast")}
+    assert [item["value_ns"] for item in kept if item["edge"] == "fall" and item["pin"] == "d"] == [-0.180]
+
+
+def test_model_reads_the_all_rows_of_the_table(tmp_path):
+    print("input_timing: the model bench reads the summary rows")
+    path = tmp_path / "table.csv"
+    rows = (both_ends() + end_rows("setup", "low", "ss_cold_low", SETUP_SS) + end_rows("setup", "low", "ff_hot_low",
+                                                                                       SETUP_FF)
+            + end_rows("hold", "fast", "ss_cold_fast", HOLD_FF) + end_rows("hold", "fast", "ff_hot_fast", HOLD_FF)
+            + [row("cycle", "low", "clk", "rise", 5.2, "ss_cold_low")])
+    assert input_timing.write_table(rows, str(path), "test") == []
+    assert characterise.constraints(path.read_text(), 1) == pytest.approx(
+        {"T_SETUP_FAST_NS": 0.050, "T_HOLD_FAST_NS": 0.355, "T_CYCLE_FAST_NS": 2.78})
+    assert characterise.constraints(path.read_text(), 0) == pytest.approx(
+        {"T_SETUP_LOW_NS": 0.050, "T_HOLD_LOW_NS": 0.640, "T_CYCLE_LOW_NS": 5.2})
+
+    # a mode without both ends has no figure that the model could take
+    assert input_timing.write_table([item for item in rows if item["corner"] != "ss_cold_low"], str(path), "test")
+    with pytest.raises(characterise.BenchError):
+        characterise.constraints(path.read_text(), 0)
+
+
+def test_garbled_kept_value_fails(tmp_path):
+    path = tmp_path / "table.csv"
+    input_timing.write_table(both_ends(), str(path), "test")
+    path.write_text(path.read_text().replace("-0.285", "-0.2x5"))
+    with pytest.raises(ValueError):
+        input_timing.kept_rows(str(path), set())
 
 
 def test_unbracketed_case_has_no_figure(tmp_path):
     path = str(tmp_path / "table.csv")
-    rows = [row("setup", "low", "a", "rise", None, "cold"), row("setup", "low", "d", "rise", 0.2, "cold")]
-    assert len(input_timing.write_table(rows, path, "test")) == 1
+    rows = end_rows("setup", "low", "ss_cold_low", dict(SETUP_SS, a_rise=None)) + \
+        end_rows("setup", "low", "ff_hot_low", SETUP_FF)
+    problems = input_timing.write_table(rows, path, "test")
+    assert problems == ["setup low a_rise at ss_cold_low has no passing and failing point in its bracket"]
     with open(path) as handle:
         text = handle.read()
-    assert "setup,low,all,all,unbracketed" in text
-    assert "0.200" in text
+    assert "setup,low,a,all,unbracketed,unbracketed" in text
+    assert "setup,low,all,all,unbracketed,unbracketed" in text
+    assert "setup,low,d,all,-0.150,ff_hot_low" in text
