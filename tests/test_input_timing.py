@@ -1,5 +1,6 @@
 """Input timing tests"""
 
+import itertools
 import os
 import sys
 
@@ -167,6 +168,80 @@ def test_every_case_has_edges_and_reads_in_both_decks():
         edges = {case for _, case, _, _, _ in decks.test_edges(steps, figure)}
         judged_cases = {case for _, _, cases in decks.checks(steps) for case in cases}
         assert edges == set(decks.CASES) == judged_cases
+
+
+def test_missed_address_writes_the_other_row_or_both():
+    steps = [decks.write(0, 0), decks.write(15, 0xFFFF, test="a_rise")]
+    other = decks.miss(steps, "setup", {1: "other row"})
+    both = decks.miss(steps, "setup", {1: "both rows"})
+    assert decks.run_ideal(other)[-1][0] == {0: 0xFFFF}
+    assert decks.run_ideal(both)[-1][0] == {0: 0xFFFF, 15: 0xFFFF}
+
+
+def test_missed_hold_takes_the_next_step_level():
+    # a D hold miss writes the next step's data, an EN hold miss turns the write into an idle cycle
+    steps = [decks.write(15, 0xFFFF), decks.write(15, 0, test="d_rise"), decks.read(15, 0, 0xFFFF, ["d_rise"])]
+    assert decks.run_ideal(decks.miss(steps, "hold", {1: "other data"}))[-1] == ({15: 0xFFFF}, 0xFFFF)
+    steps = [decks.write(15, 0xFFFF), decks.write(15, 0, test="en_fall"), decks.idle(15, 0, we=1)]
+    assert decks.run_ideal(decks.miss(steps, "hold", {1: "both"}))[-1][0] == {15: 0xFFFF}
+
+
+def test_missed_clock_gate_writes_the_old_register_word():
+    steps = [decks.write(15, 0), decks.idle(15, 0xFFFF, we=1), decks.write(15, 0xFFFF, test="en_rise")]
+    ops = decks.miss(steps, "setup", {2: "clock gate"})
+    assert (ops[2]["kind"], ops[2]["clock"]) == ("write", False)
+    assert decks.run_ideal(ops)[-1][0] == {15: 0}
+    ops = decks.miss(steps, "setup", {2: "registers"})
+    assert (ops[2]["kind"], ops[2]["clock"]) == ("idle", True)
+
+
+def test_unknown_miss_is_refused():
+    steps = decks.setup_steps()
+    edge = decks.test_edges(steps, "setup")[0][0]
+    with pytest.raises(ValueError):
+        decks.miss(steps, "setup", {edge: "other data"})
+    with pytest.raises(ValueError):
+        decks.miss(steps, "setup", {0: "other row"})
+
+
+def test_each_missed_edge_convicts_its_own_case_only():
+    print("input_timing: every missed edge, alone and in pairs, on an ideal memory")
+    for figure in ("setup", "hold"):
+        assert decks.check_cases(decks.STEPS[figure](), figure)
+
+
+def test_any_set_of_missed_edges_convicts_exactly_its_cases():
+    for figure in ("setup", "hold"):
+        steps = decks.STEPS[figure]()
+        edges = decks.test_edges(steps, figure)
+        for count in range(len(edges) + 1):
+            for chosen in itertools.combinations(edges, count):
+                for turn in range(3):
+                    misses = {index: decks.MISSES[group][turn % len(decks.MISSES[group])]
+                              for index, _, group, _, _ in chosen}
+                    cases, stray = decks.convicted(steps, decks.miss(steps, figure, misses))
+                    harmless = {index for index, way in misses.items() if way == "clock gate"
+                                and decks.convicted(steps, decks.miss(steps, figure, {index: way}))[0] == set()}
+                    assert not stray
+                    assert cases == {case for index, case, _, _, _ in chosen if index not in harmless}
+
+
+def test_plan_whose_case_leans_on_another_is_refused():
+    # en_fall reads back the word that the en_rise write should have left, so a missed en_rise convicts both
+    R, O, Z = decks.CRITICAL_ROW, decks.ONES, decks.ZEROS
+    steps = [decks.idle(), decks.write(R, Z), decks.idle(R, O, we=1),
+             decks.write(R, O, test="en_rise"), decks.read(R, O, O, ["en_rise"]), decks.write(0, Z),
+             decks.idle(R, Z, we=1, test="en_fall"), decks.read(R, O, Z, ["en_fall"]), decks.idle()]
+    with pytest.raises(ValueError, match="en_rise"):
+        decks.check_cases(steps, "setup")
+
+
+def test_plan_that_cannot_see_a_write_to_both_rows_is_refused():
+    R, O, Z = decks.CRITICAL_ROW, decks.ONES, decks.ZEROS
+    steps = [decks.idle(), decks.write(R, Z), decks.write(0, O), decks.write(R, O, test="a_rise"),
+             decks.read(R, O, O, ["a_rise"]), decks.idle()]
+    with pytest.raises(ValueError, match="both rows"):
+        decks.check_cases(steps, "setup")
 
 
 def test_edge_in_the_wrong_direction_is_refused():
