@@ -195,22 +195,38 @@ snfp        2.14 ns          2.15 ns          3.64 ns          3.44 ns
 fnsp        2.25 ns          2.08 ns          3.87 ns          3.25 ns
 ==========  ===============  ===============  ===============  ===============
 
-Setup, hold and the shortest cycle come from the input timing page (extracted critical path, nominal
-devices): setup at the slow corner and the mode's lowest supply, cold, hold at the fast corner and the
-mode's top supply, hot.
+Setup, hold and the shortest cycle come from the input timing page (``make timing``, run on commit
+3167e87, extracted critical path, nominal devices). Setup and hold are the worst over both ends of each
+mode: ss at the mode's lowest supply, cold, and ff at its top supply, hot. Each line names the edge and
+the end that set it.
+
+=========  ==========================================  ==========================================
+Pins       Fast mode, setup / hold                     Low-voltage mode, setup / hold
+=========  ==========================================  ==========================================
+A[3:0]     0.03 ns (ss) / 0.04 ns (ff)                 0.03 ns (ss) / 0.04 ns (ff)
+EN, WE     0.03 ns (ss) / 0.03 ns (ff)                 0.06 ns (ss) / 0.03 ns (ff)
+D[15:0]    -0.18 ns (ff) / 0.36 ns (ss)                -0.27 ns (ff) / 0.65 ns (ss)
+=========  ==========================================  ==========================================
+
+D is sampled on the gated write clock, which lags CLK most at ss, so D's hold is set at ss and its setup
+at ff, where the lag is shortest. A negative setup means that D may change after CLK: D must be stable
+from 0.18 ns to 0.36 ns after CLK in fast mode and from 0.27 ns to 0.65 ns after CLK in low-voltage mode.
+A register that launches D from the same clock edge needs a shortest clock to its output, plus the wire,
+of at least 0.36 ns (fast) or 0.65 ns (low) at its own fast conditions, or delay cells on D. The address
+and the controls are sampled by ctrl's input registers right at CLK. The input timing page gives each
+pin and edge at both ends.
 
 =====================================  ===========  ================  ===========================
-Figure                                 Fast mode    Low-voltage mode  Worst pin
+Figure                                 Fast mode    Low-voltage mode  Set by
 =====================================  ===========  ================  ===========================
-Setup of A, EN, WE, D before CLK       0.05 ns      0.14 ns           A (fast), EN (low)
-Hold of A, EN, WE, D after CLK         0.22 ns      0.36 ns           D
-Shortest cycle                         2.78 ns      5.20 ns           write and read pattern
+Setup, worst of all pins               0.03 ns      0.06 ns           EN and WE rising, ss
+Hold, worst of all pins                0.36 ns      0.65 ns           D falling, ss
+Shortest cycle                         2.94 ns      5.82 ns           write and read pattern, ss
 Rated cycle                            5 ns         10 ns             checkerboard at every corner
 =====================================  ===========  ================  ===========================
 
-D may change up to 0.29 ns (fast) or 0.50 ns (low) after CLK and still be written, because the write
-drivers sample it on the gated write clock. The figures carry no allowance for mismatch or for an input
-slope other than the testbenches' 100 ps.
+The real-number model checks every input against the worst of all pins. The figures carry no allowance
+for mismatch or for an input slope other than the testbenches' 100 ps.
 
 Output load and clock to Q
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -521,7 +537,12 @@ drawn blocks                       the CI of commit 9018119
 Access against supply              ``make datasheet-access``, commit 7ca8d97    model and extracted
 Pin capacitance                    ``make datasheet-data``, commit 0867780      extracted
 Butterfly, write-margin spread     ``make datasheet-data``, commit 0867780      schematic, cell alone
-Setup, hold, shortest cycle        ``make timing`` (``doc/input_timing.csv``)   extracted
+Setup, hold, shortest cycle        ``make timing``, commit 3167e87, 13,315      extracted
+                                   CPU s and 30.1 minutes
+                                   (``doc/input_timing.csv``)
+Model parameter sets               ``signoff sim signoff/sram16x16.toml         extracted column and
+                                   access``, commit 3167e87, and the input      replica
+                                   timing table (``make model-params``)
 Cell sizing and front              ``make front`` (the sizing page)             schematic
 Layout sizes                       ``make layout`` (``doc/layout_figures.csv``) drawn layout
 Energy per cycle, leakage per bit  ``make datasheet-energy JOBS=2``, commit     extracted column and

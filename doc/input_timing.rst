@@ -56,59 +56,105 @@ that switches every address bit and reads all zeros right before all ones on the
 passes when every read is correct at the end of its own cycle, which includes read access fitting in
 the cycle.
 
-Setup and hold run at a period of 10 ns in fast mode and 15 ns in low mode, well above the extracted
-access at the slow corner (2.49 ns and 4.58 ns), so the sampled edges do not depend on the period.
+Setup and hold run at a period of 10 ns in both modes, well above the extracted access at the slow
+corner (2.66 ns in fast mode and 4.68 ns in low-voltage mode), so the sampled edges do not depend on the
+period. Every read of the deck is checked, so a period too short for the low-voltage mode's access would
+show as a wrong read.
+
+Each case starts from words written just before it at the normal timing, so that no case relies on a
+word that another case writes; the failure note on input timing cases convicted by each other gives the
+reason. Before it runs, the deck script plays the plan on an ideal memory with each test edge missed in
+every way it can be, alone and in pairs, and refuses a plan whose reads do not convict exactly the cases
+missed.
 
 Corners
 -------
 
-Setup and the shortest cycle are taken at the slow corner at each mode's lowest supply, and hold at the
-fast corner at each mode's top supply.
+Setup and hold are taken at both ends of each mode: the slow end (ss, the mode's lowest supply, cold)
+and the fast end (ff, the mode's top supply, hot). A, EN and WE are sampled by ctrl's input registers at
+CLK, whose setup is longest at the slow end and hold longest at the fast end. D is sampled on WCLK, whose
+lag behind CLK is longest at the slow end, so D's hold is longest at the slow end and its setup at the
+fast end. Either end can therefore set a figure, and the table takes the worst of both. The shortest
+cycle is taken at the slow end only, where the read access and the precharge are longest.
 
 ==============  =======  ======  ======  ========  ====  ==================================
 Corner          Process  Supply  Temp.   Res, cap  Mode  Used for
 ==============  =======  ======  ======  ========  ====  ==================================
-ss_cold_fast    ss       1.62 V  -20 C   high      fast  setup, cycle
-ss_cold_low     ss       1.35 V  0 C     high      low   setup, cycle
-ff_hot_fast     ff       1.98 V  85 C    low       fast  hold
-ff_hot_low      ff       1.45 V  70 C    low       low   hold
+ss_cold_fast    ss       1.62 V  -20 C   high      fast  setup, hold, cycle
+ff_hot_fast     ff       1.98 V  85 C    low       fast  setup, hold
+ss_cold_low     ss       1.35 V  0 C     high      low   setup, hold, cycle
+ff_hot_low      ff       1.45 V  70 C    low       low   setup, hold
 ==============  =======  ======  ======  ========  ====  ==================================
 
-The extracted access is longest cold in both modes (2.49 ns at -20 C and 4.58 ns at 0 C), so the gates
-of ctrl and of the write drivers are slowest cold at ss and fastest hot at ff at these supplies. Setup
-is therefore taken cold and hold hot. The other temperature end is listed under Not run.
+The extracted access is longest cold at ss in both modes (2.66 ns at -20 C and 4.68 ns at 0 C, the
+access rows of the sign-off run), so the gates of ctrl and of the write drivers are slowest at the cold
+end of ss and fastest at the hot end of ff at these supplies. The other temperature end of each corner
+is listed under Not run.
 
 Results
 -------
 
-The table below is the worst figure of each kind over the pins and edges, from the run of
-``make timing`` (``python3 benches/input_timing.py``) that wrote ``doc/input_timing.csv``. Every figure is
-from the critical-path level with the drawn column and replica extracted (capacitance only), nominal
-devices, no mismatch. The CSV holds each pin and edge. The CPU time of that run was not recorded.
+The tables below come from the run of ``make timing`` (``python3 benches/input_timing.py --figure cycle
+--figure setup --figure hold --out build/timing -j 10``) on commit 3167e87 that wrote
+``doc/input_timing.csv``: 73 ngspice runs, 13,315 CPU seconds (user and system time under
+``/usr/bin/time``) and 30.1 minutes of wall time on 8 cores. Every case of every condition was bracketed,
+with a passing and a failing run 20 ps apart. Every figure is from the critical-path level with the drawn
+column and replica extracted (capacitance only), nominal devices and no mismatch. The CSV holds each
+pin, edge and condition, and one summary row for each group of pins.
 
-=================  =========  ===========  ==============================  ==========================
-Figure             Fast mode  Low mode     Worst pin and edge              Corner
-=================  =========  ===========  ==============================  ==========================
-Setup              0.046 ns   0.140 ns     A falling (fast), EN falling    ss, lowest supply, cold
-                                           (low)
-Hold               0.224 ns   0.355 ns     D falling in both modes         ff, top supply, hot
-Shortest cycle     2.78 ns    5.20 ns      write and read pattern          ss, lowest supply, cold
-=================  =========  ===========  ==============================  ==========================
+Fast mode (1.62 to 1.98 V):
 
-D may change up to 0.29 ns (fast) and 0.50 ns (low) after the clock edge and still be written, because
-the write drivers sample it on WCLK, which comes through the clock gate after CLK. For the same reason D
-must be held longer than the other inputs. The address and the controls are sampled by ctrl's input
-registers right at CLK, so their setup and hold are a few tens of picoseconds.
+=========  ==========  ===================================  ==========  ===================================
+Pins       Setup       Set by                               Hold        Set by
+=========  ==========  ===================================  ==========  ===================================
+A[3:0]     0.023 ns    A falling, ss, 1.62 V, -20 C         0.038 ns    A rising, ff, 1.98 V, 85 C
+EN, WE     0.032 ns    EN and WE rising, ss, 1.62 V, -20 C  0.032 ns    EN and WE rising, ff, 1.98 V, 85 C
+D[15:0]    -0.178 ns   D rising, ff, 1.98 V, 85 C           0.357 ns    D falling, ss, 1.62 V, -20 C
+=========  ==========  ===================================  ==========  ===================================
 
-The datasheet quotes these figures as the macro's setup, hold and cycle, and the real-number model checks
-its inputs against them. They carry no allowance for mismatch or for the input slope of a user's
-driver, which the testbenches fix at 100 ps.
+Low-voltage mode (1.35 to 1.45 V):
+
+=========  ==========  ===================================  ==========  ===================================
+Pins       Setup       Set by                               Hold        Set by
+=========  ==========  ===================================  ==========  ===================================
+A[3:0]     0.030 ns    A falling, ss, 1.35 V, 0 C           0.038 ns    A rising, ff, 1.45 V, 70 C
+EN, WE     0.061 ns    EN and WE rising, ss, 1.35 V, 0 C    0.030 ns    EN and WE rising, ff, 1.45 V, 70 C
+D[15:0]    -0.270 ns   D rising, ff, 1.45 V, 70 C           0.654 ns    D falling, ss, 1.35 V, 0 C
+=========  ==========  ===================================  ==========  ===================================
+
+============================  =========  ===========  ===============================================
+Figure                        Fast mode  Low mode     Set by
+============================  =========  ===========  ===============================================
+Setup, worst of all pins      0.032 ns   0.061 ns     EN and WE rising at the slow end
+Hold, worst of all pins       0.357 ns   0.654 ns     D falling at the slow end
+Shortest cycle                2.94 ns    5.82 ns      write and read pattern, slow end
+============================  =========  ===========  ===============================================
+
+A negative setup means that the input may change after the clock edge and still be taken. D must
+therefore be stable from 0.178 ns to 0.357 ns after CLK in fast mode and from 0.270 ns to 0.654 ns after
+CLK in low-voltage mode, the worst of both ends. At one end alone the window is narrower: at ss, 1.62 V,
+-20 C D may change up to 0.285 ns after CLK and must hold until 0.357 ns, and at ff, 1.98 V, 85 C it must
+arrive by 0.178 ns and hold until 0.224 ns. The address and the controls are sampled by ctrl's input
+registers right at CLK, so their setup and hold are a few tens of picoseconds at both ends.
+
+The real-number model checks every input against the worst of all pins in the mode it runs in
+(``T_SETUP_*_NS`` and ``T_HOLD_*_NS`` of its parameter sets, taken from the summary rows of pin ``all``),
+which is stricter than each pin's own figure. The datasheet quotes the tables above. No figure carries an
+allowance for mismatch or for an input slope other than the testbenches' 100 ps.
+
+An earlier table, of commit eeee6a6, took setup at the slow end and hold at the fast end only, on the
+column before its redraw for read energy and with cases that relied on each other's words. It gave D's
+hold as 0.224 ns (fast) and 0.355 ns (low), the figures at ff, where the slow end now gives 0.357 ns and
+0.654 ns, and the shortest cycle as 2.78 ns and 5.20 ns, where this run gives 2.94 ns and 5.82 ns. The
+growth of the shortest cycle was not traced to one of those changes; both figures stay well inside the
+rated cycles of 5 ns and 10 ns.
 
 Not run
 -------
 
-- Setup and the shortest cycle at the hot end of the slow corner, and hold at the cold end of the fast
-  corner. The configuration holds these corners (``ss_hot_fast``, ``ss_hot_low``, ``ff_cold_fast``), and
-  ``python3 benches/input_timing.py --corner NAME --keep`` adds one to the table.
+- Setup and hold at the hot end of the slow corner and the cold end of the fast corner. The
+  configuration holds ``ss_hot_fast``, ``ss_hot_low`` and ``ff_cold_fast``, and ``python3
+  benches/input_timing.py --corner NAME --keep`` adds one to the table.
+- The shortest cycle at the fast end.
 - The snfp corners (the configuration holds ``snfp_cold_fast`` and ``snfp_cold_low``), the fnsp corner
   and mismatch samples.

@@ -22,16 +22,17 @@ set_input_delay -clock clk -max 2.0 $control_inputs
 set_input_delay -clock clk -min 0.0 $control_inputs
 
 # Take the macro's Q at its fast-mode access limit, and let it change right at the edge for hold,
-# because the macro gives no minimum access time.
+# well before the shortest clock to Q of the datasheet (1.15 ns, nominal devices, no mismatch).
 set read_data [get_ports {sram_q[*]}]
 set_input_delay -clock clk -max 4.5 $read_data
 set_input_delay -clock clk -min 0.0 $read_data
 
-# Give the macro's inputs 0.5 ns of setup and 0.3 ns of hold, which cover its measured fast-mode
-# figures (0.05 ns and 0.22 ns in the input timing page) with room for the wires to the macro.
+# Give the macro's inputs 0.5 ns of setup and 0.4 ns of hold, which cover its worst fast-mode figures
+# over the slow and the fast end (0.03 ns setup, and 0.36 ns hold of D at ss, 1.62 V, -20 C, in the
+# input timing page) with room for the wires to the macro.
 set macro_inputs [get_ports {sram_en sram_we sram_a[*] sram_d[*]}]
 set_output_delay -clock clk -max 0.5 $macro_inputs
-set_output_delay -clock clk -min -0.3 $macro_inputs
+set_output_delay -clock clk -min -0.4 $macro_inputs
 
 # status outputs
 set status_outputs [get_ports {done fail}]
