@@ -58,12 +58,17 @@ def peak_mb(status):
     raise CostError("no VmHWM line")
 
 
-def zombie(status):
-    """Whether a /proc/PID/status text belongs to a process that has exited and waits to be reaped."""
-    for line in status.splitlines():
-        if line.startswith("State:"):
-            return line.split()[1:2] == ["Z"]
-    raise CostError("no State line")
+def exiting(status):
+    """Whether a /proc/PID/status text belongs to a process on its way out: exited and waiting to be reaped
+    (state Z or X), or still running its exit after the kernel released its memory, when the text holds a
+    State line but no Vm line at all. A text with some Vm lines but no VmHWM is garbled, not exiting."""
+    lines = status.splitlines()
+    states = [line.split()[1:2] for line in lines if line.startswith("State:")]
+    if not states:
+        raise CostError("no State line")
+    if states[0] in (["Z"], ["X"]):
+        return True
+    return not any(line.startswith("Vm") for line in lines)
 
 
 def run_key(arguments):
@@ -98,13 +103,19 @@ def status_of(pid):
 
 
 def summarise(rows):
-    """Per testbench: runs, CPU total, CPU a run and largest peak, from rows of (bench, condition, cpu, peak)."""
+    """Per testbench: runs, CPU total, CPU a run, largest peak and the runs whose peak was never read, from
+    rows of (bench, condition, cpu, peak), where a peak of None was not read."""
     table = {}
     for bench, _, cpu, peak in rows:
-        runs, total, highest = table.get(bench, (0, 0.0, 0.0))
-        table[bench] = (runs + 1, total + cpu, max(highest, peak))
-    return {bench: {"runs": runs, "cpu_s": total, "cpu_per_run_s": total / runs, "peak_mb": highest}
-            for bench, (runs, total, highest) in table.items()}
+        runs, total, highest, unread = table.get(bench, (0, 0.0, None, 0))
+        if peak is None:
+            unread += 1
+        else:
+            highest = peak if highest is None else max(highest, peak)
+        table[bench] = (runs + 1, total + cpu, highest, unread)
+    return {bench: {"runs": runs, "cpu_s": total, "cpu_per_run_s": total / runs, "peak_mb": highest,
+                    "peak_unread": unread}
+            for bench, (runs, total, highest, unread) in table.items()}
 
 
 def monitor(process, interval=0.25):
@@ -121,10 +132,11 @@ def monitor(process, interval=0.25):
             if status is None:
                 continue
             key = run_key(words) or ("other", " ".join(words)[-80:])
-            # An exited run not yet reaped keeps its CPU count but no longer its memory figures.
-            if zombie(status):
-                if (pid, start) in seen:
-                    seen[(pid, start)] = (*key, cpu, seen[(pid, start)][3])
+            # A run on its way out keeps its CPU count but no longer its memory figures, so it keeps the peak
+            # of its last reading, or none if it was never read while it held its memory.
+            if exiting(status):
+                earlier = seen.get((pid, start))
+                seen[(pid, start)] = (*key, cpu, earlier[3] if earlier else None)
                 continue
             seen[(pid, start)] = (*key, cpu, peak_mb(status))
         time.sleep(interval)
@@ -146,10 +158,12 @@ def main(argv=None):
         writer = csv.writer(handle)
         writer.writerow(["bench", "condition", "cpu_s", "peak_mb"])
         for row in sorted(rows):
-            writer.writerow([row[0], row[1], f"{row[2]:.1f}", f"{row[3]:.0f}"])
+            writer.writerow([row[0], row[1], f"{row[2]:.1f}", "not read" if row[3] is None else f"{row[3]:.0f}"])
     for bench, figures in sorted(summarise(rows).items(), key=lambda item: -item[1]["cpu_s"]):
+        peak = "not read" if figures["peak_mb"] is None else f"{figures['peak_mb']:.0f} MB"
+        unread = f" ({figures['peak_unread']} runs without a peak read)" if figures["peak_unread"] else ""
         print(f"run_cost: {bench}: {figures['runs']} runs, {figures['cpu_s']:.0f} CPU s, "
-              f"{figures['cpu_per_run_s']:.1f} s a run, peak {figures['peak_mb']:.0f} MB")
+              f"{figures['cpu_per_run_s']:.1f} s a run, peak {peak}{unread}")
     return process.returncode
 
 

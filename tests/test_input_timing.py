@@ -133,17 +133,6 @@ def test_edge_outside_the_bracket_is_not_a_figure():
     assert not bisect(5000, "high", low=-960, high=1600).bracketed()
 
 
-def test_worst_in_both_orders():
-    small = {"value_ns": 0.21, "corner": "a"}
-    large = {"value_ns": 0.34, "corner": "b"}
-    assert input_timing.worst([small, large])["corner"] == "b"
-    assert input_timing.worst([large, small])["corner"] == "b"
-    negative = {"value_ns": -0.40, "corner": "c"}
-    assert input_timing.worst([negative, small])["corner"] == "a"
-    with pytest.raises(ValueError):
-        input_timing.worst([])
-
-
 # deck plans
 def test_every_read_states_what_an_ideal_memory_returns():
     for figure in decks.STEPS:

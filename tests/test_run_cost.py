@@ -56,12 +56,20 @@ def test_garbled_status_fails(text):
         run_cost.peak_mb(text)
 
 
-def test_zombie_state():
-    print("run_cost: an exited run waiting to be reaped")
-    assert run_cost.zombie("Name:\tngspice\nState:\tZ (zombie)\n")
-    assert not run_cost.zombie("Name:\tngspice\nState:\tR (running)\nVmHWM:\t 12 kB\n")
+def test_exiting_state():
+    print("run_cost: an exited run waiting to be reaped, and one whose memory is already released")
+    assert run_cost.exiting("Name:\tngspice\nState:\tZ (zombie)\n")
+    assert run_cost.exiting("Name:\tngspice\nState:\tX (dead)\n")
+    # still running its exit, with no Vm line left (seen once in a CI run)
+    assert run_cost.exiting("Name:\tngspice\nState:\tR (running)\nThreads:\t1\n")
+    assert not run_cost.exiting("Name:\tngspice\nState:\tR (running)\nVmHWM:\t 12 kB\n")
     with pytest.raises(run_cost.CostError):
-        run_cost.zombie("Name:\tngspice\n")
+        run_cost.exiting("Name:\tngspice\n")
+    # a running process with memory lines but no VmHWM stays garbled for the peak reading
+    text = "Name:\tngspice\nState:\tR (running)\nVmRSS:\t 12 kB\n"
+    assert not run_cost.exiting(text)
+    with pytest.raises(run_cost.CostError):
+        run_cost.peak_mb(text)
 
 
 def test_run_key():
@@ -74,8 +82,19 @@ def test_summary_in_both_orders():
     rows = [("checker", "tt", 600.0, 2900.0), ("checker", "ss", 500.0, 3100.0), ("hold", "tt", 1.0, 90.0)]
     for ordered in (rows, rows[::-1]):
         summary = run_cost.summarise(ordered)
-        assert summary["checker"] == {"runs": 2, "cpu_s": 1100.0, "cpu_per_run_s": 550.0, "peak_mb": 3100.0}
+        assert summary["checker"] == {"runs": 2, "cpu_s": 1100.0, "cpu_per_run_s": 550.0, "peak_mb": 3100.0,
+                                      "peak_unread": 0}
         assert summary["hold"]["runs"] == 1
+
+
+def test_a_run_without_a_peak_read_is_counted_not_zeroed():
+    rows = [("leak", "ff", 400.0, None), ("leak", "tt", 300.0, 2800.0)]
+    for ordered in (rows, rows[::-1]):
+        summary = run_cost.summarise(ordered)["leak"]
+        assert summary["runs"] == 2 and summary["cpu_s"] == 700.0
+        assert summary["peak_mb"] == 2800.0 and summary["peak_unread"] == 1
+    alone = run_cost.summarise([("leak", "ff", 400.0, None)])["leak"]
+    assert alone["peak_mb"] is None and alone["peak_unread"] == 1
 
 
 def test_monitor_finds_a_real_ngspice_run(tmp_path):
