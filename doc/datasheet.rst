@@ -345,7 +345,7 @@ Read energy          tt, 1.8 V, 27 C, fast mode  3.57 pJ       at most 3 pJ     
 Read energy          ss, 1.62 V, -20 C           2.76 pJ                        extracted, printed
 Read energy          ff, 1.98 V, 85 C            4.75 pJ                        extracted, printed
 Standby leakage      ff, 1.45 V, 70 C, low mode  8.31 nA       at most 2 nA     extracted, stretch, not met
-                                                 a bit         a bit            (CI of commit 9018119)
+                                                 a bit         a bit
 ===================  ==========================  ============  ===============  ==========================
 
 Split by net, the read energy at tt books 1.59 pJ to the 16 columns, 1.10 pJ to ctrl, 0.34 pJ to the
@@ -494,7 +494,7 @@ hold_snm_mean, hold_snm_sigma            at least 120 mV, at most      433.5 mV,
 write_margin_mean, write_margin_sigma    at least 140 mV, at most      357.8 mV, 33.2 mV (snfp)        yes
                                          302 mV
 read_energy                              at most 3 pJ                  3.57 pJ (tt)                    no
-standby_leakage (stretch)                at most 2 nA a bit            8.31 nA (ff, 9018119)           no
+standby_leakage (stretch)                at most 2 nA a bit            8.31 nA (ff)                    no
 model_fast, model_low                    at most 10%                   3.33%, 2.74% (fnsp)             yes
 bist_bench, bist_reset                   0                             0                               yes
 flow_violations                          0                             0                               yes
@@ -530,10 +530,10 @@ Sources of the figures
 =================================  ===========================================  ==========================
 Figures                            Run                                          Source
 =================================  ===========================================  ==========================
-Rows, access table, margins,       clean-clone CI of commit 7e9cf91             as each row says
+Rows, access table, margins,       clean-clone CI of commit d19a10c             as each row says
 energy, leakage, model error,      (``.ci/run`` with an empty HOME), on this
-controller, flow, wire of the      machine with 8 cores; standby leakage from
-drawn blocks                       the CI of commit 9018119
+controller, flow, wire of the      machine with 8 cores and no other
+drawn blocks                       simulation
 Access against supply              ``make datasheet-access``, commit 7ca8d97    model and extracted
 Pin capacitance                    ``make datasheet-data``, commit 0867780      extracted
 Butterfly, write-margin spread     ``make datasheet-data``, commit 0867780      schematic, cell alone

@@ -160,7 +160,7 @@ Every label is placed in the top cell.
 Verification
 ------------
 
-``signoff run signoff/column.toml`` checks the following. In the clean-clone CI of commit 7e9cf91 it ended with
+``signoff run signoff/column.toml`` checks the following. In the clean-clone CI of commit d19a10c it ended with
 SIGNOFF PASS on the present drawing, and the figures below come from that run.
 
 =====================  ======================================================================

@@ -170,7 +170,9 @@ setup moved by at most 2.1 ps. A run took 11.0 s in place of 16.9 s in fast mode
 11.9 s in low mode (mean of the 40 runs, from deck to log, with other runs on the machine).
 
 The clean-clone CI of commit 7e9cf91 ran the present form at every condition (margin_ps and bit_errors,
-40 samples per condition, extracted column and replica, with the setup sweep's 50 ps and 80 ps steps):
+40 samples per condition, extracted column and replica, with the setup sweep's 50 ps and 80 ps steps). The
+clean-clone CI of commit d19a10c gave the same means, sigmas and bit_errors at every condition; its worst
+setups were not read out again:
 
 ====================  ============  =============  ===========  ============
 Condition             Margin mean   Margin sigma   Worst setup  bit_errors

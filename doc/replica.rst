@@ -204,7 +204,7 @@ latch is 225 ps at ss 1.62 V -20 C and 278 ps at tt 1.35 V (tb_read_sense),
 against 0.5 ns and 1.1 ns. SAE to Q at 1.62 V and 85 C was not run.
 
 The macro's testbenches now simulate the extracted replica and column. In the
-clean-clone CI of commit 7e9cf91 the access rows read 2.66 ns at ss 1.62 V -20 C in
+clean-clone CI of commit d19a10c the access rows read 2.66 ns at ss 1.62 V -20 C in
 fast mode and 4.68 ns at ss 1.35 V 0 C in low mode, and read_margin's goals are
 981.1 ps (fast) and 1,464.9 ps (low) against at least 0 (``signoff run
 signoff/sram16x16.toml``, extracted column and replica).

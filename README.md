@@ -41,10 +41,8 @@ set MODE, and clear MODE before you lower VDD.
 
 ## Results
 
-The figures below were printed by `signoff run` in the clean-clone `.ci/run` of commit 7e9cf91, with an empty
-HOME. Its leak run was stopped by the machine's out-of-memory killer while other runs shared the machine,
-so standby_leakage was not measured in it and its figure is that of the CI of commit 9018119, whose
-leak testbench and blocks were the same. The column and the replica are drawn, and every testbench
+The figures below were printed by `signoff run` in the clean-clone `.ci/run` of commit d19a10c, with an empty
+HOME and no other simulation on the machine. The column and the replica are drawn, and every testbench
 that holds them simulates their extraction (capacitance only, from Magic), while ctrl and the decoder stay
 schematic with estimated wire loads. The Source column says which. Worst is the worst figure over every
 corner and condition of the row, and the margin is its distance from the limit. Unmet rows are listed in
@@ -74,9 +72,12 @@ corner and condition of the row, and the margin is its distance from the limit. 
 | read_margin_bit_errors_fast, _low (project) | 0 bit errors | 0, 0 | every sample of every condition | | extracted | read_margin |
 | read_energy | at most 3 pJ | 3.57 pJ, not met | tt, 1.8 V, 27 C | 0.57 pJ over | extracted | energy |
 | read_energy_corners (printed) | | 2.76 pJ (ss), 4.75 pJ (ff) | ss and ff, fast mode | | extracted | energy |
-| standby_leakage (stretch) | at most 2 nA a bit | not measured in this run, 8.31 nA in the CI of 9018119 | ff, 1.45 V, 70 C | | extracted | leak |
+| standby_leakage (stretch) | at most 2 nA a bit | 8.31 nA, not met | ff, 1.45 V, 70 C | 6.31 nA over | extracted | leak |
 | powerup (project) | 0 bit errors | 0 | every corner | | extracted | powerup (critical path) |
 | powerup_states (project) | 0 bit errors | 0 | 8 states at tt | | extracted | powerup (critical path) |
+| powerup_low_slow, _fast (project) | 0 bit errors | 0, 0 | ss and snfp at 1.35 V, 0 C; ff and fnsp at 1.45 V, 70 C; low-voltage mode | | extracted | powerup (critical path) |
+| powerup_ramp_typ, _slow, _fast (project) | 0 bit errors | 0, 0, 0 | tt 27 C, ss 0 C, ff 70 C; ramp to 1.35 V | | extracted | powerup_ramp (critical path) |
+| mode_change_typ, _slow, _fast (project) | 0 bit errors | 0, 0, 0 | tt 27 C, ss 0 C, ff 70 C; 1.62 V and 1.35 V | | extracted | mode_change |
 | column_rw (column) | 0 bit errors | 0 | tt, ss, ff | | extracted | column_rw |
 | fast_tap (replica) | 316 to 910 ps | 796 ps | ss, 1.62 V, -20 C | 114 ps | extracted | replica_tap |
 | low_tap (replica) | 638 to 2,370 ps | 809 ps | ff, 1.35 V, 70 C | 171 ps | extracted | replica_tap |
@@ -101,9 +102,9 @@ limit. The planted faults are caught: the write access devices' length slipped b
 write_margin_mean, a missing bitline contact in the column's layout by the column's lvs, and the
 predecoder's line pull-up drawn 1.5 um long by model_fast.
 
-The same CI took 13,004 CPU seconds (user and system) and 50.1 minutes of wall time here, against the
-budget of 22,000 CPU seconds and 60 minutes, with other simulations on the machine for its last 25 minutes. The run-time page gives each testbench's runs, CPU and peak memory, and the
-projection for a 2-core machine.
+The same CI took 13,672 CPU seconds (user and system) and 41.9 minutes of wall time here on 8 cores, against
+the budget of 22,000 CPU seconds and 60 minutes. The run-time page gives each testbench's runs, CPU and
+peak memory, and a CI run on 2 cores.
 
 The layout record (`doc/layout_figures.csv`, written by `make layout`) gives the drawn sizes: the cell's own
 frame is 4.030 by 2.815 um (11.344 um2), widened to a 4.500 um pitch in the column, the column is 4.500 by 79.085 um (355.882 um2) and the replica
