@@ -119,11 +119,15 @@ whose cover is not built yet says so, and the missing part stands in ``signoff/p
        extracted column and read_margin were added, against a hard limit of 2 hours.
      - serious
      - A CPU budget for all configurations together, read_margin on a short testbench, checker, march and
-       access at the rated cycle (5 ns and 10 ns), fewer power-up states at the corners, and ``-j`` from
-       the cores and free memory, and a read_margin setup sweep of 10 steps. The last CI run (commit
-       b16371b), on a slower machine, took 25,691 CPU seconds and 69.3 minutes, so the budget is not met;
-       on 2 cores of this machine the CI is estimated at about 3.2 hours (run-time page).
-     - The run-time page, from the CPU time of each testbench in the CI run.
+       access at the rated cycle (5 ns and 10 ns), fewer power-up states at the corners, ``-j`` from
+       the cores and free memory, a read_margin setup sweep of 10 steps, and the levers of G4. The CI of
+       commit b16371b took 25,691 CPU seconds and 69.3 minutes; the clean-clone CI of commit d19a10c took
+       13,672 CPU seconds and 41.9 minutes on 8 cores, inside the budget of 22,000 CPU seconds and 60
+       minutes, and the same CI on 2 cores of this machine took 12,333 CPU seconds and 107.8 minutes,
+       inside CI's hard limit of 2 hours; a machine two to three times slower would miss it (run-time
+       page).
+     - The run-time page, from the CPU time and peak memory of each testbench in the CI of d19a10c, and
+       the CI run on 2 cores.
    * - F4
      - At ss, 1.62 V and -20 C the launch from CLK to the replica wordline takes 1.46 ns of a 2.66 ns
        access, and SAE_REQ rises about 0.55 ns after the nominal bitline has crossed the trip.
@@ -209,9 +213,14 @@ whose cover is not built yet says so, and the missing part stands in ``signoff/p
        limit of 2 hours.
      - serious
      - The transistor access runs once, in the access testbench that also prints the model's error, so the
-       critical path is no longer simulated twice at each condition. Device bypass and the powerup conditions
-       are left to the run-time work that follows this stage.
-     - The run-time page, and the CI's CPU total and wall time.
+       critical path is no longer simulated twice at each condition. powerup runs the state that no SAE edge
+       clears at every corner and every state at tt, and the low-voltage, supply-ramp and MODE-change cases
+       run only where they add a case. Device bypass was measured in pairs and not taken (G6), and no
+       tolerance was loosened (G5). The clean-clone CI of commit d19a10c took 13,672 CPU seconds and 41.9
+       minutes on 8 cores, and 12,333 CPU seconds and 107.8 minutes on 2 cores of this machine, inside
+       the 2-hour limit with 12 minutes to spare.
+     - The run-time page: each testbench's runs, CPU and peak memory in the CI of d19a10c, the bypass
+       pairs and the CI run on 2 cores.
    * - G5
      - With reltol=3e-3 the first macro read words 6 and 12 as all ones, and the cause was never traced.
      - serious

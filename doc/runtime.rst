@@ -1,111 +1,205 @@
 Simulation run time
 ===================
 
-``.ci/run`` builds the project, runs the tests and then ``signoff run`` on the three configurations. The
-macro's configuration holds about 830 ngspice runs. The whole-macro testbenches (march, checker, energy
-and leak) hold about 3,600 MOSFETs with 16 extracted columns and the extracted replica, the critical-path
-testbenches (access, rbl and powerup) about 1,700, and the read path level of read_margin about 440. Each
-run uses one thread, and ``.ci/run`` and ``make`` set ``signoff run -j`` to the smaller of the cores
-present and the whole-macro runs that the free memory holds (2.9 GB each, with 2 GB kept free).
+``.ci/run`` installs the pinned Python packages, builds the project, runs the tests and then ``signoff
+run`` on the three configurations. The macro's configuration holds 826 runs (each access condition
+counted once, though it runs three decks), most of them short: 400 hold and 40 write runs of the cell
+alone and 320 read_margin runs of the read path. Its whole-macro runs are checker (10), march (2),
+mode_change (3), energy (3) and leak (1). The whole-macro testbenches hold about
+3,600 MOSFETs with 16 extracted columns and the extracted replica, the critical-path testbenches (access,
+rbl, powerup and powerup_ramp) about 1,700, and the read path level of read_margin about 440. Each run uses
+one thread, and ``.ci/run`` and ``make`` set ``signoff run -j`` to the smaller of the cores present and the
+whole-macro runs that the free memory holds (2.9 GB each, with 2 GB kept free).
+
+The budget, in the architecture's section "Run-time budget", is 22,000 CPU seconds and 60 minutes of wall
+time for a clean-clone CI here with nothing else running, with every row's conditions unchanged and no
+tolerance loosened.
 
 Per-testbench cost
 ------------------
 
-The table gives the clean-clone CI run of commit b16371b (``HOME=$(mktemp -d) bash .ci/run`` under
-``/usr/bin/time``, 8 cores, ``-j 7``) beside the CI run of commit 624790a on the same kind of machine and
-the earlier record of commit 673fb7a. A run's time is taken from its deck to its log (for the model
-testbench, from its command to its log), and with at most seven runs on eight cores the CPU time of a
-run equals its wall time within a few percent. The flow's figure is its own CPU count.
+The table gives the clean-clone CI of commit d19a10c (``HOME=$(mktemp -d) python3 benches/run_cost.py
+--csv FILE -- /usr/bin/time -v bash .ci/run``, 8 cores, 22 GB free, ``-j 6``), with no other simulation
+on the machine. ``benches/run_cost.py`` reads each ngspice run's CPU time (user and system) and its
+resident high-water mark from ``/proc`` four times a second, so a run's CPU is short by at most a quarter of
+a second. The runs of the planted faults are counted with their testbench. The flow's figure is its own
+count, and bist runs in Icarus.
 
-===========  =====  ==========  ===========  ============  ============  ================================
-Testbench    Runs   Total (s)   Per run (s)  Per run (s),  Per run (s),  Change of the testbench since
-                                             624790a       673fb7a       673fb7a
-===========  =====  ==========  ===========  ============  ============  ================================
-checker      10     9,146       915          924           489           rated cycle (5 ns, 10 ns)
-march        2      4,302       2,151        2,153         1,193         rated cycle
-read_margin  320    3,299       10.3         13.7          4.2           setup sweep of 10 steps
-                                                                         (b16371b)
-model        20     2,773       139          133                         new
-access       20     1,505       75           75            54            rated cycle, two cycles fewer
-powerup      16     982         61           56            20            none
-energy       1      393         393          417           187           none
-rbl          8      421         53           51            73            data set at power-up
-leak         1      399         399          404           81            none
-hold         400    333         0.8          0.9           0.4           none
-flow         1      296         296          296                         new
-write        40     22          0.6          0.7           0.3           none
-bist         1      under 5                                              new
-===========  =====  ==========  ===========  ============  ============  ================================
+==============  ======  ==========  ===========  ==========  ==========================================
+Testbench       Runs    CPU (s)     Per run (s)  Peak (MB)   Runs of the planted faults among them
+==============  ======  ==========  ===========  ==========  ==========================================
+checker         10      4,968       497          2,825
+march           2       2,318       1,159        2,822
+access          30      1,911       63.7         1,425       10 (the predecoder fault reruns model_fast)
+read_margin     320     1,199       3.7          351
+mode_change     3       708         236          2,820
+energy          3       706         235          2,820
+powerup         16      524         32.7         1,425
+rbl             8       224         28.0         1,437
+powerup_ramp    3       203         67.6         1,425
+hold            400     156         0.4          28
+flow            1       130         130          (not read)  own count: 96 s of wall time on 2 cores
+leak            1       120         120          2,821
+replica_tap     16      46          2.9          146         (signoff/replica.toml)
+column_rw       3       18          6.0          181         (signoff/column.toml)
+write           80      17          0.2          28          40 (the write access devices' length fault)
+tables          13      106         8.2          266         ``make tables`` (device and gate-delay sweeps)
+==============  ======  ==========  ===========  ==========  ==========================================
 
-The three planted faults of the macro's configuration took 544 s of wall time at ``-j 2`` (469 s in
-the CI of 624790a; the predecoder fault reruns model_fast at its 10 conditions).
+An access run is one condition of the access command, which runs three decks: the critical path (1,202 s
+of the 1,911 s), the read row (601 s) and the replica's DC point (107 s), the last two for the model's
+terms. The tests ran three short ngspice runs of their own and the monitor's own test one, 2 s in all.
 
-By configuration, in the same run:
+The whole CI took 13,672 CPU seconds (user 13,340 s, system 332 s, of ``.ci/run`` and all its children)
+and 41.9 minutes of wall time. The ngspice runs above add up to 13,226 s, and the rest, about 450 s, is
+the flow (130 s), the build, the tests, the extraction of the drawn blocks, bist and ``signoff`` itself.
 
-======================  ==========================================================================
-Configuration           Cost
-======================  ==========================================================================
-signoff/column.toml     about 35 s of wall time for all its checks (drc, lvs, pex, its row and its
-                        fault)
-signoff/replica.toml    about 37 s of wall time for all its checks
-signoff/sram16x16.toml  23,871 CPU seconds in the testbenches above, and 544 s of wall time for its
-                        three faults at ``-j 2``
-======================  ==========================================================================
+The rows of the macro's configuration took 2,150 s (35.8 minutes) of wall time at ``-j 6`` and its three
+planted faults 275 s. The rest, about 1.5 minutes, is the packages, the build, the tables (57 s), the
+tests (10 s) and the column's and the replica's configurations (their drc 4 s and 3 s, their rows 9 s and
+11 s, as ``signoff`` printed them).
 
-The rest of the CI's 25,691 CPU seconds, about 1,800 s, is the faults' runs, the build, the tests and
-the extraction of the drawn blocks. The whole CI took 25,691 CPU seconds (user and system time of
-``.ci/run`` and all its children) and 69.3 minutes of wall time. read_margin's shorter sweep saved
-1,085 s, and the other testbenches, whose decks did not change, took from 6% less (energy) to 10%
-more (powerup) than in the CI of 624790a, which took 26,349 CPU seconds and 70.1 minutes. A CI of commit c09c184, with the same
-testbenches as 624790a, took 25,761 CPU seconds and 68.3 minutes.
-
-A later clean-clone CI, of commit a3b0246 (the same testbenches and decks as b16371b), was run from a
-folder beside the project's shared documents, so that ``signoff run`` also compared the locked limits
-(lock passed). It exited 0 with the same figures in every row, took 28,704 CPU seconds (user 28,126 s,
-system 578 s) and 97.9 minutes, and ran with ``-j 6`` because 22 GB were free. Its runs were slower:
-checker 1,239 s a run, march 3,186 s, access 93 s, read_margin 12.1 s and model 138 s, and the
-testbenches' runs, from deck or command to log, with the flow's own count, add up to about 30,000 s, more than the CI's CPU time, so its runs
-spent part of their time waiting for a processor. What else the machine ran then was not measured.
-Its faults took 654 s of wall time.
+The rows' phase is bound by CPU rather than by its longest run: its runs took about 12,400 CPU seconds,
+which over six jobs is about 2,070 s, and march's 1,159 s run fits inside it.
 
 Against the budget
 ------------------
 
-The budget is 12,000 CPU seconds with the model testbench and the flow, and 40 minutes of wall time
-here. The CI of b16371b misses both: 25,691 CPU seconds, 2.1 times the budget, and 69.3 minutes, and
-the CI of a3b0246 took 28,704 CPU seconds and 97.9 minutes.
+The CI of d19a10c meets the budget: 13,672 CPU seconds against 22,000 and 41.9 minutes against 60. Its
+figures are those of the CI of commit 7e9cf91 in every row (fast access 2.6587 ns, low access 4.6843 ns,
+read energy 3.5705 pJ, model errors 3.328% and 2.736%, the same margins), and its leak run, which the
+out-of-memory killer stopped in that CI, gave 8.306 nA.
 
-The machine of these runs is slower than the one of the earlier record, and its runs slow each other
-down. Every testbench whose deck did not change took 2.2 to 5 times as long a run in the CI of 624790a:
-read_margin 13.7 s against 4.2 s, powerup 56 s against 20 s, energy 417 s against 187 s, hold 0.9 s
-against 0.4 s and leak 404 s against 81 s. The machine reports an AMD EPYC at 2.0 GHz. checker at tt,
-1.8 V and 27 C (fast mode, 5 ns cycle, extracted column and replica) took:
+==========  ===========  ==========  ==================================================================
+CI          CPU (s)      Wall (min)  Notes
+==========  ===========  ==========  ==================================================================
+b16371b     25,691       69.3        ``-j 7``, model testbench, 16 powerup runs; other load not recorded
+a3b0246     28,704       97.9        ``-j 6``, the same testbenches as b16371b; other load not measured
+7e9cf91     13,004       50.1        other simulations for its last 25 minutes, leak run killed; no
+                                     mode_change, powerup_ramp or low-mode powerup rows yet
+d19a10c     13,672       41.9        ``-j 6``, no other simulation
+==========  ===========  ==========  ==================================================================
 
-=========================================================  ==============
-Runs on the machine at the same time                       checker at tt
-=========================================================  ==============
-alone (``signoff sim ... checker --corner tt``)             650 s
-two whole-macro runs side by side (tt and ss, fast mode)   756 s (ss 765 s)
-four side by side (tt, ss, ff and snfp, fast mode)         739 to 780 s
-the CI, seven runs at a time                               945 s
-=========================================================  ==============
+Between the CIs of b16371b and d19a10c the design changed (the column and sense stage redrawn for read
+energy) and the machines differed, so the fall is not all the levers' doing. hold and write, whose decks
+hold the cell alone, took 0.4 s and 0.2 s a run against 0.8 s and 0.6 s in the CI of b16371b, so the
+machine ran these runs two to three times as fast, about the factor that the architecture gives between
+machines of this kind. The comparisons below that decide a lever were each measured side by side in one
+run.
 
-The two-run figures come from the decks of the CI of b16371b, run again with ngspice after that CI
-had ended. Contention therefore costs about 16% of a whole-macro run with two at a time and about 45%
-with seven, which fits the memory traffic of the model copies described after the levers below. The same testbench took 551 s at
-the 10 ns cycle in a measurement on the earlier machine, and the 5 ns cycle saves about 16%.
+On 2 cores
+----------
 
-If the factor of 2.2 of the unchanged testbenches held for all of them, the CI would take about
-12,000 CPU seconds on the earlier machine. That estimate was not measured, and the budget is not shown
-to be met by these runs.
+A clean-clone CI of commit b8c8baa (the code of d19a10c with a failure note added) was run on two of the
+machine's eight cores, under ``taskset -c 0,1``, so that ``nproc`` gave 2 and ``.ci/run`` chose ``-j 2``,
+with an empty HOME and ``benches/run_cost.py`` as above. Nothing else ran on the machine except, in its
+first minutes, the set-up run below on the other six cores. It exited 0 with the same figure in every row
+as the CI of d19a10c (their ``values.csv`` files match), and took 12,333 CPU seconds (user 12,068 s,
+system 265 s) and 107.8 minutes of wall time: 12 minutes inside CI's hard limit of 2 hours. The rows of
+the macro's configuration took 5,969 s (99.5 minutes) and its faults 360 s.
 
-On a 2-core machine as fast as this one the CI would not end inside its hard limit of 2 hours. With
-two runs at a time, the whole-macro runs (14,240 s in the CI of b16371b) would take about 756 / 915 of
-their CI time, about 11,800 s, and the rest about what it took in the CI, so the CI would need about
-23,300 CPU seconds, or about 3.2 hours on 2 cores. This is an estimate from the table above and the
-two-run measurement; no CI was run on 2 cores.
+==============  ======  ===================  ===================
+Testbench       Runs    Per run (s), -j 2    Per run (s), -j 6
+==============  ======  ===================  ===================
+checker         10      473                  497
+march           2       1,188                1,159
+access          30      47.3                 63.7
+read_margin     320     3.2                  3.7
+energy          3       195                  235
+mode_change     3       193                  236
+powerup         16      26.1                 32.7
+powerup_ramp    3       42.5                 67.6
+leak            1       79                   120
+flow            1       128 (129 s wall)     130 (96 s wall)
+==============  ======  ===================  ===================
 
-The levers of this stage, each measured on this machine:
+With two runs at a time checker and march, the longest runs, cost about what they cost with six (5% less
+and 2% more), and the other runs 14% to 37% less, so the CPU total fell by 10%. The wall time is then about
+the CPU over two cores (12,333 / 2 s is 103 minutes) plus the build, the tests and the tails of the last
+runs.
+
+The 2-hour limit therefore holds on 2 cores of this machine, with 12 minutes to spare, but not on a
+machine that runs these decks as slowly as the machine of the CI of b16371b, which the cell-alone runs
+above put at two to three times slower: there the same CI would take about 3.6 to 5.4 hours on 2 cores.
+That is an estimate from this run and the factor, not a run. The whole-macro runs hold 8,347 of the
+12,333 CPU seconds (checker 4,730, march 2,375, energy 585, mode_change 578 and leak 79); what would cut
+them further changes what the testbenches cover (the locked rows' corners, a coarser extraction) or the
+kit's model cards, as the sections below explain.
+
+Set-up from the README's commands
+--------------------------------
+
+On commit b8c8baa (the code of d19a10c with a failure note added), a clean clone was built with a
+virtual environment of ``python3 -m venv`` on PATH, which holds only pip 23.2.1 and setuptools 65.5.0,
+and an empty HOME. ``make build tables`` found the four pins missing (numpy 2.4.6, gdstk 1.0.3,
+matplotlib 3.11.2 and pytest 9.2.0), installed them from PyPI and ended with exit code 0 in 1 minute
+21 s; ``make check`` then found every pin in place and passed 495 tests in 11 s. Both ran on six of the
+eight cores while the CI on 2 cores ran on the other two. The whole ``make``, which adds ``signoff run``,
+was not run this way; ``.ci/run`` runs the same ``make deps`` step before it builds.
+
+Levers of this stage
+--------------------
+
+Each lever below keeps every row's conditions, as the architecture's section "Run-time budget" asks, and
+no tolerance (reltol, abstol, vntol, trtol, the largest step) was loosened on any testbench.
+
+- **The transistor access runs once.** The access testbench (``model/characterise.py``) runs the
+  critical path at each condition of the access rows and prints both ``t_access_ns`` and
+  ``model_error_pct``, so the model testbench, which ran the same critical path again at the same 20
+  conditions (2,773 s in the CI of b16371b), is gone. The predecoder fault still fails model_fast.
+- **powerup conditions chosen by case.** The CI of b16371b ran 16 powerup runs at 61 s each: RD set with
+  the replica bitline low and SAE either low or high at each of the five corners, and each of the eight
+  states of RD, SAE and the replica bitline at tt (the two states that both rows hold at tt run once).
+  The state with SAE high at power-up was dropped at the corners other than tt, because SAE's first fall
+  clears RD as every read's SAE fall does, and checker runs that fall at every corner; it still runs at
+  tt among the eight states. The state that no SAE edge clears (RD set, SAE low, the replica bitline low)
+  stays at every corner. The conditions that add a case of their own came with the power-up and
+  MODE-change work: powerup_low_slow at ss (the slowest precharge of the bitlines and the replica bitline
+  from 0 V) and snfp (the weakest cell against the replica, the hardest write), both at 1.35 V and 0 C;
+  powerup_low_fast at ff (the leakiest array) and fnsp (the slow PMOS precharge and keeper against the
+  fastest replica), both at 1.45 V and 70 C; powerup_ramp at tt, ss and ff, because no other condition
+  starts from a supply ramp with no initial state; and mode_change at tt (27 C), ss (0 C) and ff (70 C),
+  because no other testbench changes MODE and VDD with words stored. powerup again has 16 runs in the CI
+  of d19a10c (12 in fast mode, 4 in low-voltage mode), beside powerup_ramp's 3 and mode_change's 3. No
+  locked row's conditions changed.
+- **Device bypass, not taken.** See the pairs below.
+- **The tolerance-dependent read traced, no tolerance loosened.** checker at tt in fast mode at
+  ``reltol=3e-3`` reads without error on the present macro, and the failure note on read timing that moves
+  with the solver's tolerance records its trace against the default run and a run at ``reltol=1e-4``
+  (341 s, 496 s and 1,159 s of CPU). The shifts are numerical, so no testbench's tolerance changed.
+
+Device bypass pairs
+~~~~~~~~~~~~~~~~~~~
+
+``make equivalence OPTION=bypass=1`` (``benches/equivalence.py``) ran checker and march at tt in both modes
+(1.8 V in fast mode, 1.4 V in low-voltage mode, 27 C) on commit 7e9cf91, each pair side by side from two
+copies of the project, one with ``.options bypass=1`` and one as it is. A pair is equivalent when both read
+the same bits, every Q and SAE crossing lies within 10 ps and every figure that the testbench prints lies
+within 1% (``benches/compare_waves.py``, the rule of finding G6 in "Design review findings"). The CPU time is that of each
+``signoff sim`` call, its extraction included.
+
+=========================  ===========  ==========  ===============  ===================================
+Pair                       Default (s)  Bypass (s)  Equivalent       Largest difference
+=========================  ===========  ==========  ===============  ===================================
+checker, fast mode         489          407         no               Q's crossings differ in number, from
+                                                                     the output latches' levels at the
+                                                                     operating point; SAE 27.9 ps at
+                                                                     97.4 ns
+checker, low-voltage mode  511          412         yes              4.8 ps
+march, fast mode           1,126        915         no               Q's crossings differ in number; SAE
+                                                                     58.1 ps at 771.7 ns
+march, low-voltage mode    1,135        930         no               SAE 232.6 ps at 974.5 ns
+=========================  ===========  ==========  ===============  ===================================
+
+Bypass saves 17% to 19% of a run, but three of the four pairs miss the rule, and it is taken only where
+every pair meets it, so no testbench takes it. Taken on checker and march, it would have saved about
+1,300 of this CI's 13,672 CPU seconds.
+
+Earlier levers
+--------------
+
+These levers were taken or tried before the CI of b16371b, each measured on the machine of that CI, and
+they stand:
 
 - checker, march and access run at the datasheet's rated cycle, 5 ns in fast mode and 10 ns in low
   mode, where they ran at 10 ns and 15 ns. checker at ss in fast mode took 804 s against 958 s (16%
@@ -115,22 +209,23 @@ The levers of this stage, each measured on this machine:
 - access reads the critical row right after a read of its complement, with the data set at power-up,
   where it first wrote both rows: two cycles fewer, with the same figure at ss, 1.62 V and -20 C.
 - rbl sets its data at power-up, where it wrote 16 words first: 32 s against 73 s a run in a
-  measurement before this CI. Its figure rose by 9 mV (663 mV against 654 mV at ff, 1.62 V and 85 C).
+  measurement before the CI of b16371b. Its figure rose by 9 mV (663 mV against 654 mV at ff, 1.62 V and 85 C).
   The read cycles that it measures are the same, and the cause of the 9 mV was not traced.
-- The model testbench's block testbenches take about half of its run (replica DC 16 s and read row
-  36 s of 111 s at ss, 1.62 V and -20 C), and the rest is the access testbench, which the rows need
-  as the transistors' figure.
 - read_margin's latch setup sweep runs 10 steps of 0.8 ns (fast mode) and 1.2 ns (low mode) in place of
   16 steps of 1 ns and 1.6 ns, which set the length of its transient. On 40 samples at ss, 1.62 V,
   -20 C a run took 11.0 s against 16.9 s, and at snfp, 1.35 V, 70 C 9.1 s against 11.9 s, with the
   rows' means 1.3 ps and 2.5 ps lower. The read margin page gives the comparison and the rules that the
-  shorter sweep keeps.
+  shorter sweep keeps. The sweep's lead steps were later widened (50 ps and 80 ps, with steps of 1.1 ns
+  and 1.5 ns) so that the slowest latch's setup is bracketed in every sample, as the failure note on the
+  latch setup sweep records.
 
-Levers that were tried and not taken:
+Levers that were tried then and not taken:
 
 - Looser tolerances. checker at tt, 1.8 V on the first macro's schematic with ``reltol=3e-3
   vntol=1e-5`` read two words wrong (16 bit errors, reads of words 6 and 12 returned all ones), and its
-  Q waveforms differ from the default run by up to 1.95 V. The cause was not analysed, and every
+  Q waveforms differ from the default run by up to 1.95 V. On the present macro the same run reads
+  without error, and the failure note on read timing that moves with the solver's tolerance traces its
+  edges against the default run and a run at ``reltol=1e-4``: the shifts are numerical, and every
   testbench keeps the default tolerances.
 - A larger largest step. checker at tt, 1.8 V (extracted column and replica) with a 1 ns largest step
   took 548 s against 551 s with 0.5 ns, and its Q waveforms moved by up to 406 mV at an edge, so the
@@ -140,7 +235,8 @@ Levers that were tried and not taken:
   from the default run's by up to 1.01 V at an edge.
 - A 12 ns low-mode cycle alone. checker at ss and snfp, 1.35 V and 0 C (extracted) still read without
   error at 12 ns, but took 521 s against 549 s at 15 ns, 5% less. The rated cycles above replaced it.
-- Device bypass (``.options bypass=1``). checker at tt, 1.8 V (extracted, 5 ns cycle, four
+- Device bypass (``.options bypass=1``), first measured under a rule of 20 mV on the Q waveforms that
+  the rule of the bypass pairs above replaced. checker at tt, 1.8 V (extracted, 5 ns cycle, four
   whole-macro runs side by side) took 772 s against 913 s, with 5,488 time points and 27,424 iterations against 5,479 and
   27,373: bypass only skips device evaluations. It read without a bit error and gave the
   same wl_glitch figure (39.0 mV), but its Q waveforms differ from the default run's by up to 47.9 mV
@@ -151,6 +247,9 @@ Levers that were tried and not taken:
   but wl_glitch fell from 39.0 mV to 26.8 mV, because the wordline glitch is a short pulse that the
   coarser time points cut, and the Q waveforms differ by up to 1.42 V on an edge (q1 at 331.9 ns).
   A setting that lowers a row's figure is not taken.
+
+Where the time goes
+-------------------
 
 Where a whole-macro run spends its time, from ngspice's ``rusage`` on checker at tt, 1.8 V, cut to 12
 cycles (60 ns), on a machine that ran only a 30 s read_margin run beside it: reading and expanding the netlist with the kit's models takes 27.4 s

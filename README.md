@@ -104,7 +104,8 @@ predecoder's line pull-up drawn 1.5 um long by model_fast.
 
 The same CI took 13,672 CPU seconds (user and system) and 41.9 minutes of wall time here on 8 cores, against
 the budget of 22,000 CPU seconds and 60 minutes. The run-time page gives each testbench's runs, CPU and
-peak memory, and a CI run on 2 cores.
+peak memory, and a CI run on 2 cores of this machine, which took 12,333 CPU seconds and 107.8 minutes,
+inside CI's hard limit of 2 hours.
 
 The layout record (`doc/layout_figures.csv`, written by `make layout`) gives the drawn sizes: the cell's own
 frame is 4.030 by 2.815 um (11.344 um2), widened to a 4.500 um pitch in the column, the column is 4.500 by 79.085 um (355.882 um2) and the replica
