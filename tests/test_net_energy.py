@@ -33,6 +33,36 @@ def case():
     return flat, {net.name: net for net in nets}, column, columns, table
 
 
+def case_raw(folder):
+    """The small macro's waveform file, an ASCII raw file typed out here: 61 points 0.5 ns apart, in which
+    the read bitline falls from 1.8 V to 0.3 V and back, PRE_B pulses low, ctrl's CKB pulses high, the
+    column's RN only ripples and Q0 falls. Returns its path."""
+    count = 61
+    rbl = [1.8] * count
+    rbl[23:34] = [1.425, 1.05, 0.675, 0.3, 0.3, 0.3, 0.3, 0.3, 0.675, 1.05, 1.425]
+    pre_b = [1.8] * 23 + [0.0] * 8 + [1.8] * 30
+    ckb = [0.0] * 23 + [1.8] * 4 + [0.0] * 34
+    rn = [0.0] * count
+    rn[22], rn[26] = 5e-3, 4e-3
+    q0 = [1.8] * 27 + [1.35, 0.9, 0.45] + [0.0] * 31
+    supply = [0.0] * count
+    supply[23], supply[31] = -1e-4, -3e-5
+    names = [("time", "time"), ("v(xsram.xcol0.rbl)", "voltage"), ("v(xsram.pre_b)", "voltage"),
+             ("v(xsram.xctrl.ckb)", "voltage"), ("v(xsram.xcol0.rn)", "voltage"), ("v(q0)", "voltage"),
+             ("i(vdd)", "current")]
+    lines = ["Title: * small macro, two columns", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             "No. Variables: %d" % len(names), "No. Points: %d" % count, "Variables:"]
+    lines += ["\t%d\t%s\t%s" % (index, name, kind) for index, (name, kind) in enumerate(names)]
+    lines.append("Values:")
+    for index in range(count):
+        point = [index * 5e-10, rbl[index], pre_b[index], ckb[index], rn[index], q0[index], supply[index]]
+        lines.append(" %d\t%e" % (index, point[0]))
+        lines += ["\t%e" % value for value in point[1:]]
+    path = Path(folder) / "waves.raw"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def wave(*levels, hold=4):
     """A waveform through the given levels, each held for a few samples, one sample a nanosecond."""
     values = np.repeat(np.array(levels, dtype=float), hold)
@@ -161,10 +191,10 @@ def test_coupling_counts_on_both_nets():
     assert results["a"] == 0.0 and results["b"] == near(4 * FEMTO * 1.8 * VDD)
 
 
-def test_case_split_known_answer():
+def test_case_split_known_answer(tmp_path):
     print("energy of the small macro from its waveform file")
     flat, nets, column, columns, table = case()
-    waves = net_energy.read_raw(CASES / "waves.raw")
+    waves = net_energy.read_raw(case_raw(tmp_path))
     results = {net.name: (rise, joules) for net, _, rise, joules in
                net_energy.split(list(nets.values()), waves, table, VDD, 10e-9, 20e-9, 0.05 * VDD)}
     assert results["q0"] == (0.0, 0.0)
@@ -176,10 +206,10 @@ def test_case_split_known_answer():
     assert results["xsram.xcol0.rbl"][1] == near(rbl * FEMTO * 1.5 * VDD * 2)
 
 
-def test_groups_and_blocks_sort_in_both_orders():
+def test_groups_and_blocks_sort_in_both_orders(tmp_path):
     print("groups sum their nets and sort largest first, whatever the order of the nets")
     flat, nets, column, columns, table = case()
-    waves = net_energy.read_raw(CASES / "waves.raw")
+    waves = net_energy.read_raw(case_raw(tmp_path))
     results = net_energy.split(list(nets.values()), waves, table, VDD, 10e-9, 20e-9, 0.05 * VDD)
     forward = net_energy.group_lines(results)
     backward = net_energy.group_lines(results[::-1])
@@ -198,10 +228,10 @@ def test_groups_and_blocks_sort_in_both_orders():
         assert lines[0].rise(VDD) == near(1.8)
 
 
-def test_report_accounts_for_the_measured_figure():
+def test_report_accounts_for_the_measured_figure(tmp_path):
     print("the report's assigned, measured and unassigned lines")
     flat, nets, column, columns, table = case()
-    waves = net_energy.read_raw(CASES / "waves.raw")
+    waves = net_energy.read_raw(case_raw(tmp_path))
     results = net_energy.split(list(nets.values()), waves, table, VDD, 10e-9, 20e-9, 0.05 * VDD)
     assigned = sum(joules for *_, joules in results)
     text, total, unassigned = net_energy.report(net_energy.group_lines(results), net_energy.share_lines(
@@ -259,13 +289,13 @@ def test_garbled_capacitor_fails():
 def test_missing_waveform_fails(tmp_path):
     print("a saved net without its waveform, or a truncated or missing raw file, fails")
     flat, nets, column, columns, table = case()
-    waves = net_energy.read_raw(CASES / "waves.raw")
+    waves = net_energy.read_raw(case_raw(tmp_path))
     del waves["xsram.pre_b"]
     with pytest.raises(net_energy.NetEnergyError, match="pre_b"):
         net_energy.split(list(nets.values()), waves, table, VDD, 10e-9, 20e-9, 0.09)
     with pytest.raises(net_energy.NetEnergyError):
         net_energy.read_raw(tmp_path / "none.raw")
-    text = (CASES / "waves.raw").read_text()
+    text = case_raw(tmp_path).read_text()
     (tmp_path / "short.raw").write_text(text[:text.rindex("\t")])
     with pytest.raises(net_energy.NetEnergyError):
         net_energy.read_raw(tmp_path / "short.raw")
@@ -276,8 +306,8 @@ def test_missing_waveform_fails(tmp_path):
 
 def test_binary_raw(tmp_path):
     print("the binary raw file that ngspice writes reads as the ASCII one")
-    waves = net_energy.read_raw(CASES / "waves.raw")
-    text = (CASES / "waves.raw").read_text()
+    waves = net_energy.read_raw(case_raw(tmp_path))
+    text = case_raw(tmp_path).read_text()
     header = text[:text.index("Values:")] + "Binary:\n"
     data = np.column_stack(list(waves.values()))
     (tmp_path / "waves.raw").write_bytes(header.encode() + struct.pack(f"<{data.size}d", *data.ravel()))
