@@ -59,6 +59,24 @@ planted faults 275 s. The rest, about 1.5 minutes, is the packages, the build, t
 tests (10 s) and the column's and the replica's configurations (their drc 4 s and 3 s, their rows 9 s and
 11 s, as ``signoff`` printed them).
 
+By configuration, in the same run (``benches/run_cost.py`` counts ngspice alone, so the CPU of Magic,
+KLayout and netgen in drc, lvs and pex is inside the CI's total but not split out):
+
+======================  ==============================================  ==============================
+Configuration           CPU                                             Wall time
+======================  ==============================================  ==============================
+signoff/column.toml     18 s of ngspice (column_rw, 3 runs), and its    about 20 s
+                        drc, lvs, pex and fault
+signoff/replica.toml    46 s of ngspice (replica_tap, 16 runs), and     about 15 s
+                        its drc, lvs and pex
+signoff/sram16x16.toml  13,054 s of ngspice and 130 s of the flow,      2,150 s of rows and 275 s of
+                        13,184 s in all                                 faults, 40.4 minutes
+======================  ==============================================  ==============================
+
+Against the budget of 22,000 CPU seconds for all configurations together, the three take about 13,250 s;
+the rest of the CI's 13,672 s is the build, the tables (106 s of ngspice), the tests, bist, the layout
+tools of drc, lvs and pex, and ``signoff`` itself.
+
 The rows' phase is bound by CPU rather than by its longest run: its runs took about 12,400 CPU seconds,
 which over six jobs is about 2,070 s, and march's 1,159 s run fits inside it.
 
