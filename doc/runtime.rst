@@ -98,6 +98,14 @@ a3b0246     28,704       97.9        ``-j 6``, the same testbenches as b16371b; 
 d19a10c     13,672       41.9        ``-j 6``, no other simulation
 ==========  ===========  ==========  ==================================================================
 
+A last clean-clone CI, of commit 6951d86 (the same circuits and testbenches, with one test's input file
+typed out in the test), was run from a folder beside the project's shared documents with ``/usr/bin/time``
+alone, so its runs are not split by testbench. It exited 0 with the same figures in every row it printed,
+SIGNOFF PASS for the column and the replica, and took 11,009 CPU seconds (user 10,704 s, system 305 s) and
+33.7 minutes at ``-j 6`` (rows 1,736 s, faults 206 s), 19% less CPU than the CI of d19a10c on the same
+machine a few hours earlier, with nothing else running in either; what made the difference was not
+measured.
+
 Between the CIs of b16371b and d19a10c the design changed (the column and sense stage redrawn for read
 energy) and the machines differed, so the fall is not all the levers' doing. hold and write, whose decks
 hold the cell alone, took 0.4 s and 0.2 s a run against 0.8 s and 0.6 s in the CI of b16371b, so the
