@@ -143,8 +143,9 @@ def read_deck(title, ops, level, step, with_wordlines, period=BENCH_PERIOD):
     if with_wordlines:
         vectors += [f"v({inst}.{port}{row})" for port in ("rwl", "wwl") for row in range(patterns.WORDS)]
     if level == "whole":
-        # SAE, whose crossings a comparison of two runs of the bench holds to 10 ps with Q's
-        vectors.append(f"v({inst}.sae)")
+        # SAE, whose crossings a comparison of two runs of the bench holds to 10 ps with Q's, and the clock
+        # pin, from which the read access is timed
+        vectors += [f"v({inst}.sae)", "v(clk)"]
     lines += ["* saved nodes", ".save " + " ".join(vectors), "",
               "* Cells start from the operating point and every word is written before it is read, because",
               "* .ic on the whole array makes the operating point take minutes.",

@@ -7,6 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sets  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BENCH_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]
@@ -254,9 +257,10 @@ def main():
     print(f"bitline_ns = {bitline_ns(params, vdd):.5g}")
     print(f"bitline_transient_ns = {read_row['t_bitline'] * 1e9:.5g}")
 
-    # model
-    print("access: model in Icarus", flush=True)
-    model_ns = run_model(params, vdd, mode, period_ns, folder)
+    # model as shipped, with the set that its page directs for this condition
+    name, shipped = sets.directed(os.environ["SIGNOFF_CORNER"], mode, float(os.environ["SIGNOFF_TEMP"]))
+    print(f"access: model in Icarus with {name}", flush=True)
+    model_ns = run_model(shipped, vdd, mode, period_ns, folder)
 
     # transistors
     print("access: critical path", flush=True)
@@ -270,6 +274,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, KeyError, OSError) as error:
+    except (BenchError, sets.SetError, KeyError, OSError) as error:
         print(f"access: {error}", file=sys.stderr)
         sys.exit(1)
