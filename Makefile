@@ -21,8 +21,11 @@ deps:
 
 build: levels decks layout
 
-levels: deps
-	$(PYTHON) cells/make_levels.py
+# the critical path takes the cut columns' wire from the drawn column's extraction
+levels: layout
+	$(PYTHON) cells/make_levels.py column sram16x16 read_path
+	signoff extract signoff/column.toml column
+	$(PYTHON) cells/make_levels.py critical_path
 
 decks: deps
 	$(PYTHON) benches/make_decks.py

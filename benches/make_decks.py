@@ -79,8 +79,7 @@ def drivers(ops, clock=True):
 def cell_nodes(level):
     """Stem of the storage node names of every cell in a level, keyed by (row, column).
 
-    A drawn column's cells are typed out flat (node xc3_q, as in its extraction), a cut column's cell is
-    a bitcell8t instance (node xc.q)."""
+    Every cell is typed out flat, named as in the drawn column's extraction (node xc3_q)."""
     _, inst, _ = LEVELS[level]
     nodes = {}
     for column in range(patterns.BITS):
@@ -88,7 +87,7 @@ def cell_nodes(level):
             if level == "whole" or column == patterns.BITS - 1:
                 nodes[row, column] = f"{inst}.xcol{column}.xc{row}_"
             elif row == CRITICAL_ROW:
-                nodes[row, column] = f"{inst}.xcut{column}.xc."
+                nodes[row, column] = f"{inst}.xcut{column}.xc{row}_"
     return nodes
 
 
