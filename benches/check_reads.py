@@ -8,10 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import characterise  # noqa: E402
 import patterns  # noqa: E402
-import sets  # noqa: E402
 
 # Q is sampled this far into the cycle, well after the latch has closed
 SAMPLE_AT = 0.97
@@ -21,8 +18,6 @@ UNDECIDED = 0.4
 RAIL = 0.1
 # and VDD must not move by more than this share of itself between a read's edge and its sample
 SETTLED = 0.01
-# the run's condition, which picks the model's set
-CONDITION = ["SIGNOFF_CORNER", "SIGNOFF_MODE", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
 
 
 class WaveformError(Exception):
@@ -179,57 +174,6 @@ def wordline_glitch(waves, ops, level="xsram"):
     return highest
 
 
-def crossing(waves, name, level, start, stop, rising):
-    """First crossing of a level in one direction between two times, interpolated, in seconds."""
-    time, wave = column(waves, "time"), column(waves, name)
-    inside = np.flatnonzero((time >= start) & (time <= stop))
-    for i in inside[:-1]:
-        before, after = wave[i] - level, wave[i + 1] - level
-        if (before < 0 <= after) if rising else (before > 0 >= after):
-            return float(time[i] + (time[i + 1] - time[i]) * before / (before - after))
-    edge = "rising" if rising else "falling"
-    raise WaveformError(f"{name} has no {edge} crossing of {level:.3g} V between {start:.4g} s and {stop:.4g} s")
-
-
-def read_access(waves, ops):
-    """Clock at the pin to the last of the bits that move, at half the supply, for each read whose word
-    differs from the previous read's: (cycle, seconds). The first read has no known word before it."""
-    period, supply = settings(waves)
-    check_span(waves, ops, period)
-    accesses, previous = [], None
-    for k, op in enumerate(ops):
-        if op.kind != "read":
-            continue
-        if previous is not None and op.data != previous:
-            start = edge_time(k, period)
-            edge = crossing(waves, "v(clk)", supply / 2, start - period / 4, start + period / 4, True)
-            moving = [bit for bit in range(patterns.BITS) if (op.data ^ previous) >> bit & 1]
-            last = max(crossing(waves, f"v(q{bit})", supply / 2, edge, start + period, bool(op.data >> bit & 1))
-                       for bit in moving)
-            accesses.append((k, last - edge))
-        previous = op.data
-    if not accesses:
-        raise WaveformError("no read moves Q")
-    return accesses
-
-
-def report_model(waves, ops, folder):
-    """The macro's worst read access and the shipped model's error against it at the run's condition."""
-    access_ns = max(seconds for _, seconds in read_access(waves, ops)) * 1e9
-    period, _ = settings(waves)
-    missing = [name for name in CONDITION if name not in os.environ]
-    if missing:
-        raise characterise.BenchError(f"the run sets no {', '.join(missing)}")
-    mode = int(round(float(os.environ["SIGNOFF_MODE"])))
-    name, shipped = sets.directed(os.environ["SIGNOFF_CORNER"], mode, float(os.environ["SIGNOFF_TEMP"]))
-    print(f"check_reads: model in Icarus with {name}", flush=True)
-    model_ns = characterise.run_model(shipped, float(os.environ["SIGNOFF_VDD"]), mode, period * 1e9,
-                                      folder / "model")
-    print(f"t_access_ns = {access_ns:.4f}")
-    print(f"model_access_ns = {model_ns:.4f}")
-    print(f"model_error_pct = {characterise.error_pct(model_ns, access_ns):.3f}")
-
-
 def report_timeline(name, waves, timeline):
     bits, conditions = timeline_bits(waves, timeline)
     ops = [cycle.op for cycle in patterns.cycles(timeline)]
@@ -257,8 +201,7 @@ def main(argv):
         print(f"bit_errors = {bit_errors(waves, ops)}")
         if name == "checker":
             print(f"wl_glitch_mv = {wordline_glitch(waves, ops) * 1e3:.1f}")
-            report_model(waves, ops, folder)
-    except (WaveformError, patterns.TimelineError, characterise.BenchError, sets.SetError) as error:
+    except (WaveformError, patterns.TimelineError) as error:
         raise SystemExit(f"check_reads: {error}") from None
 
 

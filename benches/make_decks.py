@@ -142,9 +142,8 @@ def read_deck(title, ops, level, step, with_wordlines, period=BENCH_PERIOD):
     if with_wordlines:
         vectors += [f"v({inst}.{port}{row})" for port in ("rwl", "wwl") for row in range(patterns.WORDS)]
     if level == "whole":
-        # SAE, whose crossings a comparison of two runs of the bench holds to 10 ps with Q's, and the clock
-        # pin, from which the read access is timed
-        vectors += [f"v({inst}.sae)", "v(clk)"]
+        # SAE, whose crossings a comparison of two runs of the bench holds to 10 ps with Q's
+        vectors.append(f"v({inst}.sae)")
     lines += ["* saved nodes", ".save " + " ".join(vectors), "",
               "* Cells start from the operating point and every word is written before it is read, because",
               "* .ic on the whole array makes the operating point take minutes.",
@@ -180,29 +179,57 @@ def leak_deck():
     return "\n".join(lines) + "\n"
 
 
-def access_deck():
+# the read path's nodes, timed on the critical path level for the model's terms
+ACCESS_NODES = {"rd": ("rd", "{vdd/2}", "rise"), "rwl": ("rwl_rep", "{vdd/2}", "rise"),
+                "trip": ("xrep.rblr", "{v_trip}", "fall"), "req": ("sae_req", "{vdd/2}", "rise")}
+
+
+def access_deck(level="critical"):
+    """Two reads of the critical row, falling then rising data, at the rated cycle and a 0.05 ns step."""
     ops = patterns.access()
     reads = [k for k, op in enumerate(ops) if op.kind == "read"]
     falling, rising = reads[1], reads[2]
-    title = "Read access, clock to data, on the critical path"
-    lines = header(title, "critical", period=RATED_CYCLE) + drivers(ops) + [""]
-    lines += initial_data("critical", patterns.access_words()) + [""]
-    lines += ["* saved nodes", ".save v(clk) " + " ".join(f"v(q{bit})" for bit in range(patterns.BITS)), "",
-              f".tran 0.05n {stop_time(ops)} uic", "",
-              "* clock to each bit, falling then rising data"]
-    names = []
+    _, inst, _ = LEVELS[level]
+    nodes = {name: (f"{inst}.{node}", value, edge) for name, (node, value, edge) in ACCESS_NODES.items()}
+    if level == "critical":
+        # The replica detector's trip, which the access testbench measures first and writes in.
+        title = "Read access, clock to data, on the critical path"
+        lines = header(title, level, [".param v_trip={vdd/2}"], period=RATED_CYCLE)
+    else:
+        nodes = {}
+        lines = header("Read access, clock to data, on the whole macro", level, period=RATED_CYCLE)
+    lines += drivers(ops) + [""]
+    lines += initial_data(level, patterns.access_words()) + [""]
+    saved = ["v(clk)"] + [f"v({node})" for node, _, _ in nodes.values()]
+    lines += ["* saved nodes", ".save " + " ".join(saved + [f"v(q{bit})" for bit in range(patterns.BITS)]), "",
+              f".tran 0.05n {stop_time(ops)} uic"]
+    worst_reads = []
     for edge, cycle in (("fall", falling), ("rise", rising)):
         start = f"{cycle + patterns.FIRST_EDGE - 0.25}*tper"
+        trigger = f"trig v(clk) val={{vdd/2}} rise=1 td={{{start}}}"
+        lines += ["", f"* {'falling' if edge == 'fall' else 'rising'} read, clock to each bit"]
+        names = []
         for bit in range(patterns.BITS):
             name = f"t_{edge}{bit}"
             names.append(name)
-            lines.append(f".meas tran {name} trig v(clk) val={{vdd/2}} rise=1 td={{{start}}} "
-                         f"targ v(q{bit}) val={{vdd/2}} {edge}=1 td={{{start}}}")
+            lines.append(f".meas tran {name} {trigger} targ v(q{bit}) val={{vdd/2}} {edge}=1 td={{{start}}}")
+        lines.append(f".meas tran t_{edge}_q param='{nested_max(names)}'")
+        if nodes:
+            lines += ["* clock to each node of the read path"]
+        for name, (node, level_value, direction) in nodes.items():
+            lines.append(f".meas tran t_{edge}_{name} {trigger} targ v({node}) val={level_value} {direction}=1 "
+                         f"td={{{start}}}")
+        worst_reads.append(f"t_{edge}_q")
+    lines += ["", "* slowest bit of both reads", f".meas tran t_access_ns param='1e9*{nested_max(worst_reads)}'",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def nested_max(names):
     worst = names[0]
     for name in names[1:]:
         worst = f"max({worst},{name})"
-    lines += ["", "* slowest bit of both reads", f".meas tran t_access_ns param='1e9*{worst}'", ".end"]
-    return "\n".join(lines) + "\n"
+    return worst
 
 
 def rbl_deck():
@@ -541,6 +568,7 @@ def decks():
         "energy": energy_deck(),
         "leak": leak_deck(),
         "access": access_deck(),
+        "access_macro": access_deck("whole"),
         "rbl": rbl_deck(),
         "powerup": powerup_deck(),
         "powerup_ramp": powerup_ramp_deck(),

@@ -56,7 +56,7 @@ def energy():
 def access():
     """Critical row 15: a falling read after a row that reads all ones, then a rising read."""
     return idle(2) + [Op("read", 14, ALL_ONES), Op("read", 15, 0), Op("write", 15, ALL_ONES),
-                      Op("read", 15, ALL_ONES)] + idle(1)
+                      Op("read", 15, ALL_ONES)]
 
 
 def access_words():

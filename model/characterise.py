@@ -17,10 +17,12 @@ SPICEINIT = "set ngbehavior=hs\nset num_threads=1\n"
 AC_HZ = 1e9
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-READ_ROW = ["t_launch", "t_wordline", "t_bitline", "t_tap", "t_sae_q_fall", "t_sae_q_rise", "t_sae_q_far",
-            "t_sae_q_far_fall"]
 REPLICA_DC = ["i_hold", "v_trip", "z_real", "z_imag"]
-ACCESS = ["t_access_ns"]
+# the critical path's two reads, each timed from the clock pin to RD, the replica wordline, the detector
+# trip, SAE_REQ and the slowest Q bit
+READS = ["fall", "rise"]
+NODES = ["rd", "rwl", "trip", "req", "q"]
+ACCESS = ["t_access_ns"] + [f"t_{read}_{node}" for read in READS for node in NODES]
 CONSTRAINTS = ["setup", "hold", "cycle"]
 
 
@@ -98,10 +100,10 @@ def access_body():
 
 
 def with_trip(deck, v_trip):
-    """The read row testbench with the detector trip measured at this corner."""
+    """The access testbench with the detector trip measured at this corner."""
     default = ".param v_trip={vdd/2}"
     if default not in deck:
-        raise BenchError("the read row testbench has no detector trip parameter")
+        raise BenchError("the access testbench has no detector trip parameter")
     return deck.replace(default, f".param v_trip={v_trip:.6g}")
 
 
@@ -120,8 +122,19 @@ def run_ngspice(deck_text, folder, name):
     return log
 
 
-def parameters(read_row, replica, vdd, mode):
-    """Model parameters from the two block testbenches, in ns, fF, uA and V."""
+def segments(access):
+    """The model's delay terms in ns, from the slower of the critical path's two reads."""
+    read = max(READS, key=lambda name: access[f"t_{name}_q"])
+    times = [access[f"t_{read}_{node}"] * 1e9 for node in NODES]
+    steps = [later - earlier for earlier, later in zip(times, times[1:])]
+    if times[0] <= 0 or min(steps) <= 0:
+        raise BenchError(f"the {read}ing read's path is out of order: {', '.join(f'{t:.4g}' for t in times)} ns")
+    return {"T_LAUNCH_NS": times[0], "T_WORDLINE_NS": steps[0], "BITLINE_TRANSIENT_NS": steps[1],
+            "T_TAP_NS": steps[2], "T_SAE_Q_NS": steps[3]}
+
+
+def parameters(access, replica, vdd):
+    """Model terms at one condition, in ns, fF, uA and V, from the access and replica testbenches."""
     admittance = complex(replica["z_real"], replica["z_imag"]) ** -1
     capacitance_ff = admittance.imag / (2 * math.pi * AC_HZ) * 1e15
     current_ua = -replica["i_hold"] * 1e6
@@ -129,17 +142,9 @@ def parameters(read_row, replica, vdd, mode):
         raise BenchError(f"replica bitline of {capacitance_ff:.3g} fF and {current_ua:.3g} uA is not physical")
     if not 0 < replica["v_trip"] < vdd:
         raise BenchError(f"detector trip of {replica['v_trip']:.3g} V is outside the supply")
-    tap = read_row["t_tap"] * 1e9
-    return {
-        "T_LAUNCH_NS": read_row["t_launch"] * 1e9,
-        "T_WORDLINE_NS": read_row["t_wordline"] * 1e9,
-        "C_RBL_FF": capacitance_ff,
-        "V_TRIP": replica["v_trip"],
-        "I_READ_UA": current_ua,
-        "T_TAP_FAST_NS": tap if mode else 0.0,
-        "T_TAP_LOW_NS": 0.0 if mode else tap,
-        "T_SAE_Q_NS": max(read_row[name] for name in READ_ROW if name.startswith("t_sae_q")) * 1e9,
-    }
+    terms = segments(access)
+    terms.update({"C_RBL_FF": capacitance_ff, "V_TRIP": replica["v_trip"], "I_READ_UA": current_ua})
+    return terms
 
 
 def bitline_ns(params, vdd):
@@ -169,9 +174,9 @@ def constraints(table, mode):
             f"T_CYCLE_{upper}_NS": values["cycle"]}
 
 
-def testbench(params, vdd, mode, period_ns):
+def testbench(params, vdd, mode, temp, period_ns):
     """A read of a written word through the model; prints the clock-to-Q time."""
-    overrides = ",\n        ".join(f".{name}({value:.6g})" for name, value in sorted(params.items()))
+    overrides = ",\n        ".join(f".{name}({value:.6g})" for name, value in sorted(dict(params, TEMP_C=temp).items()))
     half = period_ns / 2
     return f"""`timescale 1ns / 1ps
 module model_access;
@@ -211,10 +216,10 @@ endmodule
 """
 
 
-def run_model(params, vdd, mode, period_ns, folder):
+def run_model(params, vdd, mode, temp, period_ns, folder):
     folder.mkdir(parents=True, exist_ok=True)
     bench = folder / "model_access.sv"
-    bench.write_text(testbench(params, vdd, mode, period_ns))
+    bench.write_text(testbench(params, vdd, mode, temp, period_ns))
     binary = folder / "model_access.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(bench),
                                str(ROOT / "model/sram16x16.sv")], capture_output=True, text=True)
@@ -239,41 +244,46 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     vdd = float(os.environ["SIGNOFF_VDD"])
     mode = int(round(float(os.environ.get("SIGNOFF_MODE", "1"))))
-    period_ns = 5.0 if mode else 10.0
     kit_cells = subckts(KIT_CELLS.read_text(), BENCH_CELLS)
 
-    # block testbenches, the replica's trip first because the read row times from it
-    print("access: replica and read row testbenches", flush=True)
+    # the replica's DC point first, because the critical path times the detector trip that it finds
+    print("access: replica testbench", flush=True)
     replica = measures(run_ngspice(compose(header, netlist, kit_cells, (ROOT / "model/replica_dc.sp").read_text()),
                                    folder, "replica_dc"), REPLICA_DC)
-    row_deck = with_trip((ROOT / "model/read_row.sp").read_text(), replica["v_trip"])
-    read_row = measures(run_ngspice(compose(header, netlist, kit_cells, row_deck), folder, "read_row"), READ_ROW)
-    params = parameters(read_row, replica, vdd, mode)
-    table = (ROOT / "doc/input_timing.csv").read_text()
-    params.update(constraints(table, 1))
-    params.update(constraints(table, 0))
-    for name, value in params.items():
-        print(f"{name.lower()} = {value:.5g}")
-    print(f"bitline_ns = {bitline_ns(params, vdd):.5g}")
-    print(f"bitline_transient_ns = {read_row['t_bitline'] * 1e9:.5g}")
-
-    # model as shipped, with the set that its page directs for this condition
-    name, shipped = sets.directed(os.environ["SIGNOFF_CORNER"], mode, float(os.environ["SIGNOFF_TEMP"]))
-    print(f"access: model in Icarus with {name}", flush=True)
-    model_ns = run_model(shipped, vdd, mode, period_ns, folder)
-
-    # transistors
     print("access: critical path", flush=True)
-    transistor_ns = measures(run_ngspice(compose(header, netlist, kit_cells, access_body()), folder, "access"),
-                             ACCESS)["t_access_ns"]
+    deck = with_trip(access_body(), replica["v_trip"])
+    access = measures(run_ngspice(compose(header, netlist, kit_cells, deck), folder, "access"), ACCESS)
+    terms = parameters(access, replica, vdd)
+    for name, value in terms.items():
+        print(f"{name.lower()} = {value:.5g}")
+    print(f"bitline_ns = {bitline_ns(terms, vdd):.5g}")
+
+    print(f"t_access_ns = {access['t_access_ns']:.4f}")
+    report_model(access["t_access_ns"], vdd, mode, folder)
+
+
+def report_model(transistor_ns, vdd, mode, folder):
+    """The model as shipped, with the set that its page directs for the run's corner, against the transistors."""
+    name, shipped = sets.directed(os.environ["SIGNOFF_CORNER"])
+    print(f"access: model in Icarus with {name}", flush=True)
+    model_ns = run_model(shipped, vdd, mode, float(os.environ["SIGNOFF_TEMP"]), 5.0 if mode else 10.0, folder)
     print(f"model_access_ns = {model_ns:.4f}")
-    print(f"t_access_ns = {transistor_ns:.4f}")
     print(f"model_error_pct = {error_pct(model_ns, transistor_ns):.3f}")
+
+
+def macro():
+    """After the whole macro's access deck: the model's error against its access."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    log = folder / "run.log"
+    if not log.is_file():
+        raise BenchError(f"{log}: no log of the whole macro's access")
+    access_ns = measures(log.read_text(), ["t_access_ns"])["t_access_ns"]
+    report_model(access_ns, float(os.environ["SIGNOFF_VDD"]), int(round(float(os.environ["SIGNOFF_MODE"]))), folder)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        macro() if sys.argv[1:] == ["--macro"] else main()
     except (BenchError, sets.SetError, KeyError, OSError) as error:
         print(f"access: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,9 +9,23 @@ SHIPPED = ROOT / "model/sram16x16_params.svh"
 DEFINE = re.compile(r"^`define\s+(SRAM16X16_\w+)\s+(.*)$")
 ARGUMENT = re.compile(r"^\.(\w+)\(([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\)$")
 
-# temperature ends of each mode, as the access rows run them
-TEMPERATURE_ENDS = {1: (-20.0, 85.0), 0: (0.0, 70.0)}
+
+# each mode's range as the model interpolates it: supply ends and temperature ends
 MODES = {1: "FAST", 0: "LOW"}
+SUPPLY_ENDS = {1: {"VMIN": 1.62, "VMAX": 1.98}, 0: {"VMIN": 1.35, "VMAX": 1.45}}
+TEMP_ENDS = {1: {"COLD": -20.0, "HOT": 85.0}, 0: {"COLD": 0.0, "HOT": 70.0}}
+
+# the read access terms, as the access testbench prints them, with the model's name and unit of each
+TERMS = {"t_launch_ns": ("T_LAUNCH", "NS"), "t_wordline_ns": ("T_WORDLINE", "NS"), "c_rbl_ff": ("C_RBL", "FF"),
+         "v_trip": ("V_TRIP", ""), "i_read_ua": ("I_READ", "UA"), "t_tap_ns": ("T_TAP", "NS"),
+         "t_sae_q_ns": ("T_SAE_Q", "NS")}
+
+
+def parameter(printed, mode, supply_end, temp_end):
+    """The model's parameter for a term of one mode at one end of its range, e.g. T_TAP_LOW_VMAX_COLD_NS."""
+    base, unit = TERMS[printed]
+    name = f"{base}_{MODES[mode]}_{supply_end}_{temp_end}"
+    return f"{name}_{unit}" if unit else name
 
 
 class SetError(RuntimeError):
@@ -37,26 +51,18 @@ def read_sets(text):
     return sets
 
 
-def temp_label(temp):
-    return f"M{-temp:g}C" if temp < 0 else f"{temp:g}C"
+def set_name(corner):
+    """The set that the model's page directs for a process corner; supply and temperature go to the instance."""
+    return f"SRAM16X16_{corner.upper()}"
 
 
-def set_name(corner, mode, temp):
-    """The set that the model's page directs for a condition: its corner and mode, at the nearer temperature end."""
-    if mode not in MODES:
-        raise SetError(f"mode {mode} is neither 1 (fast) nor 0 (low)")
-    cold, hot = TEMPERATURE_ENDS[mode]
-    end = cold if abs(temp - cold) <= abs(temp - hot) else hot
-    return f"SRAM16X16_{corner.upper()}_{MODES[mode]}_{temp_label(end)}"
-
-
-def directed(corner, mode, temp, path=SHIPPED):
-    """Name and parameters of the shipped set for a condition."""
+def directed(corner, path=SHIPPED):
+    """Name and parameters of the shipped set for a corner."""
     path = Path(path)
     if not path.is_file():
         raise SetError(f"{path}: no parameter file")
     sets = read_sets(path.read_text())
-    name = set_name(corner, mode, temp)
+    name = set_name(corner)
     if name not in sets:
         raise SetError(f"{path} has no set {name}")
     return name, sets[name]

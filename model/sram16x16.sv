@@ -2,15 +2,69 @@
 `timescale 1ns / 1ps
 
 module sram16x16 #(
-    // read access terms
-    parameter real T_LAUNCH_NS = -1.0,
-    parameter real T_WORDLINE_NS = -1.0,
-    parameter real C_RBL_FF = -1.0,
-    parameter real V_TRIP = -1.0,
-    parameter real I_READ_UA = -1.0,
-    parameter real T_TAP_FAST_NS = -1.0,
-    parameter real T_TAP_LOW_NS = -1.0,
-    parameter real T_SAE_Q_NS = -1.0,
+    // temperature of the simulation
+    parameter real TEMP_C = -1000.0,
+
+    // Read access terms of fast mode, each at the mode's lowest (VMIN) and top (VMAX) supply, at the cold
+    // and at the hot end of its temperature range.
+    parameter real T_LAUNCH_FAST_VMIN_COLD_NS = -1.0,
+    parameter real T_LAUNCH_FAST_VMAX_COLD_NS = -1.0,
+    parameter real T_LAUNCH_FAST_VMIN_HOT_NS = -1.0,
+    parameter real T_LAUNCH_FAST_VMAX_HOT_NS = -1.0,
+    parameter real T_WORDLINE_FAST_VMIN_COLD_NS = -1.0,
+    parameter real T_WORDLINE_FAST_VMAX_COLD_NS = -1.0,
+    parameter real T_WORDLINE_FAST_VMIN_HOT_NS = -1.0,
+    parameter real T_WORDLINE_FAST_VMAX_HOT_NS = -1.0,
+    parameter real C_RBL_FAST_VMIN_COLD_FF = -1.0,
+    parameter real C_RBL_FAST_VMAX_COLD_FF = -1.0,
+    parameter real C_RBL_FAST_VMIN_HOT_FF = -1.0,
+    parameter real C_RBL_FAST_VMAX_HOT_FF = -1.0,
+    parameter real V_TRIP_FAST_VMIN_COLD = -1.0,
+    parameter real V_TRIP_FAST_VMAX_COLD = -1.0,
+    parameter real V_TRIP_FAST_VMIN_HOT = -1.0,
+    parameter real V_TRIP_FAST_VMAX_HOT = -1.0,
+    parameter real I_READ_FAST_VMIN_COLD_UA = -1.0,
+    parameter real I_READ_FAST_VMAX_COLD_UA = -1.0,
+    parameter real I_READ_FAST_VMIN_HOT_UA = -1.0,
+    parameter real I_READ_FAST_VMAX_HOT_UA = -1.0,
+    parameter real T_TAP_FAST_VMIN_COLD_NS = -1.0,
+    parameter real T_TAP_FAST_VMAX_COLD_NS = -1.0,
+    parameter real T_TAP_FAST_VMIN_HOT_NS = -1.0,
+    parameter real T_TAP_FAST_VMAX_HOT_NS = -1.0,
+    parameter real T_SAE_Q_FAST_VMIN_COLD_NS = -1.0,
+    parameter real T_SAE_Q_FAST_VMAX_COLD_NS = -1.0,
+    parameter real T_SAE_Q_FAST_VMIN_HOT_NS = -1.0,
+    parameter real T_SAE_Q_FAST_VMAX_HOT_NS = -1.0,
+
+    // read access terms of low-voltage mode
+    parameter real T_LAUNCH_LOW_VMIN_COLD_NS = -1.0,
+    parameter real T_LAUNCH_LOW_VMAX_COLD_NS = -1.0,
+    parameter real T_LAUNCH_LOW_VMIN_HOT_NS = -1.0,
+    parameter real T_LAUNCH_LOW_VMAX_HOT_NS = -1.0,
+    parameter real T_WORDLINE_LOW_VMIN_COLD_NS = -1.0,
+    parameter real T_WORDLINE_LOW_VMAX_COLD_NS = -1.0,
+    parameter real T_WORDLINE_LOW_VMIN_HOT_NS = -1.0,
+    parameter real T_WORDLINE_LOW_VMAX_HOT_NS = -1.0,
+    parameter real C_RBL_LOW_VMIN_COLD_FF = -1.0,
+    parameter real C_RBL_LOW_VMAX_COLD_FF = -1.0,
+    parameter real C_RBL_LOW_VMIN_HOT_FF = -1.0,
+    parameter real C_RBL_LOW_VMAX_HOT_FF = -1.0,
+    parameter real V_TRIP_LOW_VMIN_COLD = -1.0,
+    parameter real V_TRIP_LOW_VMAX_COLD = -1.0,
+    parameter real V_TRIP_LOW_VMIN_HOT = -1.0,
+    parameter real V_TRIP_LOW_VMAX_HOT = -1.0,
+    parameter real I_READ_LOW_VMIN_COLD_UA = -1.0,
+    parameter real I_READ_LOW_VMAX_COLD_UA = -1.0,
+    parameter real I_READ_LOW_VMIN_HOT_UA = -1.0,
+    parameter real I_READ_LOW_VMAX_HOT_UA = -1.0,
+    parameter real T_TAP_LOW_VMIN_COLD_NS = -1.0,
+    parameter real T_TAP_LOW_VMAX_COLD_NS = -1.0,
+    parameter real T_TAP_LOW_VMIN_HOT_NS = -1.0,
+    parameter real T_TAP_LOW_VMAX_HOT_NS = -1.0,
+    parameter real T_SAE_Q_LOW_VMIN_COLD_NS = -1.0,
+    parameter real T_SAE_Q_LOW_VMAX_COLD_NS = -1.0,
+    parameter real T_SAE_Q_LOW_VMIN_HOT_NS = -1.0,
+    parameter real T_SAE_Q_LOW_VMAX_HOT_NS = -1.0,
 
     // input constraints of each mode
     parameter real T_SETUP_FAST_NS = -1.0,
@@ -30,9 +84,15 @@ module sram16x16 #(
     input  wire real    VDD
 );
 
+    // ranges of the modes; low-voltage mode also reads, more slowly, at fast-mode supplies
     localparam real VDD_LOW_MIN = 1.35;
+    localparam real VDD_LOW_MAX = 1.45;
     localparam real VDD_FAST_MIN = 1.62;
     localparam real VDD_MAX = 1.98;
+    localparam real TEMP_LOW_COLD = 0.0;
+    localparam real TEMP_LOW_HOT = 70.0;
+    localparam real TEMP_FAST_COLD = -20.0;
+    localparam real TEMP_FAST_HOT = 85.0;
 
     logic [15:0] memory [16];
     logic        ready = 1'b0;
@@ -48,22 +108,121 @@ module sram16x16 #(
     initial Q = 'x;
 
     // refuse a run with a missing parameter
+    function automatic logic measured(real vmin_cold, real vmax_cold, real vmin_hot, real vmax_hot);
+        return vmin_cold > 0 && vmax_cold > 0 && vmin_hot > 0 && vmax_hot > 0;
+    endfunction
+
     initial begin
-        if (T_LAUNCH_NS < 0 || T_WORDLINE_NS < 0 || C_RBL_FF <= 0 || V_TRIP <= 0 ||
-            I_READ_UA <= 0 || T_TAP_FAST_NS < 0 || T_TAP_LOW_NS < 0 || T_SAE_Q_NS < 0 ||
+        if (TEMP_C < -273.0)
+            $fatal(1, "sram16x16: TEMP_C is not set");
+        if (!measured(T_LAUNCH_FAST_VMIN_COLD_NS, T_LAUNCH_FAST_VMAX_COLD_NS, T_LAUNCH_FAST_VMIN_HOT_NS, T_LAUNCH_FAST_VMAX_HOT_NS) ||
+            !measured(T_WORDLINE_FAST_VMIN_COLD_NS, T_WORDLINE_FAST_VMAX_COLD_NS, T_WORDLINE_FAST_VMIN_HOT_NS, T_WORDLINE_FAST_VMAX_HOT_NS) ||
+            !measured(C_RBL_FAST_VMIN_COLD_FF, C_RBL_FAST_VMAX_COLD_FF, C_RBL_FAST_VMIN_HOT_FF, C_RBL_FAST_VMAX_HOT_FF) ||
+            !measured(V_TRIP_FAST_VMIN_COLD, V_TRIP_FAST_VMAX_COLD, V_TRIP_FAST_VMIN_HOT, V_TRIP_FAST_VMAX_HOT) ||
+            !measured(I_READ_FAST_VMIN_COLD_UA, I_READ_FAST_VMAX_COLD_UA, I_READ_FAST_VMIN_HOT_UA, I_READ_FAST_VMAX_HOT_UA) ||
+            !measured(T_TAP_FAST_VMIN_COLD_NS, T_TAP_FAST_VMAX_COLD_NS, T_TAP_FAST_VMIN_HOT_NS, T_TAP_FAST_VMAX_HOT_NS) ||
+            !measured(T_SAE_Q_FAST_VMIN_COLD_NS, T_SAE_Q_FAST_VMAX_COLD_NS, T_SAE_Q_FAST_VMIN_HOT_NS, T_SAE_Q_FAST_VMAX_HOT_NS) ||
+            !measured(T_LAUNCH_LOW_VMIN_COLD_NS, T_LAUNCH_LOW_VMAX_COLD_NS, T_LAUNCH_LOW_VMIN_HOT_NS, T_LAUNCH_LOW_VMAX_HOT_NS) ||
+            !measured(T_WORDLINE_LOW_VMIN_COLD_NS, T_WORDLINE_LOW_VMAX_COLD_NS, T_WORDLINE_LOW_VMIN_HOT_NS, T_WORDLINE_LOW_VMAX_HOT_NS) ||
+            !measured(C_RBL_LOW_VMIN_COLD_FF, C_RBL_LOW_VMAX_COLD_FF, C_RBL_LOW_VMIN_HOT_FF, C_RBL_LOW_VMAX_HOT_FF) ||
+            !measured(V_TRIP_LOW_VMIN_COLD, V_TRIP_LOW_VMAX_COLD, V_TRIP_LOW_VMIN_HOT, V_TRIP_LOW_VMAX_HOT) ||
+            !measured(I_READ_LOW_VMIN_COLD_UA, I_READ_LOW_VMAX_COLD_UA, I_READ_LOW_VMIN_HOT_UA, I_READ_LOW_VMAX_HOT_UA) ||
+            !measured(T_TAP_LOW_VMIN_COLD_NS, T_TAP_LOW_VMAX_COLD_NS, T_TAP_LOW_VMIN_HOT_NS, T_TAP_LOW_VMAX_HOT_NS) ||
+            !measured(T_SAE_Q_LOW_VMIN_COLD_NS, T_SAE_Q_LOW_VMAX_COLD_NS, T_SAE_Q_LOW_VMIN_HOT_NS, T_SAE_Q_LOW_VMAX_HOT_NS) ||
             T_SETUP_FAST_NS < 0 || T_HOLD_FAST_NS < 0 || T_CYCLE_FAST_NS <= 0 ||
             T_SETUP_LOW_NS < 0 || T_HOLD_LOW_NS < 0 || T_CYCLE_LOW_NS <= 0)
             $fatal(1, "sram16x16: a timing parameter is not set");
     end
 
+    // where the supply and temperature lie in the mode's range, held at its ends
+    function automatic real share(real value, real low, real high);
+        real fraction;
+        fraction = (value - low) / (high - low);
+        return fraction < 0.0 ? 0.0 : (fraction > 1.0 ? 1.0 : fraction);
+    endfunction
+
+    function automatic real supply_share(logic mode, real supply);
+        return mode ? share(supply, VDD_FAST_MIN, VDD_MAX) : share(supply, VDD_LOW_MIN, VDD_LOW_MAX);
+    endfunction
+
+    function automatic real temp_share(logic mode);
+        return mode ? share(TEMP_C, TEMP_FAST_COLD, TEMP_FAST_HOT) : share(TEMP_C, TEMP_LOW_COLD, TEMP_LOW_HOT);
+    endfunction
+
+    // a quantity between its values at the four ends, linear in supply and then in temperature
+    function automatic real between(real vmin_cold, real vmax_cold, real vmin_hot, real vmax_hot,
+                                    logic mode, real supply);
+        real along, cold, hot;
+        along = supply_share(mode, supply);
+        cold = vmin_cold + along * (vmax_cold - vmin_cold);
+        hot = vmin_hot + along * (vmax_hot - vmin_hot);
+        return cold + temp_share(mode) * (hot - cold);
+    endfunction
+
+    // A delay is interpolated in its rate, because a gate's drive grows about linearly with the supply
+    // over each mode's range, so its delay falls as one over the supply's overdrive.
+    function automatic real delay(real vmin_cold, real vmax_cold, real vmin_hot, real vmax_hot,
+                                  logic mode, real supply);
+        return 1.0 / between(1.0 / vmin_cold, 1.0 / vmax_cold, 1.0 / vmin_hot, 1.0 / vmax_hot, mode, supply);
+    endfunction
+
     // read access, term by term
-    function automatic real bitline_ns(real supply);
-        return C_RBL_FF * (supply - V_TRIP) / I_READ_UA;
+    function automatic real launch_ns(logic mode, real supply);
+        return mode ? delay(T_LAUNCH_FAST_VMIN_COLD_NS, T_LAUNCH_FAST_VMAX_COLD_NS, T_LAUNCH_FAST_VMIN_HOT_NS,
+                            T_LAUNCH_FAST_VMAX_HOT_NS, mode, supply)
+                    : delay(T_LAUNCH_LOW_VMIN_COLD_NS, T_LAUNCH_LOW_VMAX_COLD_NS, T_LAUNCH_LOW_VMIN_HOT_NS,
+                            T_LAUNCH_LOW_VMAX_HOT_NS, mode, supply);
+    endfunction
+
+    function automatic real wordline_ns(logic mode, real supply);
+        return mode ? delay(T_WORDLINE_FAST_VMIN_COLD_NS, T_WORDLINE_FAST_VMAX_COLD_NS, T_WORDLINE_FAST_VMIN_HOT_NS,
+                            T_WORDLINE_FAST_VMAX_HOT_NS, mode, supply)
+                    : delay(T_WORDLINE_LOW_VMIN_COLD_NS, T_WORDLINE_LOW_VMAX_COLD_NS, T_WORDLINE_LOW_VMIN_HOT_NS,
+                            T_WORDLINE_LOW_VMAX_HOT_NS, mode, supply);
+    endfunction
+
+    function automatic real c_rbl_ff(logic mode, real supply);
+        return mode ? between(C_RBL_FAST_VMIN_COLD_FF, C_RBL_FAST_VMAX_COLD_FF, C_RBL_FAST_VMIN_HOT_FF,
+                              C_RBL_FAST_VMAX_HOT_FF, mode, supply)
+                    : between(C_RBL_LOW_VMIN_COLD_FF, C_RBL_LOW_VMAX_COLD_FF, C_RBL_LOW_VMIN_HOT_FF,
+                              C_RBL_LOW_VMAX_HOT_FF, mode, supply);
+    endfunction
+
+    function automatic real v_trip(logic mode, real supply);
+        return mode ? between(V_TRIP_FAST_VMIN_COLD, V_TRIP_FAST_VMAX_COLD, V_TRIP_FAST_VMIN_HOT,
+                              V_TRIP_FAST_VMAX_HOT, mode, supply)
+                    : between(V_TRIP_LOW_VMIN_COLD, V_TRIP_LOW_VMAX_COLD, V_TRIP_LOW_VMIN_HOT,
+                              V_TRIP_LOW_VMAX_HOT, mode, supply);
+    endfunction
+
+    function automatic real i_read_ua(logic mode, real supply);
+        return mode ? between(I_READ_FAST_VMIN_COLD_UA, I_READ_FAST_VMAX_COLD_UA, I_READ_FAST_VMIN_HOT_UA,
+                              I_READ_FAST_VMAX_HOT_UA, mode, supply)
+                    : between(I_READ_LOW_VMIN_COLD_UA, I_READ_LOW_VMAX_COLD_UA, I_READ_LOW_VMIN_HOT_UA,
+                              I_READ_LOW_VMAX_HOT_UA, mode, supply);
+    endfunction
+
+    function automatic real tap_ns(logic mode, real supply);
+        return mode ? delay(T_TAP_FAST_VMIN_COLD_NS, T_TAP_FAST_VMAX_COLD_NS, T_TAP_FAST_VMIN_HOT_NS,
+                            T_TAP_FAST_VMAX_HOT_NS, mode, supply)
+                    : delay(T_TAP_LOW_VMIN_COLD_NS, T_TAP_LOW_VMAX_COLD_NS, T_TAP_LOW_VMIN_HOT_NS,
+                            T_TAP_LOW_VMAX_HOT_NS, mode, supply);
+    endfunction
+
+    function automatic real sae_q_ns(logic mode, real supply);
+        return mode ? delay(T_SAE_Q_FAST_VMIN_COLD_NS, T_SAE_Q_FAST_VMAX_COLD_NS, T_SAE_Q_FAST_VMIN_HOT_NS,
+                            T_SAE_Q_FAST_VMAX_HOT_NS, mode, supply)
+                    : delay(T_SAE_Q_LOW_VMIN_COLD_NS, T_SAE_Q_LOW_VMAX_COLD_NS, T_SAE_Q_LOW_VMIN_HOT_NS,
+                            T_SAE_Q_LOW_VMAX_HOT_NS, mode, supply);
+    endfunction
+
+    function automatic real bitline_ns(logic mode, real supply);
+        return c_rbl_ff(mode, supply) * (supply - v_trip(mode, supply)) / i_read_ua(mode, supply);
     endfunction
 
     function automatic real access_ns(logic mode, real supply);
-        return T_LAUNCH_NS + T_WORDLINE_NS + bitline_ns(supply) +
-               (mode ? T_TAP_FAST_NS : T_TAP_LOW_NS) + T_SAE_Q_NS;
+        return launch_ns(mode, supply) + wordline_ns(mode, supply) + bitline_ns(mode, supply) +
+               tap_ns(mode, supply) + sae_q_ns(mode, supply);
     endfunction
 
     function automatic real setup_ns(logic mode);
@@ -78,8 +237,9 @@ module sram16x16 #(
         return mode ? T_CYCLE_FAST_NS : T_CYCLE_LOW_NS;
     endfunction
 
-    function automatic logic supply_fits(logic mode, real supply);
-        return supply >= (mode ? VDD_FAST_MIN : VDD_LOW_MIN) && supply <= VDD_MAX;
+    function automatic logic conditions_fit(logic mode, real supply);
+        return supply >= (mode ? VDD_FAST_MIN : VDD_LOW_MIN) && supply <= VDD_MAX &&
+               TEMP_C >= TEMP_FAST_COLD && TEMP_C <= TEMP_FAST_HOT;
     endfunction
 
     // put Q out after the access, unless a later event has claimed it
@@ -182,7 +342,7 @@ module sram16x16 #(
                 for (int word = 0; word < 16; word++)
                     memory[word] = 'x;
         end else if (access) begin
-            if (mode_error || !supply_fits(MODE, VDD))
+            if (mode_error || !conditions_fit(MODE, VDD))
                 violation = 1'b1;
 
             // write, whole word, Q held

@@ -2,6 +2,7 @@
 """Model parameter sets from the access runs"""
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -12,15 +13,13 @@ OUTPUT = ROOT / "model/sram16x16_params.svh"
 TIMING = ROOT / "doc/input_timing.csv"
 sys.path.insert(0, str(ROOT / "model"))
 import characterise  # noqa: E402
+import sets  # noqa: E402
 
-# the model's parameters, in its own order; the access runs give the terms and the input timing table the rest
-NAMES = ["T_LAUNCH_NS", "T_WORDLINE_NS", "C_RBL_FF", "V_TRIP", "I_READ_UA", "T_TAP_FAST_NS", "T_TAP_LOW_NS",
-         "T_SAE_Q_NS", "T_SETUP_FAST_NS", "T_HOLD_FAST_NS", "T_CYCLE_FAST_NS", "T_SETUP_LOW_NS", "T_HOLD_LOW_NS",
-         "T_CYCLE_LOW_NS"]
-TERMS = NAMES[:8]
+CONSTRAINTS = ["T_SETUP_FAST_NS", "T_HOLD_FAST_NS", "T_CYCLE_FAST_NS", "T_SETUP_LOW_NS", "T_HOLD_LOW_NS",
+               "T_CYCLE_LOW_NS"]
 FOLDER = re.compile(r"^([a-z]+)_mode_([01])(?:\.0)?_temp_(-?[0-9.]+)_vdd_([0-9.]+)$")
 LINE = re.compile(r"^([a-z_]+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
-MODES = {1: "FAST", 0: "LOW"}
+CORNERS = ["tt", "ss", "ff", "snfp", "fnsp"]
 
 
 class ParamsError(RuntimeError):
@@ -28,7 +27,7 @@ class ParamsError(RuntimeError):
 
 
 def read_run(folder):
-    """Corner, mode, temperature, supply and printed parameters of one access run folder."""
+    """Corner, mode, temperature, supply and printed terms of one access run folder."""
     match = FOLDER.match(folder.name)
     if not match:
         raise ParamsError(f"{folder.name}: not an access condition folder")
@@ -40,20 +39,12 @@ def read_run(folder):
         found = LINE.match(line.strip())
         if found:
             printed[found.group(1)] = float(found.group(2))
-    missing = [name for name in TERMS if name.lower() not in printed]
+    missing = [name for name in sets.TERMS if name not in printed]
     if missing:
         raise ParamsError(f"{log}: no value for {', '.join(missing)}")
     corner, mode, temp, vdd = match.group(1), int(match.group(2)), float(match.group(3)), float(match.group(4))
     return {"corner": corner, "mode": mode, "temp": temp, "vdd": vdd,
-            "params": {name: printed[name.lower()] for name in TERMS}}
-
-
-def temp_label(temp):
-    return f"M{-temp:g}C" if temp < 0 else f"{temp:g}C"
-
-
-def macro_name(run):
-    return f"SRAM16X16_{run['corner'].upper()}_{MODES[run['mode']]}_{temp_label(run['temp'])}"
+            "terms": {name: printed[name] for name in sets.TERMS}}
 
 
 def input_constraints(table_text):
@@ -66,45 +57,65 @@ def input_constraints(table_text):
     return values
 
 
+def end_of(run):
+    """The end of its mode's range that a run lies at, as (supply end, temperature end), or None."""
+    supply = [end for end, vdd in sets.SUPPLY_ENDS[run["mode"]].items() if math.isclose(vdd, run["vdd"])]
+    temp = [end for end, value in sets.TEMP_ENDS[run["mode"]].items() if math.isclose(value, run["temp"])]
+    return (supply[0], temp[0]) if supply and temp else None
+
+
 def parameter_sets(runs, constraints):
-    """Each run's set, with the other mode's tap from the same corner's run at the same temperature end.
+    """One set for each corner: every term of both modes at the four ends of the mode's range.
 
-    A run measures only the tap of its own mode, so the other tap comes from its partner: the colder run of
-    the other mode for the colder run, the hotter for the hotter.
-    """
-    by_corner = {}
+    Runs that lie inside a range (the typical corner's own point) check the model and are not in a set."""
+    ends = {}
     for run in runs:
-        by_corner.setdefault((run["corner"], run["mode"]), []).append(run)
-    sets = []
-    for run in runs:
-        own = sorted(by_corner[(run["corner"], run["mode"])], key=lambda r: r["temp"])
-        other = sorted(by_corner.get((run["corner"], 1 - run["mode"]), []), key=lambda r: r["temp"])
-        if len(other) != len(own):
-            raise ParamsError(f"{run['corner']}: {len(own)} runs in one mode against {len(other)} in the other")
-        partner = other[own.index(run)]
-        params = dict(run["params"])
+        end = end_of(run)
+        if end is None:
+            continue
+        key = (run["corner"], run["mode"], *end)
+        if key in ends:
+            raise ParamsError(f"{run['corner']}: two runs at {sets.MODES[run['mode']].lower()} mode's {end}")
+        ends[key] = run
+    corners = [corner for corner in CORNERS if any(key[0] == corner for key in ends)]
+    corners += sorted({key[0] for key in ends} - set(corners))
+    if not corners:
+        raise ParamsError("no run lies at an end of its mode's range")
+    result = []
+    for corner in corners:
+        params = {}
+        for mode in sets.MODES:
+            for supply_end, vdd in sets.SUPPLY_ENDS[mode].items():
+                for temp_end, temp in sets.TEMP_ENDS[mode].items():
+                    if (corner, mode, supply_end, temp_end) not in ends:
+                        raise ParamsError(f"{corner}: no {sets.MODES[mode].lower()} mode run at {vdd:g} V, {temp:g} C")
+
+            # in the model's order: term, temperature end, supply end
+            for printed in sets.TERMS:
+                for temp_end in sets.TEMP_ENDS[mode]:
+                    for supply_end in sets.SUPPLY_ENDS[mode]:
+                        run = ends[corner, mode, supply_end, temp_end]
+                        value = run["terms"][printed]
+                        if not value > 0:
+                            raise ParamsError(f"{corner}: {printed} = {value:g} at {run['vdd']:g} V, "
+                                              f"{run['temp']:g} C is not a measured value")
+                        params[sets.parameter(printed, mode, supply_end, temp_end)] = value
         params.update(constraints)
-        tap = "T_TAP_LOW_NS" if run["mode"] == 1 else "T_TAP_FAST_NS"
-        params[tap] = partner["params"][tap]
-        for name in NAMES:
-            if params[name] <= 0 and name not in ("T_SETUP_FAST_NS", "T_SETUP_LOW_NS"):
-                raise ParamsError(f"{macro_name(run)}: {name} = {params[name]:g} is not a measured value")
-        sets.append((run, partner, params))
-    return sorted(sets, key=lambda item: macro_name(item[0]))
+        result.append((corner, params))
+    return result
 
 
-def render(sets, source):
+def render(corner_sets, source):
     lines = ["// Generated by model/write_params.py; do not edit",
              f"// from {source}",
              "// and the setup, hold and shortest cycle of the input timing table (doc/input_timing.csv)",
-             "// Each set holds the terms measured at its condition. The other mode's tap comes from the same",
-             "// corner's run at the same temperature end, so use the set of the mode you simulate.",
+             "// One set for each process corner, holding each read access term of both modes at the four ends",
+             "// of the mode's range. Give the instance VDD on its pin and the temperature in TEMP_C.",
              "`ifndef SRAM16X16_PARAMS_SVH", "`define SRAM16X16_PARAMS_SVH", ""]
-    for run, partner, params in sets:
-        lines.append(f"// {run['corner']}, {run['vdd']:g} V, {run['temp']:g} C, {MODES[run['mode']].lower()} mode"
-                     f" (other tap at {partner['vdd']:g} V, {partner['temp']:g} C)")
-        body = ", ".join(f".{name}({params[name]:.6g})" for name in NAMES)
-        lines.append(f"`define {macro_name(run)} {body}")
+    for corner, params in corner_sets:
+        lines.append(f"// {corner}")
+        body = ", ".join(f".{name}({value:.6g})" for name, value in params.items())
+        lines.append(f"`define {sets.set_name(corner)} {body}")
         lines.append("")
     lines.append("`endif")
     return "\n".join(lines) + "\n"
@@ -131,11 +142,15 @@ def main(argv=None):
         raise ParamsError(f"{args.runs}: no access run folders")
     print(f"write_params: reading {len(folders)} access runs in {args.runs}")
     runs = [read_run(folder) for folder in folders]
+    inside = [run for run in runs if end_of(run) is None]
+    for run in inside:
+        print(f"write_params: {run['corner']} at {run['vdd']:g} V, {run['temp']:g} C lies inside its mode's range "
+              "and is not in a set")
     if not args.timing.is_file():
         raise ParamsError(f"{args.timing}: no input timing table")
-    sets = parameter_sets(runs, input_constraints(args.timing.read_text()))
-    args.out.write_text(render(sets, args.source or describe(args.runs)))
-    print(f"write_params: wrote {len(sets)} parameter sets to {args.out}")
+    corner_sets = parameter_sets(runs, input_constraints(args.timing.read_text()))
+    args.out.write_text(render(corner_sets, args.source or describe(args.runs)))
+    print(f"write_params: wrote {len(corner_sets)} parameter sets to {args.out}")
     return 0
 
 

@@ -4,7 +4,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -151,87 +150,3 @@ def test_script_fails_on_a_garbled_mode_change_record(record, tmp_path):
     result = run_script("mode_change", record, tmp_path)
     assert result.returncode != 0
     assert "bit_errors" not in result.stdout
-
-
-# read access in the whole-macro record: clock pin to the last bit that moves
-ACCESS_OPS = [check_reads.patterns.Op("idle"), check_reads.patterns.Op("read", 1, 0x0000),
-              check_reads.patterns.Op("read", 2, 0x00F0), check_reads.patterns.Op("read", 3, 0x0000)]
-ACCESS_PERIOD = 5e-9
-
-
-def ramp(time, at, start, stop, width=100e-12):
-    """A level that moves from start to stop linearly over width, centred on at."""
-    share = np.clip((time - at) / width + 0.5, 0, 1)
-    return start + (stop - start) * share
-
-
-def access_record(delays_ns, supply=1.8, stuck=None):
-    """Clock pin and Q of ACCESS_OPS; delays_ns[k] maps each moving bit of read k to its delay after the edge."""
-    time = np.arange(0, 5 * ACCESS_PERIOD, 5e-12)
-    clock = np.zeros_like(time)
-    for k in range(len(ACCESS_OPS)):
-        edge = check_reads.edge_time(k, ACCESS_PERIOD)
-        clock = np.where(time >= edge - 50e-12, ramp(time, edge, 0, supply), clock)
-        clock = np.where(time >= edge + ACCESS_PERIOD / 2 - 50e-12,
-                         ramp(time, edge + ACCESS_PERIOD / 2, supply, 0), clock)
-    record = {"time": time, "v(tper_ns)": np.full_like(time, ACCESS_PERIOD * 1e9),
-              "v(vdd)": np.full_like(time, supply), "v(clk)": clock}
-    for bit in range(16):
-        level = np.zeros_like(time)
-        for k, op in enumerate(ACCESS_OPS):
-            if op.kind != "read":
-                continue
-            new = supply * (op.data >> bit & 1)
-            delay = delays_ns.get(k, {}).get(bit, 1.0) * 1e-9
-            if (bit, k) == stuck:
-                continue
-            at = check_reads.edge_time(k, ACCESS_PERIOD) + delay
-            level = np.where(time >= at - 50e-12, ramp(time, at, level, new), level)
-        record[f"v(q{bit})"] = level
-    return record
-
-
-def test_access_is_the_last_moving_bit_after_the_clock_pin():
-    print("check_reads: access of two reads with known bit delays")
-    delays = {2: {4: 2.0, 5: 2.6, 6: 2.2, 7: 2.1}, 3: {4: 1.5, 5: 1.7, 6: 1.9, 7: 1.6}}
-    accesses = dict(check_reads.read_access(access_record(delays), ACCESS_OPS))
-    assert sorted(accesses) == [2, 3]
-    assert accesses[2] == pytest.approx(2.6e-9, abs=2e-12)
-    assert accesses[3] == pytest.approx(1.9e-9, abs=2e-12)
-
-
-@pytest.mark.parametrize("slow", [2, 3])
-def test_worst_access_is_taken_from_either_read(slow):
-    print(f"check_reads: the slower read is read {slow}")
-    fast = 5 - slow
-    delays = {slow: {5: 3.1}, fast: {5: 1.2}}
-    worst = max(seconds for _, seconds in check_reads.read_access(access_record(delays), ACCESS_OPS))
-    assert worst == pytest.approx(3.1e-9, abs=2e-12)
-
-
-def test_a_bit_that_stays_is_not_timed():
-    print("check_reads: a bit whose level does not change in a read is not timed")
-    delays = {2: {4: 2.0, 5: 2.0, 6: 2.0, 7: 2.0, 0: 4.5}}
-    accesses = dict(check_reads.read_access(access_record(delays), ACCESS_OPS))
-    assert accesses[2] == pytest.approx(2.0e-9, abs=2e-12)
-
-
-def test_a_bit_that_does_not_move_fails_the_access():
-    print("check_reads: a moving bit that never crosses")
-    with pytest.raises(check_reads.WaveformError, match="no rising crossing"):
-        check_reads.read_access(access_record({}, stuck=(6, 2)), ACCESS_OPS)
-
-
-def test_a_record_without_the_clock_pin_fails_the_access():
-    print("check_reads: access without the clock pin")
-    record = access_record({})
-    del record["v(clk)"]
-    with pytest.raises(check_reads.WaveformError, match="no vector v\\(clk\\)"):
-        check_reads.read_access(record, ACCESS_OPS)
-
-
-def test_reads_of_one_word_give_no_access():
-    print("check_reads: reads that never move Q")
-    ops = [check_reads.patterns.Op("idle")] + [check_reads.patterns.Op("read", 1, 0)] * 3
-    with pytest.raises(check_reads.WaveformError, match="no read moves Q"):
-        check_reads.read_access(access_record({}), ops)

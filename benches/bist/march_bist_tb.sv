@@ -70,18 +70,25 @@ module march_bist_tb;
     assign #(OUTPUT_DELAY_NS) pin_a = sram_a;
     assign #(OUTPUT_DELAY_NS) pin_d = sram_d;
 
-    // The read terms are the architecture's fast-mode timing budget (ss, 1.62 V, hot), not measurements.
-    // The bitline term is 20 fF over 0.6 V at 20 uA, so 0.6 ns at 1.62 V and 0.78 ns at 1.8 V.
-    // Setup, hold and cycle are round assumptions of this bench.
+    // The read terms are the architecture's fast-mode timing budget (ss, 1.62 V, hot), not measurements, and
+    // the same at every end of each mode's range. The bitline term is 20 fF over 0.6 V at 20 uA, so 0.6 ns at
+    // 1.62 V and 0.78 ns at 1.8 V. Setup, hold and cycle are round assumptions of this bench.
     sram16x16 #(
-        .T_LAUNCH_NS(1.2),
-        .T_WORDLINE_NS(0.4),
-        .C_RBL_FF(20.0),
-        .V_TRIP(1.02),
-        .I_READ_UA(20.0),
-        .T_TAP_FAST_NS(0.4),
-        .T_TAP_LOW_NS(1.0),
-        .T_SAE_Q_NS(0.5),
+        .TEMP_C(85.0),
+        .T_LAUNCH_FAST_VMIN_COLD_NS(1.2), .T_LAUNCH_FAST_VMAX_COLD_NS(1.2), .T_LAUNCH_FAST_VMIN_HOT_NS(1.2), .T_LAUNCH_FAST_VMAX_HOT_NS(1.2),
+        .T_WORDLINE_FAST_VMIN_COLD_NS(0.4), .T_WORDLINE_FAST_VMAX_COLD_NS(0.4), .T_WORDLINE_FAST_VMIN_HOT_NS(0.4), .T_WORDLINE_FAST_VMAX_HOT_NS(0.4),
+        .C_RBL_FAST_VMIN_COLD_FF(20.0), .C_RBL_FAST_VMAX_COLD_FF(20.0), .C_RBL_FAST_VMIN_HOT_FF(20.0), .C_RBL_FAST_VMAX_HOT_FF(20.0),
+        .V_TRIP_FAST_VMIN_COLD(1.02), .V_TRIP_FAST_VMAX_COLD(1.02), .V_TRIP_FAST_VMIN_HOT(1.02), .V_TRIP_FAST_VMAX_HOT(1.02),
+        .I_READ_FAST_VMIN_COLD_UA(20.0), .I_READ_FAST_VMAX_COLD_UA(20.0), .I_READ_FAST_VMIN_HOT_UA(20.0), .I_READ_FAST_VMAX_HOT_UA(20.0),
+        .T_TAP_FAST_VMIN_COLD_NS(0.4), .T_TAP_FAST_VMAX_COLD_NS(0.4), .T_TAP_FAST_VMIN_HOT_NS(0.4), .T_TAP_FAST_VMAX_HOT_NS(0.4),
+        .T_SAE_Q_FAST_VMIN_COLD_NS(0.5), .T_SAE_Q_FAST_VMAX_COLD_NS(0.5), .T_SAE_Q_FAST_VMIN_HOT_NS(0.5), .T_SAE_Q_FAST_VMAX_HOT_NS(0.5),
+        .T_LAUNCH_LOW_VMIN_COLD_NS(1.2), .T_LAUNCH_LOW_VMAX_COLD_NS(1.2), .T_LAUNCH_LOW_VMIN_HOT_NS(1.2), .T_LAUNCH_LOW_VMAX_HOT_NS(1.2),
+        .T_WORDLINE_LOW_VMIN_COLD_NS(0.4), .T_WORDLINE_LOW_VMAX_COLD_NS(0.4), .T_WORDLINE_LOW_VMIN_HOT_NS(0.4), .T_WORDLINE_LOW_VMAX_HOT_NS(0.4),
+        .C_RBL_LOW_VMIN_COLD_FF(20.0), .C_RBL_LOW_VMAX_COLD_FF(20.0), .C_RBL_LOW_VMIN_HOT_FF(20.0), .C_RBL_LOW_VMAX_HOT_FF(20.0),
+        .V_TRIP_LOW_VMIN_COLD(1.02), .V_TRIP_LOW_VMAX_COLD(1.02), .V_TRIP_LOW_VMIN_HOT(1.02), .V_TRIP_LOW_VMAX_HOT(1.02),
+        .I_READ_LOW_VMIN_COLD_UA(20.0), .I_READ_LOW_VMAX_COLD_UA(20.0), .I_READ_LOW_VMIN_HOT_UA(20.0), .I_READ_LOW_VMAX_HOT_UA(20.0),
+        .T_TAP_LOW_VMIN_COLD_NS(1.0), .T_TAP_LOW_VMAX_COLD_NS(1.0), .T_TAP_LOW_VMIN_HOT_NS(1.0), .T_TAP_LOW_VMAX_HOT_NS(1.0),
+        .T_SAE_Q_LOW_VMIN_COLD_NS(0.5), .T_SAE_Q_LOW_VMAX_COLD_NS(0.5), .T_SAE_Q_LOW_VMIN_HOT_NS(0.5), .T_SAE_Q_LOW_VMAX_HOT_NS(0.5),
         .T_SETUP_FAST_NS(0.5),
         .T_HOLD_FAST_NS(0.3),
         .T_CYCLE_FAST_NS(10.0),

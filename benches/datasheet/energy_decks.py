@@ -90,7 +90,7 @@ def access_load_deck():
         text = replace_once(text, f"Cload{bit} q{bit} 0 5f\n", f"Cload{bit} q{bit} 0 {{cload_ff*1e-15}}\n")
 
     vectors = ["v(tper_ns)", "v(vdd)", "v(clk)"] + [f"v(q{bit})" for bit in range(patterns.BITS)]
-    saved = ".save v(clk) " + " ".join(f"v(q{bit})" for bit in range(patterns.BITS)) + "\n"
+    saved = next(line for line in text.splitlines(True) if line.startswith(".save v(clk) "))
     text = replace_once(text, saved, ".save " + " ".join(vectors) + "\n")
     control = "\n".join(make_decks.waveform_block(vectors)) + "\n.end\n"
     text = replace_once(text, "\n.end\n", "\n\n" + control)

@@ -10,7 +10,7 @@ module read_back;
     real vdd = 1.62;
     real edge_time;
 
-    sram16x16 #(`SRAM16X16_SS_FAST_M20C) u_macro (.CLK(clk), .EN(en), .WE(we), .MODE(mode), .A(address),
+    sram16x16 #(`SRAM16X16_SS, .TEMP_C(-20.0)) u_macro (.CLK(clk), .EN(en), .WE(we), .MODE(mode), .A(address),
                                                  .D(data), .Q(q), .VDD(vdd));
 
     always #2.5 clk = ~clk;
