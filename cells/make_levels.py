@@ -81,9 +81,9 @@ def wire_ff(cell, name):
     raise SystemExit(f"make_levels: no capacitor {name} in cells/{cell}.spice")
 
 
-def extracted_wire_ff(text):
-    """Capacitance that each net carries in an extraction, in fF, every capacitor counted on both of its nets."""
-    wire = {}
+def extracted_caps(text):
+    """Capacitors of an extraction, in fF, summed for each pair of nets."""
+    caps = {}
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
         if not fields or not fields[0].upper().startswith("C"):
@@ -95,19 +95,28 @@ def extracted_wire_ff(text):
         farads = float(value.group(1)) * SUFFIX[value.group(2)]
         if not farads >= 0:
             raise ValueError(f"extraction line {number}: capacitance {farads:g} fF")
-        for net in fields[1:3]:
-            wire[net] = wire.get(net, 0.0) + farads
-    if not wire:
+        pair = tuple(sorted(fields[1:3]))
+        caps[pair] = caps.get(pair, 0.0) + farads
+    if not caps:
         raise ValueError("the extraction holds no capacitor")
+    return caps
+
+
+def wire_of(caps):
+    """Capacitance that each net carries, every capacitor counted on both of its nets."""
+    wire = {}
+    for pair, value in caps.items():
+        for net in pair:
+            wire[net] = wire.get(net, 0.0) + value
     return wire
 
 
-def drawn_wire():
+def drawn_caps():
     if not EXTRACTION.is_file():
         raise SystemExit(f"make_levels: no {EXTRACTION.relative_to(HERE.parent)}; "
                          "run signoff extract signoff/column.toml column first")
     try:
-        return extracted_wire_ff(EXTRACTION.read_text())
+        return extracted_caps(EXTRACTION.read_text())
     except ValueError as error:
         raise SystemExit(f"make_levels: {error}") from None
 
@@ -181,32 +190,47 @@ def top():
     return "\n".join(lines + [".ends"]) + "\n"
 
 
-def column_cut(wire):
-    """The critical-row cell, sense stage and write driver of a column, typed out as in the column, each net
-    with the wire that it carries in the drawn column's extraction."""
-    ports = {"WWL": f"WWL{CRITICAL_ROW}", "RWL": f"RWL{CRITICAL_ROW}"}
+def column_cut(caps):
+    """The critical-row cell, sense stage and write driver of a column, typed out as in the column, with the
+    drawn column's extracted capacitors among the nets they keep and the rest of each net's wire to ground.
+
+    Coupling between kept nets stays coupling, because a net that switches against its neighbour (WCLK
+    against the write driver's inverted clock) loads it twice over."""
+    cut = {f"WWL{CRITICAL_ROW}": "WWL", f"RWL{CRITICAL_ROW}": "RWL"}
     lines = [".subckt column_cut WWL RWL WCLK D WDEN PRE_B SAE Q VDD VSS"]
     lines += typed_out("bitcell8t", f"XC{CRITICAL_ROW}", ["WWL", "RWL", "wbl", "wblb", "rbl", "VDD", "VSS"])
     lines += typed_out("read_sense", "XSENSE", ["rbl", "PRE_B", "SAE", "Q", "VDD", "VSS"])
     lines += typed_out("write_driver", "XWRITE", ["WCLK", "D", "WDEN", "wbl", "wblb", "VDD", "VSS"])
-    nets = sorted({net for line in lines[1:] for net in line.split()[1:5]} - SUPPLIES)
-    lines += ["* the drawn column's wire on each net, lumped to ground"]
-    for net in nets:
-        drawn = ports.get(net, net)
-        if drawn not in wire:
-            raise SystemExit(f"make_levels: net {drawn} is not in the column's extraction")
-        lines.append(f"CW_{net} {net} VSS {fmt(wire[drawn])}f")
+    kept = {net for line in lines[1:] for net in line.split()[1:5]} - SUPPLIES
+    drawn = {net for pair in caps for net in pair}
+    drawn_name = {alias: name for name, alias in cut.items()}
+    missing = sorted(net for net in kept if drawn_name.get(net, net) not in drawn)
+    if missing:
+        raise SystemExit(f"make_levels: net {', '.join(missing)} is not in the column's extraction")
+
+    # each capacitor on the kept nets, to ground where its other net is a supply or not kept
+    placed = {}
+    for pair, value in caps.items():
+        ends = [cut.get(net, net) for net in pair]
+        ends = [net if net in kept else "VSS" for net in ends]
+        if ends == ["VSS", "VSS"]:
+            continue
+        key = tuple(sorted(ends))
+        placed[key] = placed.get(key, 0.0) + value
+    lines += ["* the drawn column's capacitors among these nets, and the rest of each net's wire to ground"]
+    lines += [f"CW{index} {first} {second} {value:.4g}f" for index, ((first, second), value) in enumerate(sorted(placed.items()))]
     return lines + [".ends"]
 
 
 def critical_path():
     """Column 15 whole, the others cut to their critical-row cell, read and write stages."""
-    wire = drawn_wire()
+    caps = drawn_caps()
+    wire = wire_of(caps)
     rwl_missing = (COLUMNS - 1) * gate_ff("ra")
     wwl_missing = (COLUMNS - 1) * 2 * gate_ff("ax")
     lines = [BANNER, f"* The cut columns' wire comes from {EXTRACTION.relative_to(HERE.parent)}.", "",
              *(f".include {block}.spice" for block in ("column", "ctrl", "decoder", "replica")), ""]
-    lines += column_cut(wire) + ["", f".subckt critical_path CLK EN WE MODE A0 A1 A2 A3 {names('D')} {names('Q')} VDD VSS"]
+    lines += column_cut(caps) + ["", f".subckt critical_path CLK EN WE MODE A0 A1 A2 A3 {names('D')} {names('Q')} VDD VSS"]
     shared_blocks(lines)
     lines += ["", "* the other rows' wire and cell gates in the cut columns"]
     for i in range(ROWS):

@@ -5,4 +5,5 @@ Cw0 SAE VSS 1.5e-15
 Cw1 SAE RBL 2.5e-16
 Cw2 RBL VDD 4f
 Cw3 RBL VSS 0.002p
+Cw4 RBL SAE 0.1f
 .ends column
