@@ -27,8 +27,10 @@ levels: layout
 	signoff extract signoff/column.toml column
 	$(PYTHON) cells/make_levels.py critical_path
 
+# the input timing decks too, since the d_hold testbench takes D's hold from doc/input_timing.csv
 decks: deps
 	$(PYTHON) benches/make_decks.py
+	$(PYTHON) benches/input_timing_decks.py
 
 layout: deps
 	$(PYTHON) layout/draw.py
@@ -63,6 +65,7 @@ crossings: build
 
 timing: build
 	$(PYTHON) benches/input_timing.py --out build/timing -j $(JOBS)
+	$(PYTHON) benches/input_timing_decks.py
 
 DATASHEET = build/datasheet
 

@@ -21,7 +21,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "benches/unit/input_timing.toml"
 BENCHES = {"setup": "input_setup", "hold": "input_hold", "cycle": "input_cycle"}
 TABLE = "doc/input_timing.csv"
-COLUMNS = ["figure", "mode", "pin", "edge", "value_ns", "corner", "vdd", "temp", "source"]
+# offset_ps: the input's edge after the clock edge at the sources (the period for the cycle) that gives the
+# figure, so that a testbench can put an edge at it
+COLUMNS = ["figure", "mode", "pin", "edge", "value_ns", "corner", "vdd", "temp", "source", "offset_ps"]
 
 # Search bracket in ps (setup and hold: input edge after the clock edge at the sources; cycle: period),
 # the side of it that passes, and the number of halvings. Each bracket is 2**steps times 20 ps.
@@ -31,6 +33,11 @@ SEARCH = {
     "cycle": {"fast": (2000, 7120, 8), "low": (4000, 14240, 9)},
 }
 PASSING = {"setup": "low", "hold": "high", "cycle": "high"}
+
+# Each figure is the last passing run's moved one step further to the passing side. Runs that differ only
+# in the history of the other inputs can fall either side of an edge as close as one step, because the
+# registers resolve slowly there.
+GUARD_PS = 20
 
 # Setup and hold are taken at both ends of each mode, slow (ss, lowest supply, cold) and fast (ff, top
 # supply, hot). D is sampled on WCLK, whose lag behind CLK moves D's setup and hold the other way from
@@ -47,9 +54,6 @@ MODES = ["fast", "low"]
 # summary rows of each figure and mode, each the worst over its pins, edges and conditions
 GROUPS = {"a": ["a"], "en/we": ["en", "we"], "d": ["d"], "all": ["a", "en", "we", "d", "clk"]}
 
-# Setup and hold run at the fast mode's 10 ns cycle in both modes. The low mode's access is under 5 ns
-# at its slow corner, and every read of the deck is checked, so a cycle too short for it would show.
-SETUP_HOLD_PERIOD = "1e-08"
 
 # a Q bit reads as a logic level only near a rail
 HIGH_FRACTION = 0.7
@@ -96,7 +100,7 @@ def judge(figure, figures):
     """Pass or fail of each case in one run, and the input's worst margin to its clock edge in ns."""
     steps = decks.STEPS[figure]()
     supply = figures["supply_v"]
-    cases = ["cycle"] if figure == "cycle" else list(decks.CASES)
+    cases = ["cycle"] if figure == "cycle" else [case for case in decks.CASES if any(step.test == case for step in steps)]
     passed = {case: True for case in cases}
     for index, expect, convicts in decks.checks(steps):
         if word_on_q(figures, index, supply) == expect:
@@ -250,7 +254,7 @@ def search_corner(figure, corner_name, corners, out):
         if figure == "cycle":
             parameters = {"period": "%.3f" % (points["cycle"] / 1000)}
         else:
-            parameters = dict(points, tper=SETUP_HOLD_PERIOD)
+            parameters = dict(points, tper=decks.SETUP_HOLD_PERIOD)
         folder = os.path.join(out, figure, corner_name, "step%d" % step)
         outcome = judge(figure, simulate(figure, corner_name, parameters, folder))
         for case in cases:
@@ -266,9 +270,13 @@ def rows_of(figure, corner_name, corners, searches):
     rows = []
     for case, search in searches.items():
         pin, edge = ("clk", "rise") if case == "cycle" else case.split("_")
-        value = search.margin if search.bracketed() else None
+        value, offset = None, None
+        if search.bracketed():
+            value = search.margin + GUARD_PS / 1000
+            offset = search.good + (GUARD_PS if PASSING[figure] == "high" else -GUARD_PS)
         rows.append({"figure": figure, "mode": mode_of(corner), "pin": pin, "edge": edge, "value_ns": value,
-                     "corner": corner_name, "vdd": corner["vdd"], "temp": corner["temp"], "source": "extracted"})
+                     "corner": corner_name, "vdd": corner["vdd"], "temp": corner["temp"], "source": "extracted",
+                     "offset_ps": offset})
     return rows
 
 
@@ -282,6 +290,7 @@ def kept_rows(path, jobs):
             continue
         row["value_ns"] = None if row["value_ns"] == "unbracketed" else float(row["value_ns"])
         row["vdd"], row["temp"] = float(row["vdd"]), float(row["temp"])
+        row["offset_ps"] = None if row.get("offset_ps") in (None, "") else int(row["offset_ps"])
         rows.append(row)
     return rows
 

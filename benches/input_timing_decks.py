@@ -1,5 +1,6 @@
 """Input timing testbenches"""
 
+import csv
 import itertools
 import sys
 from dataclasses import dataclass
@@ -30,6 +31,10 @@ CASES = [f"{group}_{edge}" for group in PINS for edge in ("rise", "fall")]
 # The test edge lies within this window around its clock edge, so the measures and the other
 # transitions (half a period away) never meet it.
 WINDOW_NS = 2.0
+
+# Setup and hold run at the fast mode's 10 ns cycle in both modes. The low mode's access is under 5 ns
+# at its slow corner, and every read of the deck is checked, so a cycle too short for it would show.
+SETUP_HOLD_PERIOD = "1e-08"
 
 
 @dataclass(frozen=True)
@@ -143,7 +148,61 @@ def cycle_steps():
     ]
 
 
-STEPS = {"setup": setup_steps, "hold": hold_steps, "cycle": cycle_steps}
+# D held for exactly its documented hold after a write's edge, then switched to its complement
+def d_hold_steps():
+    Z, O, R = ZEROS, ONES, CRITICAL_ROW
+    return [
+        idle(), idle(),
+        write(R, O),
+        write(R, Z, test="d_rise"), read(R, Z, O, ["d_rise"]),
+        write(R, O, test="d_fall"), read(R, O, Z, ["d_fall"]),
+        idle(),
+    ]
+
+
+STEPS = {"setup": setup_steps, "hold": hold_steps, "cycle": cycle_steps, "d_hold": d_hold_steps}
+TABLE = HERE.parent / "doc/input_timing.csv"
+
+
+def table_rows(table_text):
+    lines = [line for line in table_text.splitlines() if line.strip() and not line.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+def table_row(rows, figure, mode, pin, edge, corner=None):
+    found = [row for row in rows if (row["figure"], row["mode"], row["pin"], row["edge"]) == (figure, mode, pin, edge)
+             and corner in (None, row["corner"])]
+    if len(found) != 1:
+        raise ValueError(f"the input timing table has {len(found)} rows of {figure} {mode} {pin} {edge}"
+                         + (f" at {corner}" if corner else ""))
+    return found[0]
+
+
+def number(row, column):
+    try:
+        return float(row[column])
+    except (TypeError, ValueError):
+        raise ValueError(f"{row['figure']} {row['mode']} {row['pin']} {row['edge']}: {column} reads "
+                         f"{row.get(column)!r}") from None
+
+
+def documented_hold(table_text, mode):
+    """D's hold in one mode, in ns, and the end that sets it, from the summary row of the input timing table."""
+    summary = table_row(table_rows(table_text), "hold", mode, "d", "all")
+    return number(summary, "value_ns"), summary["corner"]
+
+
+def d_hold_edges(table_text, mode):
+    """D's edges after the clock edge at the sources, in ps, that put each D edge at the pins exactly the
+    documented hold after CLK: each edge's last passing offset, moved by its figure's distance from the
+    documented one, at the end that sets it."""
+    rows = table_rows(table_text)
+    documented, corner = documented_hold(table_text, mode)
+    edges = {}
+    for case in ("d_rise", "d_fall"):
+        row = table_row(rows, "hold", mode, "d", case.split("_")[1], corner)
+        edges[case] = round(number(row, "offset_ps") + (documented - number(row, "value_ns")) * 1000)
+    return edges
 
 
 def read_word(memory, address):
@@ -310,7 +369,7 @@ def pwl_source(pin, steps, edges):
     return f"V{pin} {pin}_src 0 PWL(\n+ {body})"
 
 
-def deck(figure):
+def deck(figure, table_text=None):
     steps = STEPS[figure]()
     check_plan(steps)
     if figure != "cycle":
@@ -319,11 +378,18 @@ def deck(figure):
     pins = " ".join(make_decks.pin_names())
     title = {"setup": "Setup time of the inputs on the critical path",
              "hold": "Hold time of the inputs on the critical path",
-             "cycle": "Shortest cycle, writes then reads, on the critical path"}[figure]
+             "cycle": "Shortest cycle, writes then reads, on the critical path",
+             "d_hold": "D held for its documented hold time, on the critical path"}[figure]
     lines = [f"* {title}", BANNER, ".param mode=1"]
     if figure == "cycle":
         lines.append(".param period={mode > 0.5 ? 10 : 15}")
         lines.append(".param tper={period*1e-9}")
+    elif figure == "d_hold":
+        # the bisection's period, and D at the pins the documented hold after CLK
+        fast, low = (d_hold_edges(table_text, mode) for mode in ("fast", "low"))
+        lines.append(f".param tper={SETUP_HOLD_PERIOD}")
+        lines += ["", "* test edges, ps after the clock edge at the sources"]
+        lines += [f".param {case}={{mode > 0.5 ? {fast[case]} : {low[case]}}}" for case in ("d_rise", "d_fall")]
     else:
         lines.append(".param tper={mode > 0.5 ? 10n : 15n}")
         lines += ["", "* test edges, ps after the clock edge at the sources"]
@@ -369,9 +435,10 @@ def deck(figure):
 
 
 def main():
+    table_text = TABLE.read_text()
     for figure in STEPS:
         path = HERE / f"input_timing_{figure}.sp"
-        path.write_text(deck(figure))
+        path.write_text(deck(figure, table_text))
         print(f"input_timing_decks: wrote {path.relative_to(HERE.parent)}")
 
 
