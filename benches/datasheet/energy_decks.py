@@ -89,8 +89,9 @@ def access_load_deck():
     for bit in range(patterns.BITS):
         text = replace_once(text, f"Cload{bit} q{bit} 0 5f\n", f"Cload{bit} q{bit} 0 {{cload_ff*1e-15}}\n")
 
-    vectors = ["v(tper_ns)", "v(vdd)", "v(clk)"] + [f"v(q{bit})" for bit in range(patterns.BITS)]
+    # the access testbench's own vectors too, since its measures of the read path use them
     saved = next(line for line in text.splitlines(True) if line.startswith(".save v(clk) "))
+    vectors = ["v(tper_ns)", "v(vdd)"] + saved.split()[1:]
     text = replace_once(text, saved, ".save " + " ".join(vectors) + "\n")
     control = "\n".join(make_decks.waveform_block(vectors)) + "\n.end\n"
     text = replace_once(text, "\n.end\n", "\n\n" + control)
