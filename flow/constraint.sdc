@@ -27,12 +27,12 @@ set read_data [get_ports {sram_q[*]}]
 set_input_delay -clock clk -max 4.5 $read_data
 set_input_delay -clock clk -min 0.0 $read_data
 
-# Give the macro's inputs 0.5 ns of setup and 0.4 ns of hold, which cover its worst fast-mode figures
-# over the slow and the fast end (0.03 ns setup, and 0.36 ns hold of D at ss, 1.62 V, -20 C, in the
+# Give the macro's inputs 0.5 ns of setup and 0.5 ns of hold, which cover its worst fast-mode figures
+# over the slow and the fast end (0.05 ns setup, and 0.42 ns hold of D at ss, 1.62 V, -20 C, in the
 # input timing page) with room for the wires to the macro.
 set macro_inputs [get_ports {sram_en sram_we sram_a[*] sram_d[*]}]
 set_output_delay -clock clk -max 0.5 $macro_inputs
-set_output_delay -clock clk -min -0.4 $macro_inputs
+set_output_delay -clock clk -min -0.5 $macro_inputs
 
 # status outputs
 set status_outputs [get_ports {done fail}]
