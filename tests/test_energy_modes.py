@@ -146,10 +146,15 @@ def test_committed_decks_are_the_generator_output():
     assert (ROOT / "benches/datasheet/access_load.sp").read_text() == energy_decks.access_load_deck()
 
 
-def test_load_deck_changes_only_the_load_and_the_saved_vectors():
+def test_load_deck_changes_only_the_load_the_saved_vectors_and_the_access_measure():
     access = make_decks.access_deck().splitlines()
     variant = energy_decks.access_load_deck().splitlines()
-    assert [line for line in access if line.startswith(".meas")] == [line for line in variant if line.startswith(".meas")]
+    aggregates = (".meas tran t_fall_q ", ".meas tran t_rise_q ", ".meas tran t_access_ns ")
+    assert [line for line in access if line.startswith(".meas") and not line.startswith(aggregates)] == \
+        [line for line in variant if line.startswith(".meas") and not line.startswith(aggregates)]
+    worst = next(line for line in variant if line.startswith(".meas tran t_access_ns "))
+    assert all(f"t_{edge}{bit}" in worst for edge in ("fall", "rise") for bit in range(patterns.BITS))
+    assert not any(line.startswith(aggregates[:2]) for line in variant)
     assert [line for line in access if line.startswith(("Xdrv", "Xload", "V"))] == \
         [line for line in variant if line.startswith(("Xdrv", "Xload", "V"))]
     loads = [line for line in variant if line.startswith("Cload")]

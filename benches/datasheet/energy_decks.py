@@ -95,6 +95,15 @@ def access_load_deck():
     text = replace_once(text, saved, ".save " + " ".join(vectors) + "\n")
     control = "\n".join(make_decks.waveform_block(vectors)) + "\n.end\n"
     text = replace_once(text, "\n.end\n", "\n\n" + control)
+
+    # A measure over other measures fails when the control block runs the transient a second time, so the
+    # access is taken over the bits themselves.
+    bits = [f"t_{edge}{bit}" for edge in ("fall", "rise") for bit in range(patterns.BITS)]
+    for edge in ("fall", "rise"):
+        chained = next(line for line in text.splitlines(True) if line.startswith(f".meas tran t_{edge}_q param="))
+        text = replace_once(text, chained, "")
+    access = next(line for line in text.splitlines(True) if line.startswith(".meas tran t_access_ns param="))
+    text = replace_once(text, access, f".meas tran t_access_ns param='1e9*{make_decks.nested_max(bits)}'\n")
     return moved(text)
 
 
