@@ -18,11 +18,12 @@ Features
 - 16 words of 16 bits, 256 bits, one read or write of a whole word each cycle
 - 8T cell with a separate read port: no read disturbance, no column multiplexer, no half-selected cell
 - Read self-timed by a replica column of two cells, whose tap follows MODE
-- Fast mode: 1.62 to 1.98 V, -20 to 85 C, read access 2.66 ns at the slow corner (extracted)
-- Low-voltage mode: 1.35 to 1.45 V, 0 to 70 C, read access 4.68 ns at the slow corner (extracted)
+- Fast mode: 1.62 to 1.98 V, -20 to 85 C, read access 2.81 ns at the slow corner (extracted)
+- Low-voltage mode: 1.35 to 1.45 V, 0 to 70 C, read access 4.96 ns at the slow corner (extracted)
 - Q holds the last word read through write and idle cycles
-- A real-number SystemVerilog model (``model/sram16x16.sv``) within 3.3% of the transistors' access, with
-  its parameter sets for every corner of the sign-off run (``model/sram16x16_params.svh``)
+- A real-number SystemVerilog model (``model/sram16x16.sv``) within 2.8% of the transistors' access over
+  each mode's supply and temperature range, with one parameter set for each process corner of the
+  sign-off run (``model/sram16x16_params.svh``)
 - A March C- self-test controller (``rtl/march_bist.sv``) routed by the stock sky130_fd_sc_hd flow
 
 Block diagram
@@ -177,8 +178,9 @@ sky130_fd_sc_hd__inv_2 from a 100 ps edge.
 .. image:: access_supply.png
 
 The plot shows the read access against VDD at every corner, at the cold end of each mode where it is
-longest. Lines are the model and circles the extracted critical path, both from
-``make datasheet-access`` (``doc/access_supply.csv``).
+longest. Lines are the shipped model, with the parameter set of each corner, and circles the extracted
+critical path, both from ``make datasheet-access`` (``doc/access_supply.csv``). The model reads 0.37 to
+2.72% early at every point.
 
 The access at every corner of the sign-off rows fast_access and low_access (extracted critical path,
 at each mode's lowest supply) is below. The limits are 4.5 ns in fast mode and 12 ns in low-voltage mode
@@ -188,40 +190,61 @@ at each mode's lowest supply) is below. The limits are 4.5 ns in fast mode and 1
 Corner      Fast, 1.62 V,    Fast, 1.62 V,    Low, 1.35 V,     Low, 1.35 V,
             -20 C            85 C             0 C              70 C
 ==========  ===============  ===============  ===============  ===============
-tt          2.14 ns          2.07 ns          3.56 ns          3.21 ns
-ss          2.66 ns          2.54 ns          4.68 ns          4.13 ns
-ff          1.79 ns          1.74 ns          2.79 ns          2.58 ns
-snfp        2.14 ns          2.15 ns          3.64 ns          3.44 ns
-fnsp        2.25 ns          2.08 ns          3.87 ns          3.25 ns
+tt          2.26 ns          2.17 ns          3.76 ns          3.37 ns
+ss          2.81 ns          2.66 ns          4.96 ns          4.34 ns
+ff          1.89 ns          1.83 ns          2.95 ns          2.71 ns
+snfp        2.24 ns          2.24 ns          3.82 ns          3.59 ns
+fnsp        2.37 ns          2.17 ns          4.09 ns          3.41 ns
 ==========  ===============  ===============  ===============  ===============
 
+At each mode's top supply the same testbench, run for the rows model_fast_top and model_low_top, gives
+these.
+
+==========  ===============  ===============  ===============  ===============
+Corner      Fast, 1.98 V,    Fast, 1.98 V,    Low, 1.45 V,     Low, 1.45 V,
+            -20 C            85 C             0 C              70 C
+==========  ===============  ===============  ===============  ===============
+tt          1.54 ns          1.59 ns          3.06 ns          2.85 ns
+ss          1.86 ns          1.91 ns          3.93 ns          3.59 ns
+ff          1.32 ns          1.38 ns          2.46 ns          2.33 ns
+snfp        1.55 ns          1.63 ns          3.13 ns          3.01 ns
+fnsp        1.58 ns          1.58 ns          3.22 ns          2.88 ns
+==========  ===============  ===============  ===============  ===============
+
+The critical path carries, in each of its 15 cut columns, the drawn column's extracted wire and
+coupling, and reads within 0.2% of the whole macro (16 extracted columns) on the same stimulus. In the
+sign-off run the whole macro read in 1.374 ns at ff, 1.98 V, 85 C and in 4.953 ns at ss, 1.35 V, 0 C
+(testbench access_macro), against 1.377 ns and 4.960 ns on the critical path. At ss, 1.62 V, -20 C it
+read in 2.806 ns in a run of the same deck on commit a4f6aed outside CI, against 2.809 ns.
+
 Setup, hold and the shortest cycle come from the input timing page (``make timing``, run on commit
-3167e87, extracted critical path, nominal devices). Setup and hold are the worst over both ends of each
-mode: ss at the mode's lowest supply, cold, and ff at its top supply, hot. Each line names the edge and
-the end that set it.
+8bbc531, extracted critical path, nominal devices). Setup and hold are the worst over both ends of each
+mode: ss at the mode's lowest supply, cold, and ff at its top supply, hot. Each figure includes one
+bisection step (20 ps) past the last passing edge, and each line names the edge and the end that set it.
 
 =========  ==========================================  ==========================================
 Pins       Fast mode, setup / hold                     Low-voltage mode, setup / hold
 =========  ==========================================  ==========================================
-A[3:0]     0.03 ns (ss) / 0.04 ns (ff)                 0.03 ns (ss) / 0.04 ns (ff)
-EN, WE     0.03 ns (ss) / 0.03 ns (ff)                 0.06 ns (ss) / 0.03 ns (ff)
-D[15:0]    -0.18 ns (ff) / 0.36 ns (ss)                -0.27 ns (ff) / 0.65 ns (ss)
+A[3:0]     0.043 ns (ss) / 0.058 ns (ff)               0.050 ns (ss) / 0.058 ns (ff)
+EN, WE     0.052 ns (ss) / 0.052 ns (ff)               0.081 ns (ss) / 0.050 ns (ff)
+D[15:0]    -0.180 ns (ff) / 0.417 ns (ss)              -0.294 ns (ff) / 0.734 ns (ss)
 =========  ==========================================  ==========================================
 
 D is sampled on the gated write clock, which lags CLK most at ss, so D's hold is set at ss and its setup
 at ff, where the lag is shortest. A negative setup means that D may change after CLK: D must be stable
-from 0.18 ns to 0.36 ns after CLK in fast mode and from 0.27 ns to 0.65 ns after CLK in low-voltage mode.
-A register that launches D from the same clock edge needs a shortest clock to its output, plus the wire,
-of at least 0.36 ns (fast) or 0.65 ns (low) at its own fast conditions, or delay cells on D. The address
-and the controls are sampled by ctrl's input registers right at CLK. The input timing page gives each
-pin and edge at both ends.
+from 0.180 ns to 0.417 ns after CLK in fast mode and from 0.294 ns to 0.734 ns after CLK in low-voltage
+mode. A register that launches D from the same clock edge needs a shortest clock to its output, plus the
+wire, of at least 0.417 ns (fast) or 0.734 ns (low) at its own fast conditions, or delay cells on D. The rows
+d_hold_fast and d_hold_low write the word with D held for exactly these holds at ss and read it back. The
+address and the controls are sampled by ctrl's input registers right at CLK. The input timing page gives
+each pin and edge at both ends.
 
 =====================================  ===========  ================  ===========================
 Figure                                 Fast mode    Low-voltage mode  Set by
 =====================================  ===========  ================  ===========================
-Setup, worst of all pins               0.03 ns      0.06 ns           EN and WE rising, ss
-Hold, worst of all pins                0.36 ns      0.65 ns           D falling, ss
-Shortest cycle                         2.94 ns      5.82 ns           write and read pattern, ss
+Setup, worst of all pins               0.052 ns     0.081 ns          EN and WE rising, ss
+Hold, worst of all pins                0.417 ns     0.734 ns          D falling, ss
+Shortest cycle                         3.20 ns      5.80 ns           write and read pattern, ss
 Rated cycle                            5 ns         10 ns             checkerboard at every corner
 =====================================  ===========  ================  ===========================
 
@@ -240,16 +263,16 @@ load), 20 fF or 50 fF from Q to ground (extracted critical path, ``make datashee
 Load on each Q      Fast mode, ss, 1.62 V,       Low-voltage mode, ss,
                     -20 C                        1.35 V, 0 C
 ==================  ===========================  ===========================
-inv_1 + 5 fF        2.66 ns                      4.68 ns
-inv_1 + 20 fF       2.82 ns                      4.94 ns
-inv_1 + 50 fF       3.13 ns                      5.43 ns
+inv_1 + 5 fF        2.81 ns                      4.96 ns
+inv_1 + 20 fF       2.97 ns                      5.22 ns
+inv_1 + 50 fF       3.28 ns                      5.71 ns
 ==================  ===========================  ===========================
 
-Each added femtofarad costs about 10.4 ps in fast mode and 16.6 ps in low-voltage mode, and the
-access stays inside the specification's 4.5 ns and 12 ns (stretch 8 ns) at 50 fF. The slowest bit is
-Q15, the drawn column's, as it rises. With inv_1 + 5 fF the testbench gives the sign-off access
-testbench's own figure on this design (2.6587 ns at ss, 1.62 V and -20 C in both). The access table
-above comes from the sign-off run listed under `Sources of the figures`_.
+Each added femtofarad costs about 10.5 ps in fast mode and 16.6 ps in low-voltage mode, and the
+access stays inside the specification's 4.5 ns and 12 ns (stretch 8 ns) at 50 fF. The slowest bit rises.
+With inv_1 + 5 fF the testbench gives the sign-off access testbench's own figure on this design
+(2.8088 ns at ss, 1.62 V and -20 C in both). The access table above comes from the sign-off run listed
+under `Sources of the figures`_.
 
 For the hold check of the register that takes Q, the clock to Q is the time from CLK at 50% to the
 first Q bit that leaves its old level by 10% of VDD, which is to say a falling Q crossing 90% of VDD or
@@ -260,17 +283,15 @@ and then rises, at the fast corner and the mode's top supply at both ends of its
 Load on each Q      Fast mode, ff, 1.98 V,         Low-voltage mode, ff, 1.45 V,
                     -20 C and 85 C                 0 C and 70 C
 ==================  =============================  =============================
-inv_1 + 5 fF        1.151 ns and 1.205 ns          2.186 ns and 2.071 ns
-inv_1 + 20 fF       1.169 ns and 1.234 ns          2.215 ns and 2.104 ns
-inv_1 + 50 fF       1.202 ns and 1.265 ns          2.254 ns and 2.142 ns
+inv_1 + 5 fF        1.239 ns and 1.297 ns          2.359 ns and 2.224 ns
+inv_1 + 20 fF       1.262 ns and 1.328 ns          2.392 ns and 2.261 ns
+inv_1 + 50 fF       1.293 ns and 1.362 ns          2.433 ns and 2.304 ns
 ==================  =============================  =============================
 
-The shortest clock to Q is 1.15 ns in fast mode, where the cold end is shorter, and 2.07 ns in
+The shortest clock to Q is 1.24 ns in fast mode, where the cold end is shorter, and 2.22 ns in
 low-voltage mode, where the hot end is shorter, both with inv_1 + 5 fF. A lighter load gives a
-shorter time. The first bit to move is a falling Q of the 15 columns that the critical path cuts to the
-critical row, which all move together on estimated bitline loads. The drawn column's Q15 starts 0.03 ns
-later in fast mode and 0.05 ns later in low-voltage mode. The figures come from nominal devices and
-carry no allowance for mismatch.
+shorter time. The cut columns carry the drawn column's wire, so every bit moves within 0.1 ps of the
+drawn column's Q15. The figures come from nominal devices and carry no allowance for mismatch.
 
 Power
 -----
@@ -389,8 +410,8 @@ Read margin, fast, - 4 sigma    lowest mean, highest sigma             981.1 ps 
 Read margin, low, mean          snfp, 1.35 V, 70 C                     1,849 ps     0 min       extracted
 Read margin, low, - 4 sigma     lowest mean, highest sigma             1,465 ps     0 min       extracted
 Latched value, both modes       every sample of every condition        0 errors     0 max       extracted
-Stay-high bitline, fast         ff, 1.62 V, 85 C                       723 mV       150 mV min  extracted
-Stay-high bitline, low          ff, 1.35 V, 70 C                       595 mV       150 mV min  extracted
+Stay-high bitline, fast         ff, 1.62 V, 85 C                       720 mV       150 mV min  extracted
+Stay-high bitline, low          ff, 1.35 V, 70 C                       594 mV       150 mV min  extracted
 Unselected wordline glitch      ff, fast mode                          66.0 mV      100 mV max  extracted
 ==============================  =====================================  ===========  ==========  ==============
 
@@ -411,16 +432,16 @@ Layout
 
 Only the column and the replica column are drawn. ctrl, the decoder and the macro's floorplan are not.
 
-=================  ================  ===========  ====================================================
-Block              Size              Area         Contents
-=================  ================  ===========  ====================================================
-Bit cell           4.030 x 2.815 um  11.344 um2   8T cell from the sizing template, own frame
-Cell pitch         4.500 x 2.815 um  12.668 um2   the cell widened to the periphery's pitch
-Column             4.500 x 79.085 um 355.882 um2  16 cells in mirrored rows, precharge, keeper, sense
-                                                  stage, output latch, write driver
-Replica column     4.980 x 65.890 um 328.132 um2  2 replica cells, 14 dummies, keepers, detector,
-                                                  delay chain, MODE multiplexer, buffer
-=================  ================  ===========  ====================================================
+=================  =================  ===========  ====================================================
+Block              Size               Area         Contents
+=================  =================  ===========  ====================================================
+Bit cell           4.030 x 2.815 um   11.344 um2   8T cell from the sizing template, own frame
+Cell pitch         4.500 x 2.815 um   12.668 um2   the cell widened to the periphery's pitch
+Column             4.500 x 79.085 um  355.882 um2  16 cells in mirrored rows, precharge, keeper, sense
+                                                   stage, output latch, write driver
+Replica column     4.980 x 65.890 um  328.132 um2  2 replica cells, 14 dummies, keepers, detector,
+                                                   delay chain, MODE multiplexer, buffer
+=================  =================  ===========  ====================================================
 
 The sizes are the column's and the replica's extent over every layer, from the layout record
 (``doc/layout_figures.csv``, written by ``make layout``). Both pass the kit's DRC (KLayout and Magic) and
@@ -447,19 +468,22 @@ read current of 41.8 uA, a leakage of 0.024 nA and a read-bitline energy of 0.78
 Model
 -----
 
-``model/sram16x16.sv`` has the macro's ports, with VDD as a real input, and behaves as the rules above
-say. Its read access is the sum of five terms: the launch (CLK to RD), the replica row's wordline (RD to
-RWL_REP at the far end of the row), the bitline (the replica bitline's capacitance times the swing to
-the detector's trip, over the replica cells' read current), the tap that MODE selects, and SAE to Q.
-Each term is a parameter, measured at each condition of the access rows by the access testbench
-(``model/characterise.py``), and the setup, hold and cycle checks take the figures of the table above.
-``model/sram16x16_params.svh`` holds one parameter set for each of those 20 conditions (the README shows
-how to instantiate the model with one), and the model stops with an error when a parameter is missing.
-The model page gives the parameters and the error at every condition.
+``model/sram16x16.sv`` has the macro's ports, with VDD as a real input and the temperature as the
+parameter ``TEMP_C``, and behaves as the rules above say. Its read access is the sum of five terms: the
+launch (CLK to RD), the replica row's wordline (RD to RWL_REP at the far end of the row), the bitline (the
+replica bitline's capacitance times the swing to the detector's trip, over the replica cells' read
+current), the tap that MODE selects, and SAE to Q. Each term of each mode is measured by the access
+testbench (``model/characterise.py``) at the four ends of the mode's range, at its lowest and top supply,
+cold and hot, and the model interpolates between them. ``model/sram16x16_params.svh`` holds one parameter
+set for each process corner, covering both modes (the README shows how to instantiate the model with
+one), and the setup, hold and cycle checks take the figures of the table above. The model stops with an
+error when a parameter is missing. The model page gives the equations and the error at every condition.
 
-In the sign-off run the model's access is within 1.3 to 3.3% of the extracted critical path at all 20
-conditions of the rows model_fast and model_low (limit 10%). The access plot above shows the model
-against the transistors across each mode's supply.
+In the sign-off run the shipped model's access is within 1.34 to 2.72% of the extracted critical path at
+all 42 conditions of the model rows, at each mode's lowest and top supply, both temperature ends and the
+typical corner's own point (limit 10%), and within 1.68% and 2.02% of the whole macro at ff, 1.98 V,
+85 C and ss, 1.35 V, 0 C. It reads early at each. The access plot above shows the model against the
+transistors across each mode's supply.
 
 Self-test controller
 --------------------
@@ -485,25 +509,28 @@ Rows                                     Limit                         Worst fig
 =======================================  ============================  ==============================  ==========
 march_fast_typ, march_low_typ            0 bit errors                  0                               yes
 checker_fast, checker_low_*              0 bit errors                  0 at every corner               yes
-fast_access                              at most 4.5 ns                2.66 ns (ss, -20 C)             yes
-low_access                               at most 12 ns                 4.68 ns (ss, 0 C)               yes
-low_access_stretch                       at most 8 ns                  4.68 ns                         yes
-rbl_margin_fast, rbl_margin_low          at least 150 mV               723 mV, 595 mV (ff)             yes
+fast_access                              at most 4.5 ns                2.81 ns (ss, -20 C)             yes
+low_access                               at most 12 ns                 4.96 ns (ss, 0 C)               yes
+low_access_stretch                       at most 8 ns                  4.96 ns                         yes
+rbl_margin_fast, rbl_margin_low          at least 150 mV               720 mV, 594 mV (ff)             yes
 hold_snm_mean, hold_snm_sigma            at least 120 mV, at most      433.5 mV, 19.9 mV (fnsp)        yes
                                          138 mV
 write_margin_mean, write_margin_sigma    at least 140 mV, at most      357.8 mV, 33.2 mV (snfp)        yes
                                          302 mV
 read_energy                              at most 3 pJ                  3.57 pJ (tt)                    no
 standby_leakage (stretch)                at most 2 nA a bit            8.31 nA (ff)                    no
-model_fast, model_low                    at most 10%                   3.33%, 2.74% (fnsp)             yes
+model_fast, model_low                    at most 10%                   2.72% (snfp), 2.16% (ss)        yes
+model_fast_top, model_low_top            at most 10%                   2.54% (ff), 2.09% (snfp)        yes
+model_fast_typ, model_low_typ            at most 10%                   1.34%, 1.52% (tt)               yes
 bist_bench, bist_reset                   0                             0                               yes
 flow_violations                          0                             0                               yes
 flow_setup_slack, flow_hold_slack        at least 0                    0.50 ns, 0.20 ns                yes
 =======================================  ============================  ==============================  ==========
 
 The project adds its own rows: the read margins above with their 4-sigma goals and the latched value,
-the wordline glitch, the power-up cases, and the drawn blocks' own rows (a write and read of both values in the
-column, and the replica's tap delay in each mode inside its window). All are met.
+the wordline glitch, the power-up cases, the MODE changes, the model against the whole macro (1.68% and
+2.02%), D written at its documented hold in each mode, and the drawn blocks' own rows (a write and read
+of both values in the column, and the replica's tap delay in each mode inside its window). All are met.
 
 Views
 -----
@@ -530,21 +557,22 @@ Sources of the figures
 =================================  ===========================================  ==========================
 Figures                            Run                                          Source
 =================================  ===========================================  ==========================
-Rows, access table, margins,       clean-clone CI of commit d19a10c             as each row says
+Rows, access table, margins,       clean-clone CI of commit 48b7676             as each row says
 energy, leakage, model error,      (``.ci/run`` with an empty HOME), on this
 controller, flow, wire of the      machine with 8 cores and no other
 drawn blocks                       simulation
-Access against supply              ``make datasheet-access``, commit 7ca8d97    model and extracted
+Access against supply              ``make datasheet-access``, commit a78988b    model and extracted
 Pin capacitance                    ``make datasheet-data``, commit 0867780      extracted
 Butterfly, write-margin spread     ``make datasheet-data``, commit 0867780      schematic, cell alone
-Setup, hold, shortest cycle        ``make timing``, commit 3167e87, 13,315      extracted
-                                   CPU s and 30.1 minutes
+Setup, hold, shortest cycle        ``make timing``, commit 8bbc531, 26,589      extracted
+                                   CPU s and 68 minutes
                                    (``doc/input_timing.csv``)
-Model parameter sets               ``signoff sim signoff/sram16x16.toml         extracted column and
-                                   access``, commit 3167e87, and the input      replica
-                                   timing table (``make model-params``)
+Model parameter sets               ``make model-params`` on the access runs     extracted column and
+                                   of the clean-clone CI of commit 48b7676,     replica
+                                   and the input timing table
 Cell sizing and front              ``make front`` (the sizing page)             schematic
-Layout sizes                       ``make layout`` (``doc/layout_figures.csv``) drawn layout
+Layout sizes                       ``make layout``                              drawn layout
+                                   (``doc/layout_figures.csv``)
 Energy per cycle, leakage per bit  ``make datasheet-energy JOBS=2``, commit     extracted column and
 at tt, read energy at ss and ff,   6e02019, 1,716 CPU s and 17.6 minutes        replica, ctrl and decoder
 idle split                         (``doc/energy.csv`` and                      schematics
@@ -552,7 +580,8 @@ idle split                         (``doc/energy.csv`` and                      
 Read energy of both testbenches    ``signoff sim`` as the Power section says,   extracted column and
 at a 10 ns cycle                   commit 6e02019, 264 and 305 CPU s            replica, ctrl and decoder
                                                                                 schematics
-Access against Q load, shortest    ``make datasheet-load JOBS=2``, commit       extracted column 15 and
-clock to Q                         6e02019, 1,752 CPU s and 15.8 minutes        replica, ctrl, decoder and
-                                   (``doc/output_load.csv``)                    the cut columns schematic
+Access against Q load, shortest    ``make datasheet-load`` (its script run      extracted column 15 and
+clock to Q                         with ``-j 3``), commit a78988b, 2,224 CPU s  replica, ctrl, decoder and
+                                   (``doc/output_load.csv``)                    the cut columns with the
+                                                                                drawn wire
 =================================  ===========================================  ==========================

@@ -175,7 +175,7 @@ whose cover is not built yet says so, and the missing part stands in ``signoff/p
      - minor
      - None in the design, since ctrl launches RD from the delayed clock after the predecode has settled
        (R3). The planted fault ``tests/faults/predecode_length.patch`` slows the predecode line and is
-       caught by model_fast (11.6% at ss, 1.62 V and -20 C).
+       caught by model_fast (15.5% at ff, 1.62 V and -20 C).
      - Row model_fast and the fault above.
    * - L1
      - Icarus 13 returns 1 from ``$isunknown`` on a concatenation of known values, so the controller's
@@ -244,3 +244,14 @@ whose cover is not built yet says so, and the missing part stands in ``signoff/p
      - The term is taken from the extraction of the met3 track: 0.146 fF/um over the array and 1.78 fF below
        it, and the cells' and sense stage's share of the bitline is bounded at 9.5 fF.
      - The sizing page, and the split by net of the picked cell's bitline.
+   * - M3
+     - Each parameter set held every term at the mode's lowest supply, so the model read 16 to 49% slow at
+       the top supplies and at tt, 1.8 V.
+     - serious
+     - Each term is taken at the four ends of each mode and interpolated.
+     - Rows model_*_top, model_*_typ and model_macro_*.
+   * - T1
+     - D's documented hold (0.357 ns, 0.654 ns) let the macro write wrong data at ss.
+     - serious
+     - Bisected again on a level that loads WCLK as the macro does, plus one step: 0.417 ns and 0.734 ns.
+     - Rows d_hold_fast and d_hold_low.

@@ -82,15 +82,14 @@ Output load                      10 fF
 ``sram_q``                       4.5 ns max, 0 min       the specification's fast-mode access limit, and no
                                                          minimum, because the macro gives no minimum
                                                          access time
-``sram_en``, ``sram_we``,        0.5 ns max, -0.4 ns     the macro's setup and hold, with room for the
+``sram_en``, ``sram_we``,        0.5 ns max, -0.5 ns     the macro's setup and hold, with room for the
 ``sram_a``, ``sram_d``           min                     wires to the macro
 ``done``, ``fail``               2.0 ns max, 0 min       output budget for the logic outside
 ===============================  ======================  ==================================================
 
-The macro's setup and hold of 0.5 ns and 0.4 ns bound the extracted fast-mode figures in "Input setup,
-hold and shortest cycle", the worst over its slow and fast ends (0.03 ns setup, and 0.36 ns hold of D at
-ss, 1.62 V, -20 C). The hold was 0.3 ns while that page took hold at the fast end only, where D's hold is
-0.22 ns.
+The macro's setup and hold of 0.5 ns and 0.5 ns bound the extracted fast-mode figures in "Input setup,
+hold and shortest cycle", the worst over its slow and fast ends (0.052 ns setup, and 0.417 ns hold of D
+at ss, 1.62 V, -20 C).
 
 Note that the port delays count from the clock's source while the registers see the clock tree's latency
 (up to 0.48 ns at the slow corner). Hold repair therefore places six delay cells
@@ -131,12 +130,9 @@ The run took 283 s of CPU (265 s user and 18 s system, with its child processes)
 on 2 cores. The largest process peaked at 0.6 GB (631,036 kB resident). The sign-off bench took 277 s of
 CPU and 198 s of wall time.
 
-After the macro's hold in the constraints rose from 0.3 ns to 0.4 ns, ``python3 flow/run_flow.py --out
-DIR`` on commit 3167e87 with the new ``flow/constraint.sdc`` gave the same figures: 212 cells, 1,817 um2,
-no route violation, 0.501 ns of setup slack (slow) and 0.197 ns of hold slack (fast), on 2 cores in 88 s
-of wall time with nothing else on the machine. The worst hold path is still between two state
-registers (``state[1]`` to ``state[3]`` in the final report), so every path to the macro's inputs has at
-least that slack under the new hold.
+With the macro's hold at 0.5 ns, ``make flow`` on commit 2cf226a gave no route violation, 0.501 ns of
+setup slack (slow) and 0.197 ns of hold slack (fast), the figures of the table above. The worst hold
+path is between two state registers, so every path to the macro's inputs has at least that slack.
 
 Not run
 -------

@@ -14,9 +14,11 @@ Method
 Each figure comes from a testbench that runs the critical-path level as the access testbench does:
 ctrl, decoder, replica, the drawn column and 15 cut columns, every input driven by a
 ``sky130_fd_sc_hd__inv_2`` from a 100 ps edge, and every Q loaded by a ``sky130_fd_sc_hd__inv_1`` and
-5 fF. Row 15 is the only row that the cut columns hold, so the words are chosen on row 15 (all zeros and
-all ones) with row 0 as the other address. A wrong word then shows in all 16 bits, and every access that
-should not happen would change a word that is read back later.
+5 fF. Each cut column carries the drawn column's extracted capacitors on the nets it keeps, with the
+coupling between them, so WCLK carries the load of sixteen drawn columns as on the macro (the model page
+describes the level). Row 15 is the only row that the cut columns hold, so the words are chosen on row
+15 (all zeros and all ones) with row 0 as the other address. A wrong word then shows in all 16 bits,
+and every access that should not happen would change a word that is read back later.
 
 A correct operation is a read whose Q, sampled at the end of its cycle, equals the expected word with
 every bit within 30% of a rail. The testbenches check every read, so a write is judged by reading its row
@@ -44,20 +46,23 @@ stops the search, because it means the testbench itself is wrong.
 The eight cases of a figure run in one testbench, each with its own edge offset (parameters ``a_rise``
 to ``we_fall``, in ps after the clock edge at the sources), so one run advances all eight searches.
 ``benches/input_timing.py`` bisects each offset over a bracket of 2.56 ns in 7 steps, which leaves
-20 ps between the last passing and the first failing offset. The figure is measured from the waveform
+20 ps between the last passing and the first failing offset. The margin is measured from the waveform
 of the last passing run, pin to pin at 50% of the supply. Setup is the clock edge less the input edge,
 and hold is the input edge less the clock edge, both taken as the largest over the pins that switch in
-the case (4 address bits or 16 data bits). A negative figure means that the input may change on the
-other side of the clock edge. A case whose bracket never showed both a passing and a failing run has no
-figure, and the script then exits with an error.
+the case (4 address bits or 16 data bits). The figure is that margin plus one step (20 ps), because near
+the edge the write drivers' registers resolve slowly: a testbench with another history of the other
+inputs, repeating the last passing edge of D's hold, wrote a bit wrong. The CSV gives with each figure
+the edge at the sources that puts the input at it (``offset_ps``). A negative figure means that the
+input may change on the other side of the clock edge. A case whose bracket never showed both a passing
+and a failing run has no figure, and the script then exits with an error.
 
 The shortest cycle is bisected on the clock period, in 20 ps steps, with a pattern of writes and reads
 that switches every address bit and reads all zeros right before all ones on the same bitlines. A period
 passes when every read is correct at the end of its own cycle, which includes read access fitting in
-the cycle.
+the cycle. The figure is the last passing period plus one step.
 
 Setup and hold run at a period of 10 ns in both modes, well above the extracted access at the slow
-corner (2.66 ns in fast mode and 4.68 ns in low-voltage mode), so the sampled edges do not depend on the
+corner (2.81 ns in fast mode and 4.96 ns in low-voltage mode), so the sampled edges do not depend on the
 period. Every read of the deck is checked, so a period too short for the low-voltage mode's access would
 show as a wrong read.
 
@@ -86,7 +91,7 @@ ss_cold_low     ss       1.35 V  0 C     high      low   setup, hold, cycle
 ff_hot_low      ff       1.45 V  70 C    low       low   setup, hold
 ==============  =======  ======  ======  ========  ====  ==================================
 
-The extracted access is longest cold at ss in both modes (2.66 ns at -20 C and 4.68 ns at 0 C, the
+The extracted access is longest cold at ss in both modes (2.81 ns at -20 C and 4.96 ns at 0 C, the
 access rows of the sign-off run), so the gates of ctrl and of the write drivers are slowest at the cold
 end of ss and fastest at the hot end of ff at these supplies. The other temperature end of each corner
 is listed under Not run.
@@ -95,21 +100,22 @@ Results
 -------
 
 The tables below come from the run of ``make timing`` (``python3 benches/input_timing.py --figure cycle
---figure setup --figure hold --out build/timing -j 10``) on commit 3167e87 that wrote
-``doc/input_timing.csv``: 73 ngspice runs, 13,315 CPU seconds (user and system time under
-``/usr/bin/time``) and 30.1 minutes of wall time on 8 cores. Every case of every condition was bracketed,
-with a passing and a failing run 20 ps apart. Every figure is from the critical-path level with the drawn
-column and replica extracted (capacitance only), nominal devices and no mismatch. The CSV holds each
-pin, edge and condition, and one summary row for each group of pins.
+--figure setup --figure hold --out build/timing -j 10``) on commit 8bbc531 that wrote
+``doc/input_timing.csv``: 73 ngspice runs, 26,589 CPU seconds (user and system time under
+``/usr/bin/time``) and 68 minutes of wall time on 8 cores, beside other simulations for its first half.
+Every case of every condition was bracketed, with a passing and a failing run 20 ps apart. Every figure
+is from the critical-path level with the drawn column and replica extracted (capacitance only), nominal
+devices and no mismatch, and includes the step of guard. The CSV holds each pin, edge and condition, and
+one summary row for each group of pins.
 
 Fast mode (1.62 to 1.98 V):
 
 =========  ==========  ===================================  ==========  ===================================
 Pins       Setup       Set by                               Hold        Set by
 =========  ==========  ===================================  ==========  ===================================
-A[3:0]     0.023 ns    A falling, ss, 1.62 V, -20 C         0.038 ns    A rising, ff, 1.98 V, 85 C
-EN, WE     0.032 ns    EN and WE rising, ss, 1.62 V, -20 C  0.032 ns    EN and WE rising, ff, 1.98 V, 85 C
-D[15:0]    -0.178 ns   D rising, ff, 1.98 V, 85 C           0.357 ns    D falling, ss, 1.62 V, -20 C
+A[3:0]     0.043 ns    A falling, ss, 1.62 V, -20 C         0.058 ns    A rising, ff, 1.98 V, 85 C
+EN, WE     0.052 ns    EN and WE rising, ss, 1.62 V, -20 C  0.052 ns    EN and WE rising, ff, 1.98 V, 85 C
+D[15:0]    -0.180 ns   D rising, ff, 1.98 V, 85 C           0.417 ns    D falling, ss, 1.62 V, -20 C
 =========  ==========  ===================================  ==========  ===================================
 
 Low-voltage mode (1.35 to 1.45 V):
@@ -117,37 +123,36 @@ Low-voltage mode (1.35 to 1.45 V):
 =========  ==========  ===================================  ==========  ===================================
 Pins       Setup       Set by                               Hold        Set by
 =========  ==========  ===================================  ==========  ===================================
-A[3:0]     0.030 ns    A falling, ss, 1.35 V, 0 C           0.038 ns    A rising, ff, 1.45 V, 70 C
-EN, WE     0.061 ns    EN and WE rising, ss, 1.35 V, 0 C    0.030 ns    EN and WE rising, ff, 1.45 V, 70 C
-D[15:0]    -0.270 ns   D rising, ff, 1.45 V, 70 C           0.654 ns    D falling, ss, 1.35 V, 0 C
+A[3:0]     0.050 ns    A falling, ss, 1.35 V, 0 C           0.058 ns    A rising, ff, 1.45 V, 70 C
+EN, WE     0.081 ns    EN and WE rising, ss, 1.35 V, 0 C    0.050 ns    EN and WE rising, ff, 1.45 V, 70 C
+D[15:0]    -0.294 ns   D rising, ff, 1.45 V, 70 C           0.734 ns    D falling, ss, 1.35 V, 0 C
 =========  ==========  ===================================  ==========  ===================================
 
 ============================  =========  ===========  ===============================================
 Figure                        Fast mode  Low mode     Set by
 ============================  =========  ===========  ===============================================
-Setup, worst of all pins      0.032 ns   0.061 ns     EN and WE rising at the slow end
-Hold, worst of all pins       0.357 ns   0.654 ns     D falling at the slow end
-Shortest cycle                2.94 ns    5.82 ns      write and read pattern, slow end
+Setup, worst of all pins      0.052 ns   0.081 ns     EN and WE rising at the slow end
+Hold, worst of all pins       0.417 ns   0.734 ns     D falling at the slow end
+Shortest cycle                3.20 ns    5.80 ns      write and read pattern, slow end
 ============================  =========  ===========  ===============================================
 
 A negative setup means that the input may change after the clock edge and still be taken. D must
-therefore be stable from 0.178 ns to 0.357 ns after CLK in fast mode and from 0.270 ns to 0.654 ns after
+therefore be stable from 0.180 ns to 0.417 ns after CLK in fast mode and from 0.294 ns to 0.734 ns after
 CLK in low-voltage mode, the worst of both ends. At one end alone the window is narrower: at ss, 1.62 V,
--20 C D may change up to 0.285 ns after CLK and must hold until 0.357 ns, and at ff, 1.98 V, 85 C it must
-arrive by 0.178 ns and hold until 0.224 ns. The address and the controls are sampled by ctrl's input
+-20 C D may change up to 0.309 ns after CLK and must hold until 0.417 ns, and at ff, 1.98 V, 85 C it must
+arrive by 0.180 ns and hold until 0.244 ns. The address and the controls are sampled by ctrl's input
 registers right at CLK, so their setup and hold are a few tens of picoseconds at both ends.
+
+The sign-off rows d_hold_fast and d_hold_low hold D's figure: at ss, at each mode's lowest supply and
+cold, a write of all ones and one of all zeros each have D switched to its complement exactly the
+documented hold after CLK at the pins, and both words must read back right. The same deck with the
+whole macro (16 extracted columns) in place of the critical-path level also wrote every bit right at
+0.417 ns and 0.734 ns, in a run on commit 0866262 outside CI.
 
 The real-number model checks every input against the worst of all pins in the mode it runs in
 (``T_SETUP_*_NS`` and ``T_HOLD_*_NS`` of its parameter sets, taken from the summary rows of pin ``all``),
 which is stricter than each pin's own figure. The datasheet quotes the tables above. No figure carries an
 allowance for mismatch or for an input slope other than the testbenches' 100 ps.
-
-An earlier table, of commit eeee6a6, took setup at the slow end and hold at the fast end only, on the
-column before its redraw for read energy and with cases that relied on each other's words. It gave D's
-hold as 0.224 ns (fast) and 0.355 ns (low), the figures at ff, where the slow end now gives 0.357 ns and
-0.654 ns, and the shortest cycle as 2.78 ns and 5.20 ns, where this run gives 2.94 ns and 5.82 ns. The
-growth of the shortest cycle was not traced to one of those changes; both figures stay well inside the
-rated cycles of 5 ns and 10 ns.
 
 Not run
 -------

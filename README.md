@@ -41,7 +41,7 @@ set MODE, and clear MODE before you lower VDD.
 
 ## Results
 
-The figures below were printed by `signoff run` in the clean-clone `.ci/run` of commit d19a10c, with an empty
+The figures below were printed by `signoff run` in the clean-clone `.ci/run` of commit 48b7676, with an empty
 HOME and no other simulation on the machine. The column and the replica are drawn, and every testbench
 that holds them simulates their extraction (capacitance only, from Magic), while ctrl and the decoder stay
 schematic with estimated wire loads. The Source column says which. Worst is the worst figure over every
@@ -54,11 +54,11 @@ corner and condition of the row, and the margin is its distance from the limit. 
 | checker_fast | 0 bit errors | 0 | every corner | | extracted | checker |
 | checker_low_slow, _typ, _fast | 0 bit errors | 0 | every corner of each row | | extracted | checker |
 | wl_glitch (project) | at most 100 mV | 66.0 mV | ff, fast mode | 34.0 mV | extracted | checker |
-| fast_access | at most 4.5 ns | 2.66 ns | ss, 1.62 V, -20 C | 1.84 ns | extracted | access (critical path) |
-| low_access | at most 12 ns | 4.68 ns | ss, 1.35 V, 0 C | 7.32 ns | extracted | access (critical path) |
-| low_access_stretch | at most 8 ns | 4.68 ns | ss, 1.35 V, 0 C | 3.32 ns | extracted | access (critical path) |
-| rbl_margin_fast | at least 150 mV | 723 mV | ff, 1.62 V, 85 C | 573 mV | extracted | rbl (critical path) |
-| rbl_margin_low | at least 150 mV | 595 mV | ff, 1.35 V, 70 C | 445 mV | extracted | rbl (critical path) |
+| fast_access | at most 4.5 ns | 2.81 ns | ss, 1.62 V, -20 C | 1.69 ns | extracted | access (critical path) |
+| low_access | at most 12 ns | 4.96 ns | ss, 1.35 V, 0 C | 7.04 ns | extracted | access (critical path) |
+| low_access_stretch | at most 8 ns | 4.96 ns | ss, 1.35 V, 0 C | 3.04 ns | extracted | access (critical path) |
+| rbl_margin_fast | at least 150 mV | 720 mV | ff, 1.62 V, 85 C | 570 mV | extracted | rbl (critical path) |
+| rbl_margin_low | at least 150 mV | 594 mV | ff, 1.35 V, 70 C | 444 mV | extracted | rbl (critical path) |
 | hold_snm_mean | at least 120 mV | 433.5 mV | fnsp, 1.35 V, 0 C | 313.5 mV | schematic, cell alone | hold, 40 samples |
 | hold_snm_sigma | at most 138 mV | 19.9 mV | fnsp, 1.35 V, 0 C | 118.1 mV | schematic, cell alone | hold, 40 samples |
 | hold_snm_4sigma_mv (goal) | at least 120 mV | 354.1 mV | lowest mean, highest sigma | 234.1 mV | schematic, cell alone | hold |
@@ -81,15 +81,22 @@ corner and condition of the row, and the margin is its distance from the limit. 
 | column_rw (column) | 0 bit errors | 0 | tt, ss, ff | | extracted | column_rw |
 | fast_tap (replica) | 316 to 910 ps | 796 ps | ss, 1.62 V, -20 C | 114 ps | extracted | replica_tap |
 | low_tap (replica) | 638 to 2,370 ps | 809 ps | ff, 1.35 V, 70 C | 171 ps | extracted | replica_tap |
-| model_fast | at most 10% | 3.33% | fnsp, 1.62 V, -20 C | 6.67% | model against extracted | access |
-| model_low | at most 10% | 2.74% | fnsp, 1.35 V, 0 C | 7.26% | model against extracted | access |
+| model_fast | at most 10% | 2.72% | snfp, 1.62 V, -20 C | 7.28% | model against extracted | access (critical path) |
+| model_low | at most 10% | 2.16% | ss, 1.35 V, 0 C | 7.84% | model against extracted | access (critical path) |
+| model_fast_top | at most 10% | 2.54% | ff, 1.98 V, -20 C | 7.46% | model against extracted | access (critical path) |
+| model_low_top | at most 10% | 2.09% | snfp, 1.45 V, 0 C | 7.91% | model against extracted | access (critical path) |
+| model_fast_typ, model_low_typ | at most 10% | 1.34%, 1.52% | tt, 1.8 V and 1.4 V, 27 C | 8.66%, 8.48% | model against extracted | access (critical path) |
+| model_macro_fast, model_macro_low (project) | at most 10% | 1.68%, 2.02% | ff, 1.98 V, 85 C; ss, 1.35 V, 0 C | 8.32%, 7.98% | model against extracted | access_macro (whole macro) |
+| d_hold_fast, d_hold_low (project) | 0 bit errors | 0, 0 | ss, 1.62 V, -20 C; ss, 1.35 V, 0 C | | extracted | d_hold (critical path) |
 | bist_bench, bist_reset | 0 failed checks, 0 unknown outputs | 0, 0 | | | model | bist (Icarus) |
 | flow_violations | 0 | 0 | | | routed layout | flow (stock sky130hd flow) |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 0.50 ns, 0.20 ns | slow, fast | 0.50 ns, 0.20 ns | routed layout, extracted by the flow | flow |
 
 march, checker and access run at the rated cycle, 5 ns in fast mode and 10 ns in low mode. The access
 testbench runs the transistors' critical path once at each condition and prints both the access time and
-the model's error against it.
+the error of the shipped model, with the parameter set of its corner, against it. access_macro runs the
+same deck on the whole macro. d_hold writes two words with D held for exactly the hold of the input timing
+page and reads them back.
 
 read_margin's figure is the lead of SAE's fall over the critical cell's sense output less the latch's
 setup time, taken on each sample, and read_margin_bit_errors counts whether the latch holds the critical
@@ -102,10 +109,11 @@ limit. The planted faults are caught: the write access devices' length slipped b
 write_margin_mean, a missing bitline contact in the column's layout by the column's lvs, and the
 predecoder's line pull-up drawn 1.5 um long by model_fast.
 
-The same CI took 13,672 CPU seconds (user and system) and 41.9 minutes of wall time here on 8 cores, against
+The same CI took 17,412 CPU seconds (user and system) and 45.5 minutes of wall time here on 8 cores, against
 the budget of 22,000 CPU seconds and 60 minutes. The run-time page gives each testbench's runs, CPU and
-peak memory, and a CI run on 2 cores of this machine, which took 12,333 CPU seconds and 107.8 minutes,
-inside CI's hard limit of 2 hours.
+peak memory. A CI run of an earlier commit on 2 cores of this machine took 12,333 CPU seconds and 107.8
+minutes; the page estimates this CI on 2 cores at 118 to 135 minutes, against CI's hard limit of 2 hours,
+and that run was not made.
 
 The layout record (`doc/layout_figures.csv`, written by `make layout`) gives the drawn sizes: the cell's own
 frame is 4.030 by 2.815 um (11.344 um2), widened to a 4.500 um pitch in the column, the column is 4.500 by 79.085 um (355.882 um2) and the replica
@@ -149,15 +157,16 @@ The datasheet (`doc/datasheet.rst`) is what you need to integrate the macro: pin
 conditions, timing, power, margins and layout. For system simulation, use the real-number model
 `model/sram16x16.sv` with one of the parameter sets in `model/sram16x16_params.svh`. That file is
 generated by `model/write_params.py` (`make model-params`) from the access runs of the sign-off run,
-and holds one set for each corner, mode and temperature end at which the access rows run, named
-`SRAM16X16_<corner>_<FAST|LOW>_<temperature>`. Use a set of the mode you simulate, for example the
-slow corner in fast mode:
+and holds one set for each process corner, named `SRAM16X16_<corner>` (TT, SS, FF, SNFP, FNSP). A set
+covers both modes over their whole supply and temperature range: give the supply on VDD and the
+temperature in `TEMP_C`, and the model interpolates its terms between the ends of the mode's range (the
+model page). For example, the slow corner at 40 C:
 
 ```systemverilog
 `include "sram16x16_params.svh"
 
-sram16x16 #(`SRAM16X16_SS_FAST_M20C) u_sram (
-    .CLK(clk), .EN(en), .WE(we), .MODE(1'b1), .A(address), .D(data), .Q(q), .VDD(1.62)
+sram16x16 #(`SRAM16X16_SS, .TEMP_C(40.0)) u_sram (
+    .CLK(clk), .EN(en), .WE(we), .MODE(1'b1), .A(address), .D(data), .Q(q), .VDD(1.7)
 );
 ```
 
