@@ -2,14 +2,14 @@ Simulation run time
 ===================
 
 ``.ci/run`` installs the pinned Python packages, builds the project, runs the tests and then ``signoff
-run`` on the three configurations. The macro's configuration holds 826 runs (each access condition
-counted once, though it runs three decks), most of them short: 400 hold and 40 write runs of the cell
+run`` on the three configurations. The macro's configuration holds 852 runs (each access condition
+counted once, though it runs two decks), most of them short: 400 hold and 40 write runs of the cell
 alone and 320 read_margin runs of the read path. Its whole-macro runs are checker (10), march (2),
-mode_change (3), energy (3) and leak (1). The whole-macro testbenches hold about
+mode_change (3), energy (3), access_macro (2) and leak (1). The whole-macro testbenches hold about
 3,600 MOSFETs with 16 extracted columns and the extracted replica, the critical-path testbenches (access,
-rbl, powerup and powerup_ramp) about 1,700, and the read path level of read_margin about 440. Each run uses
-one thread, and ``.ci/run`` and ``make`` set ``signoff run -j`` to the smaller of the cores present and the
-whole-macro runs that the free memory holds (2.9 GB each, with 2 GB kept free).
+d_hold, rbl, powerup and powerup_ramp) about 1,700, and the read path level of read_margin about 440.
+Each run uses one thread, and ``.ci/run`` and ``make`` set ``signoff run -j`` to the smaller of the cores
+present and the whole-macro runs that the free memory holds (2.9 GB each, with 2 GB kept free).
 
 The budget, in the architecture's section "Run-time budget", is 22,000 CPU seconds and 60 minutes of wall
 time for a clean-clone CI here with nothing else running, with every row's conditions unchanged and no
@@ -18,46 +18,56 @@ tolerance loosened.
 Per-testbench cost
 ------------------
 
-The table gives the clean-clone CI of commit d19a10c (``HOME=$(mktemp -d) python3 benches/run_cost.py
---csv FILE -- /usr/bin/time -v bash .ci/run``, 8 cores, 22 GB free, ``-j 6``), with no other simulation
+The table gives the clean-clone CI of commit 48b7676 (``HOME=$(mktemp -d) python3 benches/run_cost.py
+--csv FILE -- /usr/bin/time -v bash .ci/run``, 8 cores, 23 GB free, ``-j 7``), with no other simulation
 on the machine. ``benches/run_cost.py`` reads each ngspice run's CPU time (user and system) and its
 resident high-water mark from ``/proc`` four times a second, so a run's CPU is short by at most a quarter of
-a second. The runs of the planted faults are counted with their testbench. The flow's figure is its own
-count, and bist runs in Icarus.
+a second. The runs of the planted faults are counted with their testbench. The access testbench starts
+ngspice inside its run folder, so the monitor files its runs under no testbench, and they are counted
+here by their deck (``access.sp`` and ``replica_dc.sp``). The flow's figure is its own count, and bist
+and the model's reads run in Icarus. The last column is the same testbench in the CI of commit d19a10c
+at ``-j 6``.
 
-==============  ======  ==========  ===========  ==========  ==========================================
-Testbench       Runs    CPU (s)     Per run (s)  Peak (MB)   Runs of the planted faults among them
-==============  ======  ==========  ===========  ==========  ==========================================
-checker         10      4,968       497          2,825
-march           2       2,318       1,159        2,822
-access          30      1,911       63.7         1,425       10 (the predecoder fault reruns model_fast)
-read_margin     320     1,199       3.7          351
-mode_change     3       708         236          2,820
-energy          3       706         235          2,820
-powerup         16      524         32.7         1,425
-rbl             8       224         28.0         1,437
-powerup_ramp    3       203         67.6         1,425
-hold            400     156         0.4          28
-flow            1       130         130          (not read)  own count: 96 s of wall time on 2 cores
-leak            1       120         120          2,821
-replica_tap     16      46          2.9          146         (signoff/replica.toml)
-column_rw       3       18          6.0          181         (signoff/column.toml)
-write           80      17          0.2          28          40 (the write access devices' length fault)
-tables          13      106         8.2          266         ``make tables`` (device and gate-delay sweeps)
-==============  ======  ==========  ===========  ==========  ==========================================
+==============  ======  ==========  ===========  ==========  ============  ==============================
+Testbench       Runs    CPU (s)     Per run (s)  Peak (MB)   d19a10c (s)   Runs of the planted faults
+                                                             per run       among them
+==============  ======  ==========  ===========  ==========  ============  ==============================
+checker         10      6,030       603          2,825       497
+march           2       2,788       1,394        2,822       1,159
+access          52      2,855       54.9         1,426       63.7          10 (the predecoder fault
+                                                                           reruns model_fast)
+read_margin     320     1,467       4.6          351         3.7
+energy          3       839         280          2,820       235
+mode_change     3       823         274          2,820       236
+powerup         16      609         38.1         1,425       32.7
+rbl             8       336         42.0         1,438       28.0
+powerup_ramp    3       222         74.0         1,426       67.6
+access_macro    2       219         110          2,820       (new)
+leak            1       191         191          2,821       120
+hold            400     160         0.4          28          0.4
+d_hold          2       145         72.5         1,426       (new)
+flow            1       126         126          (not read)  130           own count: 96 s of wall time
+replica_tap     16      60          3.7          146         2.9           (signoff/replica.toml)
+column_rw       3       23          7.6          181         6.0           (signoff/column.toml)
+write           80      19          0.2          28          0.2           40 (the write access devices'
+                                                                           length fault)
+tables          13      128         9.8          265         8.2           ``make tables``
+==============  ======  ==========  ===========  ==========  ============  ==============================
 
-An access run is one condition of the access command, which runs three decks: the critical path (1,202 s
-of the 1,911 s), the read row (601 s) and the replica's DC point (107 s), the last two for the model's
-terms. The tests ran three short ngspice runs of their own and the monitor's own test one, 2 s in all.
+An access run is one condition of the access command: the critical path (2,574 s of the 2,855 s) and
+the replica's DC point (281 s). The read row deck of the CI of d19a10c is gone, since the critical path's
+own reads give the delay terms, and the access rows hold 42 conditions where they held 20. The tests ran
+three short ngspice runs of their own and the monitor's own test one, 3 s in all.
 
-The whole CI took 13,672 CPU seconds (user 13,340 s, system 332 s, of ``.ci/run`` and all its children)
-and 41.9 minutes of wall time. The ngspice runs above add up to 13,226 s, and the rest, about 450 s, is
-the flow (130 s), the build, the tests, the extraction of the drawn blocks, bist and ``signoff`` itself.
+The whole CI took 17,412 CPU seconds (user 17,004 s, system 408 s, of ``.ci/run`` and all its children)
+and 45.5 minutes of wall time. The ngspice runs above add up to 16,916 s, and the rest, about 500 s, is
+the flow (126 s), the build, the tests, the extraction of the drawn blocks, bist, the model's 94 reads in
+Icarus and ``signoff`` itself.
 
-The rows of the macro's configuration took 2,150 s (35.8 minutes) of wall time at ``-j 6`` and its three
-planted faults 275 s. The rest, about 1.5 minutes, is the packages, the build, the tables (57 s), the
-tests (10 s) and the column's and the replica's configurations (their drc 4 s and 3 s, their rows 9 s and
-11 s, as ``signoff`` printed them).
+The rows of the macro's configuration took 2,387 s (39.8 minutes) of wall time at ``-j 7`` and its three
+planted faults 217 s. The rest, about 1.5 minutes, is the packages, the build, the tables, the tests
+(522 in 14 s) and the column's and the replica's configurations (their drc 4 s and 5 s, their rows 11 s
+and 13 s, as ``signoff`` printed them).
 
 By configuration, in the same run (``benches/run_cost.py`` counts ngspice alone, so the CPU of Magic,
 KLayout and netgen in drc, lvs and pex is inside the CI's total but not split out):
@@ -65,28 +75,33 @@ KLayout and netgen in drc, lvs and pex is inside the CI's total but not split ou
 ======================  ==============================================  ==============================
 Configuration           CPU                                             Wall time
 ======================  ==============================================  ==============================
-signoff/column.toml     18 s of ngspice (column_rw, 3 runs), and its    about 20 s
+signoff/column.toml     23 s of ngspice (column_rw, 3 runs), and its    about 20 s
                         drc, lvs, pex and fault
-signoff/replica.toml    46 s of ngspice (replica_tap, 16 runs), and     about 15 s
+signoff/replica.toml    60 s of ngspice (replica_tap, 16 runs), and     about 20 s
                         its drc, lvs and pex
-signoff/sram16x16.toml  13,054 s of ngspice and 130 s of the flow,      2,150 s of rows and 275 s of
-                        13,184 s in all                                 faults, 40.4 minutes
+signoff/sram16x16.toml  16,703 s of ngspice and 126 s of the flow,      2,387 s of rows and 217 s of
+                        16,829 s in all                                 faults, 43.4 minutes
 ======================  ==============================================  ==============================
 
-Against the budget of 22,000 CPU seconds for all configurations together, the three take about 13,250 s;
-the rest of the CI's 13,672 s is the build, the tables (106 s of ngspice), the tests, bist, the layout
-tools of drc, lvs and pex, and ``signoff`` itself.
+Against the budget of 22,000 CPU seconds for all configurations together, the three take about 16,910 s;
+the rest of the CI's 17,412 s is the build, the tables (128 s of ngspice), the tests, bist, the model's
+reads, the layout tools of drc, lvs and pex, and ``signoff`` itself.
 
-The rows' phase is bound by CPU rather than by its longest run: its runs took about 12,400 CPU seconds,
-which over six jobs is about 2,070 s, and march's 1,159 s run fits inside it.
+The rows' phase is bound by CPU rather than by its longest run: its runs took about 16,000 CPU seconds,
+which over seven jobs is about 2,290 s, and march's 1,394 s run fits inside it.
 
 Against the budget
 ------------------
 
-The CI of d19a10c meets the budget: 13,672 CPU seconds against 22,000 and 41.9 minutes against 60. Its
-figures are those of the CI of commit 7e9cf91 in every row (fast access 2.6587 ns, low access 4.6843 ns,
-read energy 3.5705 pJ, model errors 3.328% and 2.736%, the same margins), and its leak run, which the
-out-of-memory killer stopped in that CI, gave 8.306 nA.
+The CI of 48b7676 meets the budget: 17,412 CPU seconds against 22,000 and 45.5 minutes against 60. The
+whole-macro testbenches, whose decks and netlist are those of the CI of d19a10c, took more CPU a run
+(checker 21%, march 20%, energy 19%, mode_change 16% and leak 59%), as did read_margin (24%), while the
+cell-alone hold and write runs took the same. That CI ran at ``-j 6`` and this one at ``-j 7``, because
+``.ci/run`` found 23 GB free rather than 22 GB, and a seventh run side by side slows every run that reads
+the kit's model cards (the section "Where the time goes"); how much of the rise is the seventh job and
+how much the machine was not measured. The design added about 1,300 CPU seconds: 22 access conditions
+at the rows' new supplies and temperatures, less the read row deck (about 940 s in all), access_macro
+(219 s) and d_hold (145 s).
 
 ==========  ===========  ==========  ==================================================================
 CI          CPU (s)      Wall (min)  Notes
@@ -96,15 +111,17 @@ a3b0246     28,704       97.9        ``-j 6``, the same testbenches as b16371b; 
 7e9cf91     13,004       50.1        other simulations for its last 25 minutes, leak run killed; no
                                      mode_change, powerup_ramp or low-mode powerup rows yet
 d19a10c     13,672       41.9        ``-j 6``, no other simulation
+48b7676     17,412       45.5        ``-j 7``, no other simulation; 42 access conditions, access_macro
+                                     and d_hold
 ==========  ===========  ==========  ==================================================================
 
-A last clean-clone CI, of commit 6951d86 (the same circuits and testbenches, with one test's input file
-typed out in the test), was run from a folder beside the project's shared documents with ``/usr/bin/time``
-alone, so its runs are not split by testbench. It exited 0 with the same figures in every row it printed,
-SIGNOFF PASS for the column and the replica, and took 11,009 CPU seconds (user 10,704 s, system 305 s) and
-33.7 minutes at ``-j 6`` (rows 1,736 s, faults 206 s), 19% less CPU than the CI of d19a10c on the same
-machine a few hours earlier, with nothing else running in either; what made the difference was not
-measured.
+A clean-clone CI of commit 6951d86 (the same circuits and testbenches as d19a10c, with one test's input
+file typed out in the test), was run from a folder beside the project's shared documents with
+``/usr/bin/time`` alone, so its runs are not split by testbench. It exited 0 with the same figures in
+every row it printed, SIGNOFF PASS for the column and the replica, and took 11,009 CPU seconds (user
+10,704 s, system 305 s) and 33.7 minutes at ``-j 6`` (rows 1,736 s, faults 206 s), 19% less CPU than the
+CI of d19a10c on the same machine a few hours earlier, with nothing else running in either; what made
+the difference was not measured.
 
 Between the CIs of b16371b and d19a10c the design changed (the column and sense stage redrawn for read
 energy) and the machines differed, so the fall is not all the levers' doing. hold and write, whose decks
@@ -152,8 +169,14 @@ That is an estimate from this run and the factor, not a run. The whole-macro run
 them further changes what the testbenches cover (the locked rows' corners, a coarser extraction) or the
 kit's model cards, as the sections below explain.
 
+A 2-core CI of commit 48b7676 was not run. Two estimates bound it. The 2-core CI of b8c8baa plus the
+design's added 1,300 CPU seconds gives about 13,600 s, or about 118 minutes with the build and the tails.
+This CI's 17,412 s less the 10% that two runs at a time saved above gives about 15,700 s, or about 135
+minutes. The 2-hour limit on 2 cores therefore holds only if the machine runs these decks as fast as it
+ran the CI of b8c8baa, and the whole-macro runs, about half of the CPU, are where it would have to be won.
+
 Set-up from the README's commands
---------------------------------
+---------------------------------
 
 On commit b8c8baa (the code of d19a10c with a failure note added), a clean clone was built with a
 virtual environment of ``python3 -m venv`` on PATH, which holds only pip 23.2.1 and setuptools 65.5.0,
