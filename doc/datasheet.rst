@@ -234,10 +234,10 @@ D is sampled on the gated write clock, which lags CLK most at ss, so D's hold is
 at ff, where the lag is shortest. A negative setup means that D may change after CLK: D must be stable
 from 0.180 ns to 0.417 ns after CLK in fast mode and from 0.294 ns to 0.734 ns after CLK in low-voltage
 mode. A register that launches D from the same clock edge needs a shortest clock to its output, plus the
-wire, of at least 0.417 ns (fast) or 0.734 ns (low) at its own fast conditions, or delay cells on D. The rows
-d_hold_fast and d_hold_low write the word with D held for exactly these holds at ss and read it back. The
-address and the controls are sampled by ctrl's input registers right at CLK. The input timing page gives
-each pin and edge at both ends.
+wire, of at least 0.417 ns (fast) or 0.734 ns (low) at its own fast conditions, or delay cells on D.
+The rows d_hold_fast and d_hold_low write the word with D held for exactly these holds at ss and read it
+back. The address and the controls are sampled by ctrl's input registers right at CLK. The input timing
+page gives each pin and edge at both ends.
 
 =====================================  ===========  ================  ===========================
 Figure                                 Fast mode    Low-voltage mode  Set by
