@@ -61,7 +61,7 @@ three short ngspice runs of their own and the monitor's own test one, 3 s in all
 
 The whole CI took 17,412 CPU seconds (user 17,004 s, system 408 s, of ``.ci/run`` and all its children)
 and 45.5 minutes of wall time. The ngspice runs above add up to 16,916 s, and the rest, about 500 s, is
-the flow (126 s), the build, the tests, the extraction of the drawn blocks, bist, the model's 94 reads in
+the flow (126 s), the build, the tests, the extraction of the drawn blocks, bist, the model's 54 reads in
 Icarus and ``signoff`` itself.
 
 The rows of the macro's configuration took 2,387 s (39.8 minutes) of wall time at ``-j 7`` and its three
