@@ -446,7 +446,8 @@ Replica column     4.980 x 65.890 um  328.132 um2  2 replica cells, 14 dummies, 
 The sizes are the column's and the replica's extent over every layer, from the layout record
 (``doc/layout_figures.csv``, written by ``make layout``). Both pass the kit's DRC (KLayout and Magic) and
 LVS (Magic and netgen) in ``signoff run signoff/column.toml`` and ``signoff run signoff/replica.toml``, which
-extract 146.0 fF of wire in the column and 94.0 fF in the replica. Sixteen columns and the replica span
+extract 146.0 fF of wire in the column and 94.0 fF in the replica, and the implants' enclosure of diffusion and
+tap (nsd.5a and psd.5a), which those decks do not check, in ``tests/test_implant_enclosure.py``. Sixteen columns and the replica span
 76.980 um along the wordlines.
 
 .. image:: column.png

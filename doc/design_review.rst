@@ -255,3 +255,12 @@ whose cover is not built yet says so, and the missing part stands in ``signoff/p
      - serious
      - Bisected again on a level that loads WCLK as the macro does, plus one step: 0.417 ns and 0.734 ns.
      - Rows d_hold_fast and d_hold_low.
+   * - D1
+     - The last row's n-well tap at the array's top VDD edge had its NSDM flush with the tap, against the
+       0.125 um of the kit's rule nsd.5a, in the column and the replica. The sign-off command's rule decks
+       here do not check this enclosure.
+     - serious
+     - The level above the array carries the tap's NSDM 0.125 um past the top edge, as it carries the n-well.
+       The well-tap implant note records it.
+     - ``tests/test_implant_enclosure.py`` (NSDM and PSDM enclosure of every diffusion and tap in the drawn
+       column and replica, at four sets of sizes).

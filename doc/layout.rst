@@ -68,7 +68,9 @@ array           16 cells in mirrored rows                                       
 ==============  ==================================================================  ==============================
 
 Row 0 of the array is next to read_sense 0. Every cell taps the substrate under its VSS rail and its n-well under
-its VDD rail, and every slice has a substrate tap under its VSS rail and an n-well tap under its VDD rail. Two
+its VDD rail, and every slice has a substrate tap under its VSS rail and an n-well tap under its VDD rail. A cell's
+n-well and its well tap's NSDM end at its VDD edge, where the mirrored row carries them on; above the array's top
+edge the column carries the n-well 0.18 um and the tap's NSDM 0.125 um past the edge. Two
 slices that face each other with the same kind of tap overlap until their taps and rails coincide, and share them:
 read_sense 0 and 1 share a substrate tap, and read_sense 1 and 2 share an n-well tap.
 
@@ -173,6 +175,10 @@ pex                    Magic extracts capacitance only; column.wiring_fF is 146.
 column_rw              0 bit errors at tt 1.8 V 27 C, ss 1.62 V -20 C and ff 1.98 V 85 C
 fault                  the planted missing bitline mcon fails lvs
 =====================  ======================================================================
+
+Neither rule deck that ``signoff`` runs here checks the implants' enclosure of diffusion and tap (the kit's
+nsd.5a and psd.5a, 0.125 um). ``tests/test_implant_enclosure.py`` checks it on the column and the replica drawn
+at the picked sizes, at both corners of the sizing search's bounds and at one mixed point, and finds no miss.
 
 The fault's patch (tests/faults/bitline_mcon.patch) removes the mcon of the write bitlines' contacts and of
 the RBL contact stack, and ``signoff extract signoff/column.toml column`` on a patched copy reports unmatched nets.

@@ -287,7 +287,9 @@ errors in KLayout and Magic, an LVS match in netgen, and both rows met on the
 extracted netlist (C only) at every corner. The figures in this section come
 from that drawing. On the present one only ``signoff run signoff/replica.toml
 --only drc`` (passed) and ``signoff extract signoff/replica.toml replica``
-(its LVS match passed) were run. The redraw took det's wire from 7.10 to
+(its LVS match passed) were run. The implants' enclosure of diffusion and tap
+(the kit's nsd.5a and psd.5a), which neither rule deck of ``signoff`` checks
+here, is checked by ``tests/test_implant_enclosure.py``. The redraw took det's wire from 7.10 to
 3.96 fF and rblr's from 10.40 to 8.71 fF, so the taps below will move, and
 they have not been simulated again. Note that the configuration includes no
 locked limits file, so its rows are the project's own. The whole run takes about 32 s of wall time and 64 s of

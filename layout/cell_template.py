@@ -440,6 +440,14 @@ def read_strip(drawn, x, gates, contacts):
     return [[x + centre for centre in junction] for junction in centres]
 
 
+def well_tap_implant_left(x):
+    """Left edge of the NSDM over the cell's n-well tap, which runs on to the cell's right edge.
+
+    The implant ends at the cell's VDD edge, where the mirrored row's carries it on; at an end of the array the
+    level above carries it past the edge."""
+    return x["tap"] - TAP_OVER_CONTACT - CONTACT // 2 - IMPLANT_OVER_DIFF
+
+
 def cell(sizes, name="bitcell8t", hvt=False, pitch=0):
     """The bitcell, drawn in its own frame; rails, taps, wells and the RBL junction meet the mirrored neighbours
     at the edges."""
@@ -562,7 +570,7 @@ def cell(sizes, name="bitcell8t", hvt=False, pitch=0):
     rect(drawn, PSDM, x["ptap"] - tap_half - IMPLANT_OVER_DIFF, 0, x["ptap"] + tap_half + IMPLANT_OVER_DIFF, implant_top)
     rect(drawn, PSDM, x["q"] - half - DIFF_OVER_CONTACT - IMPLANT_OVER_DIFF, y["pbottom"] - IMPLANT_OVER_DIFF,
          x["qb"] + half + DIFF_OVER_CONTACT + IMPLANT_OVER_DIFF, top)
-    rect(drawn, NSDM, x["tap"] - tap_half - IMPLANT_OVER_DIFF, tap_bottom - IMPLANT_OVER_DIFF, right, top)
+    rect(drawn, NSDM, well_tap_implant_left(x), tap_bottom - IMPLANT_OVER_DIFF, right, top)
     if hvt:
         rect(drawn, HVTP, x["q"] - half - DIFF_OVER_CONTACT - IMPLANT_OVER_DIFF, y["pbottom"] - IMPLANT_OVER_DIFF,
              x["qb"] + half + DIFF_OVER_CONTACT + IMPLANT_OVER_DIFF, top)

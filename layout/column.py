@@ -396,9 +396,10 @@ def inset(item, top_edge):
     return y if rail == "VSS" else item["height"] - y
 
 
-def close_well(top, width, level):
-    """Carry the n-well past the array's top VDD edge, over its last row's well taps."""
-    rect(top, NWELL, 0, level, width, level + NWELL_OVER_TAP)
+def close_well(top, x, level):
+    """Carry the n-well, and the implant of the last row's well tap, past the array's top VDD edge."""
+    rect(top, NWELL, 0, level, x["width"], level + NWELL_OVER_TAP)
+    rect(top, NSDM, template.well_tap_implant_left(x), level, x["width"], level + IMPLANT_OVER_DIFF)
 
 
 def bitline_drops(top, x_rbl, slices, net, upper):
@@ -437,7 +438,7 @@ def column(sizes, hvt=False):
     # place the cells, their lowest row's n-well joined to the top slice's
     rows, edges, array_top = place_array(top, bitcell, cell_height, array_y)
     join_wells(top, slices[-1][1], array_y - gap, array_y)
-    close_well(top, cell_width, array_top)
+    close_well(top, x, array_top)
 
     # bring the read bitline down on met3 to its tracks
     bitline_drops(top, x["rbl"], [item for _, item in slices], "RBL", max(edges))

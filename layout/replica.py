@@ -69,7 +69,7 @@ def replica(sizes, hvt=False):
     # place the cells as in the column
     rows, edges, array_top = place_array(top, bitcell, cell_height, array_y)
     join_wells(top, slices[0], array_y - GAP, array_y)
-    close_well(top, cell_width, array_top)
+    close_well(top, x, array_top)
 
     def row_y(row, track):
         bottom, flipped = rows[row]
