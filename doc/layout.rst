@@ -162,7 +162,7 @@ Every label is placed in the top cell.
 Verification
 ------------
 
-``signoff run signoff/column.toml`` checks the following. In the clean-clone CI of commit d19a10c it ended with
+``signoff run signoff/column.toml`` checks the following. In the clean-clone CI of commit 175bb48 it ended with
 SIGNOFF PASS on the present drawing, and the figures below come from that run.
 
 =====================  ======================================================================

@@ -284,10 +284,12 @@ Checks
 On the drawing before slices 0 and 1 were redrawn, ``signoff run
 signoff/replica.toml -j 2`` signed the replica off (SIGNOFF PASS): zero DRC
 errors in KLayout and Magic, an LVS match in netgen, and both rows met on the
-extracted netlist (C only) at every corner. The figures in this section come
-from that drawing. On the present one only ``signoff run signoff/replica.toml
---only drc`` (passed) and ``signoff extract signoff/replica.toml replica``
-(its LVS match passed) were run. The implants' enclosure of diffusion and tap
+extracted netlist (C only) at every corner. The tap table and the mismatch
+figures below come from that drawing. On the present one, the clean-clone CI of commit 175bb48
+ran the whole of ``signoff run signoff/replica.toml`` and it ended with
+SIGNOFF PASS: 94.0 fF of wire, fast_tap 796 ps at ss 1.62 V -20 C and
+low_tap 809 ps at ff 1.35 V 70 C, each its figure nearest a limit. The
+implants' enclosure of diffusion and tap
 (the kit's nsd.5a and psd.5a), which neither rule deck of ``signoff`` checks
 here, is checked by ``tests/test_implant_enclosure.py``. The redraw took det's wire from 7.10 to
 3.96 fF and rblr's from 10.40 to 8.71 fF, so the taps below will move, and
