@@ -18,14 +18,16 @@ sys.path.insert(0, ROOT)
 import cell_template  # noqa: E402
 import column  # noqa: E402
 import replica  # noqa: E402
-from sizing import pick  # noqa: E402
+from test_layout import CORNERS  # noqa: E402
+from test_replica_layout import picked_sizes  # noqa: E402
 
 ENCLOSURE = 0.125  # um, nsd.5a and psd.5a
 IMPLANTS = {"nsdm": cell_template.NSDM, "psdm": cell_template.PSDM}
 
 
-def merged(cell, layer):
-    return gdstk.boolean(cell.get_polygons(layer=layer[0], datatype=layer[1]), [], "or", precision=1e-4)
+def merged(cell, *layers):
+    polygons = [p for layer in layers for p in cell.get_polygons(layer=layer[0], datatype=layer[1])]
+    return gdstk.boolean(polygons, [], "or", precision=1e-4)
 
 
 def implant_misses(cell, enclosure=ENCLOSURE):
@@ -34,10 +36,9 @@ def implant_misses(cell, enclosure=ENCLOSURE):
     Each implant's share of the diffusion and tap is grown by the enclosure less 1 nm, with round corners (the
     rule's distance is Euclidean); any part that then leaves the implant is a miss, placed at its box's centre.
     Raises ValueError for a cell with no diffusion or tap."""
-    active = merged(cell, cell_template.DIFF) + merged(cell, cell_template.TAP)
+    active = merged(cell, cell_template.DIFF, cell_template.TAP)
     if not active:
         raise ValueError("%s: no diffusion or tap drawn" % cell.name)
-    active = gdstk.boolean(active, [], "or", precision=1e-4)
     implants = {name: merged(cell, layer) for name, layer in IMPLANTS.items()}
     misses = []
 
@@ -114,23 +115,13 @@ def test_a_cell_without_diffusion_fails():
         implant_misses(cell)
 
 
-def picked_sizes():
-    path = os.path.join(ROOT, "cells", "bitcell8t.spice")
-    with open(path) as handle:
-        return pick.cell_sizes(handle.read(), path)
-
-
-# the picked sizes, both corners of the sizing search's bounds and one mixed point inside them
-LOWER = {name: (0.42, 0.15) for name in cell_template.DEVICES}
-UPPER = {name: (1.50, 0.30) for name in cell_template.DEVICES}
-MIXED = {"pd": (1.02, 0.15), "pu": (0.42, 0.30), "ax": (0.55, 0.22), "ra": (1.50, 0.15), "rpd": (0.60, 0.27)}
-
-
-@pytest.mark.parametrize("sizes", ["picked", "lower", "upper", "mixed"])
+# the picked sizes, and both corners of the sizing search's bounds and one mixed point inside them (the bitcell
+# template's test sizes)
+@pytest.mark.parametrize("sizes", ["picked"] + sorted(CORNERS))
 @pytest.mark.parametrize("block", ["column", "replica"])
 def test_drawn_block_encloses_every_diffusion_and_tap(block, sizes):
     draw = column.column if block == "column" else replica.replica
-    cells, _ = draw(picked_sizes() if sizes == "picked" else {"lower": LOWER, "upper": UPPER, "mixed": MIXED}[sizes])
+    cells, _ = draw(picked_sizes() if sizes == "picked" else CORNERS[sizes])
     misses = implant_misses(cells[0])
     print("%s at %s sizes: %d misses %s" % (block, sizes, len(misses), misses))
     assert misses == []
