@@ -287,8 +287,9 @@ errors in KLayout and Magic, an LVS match in netgen, and both rows met on the
 extracted netlist (C only) at every corner. The tap table and the mismatch
 figures below come from that drawing. On the present one, the clean-clone CI of commit 175bb48
 ran the whole of ``signoff run signoff/replica.toml`` and it ended with
-SIGNOFF PASS: 94.0 fF of wire, fast_tap 796 ps at ss 1.62 V -20 C and
-low_tap 809 ps at ff 1.35 V 70 C, each its figure nearest a limit. The
+SIGNOFF PASS: 94.0 fF of extracted wire, and on the extracted netlist fast_tap
+796 ps at ss 1.62 V -20 C and low_tap 809 ps at ff 1.35 V 70 C, each its
+figure nearest a limit. The
 implants' enclosure of diffusion and tap
 (the kit's nsd.5a and psd.5a), which neither rule deck of ``signoff`` checks
 here, is checked by ``tests/test_implant_enclosure.py``. The redraw took det's wire from 7.10 to
